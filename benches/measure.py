@@ -1,0 +1,336 @@
+"""Figures of the edge unit benches, read from the waveforms that the decks write with wrdata."""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+CYCLE = 1e-6
+VREF = 0.4
+
+
+# WAVEFORM FILES
+
+def load(path):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.exists(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path) as handle:
+        header = handle.readline().split()
+        if not header or header[0].lower() != "time":
+            raise MeasureError(f"{path}: the first line is not a header starting with time")
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(header):
+                raise MeasureError(f"{path}:{number}: {len(fields)} columns, header has {len(header)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: a field is not a number") from None
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+    data = np.array(rows)
+    if np.any(~np.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not finite")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    return {name.lower(): data[:, index] for index, name in enumerate(header)}
+
+
+def vector(waves, name):
+    try:
+        return waves[name.lower()]
+    except KeyError:
+        raise MeasureError(f"no vector {name} in the waveform file") from None
+
+
+# SIGNAL PRIMITIVES
+
+def crossings(time, values, level, direction):
+    """Times where values cross level, rising (+1), falling (-1) or either (0), by linear interpolation."""
+    above = values > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    found = []
+    for i in index:
+        rising = bool(above[i + 1])
+        if direction > 0 and not rising or direction < 0 and rising:
+            continue
+        fraction = (level - values[i]) / (values[i + 1] - values[i])
+        found.append(time[i] + fraction * (time[i + 1] - time[i]))
+    return found
+
+
+def first_crossing(time, values, level, direction, start, stop=math.inf):
+    for moment in crossings(time, values, level, direction):
+        if start <= moment <= stop:
+            return moment
+    return None
+
+
+def value_at(time, values, moment):
+    if not time[0] <= moment <= time[-1]:
+        raise MeasureError(f"{moment:.4g} s lies outside the simulated {time[0]:.4g} to {time[-1]:.4g} s")
+    return float(np.interp(moment, time, values))
+
+
+def time_above(time, values, level, start, stop):
+    """Total time within [start, stop] that values spend above level."""
+    if stop <= start:
+        raise MeasureError("empty window")
+    grid = np.union1d(time[(time > start) & (time < stop)], [start, stop])
+    grid = np.union1d(grid, [t for t in crossings(time, values, level, 0) if start < t < stop])
+    middle = np.interp((grid[1:] + grid[:-1]) / 2, time, values)
+    return float(np.sum(np.diff(grid)[middle > level]))
+
+
+def mean_over(time, values, start, stop):
+    """Mean of a piecewise-linear waveform over [start, stop]."""
+    grid = np.union1d(time[(time > start) & (time < stop)], [start, stop])
+    sampled = np.interp(grid, time, values)
+    return float(np.trapezoid(sampled, grid) / (stop - start))
+
+
+def conversions(waves, vdd):
+    """(ramp start, latch rise, latch fall) of every whole conversion in the record.
+
+    The sequencer's outputs are held to its table: the ramp runs 12 cycles, the latch opens 11 cycles
+    after ramp start for one cycle, and conversions follow each other every 20 cycles.
+    """
+    time = vector(waves, "time")
+    ramp_start = vector(waves, "ramp_start")
+    latch = vector(waves, "flag_latch")
+    found = []
+    for start in crossings(time, ramp_start, vdd / 2, +1):
+        stop = first_crossing(time, ramp_start, vdd / 2, -1, start)
+        rise = first_crossing(time, latch, vdd / 2, +1, start)
+        fall = rise is not None and first_crossing(time, latch, vdd / 2, -1, rise)
+        if stop is None or rise is None or not fall:
+            continue
+        for name, span, cycles in (("RAMP_START", stop - start, 12), ("FLAG_LATCH delay", rise - start, 11),
+                                   ("FLAG_LATCH", fall - rise, 1)):
+            if abs(span - cycles * CYCLE) > 0.05 * CYCLE:
+                raise MeasureError(f"{name} lasts {1e6 * span:.3f} us from {1e6 * start:.3f} us, "
+                                   f"not {cycles} cycles: the sequence is broken")
+        if found and abs(start - found[-1][0] - 20 * CYCLE) > 0.05 * CYCLE:
+            raise MeasureError(f"conversions start {1e6 * (start - found[-1][0]):.3f} us apart, not 20 cycles")
+        found.append((start, rise, fall))
+    if not found:
+        raise MeasureError("no whole conversion (RAMP_START rise, FLAG_LATCH pulse) in the record")
+    return found
+
+
+def best_fit_inl(levels, widths):
+    """Largest deviation of widths from their least-squares line, in the widths' unit."""
+    if len(levels) < 3:
+        raise MeasureError("a best-fit line needs three points or more")
+    slope, offset = np.polyfit(levels, widths, 1)
+    residual = np.asarray(widths) - (slope * np.asarray(levels) + offset)
+    return float(np.max(np.abs(residual))), float(slope)
+
+
+# BENCH FIGURES
+
+def pair_figures(waves, vdd, unit, target_a, target_b, start, latch_rise, latch_fall):
+    time = vector(waves, "time")
+    half = vdd / 2
+    ramp = vector(waves, "ramp")
+    prefix = f"xcol.xu{unit}."
+    pwm_a = vector(waves, prefix + "pwm_a")
+    pwm_b = vector(waves, prefix + "pwm_b")
+    figures = {
+        "va_mv": 1e3 * value_at(time, vector(waves, prefix + "sense_a"), start - 10e-9),
+        "vb_mv": 1e3 * value_at(time, vector(waves, prefix + "sense_b"), start - 10e-9),
+        "width_us": 1e6 * time_above(time, vector(waves, prefix + "x"), half, start, latch_rise),
+        "flag": float(value_at(time, vector(waves, f"flag{unit}"), latch_fall + 0.5e-6) > half),
+    }
+    trips = [first_crossing(time, pwm, half, -1, start, latch_rise) for pwm in (pwm_a, pwm_b)]
+    for name, trip in zip(("a", "b"), trips):
+        if trip is not None:
+            figures[f"trip_{name}_us"] = 1e6 * (trip - start)
+    if None not in trips:
+        early, late = sorted(trips)
+        if late - early < 0.2e-6:
+            early, late = early - 0.5e-6, early + 0.5e-6
+        figures["slope_mv_per_us"] = (value_at(time, ramp, late) - value_at(time, ramp, early)) / (late - early) / 1e3
+    figures["expected"] = float(abs(target_a - target_b) > 0.060)
+    return figures, trips
+
+
+def flags(directory, vdd):
+    waves = load(os.path.join(directory, "flags.dat"))
+    targets = load_targets(os.path.join(directory, "targets.dat"))
+    printed = []
+    wrong = 0
+    for number, (start, latch_rise, latch_fall) in enumerate(conversions(waves, vdd), start=1):
+        last_trip = -math.inf
+        for unit, (target_a, target_b) in enumerate(targets):
+            figures, trips = pair_figures(waves, vdd, unit, target_a, target_b, start, latch_rise, latch_fall)
+            if None in trips:
+                figures["missing_trips"] = float(trips.count(None))
+            else:
+                last_trip = max(last_trip, *trips)
+            if figures["flag"] != figures["expected"]:
+                wrong += 1
+            for name, value in figures.items():
+                printed.append((f"conv{number}_pair{unit}_{name}", value))
+        if last_trip > -math.inf:
+            printed.append((f"conv{number}_latch_margin_us", 1e6 * (latch_rise - last_trip)))
+    printed.append(("wrong_flags", float(wrong)))
+    return printed
+
+
+def load_targets(path):
+    """Pixel levels of each pair, as the deck echoed them: a line 'level_a v0 v1 ...' and one for level_b."""
+    if not os.path.exists(path):
+        raise MeasureError(f"{path}: no such file")
+    levels = {}
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if not fields:
+                continue
+            try:
+                levels[fields[0]] = [float(field) for field in fields[1:]]
+            except ValueError:
+                raise MeasureError(f"{path}: a level of {fields[0]} is not a number") from None
+    if set(levels) != {"level_a", "level_b"} or len(levels["level_a"]) != len(levels["level_b"]):
+        raise MeasureError(f"{path}: expected one line each of level_a and level_b, of equal length")
+    if not levels["level_a"]:
+        raise MeasureError(f"{path}: no pairs")
+    return list(zip(levels["level_a"], levels["level_b"]))
+
+
+def single_conversion(waves, vdd):
+    found = conversions(waves, vdd)
+    if len(found) != 1:
+        raise MeasureError(f"{len(found)} whole conversions in a record that should hold one")
+    return found[0]
+
+
+def required_trip(time, pwm, vdd, start, stop, name):
+    trip = first_crossing(time, pwm, vdd / 2, -1, start, stop)
+    if trip is None:
+        raise MeasureError(f"{name} never trips between ramp start and the latch")
+    return trip
+
+
+def ramp_slope(time, ramp, start):
+    """Mean ramp slope over the pixel window (1 to 9 us after ramp start), V/s."""
+    return (value_at(time, ramp, start + 9e-6) - value_at(time, ramp, start + 1e-6)) / 8e-6
+
+
+def inl(directory, vdd):
+    waves = load(os.path.join(directory, "inl.dat"))
+    time = vector(waves, "time")
+    ramp = vector(waves, "ramp")
+    start, latch_rise, _ = single_conversion(waves, vdd)
+    printed = []
+    levels, widths, moves = [], [], []
+    for unit, side in INL_CHAINS:
+        chain = f"{unit}.{side}"
+        sense = vector(waves, f"{unit}.sense_{side}")
+        pwm = vector(waves, f"{unit}.pwm_{side}")
+        held = value_at(time, sense, start - 10e-9)
+        trip = required_trip(time, pwm, vdd, start, latch_rise, chain)
+        crossing = first_crossing(time, ramp, held, +1, start, latch_rise)
+        if crossing is None:
+            raise MeasureError(f"the ramp never reaches {chain}'s held level of {held:.4f} V")
+        levels.append(held)
+        widths.append(trip - start)
+        moves.append(value_at(time, sense, trip - 10e-9) - value_at(time, sense, start + 10e-9))
+        name = chain.replace(".", "_")
+        printed += [(f"{name}_held_mv", 1e3 * held), (f"{name}_width_us", 1e6 * (trip - start)),
+                    (f"{name}_delay_ns", 1e9 * (trip - crossing))]
+    low_trip = required_trip(time, vector(waves, "xu0.pwm_a"), vdd, start, latch_rise, "xu0.a")
+    held_sd = value_at(time, vector(waves, "xu0.xcomp_a.tail"), low_trip) - value_at(
+        time, vector(waves, "xu0.xcomp_a.mirror"), low_trip)
+    tail_sd = vdd - value_at(time, vector(waves, "xu4.xcomp_a.tail"), start + 10.5e-6)
+    printed += [("vsd_held_0p2", held_sd), ("vsd_tail_top", tail_sd)]
+    deviation, slope = best_fit_inl(levels, widths)
+    full_scale = 8e-6
+    printed += [("inl_ns", 1e9 * deviation), ("inl_pct", 100 * deviation / full_scale),
+                ("gain_us_per_v", 1e6 * slope), ("hold_move_mv", 1e3 * max(moves, key=abs))]
+    return printed
+
+
+def mc(directory, vdd):
+    targets = load_targets(os.path.join(directory, "targets.dat"))
+    waves = load(os.path.join(directory, "decisions.dat"))
+    found = conversions(waves, vdd)
+    if len(found) != len(targets) or len(found) < 2:
+        raise MeasureError(f"{len(found)} conversions in decisions.dat, {len(targets)} levels in targets.dat")
+    time = vector(waves, "time")
+    ramp = vector(waves, "ramp")
+    vint = vector(waves, "xunit.vint")
+    dec = vector(waves, "xunit.dec")
+    offsets, widths, finals, slopes = [], [], [], []
+    correct = True
+    for (target_a, target_b), (start, latch_rise, latch_fall) in zip(targets[:-1], found[:-1]):
+        trips = []
+        for side in ("a", "b"):
+            held = value_at(time, vector(waves, f"xunit.sense_{side}"), start - 10e-9)
+            trip = required_trip(time, vector(waves, f"xunit.pwm_{side}"), vdd, start, latch_rise, f"pixel {side}")
+            trips.append(value_at(time, ramp, trip) - held)
+        offsets.append(trips[0] - trips[1])
+        widths.append(time_above(time, vector(waves, "xunit.x"), vdd / 2, start, latch_rise))
+        finals.append(value_at(time, vint, latch_rise))
+        slopes.append(ramp_slope(time, ramp, start))
+        flag = value_at(time, vector(waves, "flag"), latch_fall + 0.5e-6) > vdd / 2
+        correct = correct and flag == (abs(target_a - target_b) > 0.060)
+
+    # Static edge trip from the last conversion: V_int is held while VREF sweeps up and down through it.
+    start, latch_rise, _ = found[-1]
+    vref = vector(waves, "vref_sweep")
+    up = first_crossing(time, dec, vdd / 2, -1, start + 7.5e-6, latch_rise + 1e-6)
+    down = up and first_crossing(time, dec, vdd / 2, +1, up, latch_rise + 1e-6)
+    if up is None or not down:
+        raise MeasureError("the edge comparator did not switch both ways while VREF swept past the held V_int")
+    edge_offset = np.mean([value_at(time, vint, moment) - value_at(time, vref, moment) for moment in (up, down)])
+    edge_trip = VREF + edge_offset
+
+    gain, pedestal = np.polyfit(widths, finals, 1)
+    if gain <= 0:
+        raise MeasureError("the integrated voltage does not grow with the pulse width")
+    slope = float(np.mean(slopes))
+    offset = float(np.mean(offsets))
+    base = slope * (edge_trip - pedestal) / gain
+    return [("offset_a_minus_b_mv", 1e3 * offset), ("int_gain_v_per_us", 1e-6 * gain),
+            ("int_pedestal_mv", 1e3 * pedestal), ("edge_offset_mv", 1e3 * edge_offset),
+            ("ramp_slope_mv_per_us", 1e-3 * slope),
+            ("threshold_pos_mv", 1e3 * (base - offset)), ("threshold_neg_mv", 1e3 * (base + offset)),
+            ("all_correct", float(correct))]
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: measure.py {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    directory = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        print("measure.py: SIGNOFF_VDD is not set to a number", file=sys.stderr)
+        return 2
+    try:
+        printed = BENCHES[argv[1]](directory, vdd)
+    except MeasureError as error:
+        print(f"measure.py: {error}", file=sys.stderr)
+        return 1
+    for name, value in printed:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+INL_CHAINS = [(f"xu{unit}", side) for unit in range(5) for side in ("a", "b")][:9]
+BENCHES = {"flags": flags, "inl": inl, "mc": mc}
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,42 @@
+* Power of one edge unit over a whole conversion
+
+.include $ROOT/benches/conversion.inc
+.model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/edge_seq.vvp"]
+.include $ROOT/spice/edge_unit.spice
+
+* UNIT
+* A 90 mV pair, so the XOR, the integrator and the edge comparator all switch.
+xunit vdd 0 ibias vrst vref ramp pix_rst shutter int_rst flag_latch pd_a pd_b flag edge_unit
+vibias ibias ibias_sink 0
+xsink ibias_sink bias_sink
+vlevel_a level_a 0 0.49
+vlevel_b level_b 0 0.4
+xlight_a pd_a pix_rst level_a photodiode
+xlight_b pd_b pix_rst level_b photodiode
+xflag_load flag 0 0 vdd_logic vdd_logic flag_out sky130_fd_sc_hd__buf_1
+
+.control
+option interp
+
+* The second whole conversion (21.5 to 41.5 us) is averaged, so no start-up state counts.
+save vsupply#branch vibias#branch flag
+tran 10n 41.6u
+meas tran supply_mean avg vsupply#branch from=21.5u to=41.5u
+meas tran reset_mean avg vsupply#branch from=21.5u to=23.5u
+meas tran exposure_mean avg vsupply#branch from=23.5u to=27.5u
+meas tran ramp_mean avg vsupply#branch from=27.5u to=38.5u
+meas tran latch_mean avg vsupply#branch from=38.5u to=41.5u
+meas tran ibias_mean avg vibias#branch from=21.5u to=41.5u
+let supply = @vsupply[dc]
+let power_uw = -supply_mean * supply * 1e6
+let phases = vector(4)
+let phases[0] = reset_mean
+let phases[1] = exposure_mean
+let phases[2] = ramp_mean
+let phases[3] = latch_mean
+let peak_phase_ua = -1e6 * vecmin(phases)
+let ibias_ua = ibias_mean * 1e6
+let flag_before_strobe = v(flag)[1840] / supply
+print power_uw peak_phase_ua ibias_ua flag_before_strobe
+.endc
+.end

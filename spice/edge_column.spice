@@ -1,0 +1,32 @@
+* Column of twelve edge units sharing ramp, references and control lines.
+* The shared lines run 240 um down the column, so each unit adds its own stretch of wire load.
+
+.subckt edge_column VDD VSS VRST VREF RAMP PIX_RST SHUTTER INT_RST FLAG_LATCH
++ IBIAS0 IBIAS1 IBIAS2 IBIAS3 IBIAS4 IBIAS5 IBIAS6 IBIAS7 IBIAS8 IBIAS9 IBIAS10 IBIAS11
++ PD_A0 PD_A1 PD_A2 PD_A3 PD_A4 PD_A5 PD_A6 PD_A7 PD_A8 PD_A9 PD_A10 PD_A11
++ PD_B0 PD_B1 PD_B2 PD_B3 PD_B4 PD_B5 PD_B6 PD_B7 PD_B8 PD_B9 PD_B10 PD_B11
++ FLAG0 FLAG1 FLAG2 FLAG3 FLAG4 FLAG5 FLAG6 FLAG7 FLAG8 FLAG9 FLAG10 FLAG11
+
+* UNITS
+xu0 VDD VSS IBIAS0 VRST VREF RAMP PIX_RST SHUTTER INT_RST FLAG_LATCH PD_A0 PD_B0 FLAG0 edge_unit
+xu1 VDD VSS IBIAS1 VRST VREF RAMP PIX_RST SHUTTER INT_RST FLAG_LATCH PD_A1 PD_B1 FLAG1 edge_unit
+xu2 VDD VSS IBIAS2 VRST VREF RAMP PIX_RST SHUTTER INT_RST FLAG_LATCH PD_A2 PD_B2 FLAG2 edge_unit
+xu3 VDD VSS IBIAS3 VRST VREF RAMP PIX_RST SHUTTER INT_RST FLAG_LATCH PD_A3 PD_B3 FLAG3 edge_unit
+xu4 VDD VSS IBIAS4 VRST VREF RAMP PIX_RST SHUTTER INT_RST FLAG_LATCH PD_A4 PD_B4 FLAG4 edge_unit
+xu5 VDD VSS IBIAS5 VRST VREF RAMP PIX_RST SHUTTER INT_RST FLAG_LATCH PD_A5 PD_B5 FLAG5 edge_unit
+xu6 VDD VSS IBIAS6 VRST VREF RAMP PIX_RST SHUTTER INT_RST FLAG_LATCH PD_A6 PD_B6 FLAG6 edge_unit
+xu7 VDD VSS IBIAS7 VRST VREF RAMP PIX_RST SHUTTER INT_RST FLAG_LATCH PD_A7 PD_B7 FLAG7 edge_unit
+xu8 VDD VSS IBIAS8 VRST VREF RAMP PIX_RST SHUTTER INT_RST FLAG_LATCH PD_A8 PD_B8 FLAG8 edge_unit
+xu9 VDD VSS IBIAS9 VRST VREF RAMP PIX_RST SHUTTER INT_RST FLAG_LATCH PD_A9 PD_B9 FLAG9 edge_unit
+xu10 VDD VSS IBIAS10 VRST VREF RAMP PIX_RST SHUTTER INT_RST FLAG_LATCH PD_A10 PD_B10 FLAG10 edge_unit
+xu11 VDD VSS IBIAS11 VRST VREF RAMP PIX_RST SHUTTER INT_RST FLAG_LATCH PD_A11 PD_B11 FLAG11 edge_unit
+
+* SHARED LINE LOADS
+cw_ramp RAMP VSS 25f
+cw_vref VREF VSS 25f
+cw_vrst VRST VSS 25f
+cw_pix_rst PIX_RST VSS 25f
+cw_shutter SHUTTER VSS 25f
+cw_int_rst INT_RST VSS 25f
+cw_flag_latch FLAG_LATCH VSS 25f
+.ends edge_column

@@ -1,0 +1,36 @@
+* Pixel-pair edge unit: two pixels, their comparators, XOR, integrator, edge comparator and flag latch.
+* Wire loads are estimates for a compact placement (about 0.1 fF/um of metal2 plus via and fringe).
+* They stay until the unit is drawn and extracted.
+
+.subckt edge_unit VDD VSS IBIAS VRST VREF RAMP PIX_RST SHUTTER INT_RST FLAG_LATCH PD_A PD_B FLAG
+
+* BIAS DIODE
+* Two unit devices carry the 1 uA drawn out of IBIAS; every current source is one such device per 0.5 uA.
+xbias_0 IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
+xbias_1 IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
+
+* PIXELS
+xsense_a VDD VSS VRST PIX_RST SHUTTER PD_A sense_a px_sense
+xsense_b VDD VSS VRST PIX_RST SHUTTER PD_B sense_b px_sense
+xcomp_a VDD VSS IBIAS sense_a RAMP pwm_a px_comp
+xcomp_b VDD VSS IBIAS sense_b RAMP pwm_b px_comp
+
+* DIFFERENCE AND INTEGRATION
+xxor VDD VSS pwm_a pwm_b x xb xor_pulse
+xint VDD VSS IBIAS x xb INT_RST vint integrator
+xedge VDD VSS IBIAS vint VREF dec edge_comp
+xlatch dec FLAG_LATCH VSS VSS VDD VDD FLAG sky130_fd_sc_hd__dlxtp_1
+
+* WIRE LOADS
+* Sense routes are kept equal and short (10 um); the bias line runs 60 um past every block.
+cw_sense_a sense_a VSS 1.5f
+cw_sense_b sense_b VSS 1.5f
+cw_pwm_a pwm_a VSS 3f
+cw_pwm_b pwm_b VSS 3f
+cw_x x VSS 3f
+cw_xb xb VSS 3f
+cw_vint vint VSS 2f
+cw_dec dec VSS 2f
+cw_bias IBIAS VSS 8f
+cw_ramp RAMP VSS 5f
+.ends edge_unit
