@@ -17,7 +17,7 @@ rrstn rstn_source rstn 50
 
 * SEQUENCER
 * The deck gives the model seq_logic, since only the deck itself knows the project's root.
-.model seq_in adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=10p fall_delay=10p)
+.model seq_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 .model seq_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=500p t_fall=500p)
 aseq_in [clk rstn] [clk_d rstn_d] seq_in
 aseq [clk_d rstn_d] [pix_rst_d shutter_d ramp_start_d int_rst_d flag_latch_d] seq_logic
@@ -37,6 +37,8 @@ rvref vref_source vref 1k
 * RAMP GENERATOR
 * 0.5 uA into 10 pF gives 50 mV/us. The charge current fades within 2 mV of 0.65 V so the ramp
 * rests there without a hard clamp, and a switch returns it to 0.15 V while RAMP_START is low.
+* An ideal follower and 1 kohm feed the column.
+.subckt ramp_generator ramp_start ramp
 cramp ramp_hold 0 10p
 bramp 0 ramp_hold i = 0.5u * 0.5 * (1 + tanh((v(ramp_start) - {vdd/2}) / 0.05)) * 0.5 * (1 - tanh((v(ramp_hold) - 0.6505) / 0.0005))
 vramp_floor ramp_floor 0 0.15
@@ -44,6 +46,8 @@ sramp ramp_hold ramp_floor 0 ramp_start ramp_return
 .model ramp_return sw vt={-vdd/2} vh=0.05 ron=100 roff=1e13
 eramp ramp_follow 0 ramp_hold 0 1
 rramp ramp_follow ramp 1k
+.ends ramp_generator
+xramp ramp_start ramp ramp_generator
 
 * BENCH MODELS
 * The bias sink stands for a cascoded reference: 1 uA with 1 Gohm and 1 pF.

@@ -56,6 +56,8 @@ meas tran flag_high find v(flag) at=14.5u
 meas tran dec_at_top find v(dec) at=19.5u
 meas tran dec_at_0v39 find v(dec) at=284u
 meas tran dec_at_0v41 find v(dec) at=294u
+meas tran dec_max_below max v(dec) from=3u to=6.1u
+meas tran dec_min_above min v(dec) from=6.6u to=20u
 
 * CURRENT
 meas tran i_low avg i(vcomp) from=3u to=4.5u
@@ -91,7 +93,6 @@ set trip_saved = $&trip_up
 print supply_trip_ua supply_low_ua supply_high_ua supply_total_ua delay_ns
 print tail_vsd_mv pair_vsd_mv
 print offset_up_mv offset_down_mv offset_mv
-print dec_at_0v dec_at_0v39 dec_at_0v41 dec_at_1v35 dec_at_top flag_low flag_high
 
 * KICKBACK ON A HELD VINT
 * The 45 ns pulse of 0.5 uA lifts VINT by 15 mV to about 5 mV past the trip, so DEC switches

@@ -5,7 +5,8 @@
 .include $ROOT/spice/edge_unit.spice
 
 * UNITS
-* Nine levels from 0.2 to 0.6 V in 50 mV steps; the tenth pixel is dark and not used.
+* Nine levels from 0.2 to 0.6 V in 50 mV steps; the tenth pixel is dark and not used. A sixth unit
+* resets to 0.66 V and stays dark, so its comparators see 0.65 V on both inputs at the top of the ramp.
 xu0 vdd 0 ibias0 vrst vref ramp pix_rst shutter int_rst flag_latch pd_a0 pd_b0 flag0 edge_unit
 xu1 vdd 0 ibias1 vrst vref ramp pix_rst shutter int_rst flag_latch pd_a1 pd_b1 flag1 edge_unit
 xu2 vdd 0 ibias2 vrst vref ramp pix_rst shutter int_rst flag_latch pd_a2 pd_b2 flag2 edge_unit
@@ -16,6 +17,12 @@ xsink1 ibias1 bias_sink
 xsink2 ibias2 bias_sink
 xsink3 ibias3 bias_sink
 xsink4 ibias4 bias_sink
+xu5 vdd 0 ibias5 vrst_high vref ramp pix_rst shutter int_rst flag_latch pd_a5 pd_b5 flag5 edge_unit
+xsink5 ibias5 bias_sink
+vvrst_high vrst_high_source 0 0.66
+rvrst_high vrst_high_source vrst_high 1k
+cpd_a5 pd_a5 0 10f
+cpd_b5 pd_b5 0 10f
 vlevel_a0 level_a0 0 0.2
 vlevel_b0 level_b0 0 0.25
 vlevel_a1 level_a1 0 0.3
@@ -40,13 +47,14 @@ xflag_load1 flag1 0 0 vdd_logic vdd_logic flag_out1 sky130_fd_sc_hd__buf_1
 xflag_load2 flag2 0 0 vdd_logic vdd_logic flag_out2 sky130_fd_sc_hd__buf_1
 xflag_load3 flag3 0 0 vdd_logic vdd_logic flag_out3 sky130_fd_sc_hd__buf_1
 xflag_load4 flag4 0 0 vdd_logic vdd_logic flag_out4 sky130_fd_sc_hd__buf_1
+xflag_load5 flag5 0 0 vdd_logic vdd_logic flag_out5 sky130_fd_sc_hd__buf_1
 
 .control
 set wr_singlescale
 set wr_vecnames
 option interp
-save ramp ramp_start flag_latch xu0.sense_a xu0.sense_b xu1.sense_a xu1.sense_b xu2.sense_a xu2.sense_b xu3.sense_a xu3.sense_b xu4.sense_a xu0.pwm_a xu0.pwm_b xu1.pwm_a xu1.pwm_b xu2.pwm_a xu2.pwm_b xu3.pwm_a xu3.pwm_b xu4.pwm_a xu0.xcomp_a.tail xu0.xcomp_a.mirror xu4.xcomp_a.tail
+save ramp ramp_start flag_latch xu0.sense_a xu0.sense_b xu1.sense_a xu1.sense_b xu2.sense_a xu2.sense_b xu3.sense_a xu3.sense_b xu4.sense_a xu0.pwm_a xu0.pwm_b xu1.pwm_a xu1.pwm_b xu2.pwm_a xu2.pwm_b xu3.pwm_a xu3.pwm_b xu4.pwm_a xu0.xcomp_a.tail xu0.xcomp_a.mirror xu5.xcomp_a.tail xu5.sense_a
 tran 10n 21.6u
-wrdata inl.dat ramp ramp_start flag_latch xu0.sense_a xu0.sense_b xu1.sense_a xu1.sense_b xu2.sense_a xu2.sense_b xu3.sense_a xu3.sense_b xu4.sense_a xu0.pwm_a xu0.pwm_b xu1.pwm_a xu1.pwm_b xu2.pwm_a xu2.pwm_b xu3.pwm_a xu3.pwm_b xu4.pwm_a xu0.xcomp_a.tail xu0.xcomp_a.mirror xu4.xcomp_a.tail
+wrdata inl.dat ramp ramp_start flag_latch xu0.sense_a xu0.sense_b xu1.sense_a xu1.sense_b xu2.sense_a xu2.sense_b xu3.sense_a xu3.sense_b xu4.sense_a xu0.pwm_a xu0.pwm_b xu1.pwm_a xu1.pwm_b xu2.pwm_a xu2.pwm_b xu3.pwm_a xu3.pwm_b xu4.pwm_a xu0.xcomp_a.tail xu0.xcomp_a.mirror xu5.xcomp_a.tail xu5.sense_a
 .endc
 .end

@@ -92,13 +92,6 @@ def time_above(time, values, level, start, stop):
     return float(np.sum(np.diff(grid)[middle > level]))
 
 
-def mean_over(time, values, start, stop):
-    """Mean of a piecewise-linear waveform over [start, stop]."""
-    grid = np.union1d(time[(time > start) & (time < stop)], [start, stop])
-    sampled = np.interp(grid, time, values)
-    return float(np.trapezoid(sampled, grid) / (stop - start))
-
-
 def conversions(waves, vdd):
     """(ramp start, latch rise, latch fall) of every whole conversion in the record.
 
@@ -253,8 +246,11 @@ def inl(directory, vdd):
     low_trip = required_trip(time, vector(waves, "xu0.pwm_a"), vdd, start, latch_rise, "xu0.a")
     held_sd = value_at(time, vector(waves, "xu0.xcomp_a.tail"), low_trip) - value_at(
         time, vector(waves, "xu0.xcomp_a.mirror"), low_trip)
-    tail_sd = vdd - value_at(time, vector(waves, "xu4.xcomp_a.tail"), start + 10.5e-6)
-    printed += [("vsd_held_0p2", held_sd), ("vsd_tail_top", tail_sd)]
+    top = start + 10.5e-6
+    tail_sd = vdd - value_at(time, vector(waves, "xu5.xcomp_a.tail"), top)
+    printed += [("vsd_held_0p2", held_sd), ("vsd_tail_0p65", tail_sd),
+                ("high_sense_mv", 1e3 * value_at(time, vector(waves, "xu5.sense_a"), top)),
+                ("ramp_top_mv", 1e3 * value_at(time, ramp, top))]
     deviation, slope = best_fit_inl(levels, widths)
     full_scale = 8e-6
     printed += [("inl_ns", 1e9 * deviation), ("inl_pct", 100 * deviation / full_scale),
@@ -309,6 +305,23 @@ def mc(directory, vdd):
             ("threshold_pos_mv", 1e3 * (base - offset)), ("threshold_neg_mv", 1e3 * (base + offset)),
             ("all_correct", float(correct))]
 
+def ramp_load(directory, vdd):
+    """The same pair's pulse width on a ramp loaded by dark units and on one loaded by bright units."""
+    waves = load(os.path.join(directory, "ramp_load.dat"))
+    time = vector(waves, "time")
+    start, latch_rise, _ = single_conversion(waves, vdd)
+    printed, widths = [], []
+    for column, ramp in (("dark", "ramp"), ("bright", "ramp_bright")):
+        width = time_above(time, vector(waves, f"x{column}.xu0.x"), vdd / 2, start, latch_rise)
+        slope = ramp_slope(time, vector(waves, ramp), start)
+        held = [value_at(time, vector(waves, f"x{column}.xu0.sense_{side}"), start - 10e-9) for side in "ab"]
+        widths.append(width * slope)
+        printed += [(f"{column}_width_mv", 1e3 * width * slope), (f"{column}_slope_mv_per_us", 1e-3 * slope),
+                    (f"{column}_difference_mv", 1e3 * (held[0] - held[1]))]
+    printed.append(("pair_difference_mv", 1e3 * abs(widths[0] - widths[1])))
+    return printed
+
+
 def main(argv):
     if len(argv) != 2 or argv[1] not in BENCHES:
         print(f"usage: measure.py {{{','.join(BENCHES)}}}", file=sys.stderr)
@@ -330,7 +343,7 @@ def main(argv):
 
 
 INL_CHAINS = [(f"xu{unit}", side) for unit in range(5) for side in ("a", "b")][:9]
-BENCHES = {"flags": flags, "inl": inl, "mc": mc}
+BENCHES = {"flags": flags, "inl": inl, "mc": mc, "ramp_load": ramp_load}
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))

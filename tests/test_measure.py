@@ -236,3 +236,19 @@ def test_a_broken_sequence_fails(tmp_path):
     waves["ramp_start"][(time > 36.5e-6) & (time < 39.5e-6)] = 0.0
     with pytest.raises(measure.MeasureError):
         measure.conversions(waves, VDD)
+
+
+# RAMP LOADING
+
+@pytest.mark.parametrize("dark_extra, bright_extra", [(0.0, 40e-9), (40e-9, 0.0)])
+def test_ramp_load_compares_the_two_columns(tmp_path, dark_extra, bright_extra):
+    time, ramp, ramp_start, latch, starts = conversion_grid(1)
+    columns = {"time": time, "ramp": ramp, "ramp_bright": ramp, "ramp_start": ramp_start, "flag_latch": latch}
+    for column, extra in (("dark", dark_extra), ("bright", bright_extra)):
+        columns[f"x{column}.xu0.x"] = window(time, starts[0] + 1.0e-6, starts[0] + 1.6e-6 + extra)
+        columns[f"x{column}.xu0.sense_a"] = np.full_like(time, 0.23)
+        columns[f"x{column}.xu0.sense_b"] = np.full_like(time, 0.20)
+    write(tmp_path / "ramp_load.dat", columns)
+    result = figures(measure.ramp_load(str(tmp_path), VDD))
+    assert result["pair_difference_mv"] == pytest.approx(2.0, abs=0.3)
+    assert result["dark_width_mv"] == pytest.approx(30 + 1e3 * SLOPE * dark_extra, abs=0.3)
