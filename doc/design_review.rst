@@ -1,0 +1,95 @@
+Design review of the edge unit
+==============================
+
+The plan was reviewed before design by reviewers who had only the specification and the plan, and a
+second reading of the plan added three cases (R1 to R3). The table keeps each case that held, what we
+changed, and the run that shows it. Figures come from schematic netlists with estimated wire loads;
+no part of the unit is drawn yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The bottom of the input range is lost at ff_hot: with a strong-inversion load the held device
+       has about 0 V of V_SD at 0.2 V input and 1.6 V.
+     - serious
+     - The pair's n-well is tied to VDD, so body effect lifts the tail. The NMOS load is 24/1.2 um
+       (W/L 20, weak inversion). Tying the well to the tail was simulated first and left 0.023 V.
+     - ``inl`` at every corner with vdd 1.6 V prints ``vsd_held_0p2`` and ``vsd_tail_0p65``
+       (row ``pulse_inl``); ``benches/px_comp_headroom.sp`` was run once at ff, 85 C, 1.6 V.
+   * - 2
+     - A shared ramp made as a current into a capacitor slows while the column's comparators load it,
+       so the slope depends on the image.
+     - serious
+     - The bench ramp generator is buffered by an ideal follower and fed through 1 kohm. The later
+       integrated generator must hold 1% slope while its load falls from 0.2 pF a comparator to zero.
+     - ``flags`` prints the ramp slope in every pair's window and the latch margin after the last trip;
+       project row ``ramp_load`` (``tests/cases/ramp_load.sp``) holds the (0.23, 0.2) pair's width
+       beside eleven dark units and beside eleven bright ones within 2 mV.
+   * - 3
+     - A 10 Mohm shunt on the bias sink moves every current and the threshold.
+     - moderate
+     - Every bench sinks 1 uA through 1 Gohm and 1 pF. Block benches bias through the same diode.
+     - ``flags`` and ``power`` print ``ibias_ua``; ``model_agreement`` is not built yet.
+   * - 4
+     - A 3.5 mV comparator leaves no room for the load's mismatch.
+     - moderate
+     - Pair 26 um2 a device (W 26, L 1), load 28.8 um2 a device, 3.0 and 1.2 mV.
+     - ``benches/px_comp_offset.sp`` prints the pair and load terms apart; rows
+       ``threshold_sigma_pos`` and ``threshold_sigma_neg``.
+   * - 5
+     - The flag has no defined state before the first strobe, and a metastable latch draws tens of uA.
+     - moderate
+     - The sequencer holds INT_RST and FLAG_LATCH high in reset, so FLAG is written 0.
+     - ``power`` prints ``flag_before_strobe``; ``flags`` prints every flag of the first conversion.
+       The sequencer's own reset test is not built yet.
+   * - 6
+     - The power bench averaged the wrong window and counted the bias twice.
+     - moderate
+     - Mean VDD current over the second whole conversion times vdd. The sequencer's buffers and the
+       flag load run from a separate bench supply.
+     - Row ``power``; ``power`` also prints the mean current of every phase.
+   * - 7
+     - A rule on the span of comparator delay is the wrong test of linearity.
+     - moderate
+     - Only the curvature counts, against a best-fit line.
+     - ``inl`` prints the delay at each of the nine levels (row ``pulse_inl``).
+   * - 8
+     - CI time has little margin.
+     - moderate
+     - One conversion was timed before the column was written (two pixel chains, 0.8 s at tt). Each bench
+       is one transient with a 10 ns step.
+     - ``.ci/run`` prints the time of every configuration.
+   * - R1
+     - The rising tail drags the floating sense node. With the well tied to the tail, the held node
+       moved 17.6 mV at tt and 47 mV at ff_hot before its trip.
+     - serious
+     - The well is tied to VDD (row 1), which leaves the held device's gate coupling to a fixed well.
+       A 0.24 pF cap_mim_m3_2 hold capacitor on each sense node also holds the shutter's charge step
+       to a few mV. Benches leave the node floating and read it before ramp start.
+     - ``inl`` prints ``hold_move_mv``; ``benches/px_chain.sp`` prints the move and the shutter step.
+   * - R2
+     - Without a shutter, steady light keeps discharging the pixel during the ramp and makes false
+       edges.
+     - serious
+     - A shutter switch separates the photodiode from the held node from ramp start, and an
+       anti-blooming switch holds the photodiode at VRST meanwhile. The sequencer gains a SHUTTER
+       output, high in cycles 0 to 5.
+     - Every transistor bench keeps the light on through the ramp (``flags``, ``inl``, ``mc``,
+       ``power``).
+   * - R3
+     - Rows specified on extracted transistors are judged on a schematic netlist.
+     - serious
+     - Not built yet. The whole analog unit must be drawn, pass DRC and LVS, and have flags, inl, mc and
+       the threshold search run on its extraction.
+     - ``signoff/pending`` rows ``layout`` and ``extracted_rows``.
+
+One claim of the first review was left open: that a pair with its n-well tied to the tail lets the
+held node follow the ramp. Simulation confirmed it for that tie (case R1), and the well is now tied to
+VDD.
