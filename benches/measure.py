@@ -254,7 +254,7 @@ def inl(directory, vdd):
     deviation, slope = best_fit_inl(levels, widths)
     full_scale = 8e-6
     printed += [("inl_ns", 1e9 * deviation), ("inl_pct", 100 * deviation / full_scale),
-                ("gain_us_per_v", 1e6 * slope), ("hold_move_mv", 1e3 * max(moves, key=abs))]
+                ("gain_us_per_v", 1e6 * slope), ("hold_move_mv", 1e3 * max(abs(move) for move in moves))]
     return printed
 
 

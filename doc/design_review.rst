@@ -73,7 +73,8 @@ no part of the unit is drawn yet.
      - The well is tied to VDD (row 1), which leaves the held device's gate coupling to a fixed well.
        A 0.24 pF cap_mim_m3_2 hold capacitor on each sense node also holds the shutter's charge step
        to a few mV. Benches leave the node floating and read it before ramp start.
-     - ``inl`` prints ``hold_move_mv``; ``benches/px_chain.sp`` prints the move and the shutter step.
+     - Project row ``hold_move`` (``inl``, every corner, at most 3 mV); ``benches/px_chain.sp`` prints
+       the move and the shutter step.
    * - R2
      - Without a shutter, steady light keeps discharging the pixel during the ramp and makes false
        edges.
@@ -82,7 +83,7 @@ no part of the unit is drawn yet.
        anti-blooming switch holds the photodiode at VRST meanwhile. The sequencer gains a SHUTTER
        output, high in cycles 0 to 5.
      - Every transistor bench keeps the light on through the ramp (``flags``, ``inl``, ``mc``,
-       ``power``).
+       ``power``), and project row ``hold_move`` bounds how far a held node moves meanwhile.
    * - R3
      - Rows specified on extracted transistors are judged on a schematic netlist.
      - serious
