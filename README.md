@@ -31,6 +31,8 @@ Every figure below is from schematic netlists with estimated wire loads, made by
 | Instances deciding +-30 and +-90 mV | 38 of 40 | 40 of 40 | ss_cold, 40 samples, schematic |
 | Power during conversion | 45 uW | 20.5 uW | tt, schematic |
 | Ramp loading, (0.23, 0.2) beside dark against bright units | 2 mV | 0.50 mV | tt, schematic (project row) |
+| FLAG before the first strobe | 0.1 of vdd | 0 | every corner, schematic (project row) |
+| Held-node movement before its trip, light on | 3 mV | | every corner, schematic (project row) |
 | Model threshold against transistors | 4 mV | not built | |
 | Sequencer bench, slack and routing | 0 failures, 0 ns, 0 | not built | |
 
