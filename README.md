@@ -19,22 +19,24 @@ The technique is the PWM computational pixel with XOR subtraction of Li (Design 
 
 ## Results
 
-Every figure below is from schematic netlists with estimated wire loads, made by the CI run `signoff run signoff/edge_unit.toml` on this revision (corners tt 1.8 V 27 C, ss_cold ss 1.6 V -20 C cap high, ff_hot ff 1.95 V 85 C cap low). No part of the unit is drawn yet, so no figure is extracted, and the specification's binding rows on extracted transistors are open (see `signoff/pending`).
+Every figure below is from schematic netlists with estimated wire loads, made by one run of `.ci/run` in a fresh clone of this revision (`signoff run signoff/edge_unit.toml`, 8.4 minutes on 8 cores). The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -20 C, cap high) and ff_hot (ff, 1.95 V, 85 C, cap low). No part of the unit is drawn yet, so no figure is extracted, and the specification's binding rows on extracted transistors stay open in `signoff/pending`.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
-| Wrong flags, twelve pairs, typical | 0 | 0 | tt, schematic |
-| Wrong flags, twelve pairs, every corner | 0 | 0 | tt, ss_cold, ff_hot, schematic |
-| Pulse-width INL, 0.2 to 0.6 V | 1 % | 0.157 % (worst) | ff_hot at 1.6 V, schematic; 0.043 % at ss_cold |
-| Threshold sigma, A above B | 10 mV (stretch 6) | 4.70 mV | ss_cold, 40 samples, schematic |
-| Threshold sigma, B above A | 10 mV (stretch 6) | 4.66 mV | ss_cold, 40 samples, schematic |
-| Instances deciding +-30 and +-90 mV | 38 of 40 | 40 of 40 | ss_cold, 40 samples, schematic |
-| Power during conversion | 45 uW | 20.5 uW | tt, schematic |
-| Ramp loading, (0.23, 0.2) beside dark against bright units | 2 mV | 0.50 mV | tt, schematic (project row) |
-| FLAG before the first strobe | 0.1 of vdd | 0 | every corner, schematic (project row) |
-| Held-node movement before its trip, light on | 3 mV | | every corner, schematic (project row) |
+| Wrong flags, twelve pairs, typical | 0 | 0 | tt |
+| Wrong flags, twelve pairs, every corner | 0 | 0 | tt, ss_cold, ff_hot |
+| Pulse-width INL, 0.2 to 0.6 V, at 1.6 V | 1 % | 0.135 % (worst) | ff_hot at 1.6 V; 0.043 % at ss_cold, 0.061 % at tt |
+| Threshold sigma, A above B | 10 mV (stretch 6) | 4.67 mV | ss_cold, 40 samples |
+| Threshold sigma, B above A | 10 mV (stretch 6) | 4.68 mV | ss_cold, 40 samples |
+| Instances deciding +-30 and +-90 mV | 38 of 40 | 40 of 40 | ss_cold, 40 samples |
+| Power during conversion | 45 uW | 20.5 uW | tt (18.1 uW at ss_cold, 23.1 uW at ff_hot) |
+| Ramp loading, (0.23, 0.2) beside dark against bright units (project row) | 2 mV | 0.008 mV | tt |
+| FLAG before the first strobe (project row) | 0.1 of vdd | below 1e-7 of vdd | every corner |
+| Held-node movement before its trip, light on (project row) | 3 mV | 0.19 mV (worst) | ff_hot at 1.6 V |
 | Model threshold against transistors | 4 mV | not built | |
 | Sequencer bench, slack and routing | 0 failures, 0 ns, 0 | not built | |
+
+The inl bench also prints both headroom margins of the pixel comparator. At 1.6 V the held device keeps 0.187 V of V_SD at 0.2 V input at ff_hot (0.1 V needed), and the tail source keeps 0.287 V at 0.65 V input at ss_cold, against its V_DSAT of 0.108 V (px_comp headroom bench, `doc/crossings.md`). The last comparator trips 1.87 us or more before FLAG_LATCH rises, and the ramp slope in every pair's window lies between 49.92 and 50.03 mV/us.
 
 ## Use
 
