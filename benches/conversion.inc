@@ -1,4 +1,3 @@
-* Sources of a conversion: supply, clock, reset, sequencer, references and ramp generator.
 * The sequencer leaves reset at 1.2 us, so cycle 0 of the first conversion starts at 1.5 us
 * and the second conversion at 21.5 us.
 

@@ -1,5 +1,3 @@
-"""Figures of the edge unit benches, read from the waveforms that the decks write with wrdata."""
-
 import math
 import os
 import sys

@@ -1,5 +1,3 @@
-"""Table of the flags bench: held levels, pulse width and flag of every pair, from its printed figures."""
-
 import re
 import sys
 

@@ -20,7 +20,8 @@ no part of the unit is drawn yet.
        has about 0 V of V_SD at 0.2 V input and 1.6 V.
      - serious
      - The pair's n-well is tied to VDD, so body effect lifts the tail. The NMOS load is 24/1.2 um
-       (W/L 20, weak inversion). Tying the well to the tail was simulated first and left 0.023 V.
+       (W/L 20, weak inversion). With the well tied to the tail the px_comp headroom bench (schematic,
+       ff, 85 C, 1.6 V) left 0.023 V.
      - ``inl`` at every corner with vdd 1.6 V prints ``vsd_held_0p2`` and ``vsd_tail_0p65``
        (row ``pulse_inl``); ``benches/px_comp_headroom.sp`` was run once at ff, 85 C, 1.6 V.
    * - 2
@@ -63,12 +64,14 @@ no part of the unit is drawn yet.
    * - 8
      - CI time has little margin.
      - moderate
-     - One conversion was timed before the column was written (two pixel chains, 0.8 s at tt). Each bench
-       is one transient with a 10 ns step.
+     - One conversion was timed before the column was written (px_chain bench, two pixel chains, 0.8 s at
+       tt and 1.0 s at ss_cold). Each bench is one transient with a 10 ns step; the fresh-clone CI run
+       took 8.4 minutes on 8 cores.
      - ``.ci/run`` prints the time of every configuration.
    * - R1
      - The rising tail drags the floating sense node. With the well tied to the tail, the held node
-       moved 17.6 mV at tt and 47 mV at ff_hot before its trip.
+       moved 17.6 mV at tt and 47 mV at ff_hot before its trip (px_chain bench, schematic, 8 fF on
+       the node).
      - serious
      - The well is tied to VDD (row 1), which leaves the held device's gate coupling to a fixed well.
        A 0.24 pF cap_mim_m3_2 hold capacitor on each sense node also holds the shutter's charge step

@@ -1,4 +1,3 @@
-* Column of twelve edge units sharing ramp, references and control lines.
 * The shared lines run 240 um down the column, so each unit adds its own stretch of wire load.
 
 .subckt edge_column VDD VSS VRST VREF RAMP PIX_RST SHUTTER INT_RST FLAG_LATCH

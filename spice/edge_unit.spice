@@ -1,4 +1,3 @@
-* Pixel-pair edge unit: two pixels, their comparators, XOR, integrator, edge comparator and flag latch.
 * Wire loads are estimates for a compact placement (about 0.1 fF/um of metal2 plus via and fringe).
 * They stay until the unit is drawn and extracted.
 
