@@ -42,9 +42,9 @@ The inl bench also prints both headroom margins of the pixel comparator. At 1.6 
 
 The tools are those of the machine: ngspice 45 with the d_cosim Icarus bridge, Icarus Verilog, xschem, and the SKY130 PDK under `PDK_ROOT`, with Python 3, NumPy and pytest. The project also needs `signoff`, the sign-off command installed on the machine, which judges every figure against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has all that fails on the pending list, `signoff/pending`.
 
-Set up and run the main job (netlists from the schematics, the sequencer build, then every bench at every corner):
+Set up and run the main job (the Python packages, netlists from the schematics, the sequencer build, then every bench at every corner):
 
-    make all && signoff run signoff/edge_unit.toml
+    python3 -m pip install numpy pytest && make all && signoff run signoff/edge_unit.toml
 
 The tests that CI runs, in a fresh clone:
 
