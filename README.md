@@ -32,7 +32,7 @@ Every figure below is from schematic netlists with estimated wire loads, made by
 | Power during conversion | 45 uW | 20.5 uW | tt (18.1 uW at ss_cold, 23.1 uW at ff_hot) |
 | Ramp loading, (0.23, 0.2) beside dark against bright units (project row) | 2 mV | 0.008 mV | tt |
 | FLAG before the first strobe (project row) | 0.1 of vdd | below 1e-7 of vdd | every corner |
-| Held-node movement before its trip, light on (project row) | 3 mV | 0.19 mV (worst) | ff_hot at 1.6 V |
+| Held-node movement before its trip, light on (project row) | 3 mV | 0.17 mV (worst) | ff_hot; 0.19 mV in the inl run at ff_hot and 1.6 V |
 | Model threshold against transistors | 4 mV | not built | |
 | Sequencer bench, slack and routing | 0 failures, 0 ns, 0 | not built | |
 
