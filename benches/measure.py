@@ -303,6 +303,7 @@ def mc(directory, vdd):
             ("threshold_pos_mv", 1e3 * (base - offset)), ("threshold_neg_mv", 1e3 * (base + offset)),
             ("all_correct", float(correct))]
 
+
 def ramp_load(directory, vdd):
     """The same pair's pulse width on a ramp loaded by dark units and on one loaded by bright units."""
     waves = load(os.path.join(directory, "ramp_load.dat"))
