@@ -5,6 +5,7 @@ CONFIG := signoff/edge_unit.toml
 BLOCKS := px_sense px_comp xor_pulse integrator edge_comp
 CORNERS := tt ss_cold ff_hot
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 NETLISTS := $(BLOCKS:%=spice/%.spice)
 SEQUENCER := build/rtl/edge_seq.vvp
@@ -66,9 +67,20 @@ crossings: all
 	  done; \
 	done
 
+# LAYOUT
+# Each script runs from the project root and writes its cell's .mag and GDS into build/layout.
+LAYOUTS := $(BLOCKS:%=build/layout/%.gds)
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	@test -s $@ -a -s build/layout/$*.mag || { echo "layout/$*.tcl wrote no $*.mag and $*.gds"; exit 1; }
+
 # NOT BUILT YET
 # Each of these stands in signoff/pending until its part exists.
-layout drc lvs pex model logic datasheet:
+drc lvs pex model logic datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 clean:

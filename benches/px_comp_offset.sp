@@ -22,17 +22,17 @@ xload pwm 0 0 vdd vdd load_y sky130_fd_sc_hd__inv_1
 
 * KIT MATCHING CONSTANTS
 .csparam pair_avt = {sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt}
-.csparam load_avt = {sw_mm_vth0_sky130_fd_pr__nfet_01v8}
+.csparam load_avt = {sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt}
 
 .control
 set num_threads=1
 save vdd pwm
 + @m.x1.xmp1.msky130_fd_pr__pfet_01v8_lvt[gm] @m.x1.xmp2.msky130_fd_pr__pfet_01v8_lvt[gm]
-+ @m.x1.xmn1.msky130_fd_pr__nfet_01v8[gm] @m.x1.xmn2.msky130_fd_pr__nfet_01v8[gm]
++ @m.x1.xmn1.msky130_fd_pr__nfet_01v8_lvt[gm] @m.x1.xmn2.msky130_fd_pr__nfet_01v8_lvt[gm]
 + @m.x1.xmp1.msky130_fd_pr__pfet_01v8_lvt[delvto] @m.x1.xmp2.msky130_fd_pr__pfet_01v8_lvt[delvto]
-+ @m.x1.xmn1.msky130_fd_pr__nfet_01v8[delvto] @m.x1.xmn2.msky130_fd_pr__nfet_01v8[delvto]
++ @m.x1.xmn1.msky130_fd_pr__nfet_01v8_lvt[delvto] @m.x1.xmn2.msky130_fd_pr__nfet_01v8_lvt[delvto]
 + @m.x1.xmp1.msky130_fd_pr__pfet_01v8_lvt[w] @m.x1.xmp1.msky130_fd_pr__pfet_01v8_lvt[l]
-+ @m.x1.xmn1.msky130_fd_pr__nfet_01v8[w] @m.x1.xmn1.msky130_fd_pr__nfet_01v8[l]
++ @m.x1.xmn1.msky130_fd_pr__nfet_01v8_lvt[w] @m.x1.xmn1.msky130_fd_pr__nfet_01v8_lvt[l]
 
 * TRIP POINT
 dc vramp 0.37 0.43 0.05m
@@ -45,13 +45,13 @@ print trip_offset_mv
 alter vramp dc=ramp_trip
 op
 let gm_p = 0.5 * (@m.x1.xmp1.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.x1.xmp2.msky130_fd_pr__pfet_01v8_lvt[gm])
-let gm_n = 0.5 * (@m.x1.xmn1.msky130_fd_pr__nfet_01v8[gm] + @m.x1.xmn2.msky130_fd_pr__nfet_01v8[gm])
+let gm_n = 0.5 * (@m.x1.xmn1.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.x1.xmn2.msky130_fd_pr__nfet_01v8_lvt[gm])
 let gm_ratio = gm_n / gm_p
 print gm_ratio
 
 * Sigmas from the kit's matching constants, with W and L in um.
 let pair_area = 1e12 * @m.x1.xmp1.msky130_fd_pr__pfet_01v8_lvt[w] * @m.x1.xmp1.msky130_fd_pr__pfet_01v8_lvt[l]
-let load_area = 1e12 * @m.x1.xmn1.msky130_fd_pr__nfet_01v8[w] * @m.x1.xmn1.msky130_fd_pr__nfet_01v8[l]
+let load_area = 1e12 * @m.x1.xmn1.msky130_fd_pr__nfet_01v8_lvt[w] * @m.x1.xmn1.msky130_fd_pr__nfet_01v8_lvt[l]
 let pair_sigma_mv = 1000 * pair_avt * sqrt(2 / pair_area)
 let load_sigma_mv = 1000 * load_avt * sqrt(2 / load_area) * gm_ratio
 let offset_sigma_mv = sqrt(pair_sigma_mv^2 + load_sigma_mv^2)
@@ -59,7 +59,7 @@ print pair_sigma_mv load_sigma_mv offset_sigma_mv
 
 * This draw's terms, from each device's own threshold shift
 let pair_offset_mv = -1000 * (@m.x1.xmp1.msky130_fd_pr__pfet_01v8_lvt[delvto] - @m.x1.xmp2.msky130_fd_pr__pfet_01v8_lvt[delvto])
-let load_offset_mv = 1000 * (@m.x1.xmn2.msky130_fd_pr__nfet_01v8[delvto] - @m.x1.xmn1.msky130_fd_pr__nfet_01v8[delvto]) * gm_ratio
+let load_offset_mv = 1000 * (@m.x1.xmn2.msky130_fd_pr__nfet_01v8_lvt[delvto] - @m.x1.xmn1.msky130_fd_pr__nfet_01v8_lvt[delvto]) * gm_ratio
 print pair_offset_mv load_offset_mv
 .endc
 .end

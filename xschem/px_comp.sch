@@ -64,7 +64,7 @@ C {devices/lab_pin.sym} 280 -200 0 0 {name=l22 lab=RAMP}
 C {devices/lab_pin.sym} 320 -170 0 1 {name=l23 lab=out1}
 C {devices/lab_pin.sym} 320 -200 0 1 {name=l24 lab=VDD}
 T {matches MP1, well at VDD for the 0.2 V end} 360 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN1 L=1.2 W=24 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MN1 L=1.2 W=36 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -72,8 +72,8 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l25 lab=mirror}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l26 lab=mirror}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l27 lab=VSS}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l28 lab=VSS}
-T {W/L 20 for weak inversion, 28.8 um2 for 1.2 mV} 60 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MN2 L=1.2 W=24 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {low threshold for 0.15 V on the held device at fs_hot; W/L 30, 43 um2 for 1.5 mV} 60 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 0 0 0 {name=MN2 L=1.2 W=36 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
