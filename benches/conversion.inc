@@ -60,12 +60,14 @@ cbias pin 0 1p
 * settled, 70 ns after PIX_RST falls, and its light then stops once the pixel has fallen by 0.6 V less
 * the level on the node named level, so every pixel lands on its level whatever its capacitance. A
 * level of 0.6 V or more is a dark pixel. The light is masked while the sample is taken, and is on
-* again at full strength from then on, through the ramp after the shutter has opened.
+* again at full strength from then on, through the ramp after the shutter has opened. The delay runs
+* on a copy of PIX_RST, so the model reads the line without loading it.
 .subckt photodiode pd pix_rst level iph=400n
 ssample pd sampled pix_rst_late 0 light_sample
 .model light_sample sw vt={vdd/2} vh=0.05 ron=1k roff=1e15
 csample sampled 0 1p
-rlate pix_rst pix_rst_late 100k
+bcopy pix_rst_copy 0 v = v(pix_rst)
+rlate pix_rst_copy pix_rst_late 100k
 clate pix_rst_late 0 1p
 blight pd 0 i = {iph} * (v(level) < 0.5995 ? 1 : 0) * (v(pix_rst_late) < {vdd/2} ? 1 : 0) * 0.5 * (1 + tanh((v(pd) - v(sampled) + 0.6 - v(level)) / 0.2m))
 cdiode pd 0 10f

@@ -94,9 +94,9 @@ xflag_load11 flag11 0 0 vdd_logic vdd_logic flag_out11 sky130_fd_sc_hd__buf_1
 set wr_singlescale
 set wr_vecnames
 option interp
-save ramp ramp_start flag_latch flag0 flag1 flag2 flag3 flag4 flag5 flag6 flag7 flag8 flag9 flag10 flag11 xcol.xu0.sense_a xcol.xu0.sense_b xcol.xu1.sense_a xcol.xu1.sense_b xcol.xu2.sense_a xcol.xu2.sense_b xcol.xu3.sense_a xcol.xu3.sense_b xcol.xu4.sense_a xcol.xu4.sense_b xcol.xu5.sense_a xcol.xu5.sense_b xcol.xu6.sense_a xcol.xu6.sense_b xcol.xu7.sense_a xcol.xu7.sense_b xcol.xu8.sense_a xcol.xu8.sense_b xcol.xu9.sense_a xcol.xu9.sense_b xcol.xu10.sense_a xcol.xu10.sense_b xcol.xu11.sense_a xcol.xu11.sense_b xcol.xu0.pwm_a xcol.xu0.pwm_b xcol.xu0.x xcol.xu1.pwm_a xcol.xu1.pwm_b xcol.xu1.x xcol.xu2.pwm_a xcol.xu2.pwm_b xcol.xu2.x xcol.xu3.pwm_a xcol.xu3.pwm_b xcol.xu3.x xcol.xu4.pwm_a xcol.xu4.pwm_b xcol.xu4.x xcol.xu5.pwm_a xcol.xu5.pwm_b xcol.xu5.x xcol.xu6.pwm_a xcol.xu6.pwm_b xcol.xu6.x xcol.xu7.pwm_a xcol.xu7.pwm_b xcol.xu7.x xcol.xu8.pwm_a xcol.xu8.pwm_b xcol.xu8.x xcol.xu9.pwm_a xcol.xu9.pwm_b xcol.xu9.x xcol.xu10.pwm_a xcol.xu10.pwm_b xcol.xu10.x xcol.xu11.pwm_a xcol.xu11.pwm_b xcol.xu11.x vibias0#branch
+save ramp ramp_start flag_latch pix_rst flag0 flag1 flag2 flag3 flag4 flag5 flag6 flag7 flag8 flag9 flag10 flag11 xcol.xu0.sense_a xcol.xu0.sense_b xcol.xu1.sense_a xcol.xu1.sense_b xcol.xu2.sense_a xcol.xu2.sense_b xcol.xu3.sense_a xcol.xu3.sense_b xcol.xu4.sense_a xcol.xu4.sense_b xcol.xu5.sense_a xcol.xu5.sense_b xcol.xu6.sense_a xcol.xu6.sense_b xcol.xu7.sense_a xcol.xu7.sense_b xcol.xu8.sense_a xcol.xu8.sense_b xcol.xu9.sense_a xcol.xu9.sense_b xcol.xu10.sense_a xcol.xu10.sense_b xcol.xu11.sense_a xcol.xu11.sense_b xcol.xu0.pwm_a xcol.xu0.pwm_b xcol.xu0.x xcol.xu1.pwm_a xcol.xu1.pwm_b xcol.xu1.x xcol.xu2.pwm_a xcol.xu2.pwm_b xcol.xu2.x xcol.xu3.pwm_a xcol.xu3.pwm_b xcol.xu3.x xcol.xu4.pwm_a xcol.xu4.pwm_b xcol.xu4.x xcol.xu5.pwm_a xcol.xu5.pwm_b xcol.xu5.x xcol.xu6.pwm_a xcol.xu6.pwm_b xcol.xu6.x xcol.xu7.pwm_a xcol.xu7.pwm_b xcol.xu7.x xcol.xu8.pwm_a xcol.xu8.pwm_b xcol.xu8.x xcol.xu9.pwm_a xcol.xu9.pwm_b xcol.xu9.x xcol.xu10.pwm_a xcol.xu10.pwm_b xcol.xu10.x xcol.xu11.pwm_a xcol.xu11.pwm_b xcol.xu11.x vibias0#branch
 tran 10n 41.6u
-wrdata flags.dat ramp ramp_start flag_latch flag0 flag1 flag2 flag3 flag4 flag5 flag6 flag7 flag8 flag9 flag10 flag11 xcol.xu0.sense_a xcol.xu0.sense_b xcol.xu1.sense_a xcol.xu1.sense_b xcol.xu2.sense_a xcol.xu2.sense_b xcol.xu3.sense_a xcol.xu3.sense_b xcol.xu4.sense_a xcol.xu4.sense_b xcol.xu5.sense_a xcol.xu5.sense_b xcol.xu6.sense_a xcol.xu6.sense_b xcol.xu7.sense_a xcol.xu7.sense_b xcol.xu8.sense_a xcol.xu8.sense_b xcol.xu9.sense_a xcol.xu9.sense_b xcol.xu10.sense_a xcol.xu10.sense_b xcol.xu11.sense_a xcol.xu11.sense_b xcol.xu0.pwm_a xcol.xu0.pwm_b xcol.xu0.x xcol.xu1.pwm_a xcol.xu1.pwm_b xcol.xu1.x xcol.xu2.pwm_a xcol.xu2.pwm_b xcol.xu2.x xcol.xu3.pwm_a xcol.xu3.pwm_b xcol.xu3.x xcol.xu4.pwm_a xcol.xu4.pwm_b xcol.xu4.x xcol.xu5.pwm_a xcol.xu5.pwm_b xcol.xu5.x xcol.xu6.pwm_a xcol.xu6.pwm_b xcol.xu6.x xcol.xu7.pwm_a xcol.xu7.pwm_b xcol.xu7.x xcol.xu8.pwm_a xcol.xu8.pwm_b xcol.xu8.x xcol.xu9.pwm_a xcol.xu9.pwm_b xcol.xu9.x xcol.xu10.pwm_a xcol.xu10.pwm_b xcol.xu10.x xcol.xu11.pwm_a xcol.xu11.pwm_b xcol.xu11.x
+wrdata flags.dat ramp ramp_start flag_latch pix_rst flag0 flag1 flag2 flag3 flag4 flag5 flag6 flag7 flag8 flag9 flag10 flag11 xcol.xu0.sense_a xcol.xu0.sense_b xcol.xu1.sense_a xcol.xu1.sense_b xcol.xu2.sense_a xcol.xu2.sense_b xcol.xu3.sense_a xcol.xu3.sense_b xcol.xu4.sense_a xcol.xu4.sense_b xcol.xu5.sense_a xcol.xu5.sense_b xcol.xu6.sense_a xcol.xu6.sense_b xcol.xu7.sense_a xcol.xu7.sense_b xcol.xu8.sense_a xcol.xu8.sense_b xcol.xu9.sense_a xcol.xu9.sense_b xcol.xu10.sense_a xcol.xu10.sense_b xcol.xu11.sense_a xcol.xu11.sense_b xcol.xu0.pwm_a xcol.xu0.pwm_b xcol.xu0.x xcol.xu1.pwm_a xcol.xu1.pwm_b xcol.xu1.x xcol.xu2.pwm_a xcol.xu2.pwm_b xcol.xu2.x xcol.xu3.pwm_a xcol.xu3.pwm_b xcol.xu3.x xcol.xu4.pwm_a xcol.xu4.pwm_b xcol.xu4.x xcol.xu5.pwm_a xcol.xu5.pwm_b xcol.xu5.x xcol.xu6.pwm_a xcol.xu6.pwm_b xcol.xu6.x xcol.xu7.pwm_a xcol.xu7.pwm_b xcol.xu7.x xcol.xu8.pwm_a xcol.xu8.pwm_b xcol.xu8.x xcol.xu9.pwm_a xcol.xu9.pwm_b xcol.xu9.x xcol.xu10.pwm_a xcol.xu10.pwm_b xcol.xu10.x xcol.xu11.pwm_a xcol.xu11.pwm_b xcol.xu11.x
 meas tran ibias_mean avg vibias0#branch from=21.5u to=41.5u
 let ibias_ua = ibias_mean * 1e6
 print ibias_ua
@@ -104,5 +104,6 @@ compose level_a values 0.2 0.4 0.6 0.23 0.57 0.29 0.6 0.2 0.51 0.4 0.4 0.6
 compose level_b values 0.2 0.4 0.6 0.2 0.6 0.2 0.51 0.29 0.6 0.2 0.6 0.4
 echo level_a $&level_a > targets.dat
 echo level_b $&level_b >> targets.dat
+echo conversions 2 >> targets.dat
 .endc
 .end

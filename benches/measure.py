@@ -156,12 +156,28 @@ def pair_figures(waves, vdd, unit, target_a, target_b, start, latch_rise, latch_
     return figures, trips
 
 
+def pix_rst_edge(waves, vdd, ramp_start):
+    """PIX_RST before a ramp start: its level 20 ns and 200 ns after it crosses half the supply.
+
+    The first conversion after reset has no PIX_RST edge, since reset holds PIX_RST high.
+    """
+    time = vector(waves, "time")
+    pix_rst = vector(waves, "pix_rst")
+    rise = first_crossing(time, pix_rst, vdd / 2, +1, ramp_start - 7e-6, ramp_start)
+    if rise is None:
+        raise MeasureError("PIX_RST does not rise in the 7 us before the last ramp start")
+    return [("pix_rst_20ns_v", value_at(time, pix_rst, rise + 20e-9)),
+            ("pix_rst_200ns_v", value_at(time, pix_rst, rise + 200e-9))]
+
+
 def flags(directory, vdd):
     waves = load(os.path.join(directory, "flags.dat"))
     targets = load_targets(os.path.join(directory, "targets.dat"))
     printed = []
     wrong = 0
-    for number, (start, latch_rise, latch_fall) in enumerate(conversions(waves, vdd), start=1):
+    found = ran_conversions(waves, vdd, os.path.join(directory, "targets.dat"))
+    printed += pix_rst_edge(waves, vdd, found[-1][0])
+    for number, (start, latch_rise, latch_fall) in enumerate(found, start=1):
         last_trip = -math.inf
         for unit, (target_a, target_b) in enumerate(targets):
             figures, trips = pair_figures(waves, vdd, unit, target_a, target_b, start, latch_rise, latch_fall)
@@ -179,25 +195,42 @@ def flags(directory, vdd):
     return printed
 
 
-def load_targets(path):
-    """Pixel levels of each pair, as the deck echoed them: a line 'level_a v0 v1 ...' and one for level_b."""
+def read_levels(path):
+    """Named rows of numbers, as a deck echoed them: one line 'name v0 v1 ...' each."""
     if not os.path.exists(path):
         raise MeasureError(f"{path}: no such file")
-    levels = {}
+    rows = {}
     with open(path) as handle:
         for line in handle:
             fields = line.split()
             if not fields:
                 continue
             try:
-                levels[fields[0]] = [float(field) for field in fields[1:]]
+                rows[fields[0]] = [float(field) for field in fields[1:]]
             except ValueError:
-                raise MeasureError(f"{path}: a level of {fields[0]} is not a number") from None
-    if set(levels) != {"level_a", "level_b"} or len(levels["level_a"]) != len(levels["level_b"]):
+                raise MeasureError(f"{path}: a value of {fields[0]} is not a number") from None
+    return rows
+
+
+def load_targets(path):
+    """Pixel levels of each pair, from the lines level_a and level_b of the deck's targets file."""
+    levels = read_levels(path)
+    if "level_a" not in levels or "level_b" not in levels or len(levels["level_a"]) != len(levels["level_b"]):
         raise MeasureError(f"{path}: expected one line each of level_a and level_b, of equal length")
     if not levels["level_a"]:
         raise MeasureError(f"{path}: no pairs")
     return list(zip(levels["level_a"], levels["level_b"]))
+
+
+def ran_conversions(waves, vdd, path):
+    """Every whole conversion of the record, which must be as many as the deck's line 'conversions N'."""
+    count = read_levels(path).get("conversions")
+    if not count or len(count) != 1 or count[0] != int(count[0]) or count[0] < 1:
+        raise MeasureError(f"{path}: no line 'conversions N' with a whole number N")
+    found = conversions(waves, vdd)
+    if len(found) != int(count[0]):
+        raise MeasureError(f"{len(found)} whole conversions in the record, the deck ran {int(count[0])}")
+    return found
 
 
 def single_conversion(waves, vdd):
@@ -223,7 +256,7 @@ def inl(directory, vdd):
     waves = load(os.path.join(directory, "inl.dat"))
     time = vector(waves, "time")
     ramp = vector(waves, "ramp")
-    start, latch_rise, _ = single_conversion(waves, vdd)
+    (start, latch_rise, _), = ran_conversions(waves, vdd, os.path.join(directory, "targets.dat"))
     printed = []
     levels, widths, moves = [], [], []
     for unit, side in INL_CHAINS:
@@ -259,7 +292,7 @@ def inl(directory, vdd):
 def mc(directory, vdd):
     targets = load_targets(os.path.join(directory, "targets.dat"))
     waves = load(os.path.join(directory, "decisions.dat"))
-    found = conversions(waves, vdd)
+    found = ran_conversions(waves, vdd, os.path.join(directory, "targets.dat"))
     if len(found) != len(targets) or len(found) < 2:
         raise MeasureError(f"{len(found)} conversions in decisions.dat, {len(targets)} levels in targets.dat")
     time = vector(waves, "time")

@@ -22,14 +22,18 @@ def write(path, columns):
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
 
-def write_targets(path, pairs):
+def write_targets(path, pairs, conversions):
     with open(path, "w") as handle:
         handle.write("level_a " + " ".join(str(a) for a, _ in pairs) + "\n")
         handle.write("level_b " + " ".join(str(b) for _, b in pairs) + "\n")
+        handle.write(f"conversions {conversions}\n")
 
 
 def window(time, start, stop):
     return np.where((time >= start) & (time < stop), VDD, 0.0)
+
+
+PIX_RST_TAU = 50e-9
 
 
 def conversion_grid(count):
@@ -49,6 +53,16 @@ def conversion_grid(count):
     return time, ramp, ramp_start, latch, starts
 
 
+def pix_rst_line(time, count):
+    """High through reset, then rising with PIX_RST_TAU at the start of every later conversion."""
+    line = window(time, 0, 3.5e-6)
+    for number in range(1, count):
+        begin = 1.5e-6 + 20e-6 * number
+        rising = (time >= begin) & (time < begin + 2e-6)
+        line[rising] = VDD * (1 - np.exp(-(time[rising] - begin) / PIX_RST_TAU))
+    return line
+
+
 def comparator(time, starts, level, offset=0.0):
     pwm = np.zeros_like(time)
     for start in starts:
@@ -58,7 +72,8 @@ def comparator(time, starts, level, offset=0.0):
 
 def flags_record(directory, pairs, flags_seen):
     time, ramp, ramp_start, latch, starts = conversion_grid(2)
-    columns = {"time": time, "ramp": ramp, "ramp_start": ramp_start, "flag_latch": latch}
+    columns = {"time": time, "ramp": ramp, "ramp_start": ramp_start, "flag_latch": latch,
+               "pix_rst": pix_rst_line(time, 2)}
     for unit, ((level_a, level_b), seen) in enumerate(zip(pairs, flags_seen)):
         pwm_a = comparator(time, starts, level_a)
         pwm_b = comparator(time, starts, level_b)
@@ -70,7 +85,7 @@ def flags_record(directory, pairs, flags_seen):
         columns[prefix + "pwm_b"] = pwm_b
         columns[prefix + "x"] = np.where((pwm_a > VDD / 2) != (pwm_b > VDD / 2), VDD, 0.0)
     write(os.path.join(directory, "flags.dat"), columns)
-    write_targets(os.path.join(directory, "targets.dat"), pairs)
+    write_targets(os.path.join(directory, "targets.dat"), pairs, 2)
 
 
 def figures(printed):
@@ -129,6 +144,31 @@ def test_flags_counts_wrong_flags(tmp_path):
     assert figures(measure.flags(str(tmp_path), VDD))["wrong_flags"] == 4
 
 
+def test_flags_prints_the_pix_rst_edge(tmp_path):
+    flags_record(tmp_path, PAIRS, [True, False, True])
+    result = figures(measure.flags(str(tmp_path), VDD))
+    half = PIX_RST_TAU * np.log(2)
+    assert result["pix_rst_20ns_v"] == pytest.approx(VDD * (1 - np.exp(-(half + 20e-9) / PIX_RST_TAU)), abs=0.02)
+    assert result["pix_rst_200ns_v"] == pytest.approx(VDD, abs=0.02)
+
+
+def test_flags_fails_on_a_record_cut_short(tmp_path):
+    flags_record(tmp_path, PAIRS, [True, False, True])
+    path = tmp_path / "flags.dat"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:int(30e-6 / STEP)]) + "\n")
+    with pytest.raises(measure.MeasureError, match="the deck ran 2"):
+        measure.flags(str(tmp_path), VDD)
+
+
+def test_flags_fails_without_the_conversion_count(tmp_path):
+    flags_record(tmp_path, PAIRS, [True, False, True])
+    path = tmp_path / "targets.dat"
+    path.write_text("\n".join(path.read_text().splitlines()[:2]) + "\n")
+    with pytest.raises(measure.MeasureError, match="conversions N"):
+        measure.flags(str(tmp_path), VDD)
+
+
 @pytest.mark.parametrize("pairs", [[(0.6, 0.4), (0.3, 0.3)], [(0.3, 0.3), (0.4, 0.6)]])
 def test_latch_margin_takes_the_latest_trip(tmp_path, pairs):
     flags_record(tmp_path, pairs, [True, False])
@@ -162,15 +202,15 @@ def test_main_exits_nonzero_without_a_record(tmp_path, monkeypatch, capsys):
 # MISMATCH SAMPLE
 
 def decisions_record(path, levels, offset_a, offset_b, gain, edge_offset):
-    """Four decisions and a fifth +90 mV conversion in which VREF sweeps from 0.3 to 0.9 V and back."""
-    levels = levels + [(0.49, 0.40)]
+    """Four decisions and a fifth +60 mV conversion in which VREF sweeps from 0.2 to 0.6 V and back."""
+    levels = levels + [(0.46, 0.40)]
     time, ramp, ramp_start, latch, starts = conversion_grid(len(levels))
     columns = {name: np.zeros_like(time) for name in
                ("flag", "xunit.sense_a", "xunit.sense_b", "xunit.pwm_a", "xunit.pwm_b", "xunit.x",
                 "xunit.vint", "xunit.dec")}
     vref = np.full_like(time, 0.4)
     sweep = (time >= starts[-1] + 7.5e-6) & (time < starts[-1] + 11.9e-6)
-    vref[sweep] = 0.9 - np.abs(0.6 / 2.2e-6 * (time[sweep] - starts[-1] - 9.7e-6))
+    vref[sweep] = 0.6 - np.abs(0.4 / 2.2e-6 * (time[sweep] - starts[-1] - 9.7e-6))
     for start, (level_a, level_b) in zip(starts, levels):
         span = (time >= start - 6e-6) & (time < start + 14e-6)
         pwm_a = comparator(time, [start], level_a, offset_a)
@@ -197,7 +237,7 @@ LEVELS = [(0.43, 0.40), (0.40, 0.43), (0.49, 0.40), (0.40, 0.49)]
 @pytest.mark.parametrize("offset_a, offset_b", [(0.008, 0.003), (0.003, 0.008)])
 def test_mc_composes_the_threshold(tmp_path, offset_a, offset_b):
     levels = decisions_record(tmp_path / "decisions.dat", LEVELS, offset_a, offset_b, 0.5e-6 / 1.5e-12, 0.02)
-    write_targets(tmp_path / "targets.dat", levels)
+    write_targets(tmp_path / "targets.dat", levels, len(levels))
     result = figures(measure.mc(str(tmp_path), VDD))
     difference = 1e3 * (offset_a - offset_b)
     assert result["edge_offset_mv"] == pytest.approx(20, abs=1)
@@ -210,7 +250,7 @@ def test_mc_composes_the_threshold(tmp_path, offset_a, offset_b):
 def test_mc_counts_a_wrong_decision(tmp_path):
     gain = 0.35 / 1.8e-6
     levels = decisions_record(tmp_path / "decisions.dat", LEVELS, 0.0, 0.0, gain, 0.0)
-    write_targets(tmp_path / "targets.dat", levels)
+    write_targets(tmp_path / "targets.dat", levels, len(levels))
     result = figures(measure.mc(str(tmp_path), VDD))
     assert result["threshold_pos_mv"] == pytest.approx(50e3 * 0.4 / gain * 1e3, abs=0.5)
     assert result["all_correct"] == 0
@@ -218,7 +258,7 @@ def test_mc_counts_a_wrong_decision(tmp_path):
 
 def test_mc_fails_when_levels_and_conversions_disagree(tmp_path):
     levels = decisions_record(tmp_path / "decisions.dat", LEVELS[:3], 0.0, 0.0, 0.5e-6 / 1.5e-12, 0.0)
-    write_targets(tmp_path / "targets.dat", levels + [(0.4, 0.4)])
+    write_targets(tmp_path / "targets.dat", levels + [(0.4, 0.4)], len(levels) + 1)
     with pytest.raises(measure.MeasureError):
         measure.mc(str(tmp_path), VDD)
 

@@ -82,7 +82,7 @@ C {devices/lab_pin.sym} 280 0 0 0 {name=l30 lab=mirror}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l32 lab=VSS}
 T {matches MN1} 360 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -400 0 0 {name=MS1 L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 700 -400 0 0 {name=MS1 L=1 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -90,8 +90,8 @@ C {devices/lab_pin.sym} 720 -430 0 1 {name=l33 lab=VDD}
 C {devices/lab_pin.sym} 680 -400 0 0 {name=l34 lab=VBP}
 C {devices/lab_pin.sym} 720 -370 0 1 {name=l35 lab=out2}
 C {devices/lab_pin.sym} 720 -400 0 1 {name=l36 lab=VDD}
-T {unit source, 0.5 uA from VBP} 760 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -400 0 0 {name=MS2 L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {about 0.9 uA from VBP; 1 um2 of gate, so its trip into triode barely kicks VBP} 760 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -400 0 0 {name=MS2 L=1 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -99,26 +99,8 @@ C {devices/lab_pin.sym} 920 -430 0 1 {name=l37 lab=VDD}
 C {devices/lab_pin.sym} 880 -400 0 0 {name=l38 lab=VBP}
 C {devices/lab_pin.sym} 920 -370 0 1 {name=l39 lab=out2}
 C {devices/lab_pin.sym} 920 -400 0 1 {name=l40 lab=VDD}
-T {unit source, 0.5 uA from VBP} 960 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -400 0 0 {name=MS3 L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1120 -430 0 1 {name=l41 lab=VDD}
-C {devices/lab_pin.sym} 1080 -400 0 0 {name=l42 lab=VBP}
-C {devices/lab_pin.sym} 1120 -370 0 1 {name=l43 lab=out2}
-C {devices/lab_pin.sym} 1120 -400 0 1 {name=l44 lab=VDD}
-T {unit source, 0.5 uA from VBP} 1160 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -400 0 0 {name=MS4 L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1320 -430 0 1 {name=l45 lab=VDD}
-C {devices/lab_pin.sym} 1280 -400 0 0 {name=l46 lab=VBP}
-C {devices/lab_pin.sym} 1320 -370 0 1 {name=l47 lab=out2}
-C {devices/lab_pin.sym} 1320 -400 0 1 {name=l48 lab=VDD}
-T {unit source, 0.5 uA from VBP} 1360 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=MN3 L=0.3 W=24 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {about 0.9 uA from VBP; 1 um2 of gate, so its trip into triode barely kicks VBP} 960 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 0 0 0 {name=MN3 L=0.3 W=24 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -126,7 +108,7 @@ C {devices/lab_pin.sym} 720 -30 0 1 {name=l49 lab=out2}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l50 lab=out1}
 C {devices/lab_pin.sym} 720 30 0 1 {name=l51 lab=VSS}
 C {devices/lab_pin.sym} 720 0 0 1 {name=l52 lab=VSS}
-T {W/L 80 matches the mirror density at 2 uA} 760 -20 0 0 0.2 0.2 {}
+T {low threshold like the mirror, so out1 trips near balance; W/L 80} 760 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -200 0 0 {name=MP4 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
