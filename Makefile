@@ -3,18 +3,19 @@
 SHELL := /bin/bash
 CONFIG := signoff/edge_unit.toml
 BLOCKS := px_sense px_comp xor_pulse integrator edge_comp
-CORNERS := tt ss_cold ff_hot
+CORNERS := tt ss_cold ff_hot fs_hot
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 
 NETLISTS := $(BLOCKS:%=spice/%.spice)
 SEQUENCER := build/rtl/edge_seq.vvp
 
 BLOCK_CONFIG := benches/blocks.toml
-BLOCK_BENCHES := px_chain px_comp_headroom px_comp_delay px_comp_offset xor_skew int_gain ecomp_dc
-CROSSINGS := tt ss_cold ff_hot ff_hot_low ss_cold_caplow ff_hot_caphigh
+BLOCK_BENCHES := px_chain px_comp_headroom px_comp_delay px_comp_offset xor_skew int_gain int_current ecomp_dc
+CROSSINGS := tt ss_cold ff_hot fs_hot ff_hot_low ss_cold_caplow ff_hot_caphigh fs_cold sf_hot sf_cold
 
-.PHONY: all netlists rtl test signoff sim-typ corners mc crossings layout drc lvs pex model logic datasheet clean
+.PHONY: all netlists rtl test signoff sim-typ corners mc crossings layout layout-png drc lvs pex model logic datasheet clean
 
 all: netlists rtl
 
@@ -69,18 +70,40 @@ crossings: all
 
 # LAYOUT
 # Each script runs from the project root and writes its cell's .mag and GDS into build/layout.
-LAYOUTS := $(BLOCKS:%=build/layout/%.gds)
+# The unit's script places the blocks' cells, so they are drawn first.
+BLOCK_CONFIG_DRAWN := signoff/edge_blocks.toml
+UNIT_CONFIG_DRAWN := signoff/edge_unit_drawn.toml
+LAYOUTS := $(BLOCKS:%=build/layout/%.gds) build/layout/edge_unit.gds
 
 layout: $(LAYOUTS)
+
+build/layout/edge_unit.gds: $(BLOCKS:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	@test -s $@ -a -s build/layout/$*.mag || { echo "layout/$*.tcl wrote no $*.mag and $*.gds"; exit 1; }
 
+# DRAWN CHECKS
+drc: layout
+	signoff run $(BLOCK_CONFIG_DRAWN) --only drc
+	signoff run $(UNIT_CONFIG_DRAWN) --only drc
+
+lvs: layout
+	signoff run $(BLOCK_CONFIG_DRAWN) --only lvs
+	signoff run $(UNIT_CONFIG_DRAWN) --only lvs
+
+# The unit's flat extraction, then one conversion of it.
+pex: layout all
+	signoff extract $(UNIT_CONFIG_DRAWN) edge_unit
+	signoff sim $(UNIT_CONFIG_DRAWN) bias_kick --corner tt
+
+layout-png: build/layout/edge_unit.gds
+	$(PYTHON_EXE) layout/render_png.py $< doc/edge_unit_layout.png
+
 # NOT BUILT YET
 # Each of these stands in signoff/pending until its part exists.
-drc lvs pex model logic datasheet:
+model logic datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 clean:

@@ -23,7 +23,7 @@ xload pwm 0 0 vdd vdd load_y sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-save vdd vbp x1.tail x1.mirror x1.out1 @m.x1.xmt1.msky130_fd_pr__pfet_01v8[vdsat] @m.x1.xmt1.msky130_fd_pr__pfet_01v8[id]
+save vdd vbp x1.tail x1.mirror x1.out1
 op
 let vsd_held_0p2 = v(x1.tail) - v(x1.mirror)
 let tail_v_0p2 = v(x1.tail)
@@ -35,8 +35,6 @@ alter vramp dc=0.65
 op
 let vsd_tail_0p65 = v(vdd) - v(x1.tail)
 let vsd_held_0p65 = v(x1.tail) - v(x1.mirror)
-let vdsat_tail_0p65 = abs(@m.x1.xmt1.msky130_fd_pr__pfet_01v8[vdsat])
-let tail_ua_0p65 = 4e6 * abs(@m.x1.xmt1.msky130_fd_pr__pfet_01v8[id])
-print vsd_tail_0p65 vdsat_tail_0p65 tail_ua_0p65 vsd_held_0p65
+print vsd_tail_0p65 vsd_held_0p65
 .endc
 .end

@@ -33,6 +33,7 @@ save vdd pwm
 + @m.x1.xmn1.msky130_fd_pr__nfet_01v8_lvt[delvto] @m.x1.xmn2.msky130_fd_pr__nfet_01v8_lvt[delvto]
 + @m.x1.xmp1.msky130_fd_pr__pfet_01v8_lvt[w] @m.x1.xmp1.msky130_fd_pr__pfet_01v8_lvt[l]
 + @m.x1.xmn1.msky130_fd_pr__nfet_01v8_lvt[w] @m.x1.xmn1.msky130_fd_pr__nfet_01v8_lvt[l]
++ @m.x1.xmt1.msky130_fd_pr__pfet_01v8[vdsat] @m.x1.xmt1.msky130_fd_pr__pfet_01v8[id]
 
 * TRIP POINT
 dc vramp 0.37 0.43 0.05m
@@ -61,5 +62,13 @@ print pair_sigma_mv load_sigma_mv offset_sigma_mv
 let pair_offset_mv = -1000 * (@m.x1.xmp1.msky130_fd_pr__pfet_01v8_lvt[delvto] - @m.x1.xmp2.msky130_fd_pr__pfet_01v8_lvt[delvto])
 let load_offset_mv = 1000 * (@m.x1.xmn2.msky130_fd_pr__nfet_01v8_lvt[delvto] - @m.x1.xmn1.msky130_fd_pr__nfet_01v8_lvt[delvto]) * gm_ratio
 print pair_offset_mv load_offset_mv
+
+* TAIL SATURATION AT THE TOP OF THE RANGE
+alter vsense dc=0.65
+alter vramp dc=0.65
+op
+let vdsat_tail_0p65 = abs(@m.x1.xmt1.msky130_fd_pr__pfet_01v8[vdsat])
+let tail_ua_0p65 = 4e6 * abs(@m.x1.xmt1.msky130_fd_pr__pfet_01v8[id])
+print vdsat_tail_0p65 tail_ua_0p65
 .endc
 .end

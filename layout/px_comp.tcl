@@ -1,0 +1,216 @@
+snap internal
+cd build/layout
+# Start from an empty top cell, since load would otherwise read the last run's px_comp.mag.
+file delete -force px_comp.mag
+load px_comp -quiet
+
+# DEVICES
+# Generated while units are internal; the kit's procedures draw at the wrong scale otherwise.
+set pair [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt w 13 l 1 nf 4 guard 0 topc 1 botc 0]
+set dummy [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt w 13 l 1 nf 1 guard 0 topc 1 botc 0]
+set source [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 4 l 4 nf 4 m 2 guard 1 viagl 100 viagr 100 viagb 90]
+set load [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt w 9 l 1.2 nf 8 guard 1 topc 1 botc 0 viagl 100 viagr 100]
+set stage [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 6 l 0.3 nf 4 guard 1 topc 1 botc 0 viagl 100 viagr 100]
+set invp [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 0.84 l 0.15 nf 1 guard 1 topc 0 viagl 100 viagr 100]
+set invn [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 0.42 l 0.15 nf 1 guard 1 botc 0 viagl 100 viagr 100]
+
+load px_comp
+units microns
+
+proc rect {layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# The kit's via procedure sizes the box in internal units, so it runs with units internal.
+proc via1 {x y} {
+    box values [expr {$x - 0.135}] [expr {$y - 0.135}] [expr {$x + 0.135}] [expr {$y + 0.135}]
+    units internal
+    sky130::via1_draw
+    units microns
+}
+
+# PLACEMENT
+# Cell origins (um): input pair, mirror load, bias sources, second stage, inverter.
+set px 7.0;  set py 21.5
+set mx 7.0;  set my 7.3
+set tx 22.0; set ty 21.0
+set nx 16.0; set ny 7.0
+set ix 29.0; set ipy 13.8; set iny 10.5
+set right 33.4
+set top 32.7
+
+getcell $pair child 0 0 parent ${px}um ${py}um
+getcell $dummy child 0 0 parent [expr {$px - 3.8}]um ${py}um
+getcell $dummy child 0 0 parent [expr {$px + 3.8}]um ${py}um
+getcell $load child 0 0 parent ${mx}um ${my}um
+getcell $source child 0 0 parent ${tx}um ${ty}um
+getcell $stage child 0 0 parent ${nx}um ${ny}um
+getcell $invp child 0 0 parent ${ix}um ${ipy}um
+getcell $invn child 0 0 parent ${ix}um ${iny}um
+
+# INPUT PAIR WELL AND RING
+# The pair and its dummies share one n-well, merged with the bias source well on the right.
+rect nwell [expr {$px - 5.5}] [expr {$py - 7.7}] [expr {$tx - 9.0}] [expr {$py + 7.7}]
+rect nwell [expr {$ix - 1.055}] $ipy [expr {$ix + 1.055}] [expr {$ty - 5.5}]
+box values $px $py $px $py
+units internal
+sky130::guard_ring 10.2 14.6 [dict merge $sky130::ruleset \
+    {plus_diff_type nsd plus_contact_type nsc sub_type nwell guard_sub_type nwell \
+     viagl 100 viagr 100 full_metal 1}]
+units microns
+
+# DUMMY TIES
+# Dummy gate, source and drain all go to the well ring, so LVS drops them.
+rect metal1 [expr {$px - 5.25}] [expr {$py + 6.0}] [expr {$px - 3.04}] [expr {$py + 6.755}]
+rect metal1 [expr {$px + 3.04}] [expr {$py + 6.0}] [expr {$px + 5.25}] [expr {$py + 6.755}]
+
+# PAIR GATES
+# Fingers run A B B A (SENSE, RAMP, RAMP, SENSE); RAMP is tapped at the centre between its fingers.
+set ramp_y [expr {$py + 7.9}]
+set sense_y [expr {$py + 8.9}]
+rect metal1 [expr {$px - 1.125}] [expr {$py + 6.525}] [expr {$px + 1.125}] [expr {$py + 6.755}]
+rect metal1 [expr {$px - 0.15}] [expr {$py + 6.525}] [expr {$px + 0.15}] [expr {$ramp_y + 0.18}]
+via1 $px $ramp_y
+rect metal2 0 [expr {$ramp_y - 0.15}] [expr {$px + 0.18}] [expr {$ramp_y + 0.15}]
+foreach side {-1 1} {
+    set gx [expr {$px + $side * 1.935}]
+    rect metal1 [expr {$gx - 0.165}] [expr {$py + 6.525}] [expr {$gx + 0.165}] [expr {$sense_y + 0.18}]
+    via1 $gx $sense_y
+}
+rect metal2 0 [expr {$sense_y - 0.15}] [expr {$px + 2.1}] [expr {$sense_y + 0.15}]
+
+# SENSE SHIELD
+# A VDD line between the two input runs keeps the ramp edge off the held SENSE node.
+set shield_y [expr {($ramp_y + $sense_y) / 2.0}]
+rect metal2 1.0 [expr {$shield_y - 0.15}] [expr {$px + 0.6}] [expr {$shield_y + 0.15}]
+
+# PAIR DRAINS AND TAIL
+# Columns left to right: mirror, tail, out1, tail, mirror.
+set tail_y [expr {$py + 3.0}]
+set held_y [expr {$py - 3.0}]
+foreach column {-2.58 2.58} { via1 [expr {$px + $column}] $held_y }
+rect metal2 [expr {$px - 2.78}] [expr {$held_y - 0.15}] [expr {$px + 2.78}] [expr {$held_y + 0.15}]
+foreach column {-1.29 1.29} { via1 [expr {$px + $column}] $tail_y }
+foreach column {-4.29 4.29} { via1 [expr {$tx + $column}] $tail_y }
+rect metal2 [expr {$px - 1.49}] [expr {$tail_y - 0.15}] [expr {$tx + 4.49}] [expr {$tail_y + 0.15}]
+
+# PAIR TO LOAD
+# The mirror node lands on the load's gate bar; out1 drops to the load's out1 strap on metal2.
+rect metal1 [expr {$px - 2.695}] [expr {$my + 4.5}] [expr {$px - 2.465}] [expr {$py - 6.6}]
+rect metal1 [expr {$px - 0.115}] [expr {$py - 8.55}] [expr {$px + 0.115}] [expr {$py - 6.6}]
+via1 $px [expr {$py - 8.4}]
+set out1_y [expr {$my + 3.0}]
+rect metal2 [expr {$px - 0.2}] [expr {$out1_y - 0.15}] [expr {$px + 0.2}] [expr {$py - 8.4}]
+
+# MIRROR LOAD
+# Drain columns run A B A B A with sources between (ABBAABBA fingers); A is the diode side.
+rect metal1 [expr {$mx - 5.795}] [expr {$my + 4.505}] [expr {$mx + 5.795}] [expr {$my + 4.735}]
+rect metal1 [expr {$mx - 6.075}] [expr {$my + 4.3}] [expr {$mx - 5.795}] [expr {$my + 4.735}]
+foreach column {-5.96 0 5.96} { via1 [expr {$mx + $column}] $my }
+rect metal2 [expr {$mx - 6.16}] [expr {$my - 0.15}] [expr {$mx + 6.16}] [expr {$my + 0.15}]
+foreach column {-2.98 2.98} { via1 [expr {$mx + $column}] $out1_y }
+rect metal2 [expr {$mx - 3.18}] [expr {$out1_y - 0.15}] [expr {$nx + 0.18}] [expr {$out1_y + 0.15}]
+set vss_y [expr {$my - 3.0}]
+foreach column {-6.53 -4.47 -1.49 1.49 4.47 6.53} { via1 [expr {$mx + $column}] $vss_y }
+rect metal2 [expr {$mx - 6.66}] [expr {$vss_y - 0.15}] [expr {$mx + 6.66}] [expr {$vss_y + 0.15}]
+
+# SECOND STAGE
+rect metal1 [expr {$nx - 1.03}] [expr {$ny + 3.005}] [expr {$nx + 1.03}] [expr {$ny + 3.5}]
+via1 $nx $out1_y
+set out2_low [expr {$ny + 1.5}]
+foreach column {-0.59 0.59} { via1 [expr {$nx + $column}] $out2_low }
+set stage_vss [expr {$ny - 1.5}]
+foreach column {-1.75 -1.18 0 1.18 1.75} { via1 [expr {$nx + $column}] $stage_vss }
+rect metal2 [expr {$nx - 1.88}] [expr {$stage_vss - 0.15}] [expr {$nx + 1.88}] [expr {$stage_vss + 0.15}]
+
+# BIAS SOURCES
+# Bottom row drains feed out2, top row drains feed the tail; every gate sits on one bar at the middle.
+rect metal1 [expr {$tx - 8.415}] [expr {$ty - 0.385}] [expr {$tx + 8.415}] [expr {$ty + 0.385}]
+via1 [expr {$tx + 8.0}] $ty
+rect metal2 [expr {$tx + 7.85}] [expr {$ty - 0.3}] $right [expr {$ty + 0.3}]
+foreach row {-1.5 1.5} {
+    foreach column {-9.15 -8.58 0 8.58 9.15} { via1 [expr {$tx + $column}] [expr {$ty + $row}] }
+    rect metal2 [expr {$tx - 9.28}] [expr {$ty + $row - 0.15}] [expr {$tx + 9.28}] [expr {$ty + $row + 0.15}]
+}
+set out2_high [expr {$ty - 3.5}]
+foreach column {-4.29 4.29} { via1 [expr {$tx + $column}] $out2_high }
+set out2_x 32.3
+rect metal2 [expr {$tx - 4.49}] [expr {$out2_high - 0.15}] [expr {$out2_x + 0.15}] [expr {$out2_high + 0.15}]
+
+# OUT2 RUN
+rect metal1 [expr {$out2_x - 0.15}] [expr {$out2_low - 0.15}] [expr {$out2_x + 0.15}] [expr {$out2_high + 0.15}]
+via1 $out2_x $out2_high
+via1 $out2_x $out2_low
+rect metal2 [expr {$nx - 0.79}] [expr {$out2_low - 0.15}] [expr {$out2_x + 0.15}] [expr {$out2_low + 0.15}]
+
+# OUTPUT INVERTER
+# Single-sided gate contacts shift each device off its origin (pfet up 0.18, nfet down 0.155).
+set gate_y [expr {($ipy + $iny) / 2.0}]
+rect metal1 [expr {$ix - 0.145}] [expr {$iny + 0.215}] [expr {$ix + 0.145}] [expr {$ipy - 0.445}]
+via1 $ix $gate_y
+via1 $out2_x $gate_y
+rect metal2 [expr {$ix - 0.13}] [expr {$gate_y - 0.15}] [expr {$out2_x + 0.15}] [expr {$gate_y + 0.15}]
+rect metal1 [expr {$ix - 0.905}] [expr {$ipy - 0.24}] [expr {$ix - 0.105}] [expr {$ipy + 0.6}]
+rect metal1 [expr {$ix - 0.905}] [expr {$iny - 0.365}] [expr {$ix - 0.105}] [expr {$iny + 0.055}]
+set pwm_x1 32.8
+foreach y [list [expr {$ipy + 0.18}] [expr {$iny - 0.155}]] {
+    via1 [expr {$ix + 0.23}] $y
+    rect metal2 [expr {$ix + 0.1}] [expr {$y - 0.15}] $right [expr {$y + 0.15}]
+}
+rect metal2 $pwm_x1 [expr {$iny - 0.305}] $right [expr {$ipy + 0.33}]
+
+# SUPPLY RAILS
+# Ring sides carry the supplies up to the VDD rail and down to the VSS rail.
+set vdd_y1 [expr {$top - 1.4}]
+rect metal2 0 $vdd_y1 $right $top
+rect metal2 0 0 $right 1.4
+foreach x [list [expr {$px - 5.1}] [expr {$px + 5.1}]] {
+    rect metal1 [expr {$x - 0.15}] [expr {$py + 6.0}] [expr {$x + 0.15}] [expr {$top - 0.1}]
+}
+foreach x [list [expr {$tx - 9.15}] [expr {$tx + 9.15}]] {
+    rect metal1 [expr {$x - 0.115}] [expr {$ty + 5.0}] [expr {$x + 0.115}] [expr {$top - 0.1}]
+}
+foreach x [list [expr {$ix - 0.79}] [expr {$ix + 0.79}]] {
+    rect metal1 [expr {$x - 0.115}] [expr {$ipy + 1.0}] [expr {$x + 0.115}] [expr {$ty - 5.3}]
+}
+foreach {x y2} [list [expr {$mx - 6.53}] [expr {$my - 4.5}] [expr {$mx + 6.53}] [expr {$my - 4.5}] \
+        [expr {$nx - 1.75}] [expr {$ny - 3.0}] [expr {$nx + 1.75}] [expr {$ny - 3.0}] \
+        [expr {$ix - 0.79}] [expr {$iny - 0.5}] [expr {$ix + 0.79}] [expr {$iny - 0.5}]] {
+    rect metal1 [expr {$x - 0.115}] 0.1 [expr {$x + 0.115}] $y2
+}
+foreach x [list [expr {$mx - 6.53}] [expr {$mx + 6.53}] [expr {$nx - 1.75}] [expr {$nx + 1.75}] \
+        [expr {$ix - 0.79}] [expr {$ix + 0.79}]] {
+    foreach y {0.25 0.7 1.15} { via1 $x $y }
+}
+foreach x [list [expr {$px - 5.1}] [expr {$px + 5.1}] [expr {$tx - 9.15}] [expr {$tx + 9.15}]] {
+    foreach y {0.25 0.7 1.15} { via1 $x [expr {$vdd_y1 + $y}] }
+}
+via1 [expr {$px - 5.1}] $shield_y
+
+# PORTS
+rect metal2 0 [expr {$sense_y - 0.3}] 0.7 [expr {$sense_y + 0.3}]
+rect metal2 0 [expr {$ramp_y - 0.3}] 0.7 [expr {$ramp_y + 0.3}]
+proc pin {name x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    label $name c metal2
+    port make
+}
+pin VDD 0 $vdd_y1 $right $top
+pin VSS 0 0 $right 1.4
+pin VBP [expr {$right - 0.7}] [expr {$ty - 0.3}] $right [expr {$ty + 0.3}]
+pin SENSE 0 [expr {$sense_y - 0.3}] 0.7 [expr {$sense_y + 0.3}]
+pin RAMP 0 [expr {$ramp_y - 0.3}] 0.7 [expr {$ramp_y + 0.3}]
+pin PWM $pwm_x1 [expr {$gate_y - 0.3}] $right [expr {$gate_y + 0.3}]
+
+# PROBED NETS
+foreach {name x y} [list tail [expr {$px + 3.0}] $tail_y mirror [expr {$px + 1.0}] $held_y \
+        out1 $px [expr {$out1_y + 1.0}] out2 [expr {$tx + 6.0}] $out2_high] {
+    box values $x $y $x $y
+    label $name c metal2
+}
+
+writeall force px_comp $pair $dummy $source $load $stage $invp $invn
+load px_comp
+gds write px_comp
+quit -noprompt
