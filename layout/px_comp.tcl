@@ -8,9 +8,10 @@ load px_comp -quiet
 # Generated while units are internal; the kit's procedures draw at the wrong scale otherwise.
 set pair [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt w 13 l 1 nf 4 guard 0 topc 1 botc 0]
 set dummy [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt w 13 l 1 nf 1 guard 0 topc 1 botc 0]
-set source [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 4 l 4 nf 4 m 2 guard 1 viagl 100 viagr 100 viagb 90]
+set source [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 4 l 4 nf 2 m 2 guard 1 viagl 100 viagr 100]
+set stage_source [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 1 l 1 nf 2 guard 1 viagl 100 viagr 100]
 set load [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt w 9 l 1.2 nf 8 guard 1 topc 1 botc 0 viagl 100 viagr 100]
-set stage [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 6 l 0.3 nf 4 guard 1 topc 1 botc 0 viagl 100 viagr 100]
+set stage [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt w 6 l 0.3 nf 4 guard 1 topc 1 botc 0 viagl 100 viagr 100]
 set invp [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 0.84 l 0.15 nf 1 guard 1 topc 0 viagl 100 viagr 100]
 set invn [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 0.42 l 0.15 nf 1 guard 1 botc 0 viagl 100 viagr 100]
 
@@ -31,13 +32,14 @@ proc via1 {x y} {
 }
 
 # PLACEMENT
-# Cell origins (um): input pair, mirror load, bias sources, second stage, inverter.
+# Cell origins (um): input pair, mirror load, tail source, second stage and its source, inverter.
 set px 7.0;  set py 21.5
 set mx 7.0;  set my 7.3
-set tx 22.0; set ty 21.0
+set tx 17.575; set ty 24.0
 set nx 16.0; set ny 7.0
-set ix 29.0; set ipy 13.8; set iny 10.5
-set right 33.4
+set sx [expr {$tx + 2.0}]; set sy 16.6
+set ix [expr {$sx + 1.07}]; set ipy 13.5; set iny 10.2
+set right 24.1
 set top 32.7
 
 getcell $pair child 0 0 parent ${px}um ${py}um
@@ -46,13 +48,15 @@ getcell $dummy child 0 0 parent [expr {$px + 3.8}]um ${py}um
 getcell $load child 0 0 parent ${mx}um ${my}um
 getcell $source child 0 0 parent ${tx}um ${ty}um
 getcell $stage child 0 0 parent ${nx}um ${ny}um
+getcell $stage_source child 0 0 parent ${sx}um ${sy}um
 getcell $invp child 0 0 parent ${ix}um ${ipy}um
 getcell $invn child 0 0 parent ${ix}um ${iny}um
 
 # INPUT PAIR WELL AND RING
-# The pair and its dummies share one n-well, merged with the bias source well on the right.
-rect nwell [expr {$px - 5.5}] [expr {$py - 7.7}] [expr {$tx - 9.0}] [expr {$py + 7.7}]
-rect nwell [expr {$ix - 1.055}] $ipy [expr {$ix + 1.055}] [expr {$ty - 5.5}]
+# The pair and its dummies share one n-well, merged with the tail source well on the right.
+rect nwell [expr {$px - 5.5}] [expr {$py - 7.7}] [expr {$tx - 4.6}] [expr {$py + 7.7}]
+rect nwell [expr {$ix - 1.055}] $ipy [expr {$ix + 1.055}] [expr {$sy - 1.5}]
+rect nwell [expr {$sx - 2.125}] $sy [expr {$sx + 2.125}] $ty
 box values $px $py $px $py
 units internal
 sky130::guard_ring 10.2 14.6 [dict merge $sky130::ruleset \
@@ -87,13 +91,12 @@ rect metal2 1.0 [expr {$shield_y - 0.15}] [expr {$px + 0.6}] [expr {$shield_y + 
 
 # PAIR DRAINS AND TAIL
 # Columns left to right: mirror, tail, out1, tail, mirror.
-set tail_y [expr {$py + 3.0}]
+set tail_y [expr {$py + 3.5}]
 set held_y [expr {$py - 3.0}]
 foreach column {-2.58 2.58} { via1 [expr {$px + $column}] $held_y }
 rect metal2 [expr {$px - 2.78}] [expr {$held_y - 0.15}] [expr {$px + 2.78}] [expr {$held_y + 0.15}]
 foreach column {-1.29 1.29} { via1 [expr {$px + $column}] $tail_y }
-foreach column {-4.29 4.29} { via1 [expr {$tx + $column}] $tail_y }
-rect metal2 [expr {$px - 1.49}] [expr {$tail_y - 0.15}] [expr {$tx + 4.49}] [expr {$tail_y + 0.15}]
+rect metal2 [expr {$px - 1.49}] [expr {$tail_y - 0.15}] [expr {$tx + 0.15}] [expr {$tail_y + 0.15}]
 
 # PAIR TO LOAD
 # The mirror node lands on the load's gate bar; out1 drops to the load's out1 strap on metal2.
@@ -124,23 +127,46 @@ set stage_vss [expr {$ny - 1.5}]
 foreach column {-1.75 -1.18 0 1.18 1.75} { via1 [expr {$nx + $column}] $stage_vss }
 rect metal2 [expr {$nx - 1.88}] [expr {$stage_vss - 0.15}] [expr {$nx + 1.88}] [expr {$stage_vss + 0.15}]
 
-# BIAS SOURCES
-# Bottom row drains feed out2, top row drains feed the tail; every gate sits on one bar at the middle.
-rect metal1 [expr {$tx - 8.415}] [expr {$ty - 0.385}] [expr {$tx + 8.415}] [expr {$ty + 0.385}]
-via1 [expr {$tx + 8.0}] $ty
-rect metal2 [expr {$tx + 7.85}] [expr {$ty - 0.3}] $right [expr {$ty + 0.3}]
-foreach row {-1.5 1.5} {
-    foreach column {-9.15 -8.58 0 8.58 9.15} { via1 [expr {$tx + $column}] [expr {$ty + $row}] }
-    rect metal2 [expr {$tx - 9.28}] [expr {$ty + $row - 0.15}] [expr {$tx + 9.28}] [expr {$ty + $row + 0.15}]
+# TAIL SOURCE
+# Two rows of two fingers, with the tail on the centre columns and VDD on the outer ones.
+rect metal1 [expr {$tx - 4.125}] [expr {$ty - 0.385}] [expr {$tx + 4.125}] [expr {$ty + 0.385}]
+set vbp_y $ty
+via1 [expr {$tx + 2.0}] $vbp_y
+rect metal2 [expr {$tx + 1.8}] [expr {$vbp_y - 0.15}] $right [expr {$vbp_y + 0.15}]
+rect metal2 [expr {$right - 0.7}] [expr {$vbp_y - 0.3}] $right [expr {$vbp_y + 0.3}]
+foreach row {-1 1} {
+    foreach side {-1 1} {
+        set x1 [expr {$tx + $side * 4.175}]
+        set x2 [expr {$tx + $side * 4.975}]
+        set y1 [expr {$ty + $row * 0.59}]
+        set y2 [expr {$ty + $row * 4.59}]
+        rect metal1 [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+    }
 }
-set out2_high [expr {$ty - 3.5}]
-foreach column {-4.29 4.29} { via1 [expr {$tx + $column}] $out2_high }
-set out2_x 32.3
-rect metal2 [expr {$tx - 4.49}] [expr {$out2_high - 0.15}] [expr {$out2_x + 0.15}] [expr {$out2_high + 0.15}]
+set tail_low [expr {$ty - 2.59}]
+via1 $tx $tail_low
+via1 $tx $tail_y
+rect metal2 [expr {$tx - 0.15}] [expr {$tail_low - 0.15}] [expr {$tx + 0.15}] [expr {$tail_y + 0.15}]
+
+# SECOND-STAGE SOURCE
+# The centre column is out2. The gate bar climbs to the tail's bottom gate bar, which is VBP.
+rect metal1 [expr {$sx - 1.125}] [expr {$sy + 0.705}] [expr {$sx + 1.125}] [expr {$sy + 0.935}]
+rect metal1 [expr {$sx - 0.15}] [expr {$sy + 0.705}] [expr {$sx + 0.15}] [expr {$ty - 4.795}]
+foreach side {-1 1} {
+    set x1 [expr {$sx + $side * 1.175}]
+    set x2 [expr {$sx + $side * 1.975}]
+    rect metal1 [expr {min($x1, $x2)}] [expr {$sy - 0.5}] [expr {max($x1, $x2)}] [expr {$sy + 0.5}]
+}
+# The ring is strapped to the tail ring on metal1, since sources fed only through the well count as open.
+rect metal1 [expr {$sx + 1.745}] [expr {$sy + 1.0}] [expr {$tx + 4.975}] [expr {$sy + 1.3}]
+rect metal1 [expr {$tx + 4.745}] [expr {$sy + 1.0}] [expr {$tx + 4.975}] [expr {$ty - 5.0}]
 
 # OUT2 RUN
-rect metal1 [expr {$out2_x - 0.15}] [expr {$out2_low - 0.15}] [expr {$out2_x + 0.15}] [expr {$out2_high + 0.15}]
-via1 $out2_x $out2_high
+set out2_x [expr {$right - 1.1}]
+via1 $sx $sy
+rect metal2 [expr {$sx - 0.2}] [expr {$sy - 0.15}] [expr {$out2_x + 0.15}] [expr {$sy + 0.15}]
+rect metal1 [expr {$out2_x - 0.15}] [expr {$out2_low - 0.15}] [expr {$out2_x + 0.15}] [expr {$sy + 0.15}]
+via1 $out2_x $sy
 via1 $out2_x $out2_low
 rect metal2 [expr {$nx - 0.79}] [expr {$out2_low - 0.15}] [expr {$out2_x + 0.15}] [expr {$out2_low + 0.15}]
 
@@ -153,7 +179,7 @@ via1 $out2_x $gate_y
 rect metal2 [expr {$ix - 0.13}] [expr {$gate_y - 0.15}] [expr {$out2_x + 0.15}] [expr {$gate_y + 0.15}]
 rect metal1 [expr {$ix - 0.905}] [expr {$ipy - 0.24}] [expr {$ix - 0.105}] [expr {$ipy + 0.6}]
 rect metal1 [expr {$ix - 0.905}] [expr {$iny - 0.365}] [expr {$ix - 0.105}] [expr {$iny + 0.055}]
-set pwm_x1 32.8
+set pwm_x1 [expr {$right - 0.6}]
 foreach y [list [expr {$ipy + 0.18}] [expr {$iny - 0.155}]] {
     via1 [expr {$ix + 0.23}] $y
     rect metal2 [expr {$ix + 0.1}] [expr {$y - 0.15}] $right [expr {$y + 0.15}]
@@ -168,12 +194,10 @@ rect metal2 0 0 $right 1.4
 foreach x [list [expr {$px - 5.1}] [expr {$px + 5.1}]] {
     rect metal1 [expr {$x - 0.15}] [expr {$py + 6.0}] [expr {$x + 0.15}] [expr {$top - 0.1}]
 }
-foreach x [list [expr {$tx - 9.15}] [expr {$tx + 9.15}]] {
+foreach x [list [expr {$tx - 4.86}] [expr {$tx + 4.86}]] {
     rect metal1 [expr {$x - 0.115}] [expr {$ty + 5.0}] [expr {$x + 0.115}] [expr {$top - 0.1}]
 }
-foreach x [list [expr {$ix - 0.79}] [expr {$ix + 0.79}]] {
-    rect metal1 [expr {$x - 0.115}] [expr {$ipy + 1.0}] [expr {$x + 0.115}] [expr {$ty - 5.3}]
-}
+rect metal1 [expr {$ix + 0.675}] [expr {$ipy + 1.0}] [expr {$ix + 0.905}] [expr {$sy - 1.0}]
 foreach {x y2} [list [expr {$mx - 6.53}] [expr {$my - 4.5}] [expr {$mx + 6.53}] [expr {$my - 4.5}] \
         [expr {$nx - 1.75}] [expr {$ny - 3.0}] [expr {$nx + 1.75}] [expr {$ny - 3.0}] \
         [expr {$ix - 0.79}] [expr {$iny - 0.5}] [expr {$ix + 0.79}] [expr {$iny - 0.5}]] {
@@ -183,7 +207,7 @@ foreach x [list [expr {$mx - 6.53}] [expr {$mx + 6.53}] [expr {$nx - 1.75}] [exp
         [expr {$ix - 0.79}] [expr {$ix + 0.79}]] {
     foreach y {0.25 0.7 1.15} { via1 $x $y }
 }
-foreach x [list [expr {$px - 5.1}] [expr {$px + 5.1}] [expr {$tx - 9.15}] [expr {$tx + 9.15}]] {
+foreach x [list [expr {$px - 5.1}] [expr {$px + 5.1}] [expr {$tx - 4.86}] [expr {$tx + 4.86}]] {
     foreach y {0.25 0.7 1.15} { via1 $x [expr {$vdd_y1 + $y}] }
 }
 via1 [expr {$px - 5.1}] $shield_y
@@ -198,19 +222,19 @@ proc pin {name x1 y1 x2 y2} {
 }
 pin VDD 0 $vdd_y1 $right $top
 pin VSS 0 0 $right 1.4
-pin VBP [expr {$right - 0.7}] [expr {$ty - 0.3}] $right [expr {$ty + 0.3}]
+pin VBP [expr {$right - 0.7}] [expr {$vbp_y - 0.3}] $right [expr {$vbp_y + 0.3}]
 pin SENSE 0 [expr {$sense_y - 0.3}] 0.7 [expr {$sense_y + 0.3}]
 pin RAMP 0 [expr {$ramp_y - 0.3}] 0.7 [expr {$ramp_y + 0.3}]
 pin PWM $pwm_x1 [expr {$gate_y - 0.3}] $right [expr {$gate_y + 0.3}]
 
 # PROBED NETS
 foreach {name x y} [list tail [expr {$px + 3.0}] $tail_y mirror [expr {$px + 1.0}] $held_y \
-        out1 $px [expr {$out1_y + 1.0}] out2 [expr {$tx + 6.0}] $out2_high] {
+        out1 $px [expr {$out1_y + 1.0}] out2 [expr {$sx + 2.5}] $sy] {
     box values $x $y $x $y
     label $name c metal2
 }
 
-writeall force px_comp $pair $dummy $source $load $stage $invp $invn
+writeall force px_comp $pair $dummy $source $stage_source $load $stage $invp $invn
 load px_comp
 gds write px_comp
 quit -noprompt

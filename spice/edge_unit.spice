@@ -1,6 +1,3 @@
-* Wire loads are estimates for a compact placement (about 0.1 fF/um of metal2 plus via and fringe).
-* They stay until the unit is drawn and extracted.
-
 .subckt edge_unit VDD VSS IBIAS VRST VREF RAMP PIX_RST SHUTTER INT_RST FLAG_LATCH PD_A PD_B FLAG
 
 * BIAS DIODE
@@ -25,16 +22,4 @@ xint VDD VSS IBIAS x xb INT_RST vint integrator
 xedge VDD VSS IBIAS vint VREF dec edge_comp
 xlatch dec FLAG_LATCH VSS VSS VDD VDD FLAG sky130_fd_sc_hd__dlxtp_1
 
-* WIRE LOADS
-* Sense routes are kept equal and short (10 um); the bias line runs 60 um past every block.
-cw_sense_a sense_a VSS 1.5f
-cw_sense_b sense_b VSS 1.5f
-cw_pwm_a pwm_a VSS 3f
-cw_pwm_b pwm_b VSS 3f
-cw_x x VSS 3f
-cw_xb xb VSS 3f
-cw_vint vint VSS 2f
-cw_dec dec VSS 2f
-cw_bias IBIAS VSS 8f
-cw_ramp RAMP VSS 5f
 .ends edge_unit
