@@ -275,10 +275,10 @@ def inl(directory, vdd):
         printed += [(f"{name}_held_mv", 1e3 * held), (f"{name}_width_us", 1e6 * (trip - start)),
                     (f"{name}_delay_ns", 1e9 * (trip - crossing))]
     low_trip = required_trip(time, vector(waves, "xu0.pwm_a"), vdd, start, latch_rise, "xu0.a")
-    held_sd = value_at(time, vector(waves, "xu0.xcomp_a.tail"), low_trip) - value_at(
-        time, vector(waves, "xu0.xcomp_a.mirror"), low_trip)
+    held_sd = value_at(time, vector(waves, "xu0.xcomp_a_tail"), low_trip) - value_at(
+        time, vector(waves, "xu0.xcomp_a_mirror"), low_trip)
     top = start + 10.5e-6
-    tail_sd = vdd - value_at(time, vector(waves, "xu5.xcomp_a.tail"), top)
+    tail_sd = vdd - value_at(time, vector(waves, "xu5.xcomp_a_tail"), top)
     printed += [("vsd_held_0p2", held_sd), ("vsd_tail_0p65", tail_sd),
                 ("high_sense_mv", 1e3 * value_at(time, vector(waves, "xu5.sense_a"), top)),
                 ("ramp_top_mv", 1e3 * value_at(time, ramp, top))]

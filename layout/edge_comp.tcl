@@ -1,5 +1,6 @@
 snap internal
 cd build/layout
+file delete -force edge_comp.mag
 load edge_comp -quiet
 
 # DEVICES

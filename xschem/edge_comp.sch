@@ -46,7 +46,7 @@ C {devices/lab_pin.sym} 620 -630 0 1 {name=l14 lab=VDD}
 C {devices/lab_pin.sym} 620 -570 0 1 {name=l15 lab=tail}
 C {devices/lab_pin.sym} 620 -600 0 1 {name=l16 lab=VDD}
 T {0.5 uA unit} 570 -550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -600 0 0 {name=M5 L=1 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -600 0 0 {name=M5 L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -54,8 +54,8 @@ C {devices/lab_pin.sym} 980 -600 0 0 {name=l17 lab=VBP}
 C {devices/lab_pin.sym} 1020 -630 0 1 {name=l18 lab=VDD}
 C {devices/lab_pin.sym} 1020 -570 0 1 {name=l19 lab=out2}
 C {devices/lab_pin.sym} 1020 -600 0 1 {name=l20 lab=VDD}
-T {about 0.9 uA; small gate, so its trip into triode barely kicks VBP} 970 -550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -600 0 0 {name=M6 L=1 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {0.5 uA unit} 970 -550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -600 0 0 {name=M6 L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -63,7 +63,25 @@ C {devices/lab_pin.sym} 1180 -600 0 0 {name=l21 lab=VBP}
 C {devices/lab_pin.sym} 1220 -630 0 1 {name=l22 lab=VDD}
 C {devices/lab_pin.sym} 1220 -570 0 1 {name=l23 lab=out2}
 C {devices/lab_pin.sym} 1220 -600 0 1 {name=l24 lab=VDD}
-T {about 0.9 uA; small gate, so its trip into triode barely kicks VBP} 1170 -550 0 0 0.2 0.2 {}
+T {0.5 uA unit} 1170 -550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -600 0 0 {name=M7 L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1380 -600 0 0 {name=l25 lab=VBP}
+C {devices/lab_pin.sym} 1420 -630 0 1 {name=l26 lab=VDD}
+C {devices/lab_pin.sym} 1420 -570 0 1 {name=l27 lab=out2}
+C {devices/lab_pin.sym} 1420 -600 0 1 {name=l28 lab=VDD}
+T {0.5 uA unit} 1370 -550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -600 0 0 {name=M8 L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1580 -600 0 0 {name=l29 lab=VBP}
+C {devices/lab_pin.sym} 1620 -630 0 1 {name=l30 lab=VDD}
+C {devices/lab_pin.sym} 1620 -570 0 1 {name=l31 lab=out2}
+C {devices/lab_pin.sym} 1620 -600 0 1 {name=l32 lab=VDD}
+T {0.5 uA unit} 1570 -550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=M9 L=2 W=10 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
