@@ -193,9 +193,10 @@ set track_vint 6.0
 set track_bias_low 6.5
 set track_vss_low 7.0
 set track_bias [expr {$row_low_top + 0.9}]
-set track_pwm_a [expr {$track_bias + 0.9}]
-set track_pwm_b [expr {$track_bias + 1.8}]
-set track_ramp [expr {$track_bias + 2.7}]
+set track_shield [expr {$track_bias + 0.9}]
+set track_pwm_a [expr {$track_bias + 1.8}]
+set track_pwm_b [expr {$track_bias + 2.7}]
+set track_ramp [expr {$track_bias + 3.6}]
 set track_vss [expr {[lindex [pin xcomp_a px_comp VSS] 1]}]
 set track_vdd [expr {[lindex [pin xcomp_a px_comp VDD] 1]}]
 
@@ -410,8 +411,12 @@ via3 $x $track_vss_low
 lassign [pin xxor xor_pulse VSS] x y
 path [list $x $y $lane_xor_vss $y $lane_xor_vss $track_vss] pad end
 via3 $lane_xor_vss $track_vss
-# The XOR's ground lane carries on below its pad as a shield between XB and the bias lane.
+# The XOR's ground lane carries on below its pad as a shield between XB and the bias lane, and a
+# ground track runs between the bias track and comparator B's output track, which lie alongside
+# each other for 30 um.
 path [list $lane_xor_vss $y $lane_xor_vss $xb_turn] end end
+path [list $lane_xor_vss $track_shield [expr {[lindex [pin xcomp_b px_comp PWM] 0] + 0.6}] $track_shield] end end
+via3 $lane_xor_vss $track_shield
 
 # Bias diode: outer source columns to the ring, ring down to the VDD track.
 foreach side {-1 1} {
