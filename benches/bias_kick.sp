@@ -16,7 +16,7 @@ xflag_load flag 0 0 vdd_logic vdd_logic flag_out sky130_fd_sc_hd__buf_1
 
 .control
 option interp
-save ibias vdd xunit.pwm_a xunit.pwm_b xunit.vint xunit.dec
+save ibias vdd vref xunit.pwm_a xunit.pwm_b xunit.vint
 tran 5n 21u
 let half = 0.5 * v(vdd)[0]
 
@@ -26,18 +26,18 @@ meas tran second_trip when v(xunit.pwm_a)=half fall=1 from=7.5u
 let pulse_us = 1e6 * (second_trip - first_trip)
 
 * BIAS LINE
-* Its level 100 ns before the first trip, and its largest departure from the first trip until the
-* edge comparator decides, or for the 1.2 us of a pulse at the threshold if that is sooner.
-meas tran decision when v(xunit.dec)=half rise=1 from=first_trip
-let window_end = first_trip + 1.2u
-if decision < window_end
-  let window_end = decision
-end
+* The step is the largest departure from the level 100 ns before the first trip, within 300 ns of
+* the trip, by which time the decoupling has taken the kick. The drift is the level when V_int
+* reaches VREF: the edge comparator's second stage leaves its rail as V_int nears VREF and pulls
+* the line slowly, which the threshold includes.
 let bias_line = v(vdd) - v(ibias)
 meas tran bias_before find bias_line at=first_trip-100n
-meas tran bias_low min bias_line from=first_trip to=window_end
-meas tran bias_high max bias_line from=first_trip to=window_end
+meas tran bias_low min bias_line from=first_trip to=first_trip+300n
+meas tran bias_high max bias_line from=first_trip to=first_trip+300n
 let vbp_step_mv = 1e3 * max(bias_before - bias_low, bias_high - bias_before)
+meas tran vint_at_vref when v(xunit.vint)=v(vref) rise=1 from=first_trip
+meas tran bias_at_vref find bias_line at=vint_at_vref
+let vbp_drift_mv = 1e3 * (bias_at_vref - bias_before)
 
 * INTEGRATOR SLOPE
 * Early is 50 to 250 ns into the pulse, late the 500 ns before its end.
@@ -48,7 +48,6 @@ meas tran vint_l2 find v(xunit.vint) at=second_trip-50n
 let slope_early_v_per_us = (vint_e2 - vint_e1) / 0.2
 let slope_late_v_per_us = (vint_l2 - vint_l1) / 0.5
 let slope_sag_pct = 100 * (1 - slope_early_v_per_us / slope_late_v_per_us)
-let window_us = 1e6 * (window_end - first_trip)
-print pulse_us window_us vbp_step_mv slope_early_v_per_us slope_late_v_per_us slope_sag_pct
+print pulse_us vbp_step_mv vbp_drift_mv slope_early_v_per_us slope_late_v_per_us slope_sag_pct
 .endc
 .end
