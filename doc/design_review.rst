@@ -2,9 +2,10 @@ Design review of the edge unit
 ==============================
 
 The plan was reviewed before design by reviewers who had only the specification and the plan, and a
-second reading of the plan added three cases (R1 to R3). The table keeps each case that held, what we
-changed, and the run that shows it. Figures come from schematic netlists with estimated wire loads;
-no part of the unit is drawn yet.
+second reading of the plan added three cases (R1 to R3). A review of the first cut as built added
+cases 9 to 14. The table keeps each case that held, what we changed, and the run that shows it.
+Figures of cases 1 to 8 and R1 to R3 come from schematic netlists with estimated wire loads; the unit
+is now drawn, and the rows named in the last column run on its flat extraction.
 
 .. list-table::
    :header-rows: 1
@@ -90,10 +91,49 @@ no part of the unit is drawn yet.
    * - R3
      - Rows specified on extracted transistors are judged on a schematic netlist.
      - serious
-     - Not built yet. The whole analog unit must be drawn, pass DRC and LVS, and have flags, inl, mc and
-       the threshold search run on its extraction.
-     - ``signoff/pending`` rows ``layout`` and ``extracted_rows``.
-
-One claim of the first review was left open: that a pair with its n-well tied to the tail lets the
-held node follow the ramp. Simulation confirmed it for that tie (case R1), and the well is now tied to
-VDD.
+     - The whole analog unit is drawn in Magic Tcl (``layout/``), passes DRC and LVS, and is the one
+       cell of ``signoff/edge_unit.toml``, so every bench simulates its flat extraction.
+     - ``signoff/edge_unit_drawn.toml`` (DRC, LVS, extraction, row ``bias_step``) and
+       ``signoff/edge_blocks.toml`` (each leaf block); every row of ``signoff/edge_unit.toml``.
+   * - 9
+     - The bottom of the pixel window is lost at fs, 85 C, 1.6 V: the held device kept 0.099 V of
+       V_SD at 0.2 V and pulse_inl reached 0.88%.
+     - serious
+     - fs_hot is the fourth corner. The mirror load and the common-source device are
+       nfet_01v8_lvt (load 36/1.2 um, W/L 30), so the held device keeps 0.21 V at fs_hot.
+     - ``pulse_inl`` and ``flags_corners`` at fs_hot; ``inl`` prints ``vsd_held_0p2`` at every
+       corner; block row ``held_headroom`` (at least 0.15 V) on px_comp's extraction;
+       ``make crossings`` with fs and sf at 1.6 V, hot and cold (``doc/crossings.md``).
+   * - 10
+     - Every comparator trip kicks the shared bias line, and the integrator current sags at the
+       start of each pulse.
+     - serious
+     - The pixel comparators' second-stage sources are two 1/1 um devices (2 um2 of gate on VBP in
+       place of 64), and two 10/10 um PMOS gates decouple VBP to VDD in the unit. The edge
+       comparator keeps its unit sources, since it kicks only when it decides.
+     - ``bias_kick`` bench (one unit) prints the step, the drift up to the decision and the
+       integrator's slope early and late in a pulse; project row ``bias_step`` (at most 0.5 mV,
+       derived in ``signoff/edge_unit_drawn.toml``) at every corner on the extraction.
+   * - 11
+     - The mismatch bench took the edge comparator's offset with V_int near 0.6 V, not near VREF.
+     - moderate
+     - The fifth conversion of ``mc`` is a +60 mV pair, so V_int rests near VREF while VREF sweeps
+       from 0.2 to 0.6 V and back.
+     - Rows ``threshold_sigma_pos`` and ``threshold_sigma_neg``; the mc measurement tests.
+   * - 12
+     - A conversion missing from a record was skipped silently.
+     - moderate
+     - Each deck writes the number of conversions it ran, and flags, inl and mc fail unless the
+       record holds exactly that many.
+     - ``tests/test_measure.py`` (a record cut short, a missing count).
+   * - 13
+     - FLAG sits at a random state until the first clock edge after power-up.
+     - moderate
+     - Not built in this revision: the sequencer's reset test in Icarus comes with the logic bench.
+     - Listed in ``signoff/pending`` under ``logic`` and ``edge_unit:spec:logic_bench``; ``power``
+       prints ``flag_before_strobe`` (row ``flag_reset``).
+   * - 14
+     - The bench photodiode model loads the PIX_RST line that it only needs to read.
+     - moderate
+     - The model delays a copy of PIX_RST made by a behavioural source, so it draws no current.
+     - ``flags`` prints ``pix_rst_20ns_v`` and ``pix_rst_200ns_v`` at every corner.

@@ -19,40 +19,64 @@ The technique is the PWM computational pixel with XOR subtraction of Li (Design 
 
 ## Results
 
-Every figure below is from schematic netlists with estimated wire loads, made by one run of `.ci/run` in a fresh clone of this revision (`signoff run signoff/edge_unit.toml`, 8.4 minutes on 8 cores). The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -20 C, cap high) and ff_hot (ff, 1.95 V, 85 C, cap low). No part of the unit is drawn yet, so no figure is extracted, and the specification's binding rows on extracted transistors stay open in `signoff/pending`.
+Every figure below comes from the flat extraction of the drawn unit (Magic, wiring capacitance, no wire resistance), made by `signoff run` on each configuration of this revision with 8 cores, the same runs that `.ci/run` makes. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -20 C, capacitors high), ff_hot (ff, 1.95 V, 85 C, capacitors low) and fs_hot (fs, 1.6 V, 85 C). The sequencer's buffers and the flag load are kit cells simulated from their SPICE netlists.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
 | Wrong flags, twelve pairs, typical | 0 | 0 | tt |
-| Wrong flags, twelve pairs, every corner | 0 | 0 | tt, ss_cold, ff_hot |
-| Pulse-width INL, 0.2 to 0.6 V, at 1.6 V | 1 % | 0.135 % (worst) | ff_hot at 1.6 V; 0.043 % at ss_cold, 0.061 % at tt |
-| Threshold sigma, A above B | 10 mV (stretch 6) | 4.67 mV | ss_cold, 40 samples |
-| Threshold sigma, B above A | 10 mV (stretch 6) | 4.68 mV | ss_cold, 40 samples |
+| Wrong flags, twelve pairs, every corner | 0 | 0 | tt, ss_cold, ff_hot, fs_hot |
+| Pulse-width INL, 0.2 to 0.6 V, at 1.6 V | 1 % | 0.454 % (worst) | fs_hot; 0.074 % ss_cold, 0.096 % tt, 0.135 % ff_hot, all at 1.6 V |
+| Threshold sigma, A above B | 10 mV (stretch 6) | 5.30 mV | ss_cold, 40 samples |
+| Threshold sigma, B above A | 10 mV (stretch 6) | 5.22 mV | ss_cold, 40 samples |
 | Instances deciding +-30 and +-90 mV | 38 of 40 | 40 of 40 | ss_cold, 40 samples |
-| Power during conversion | 45 uW | 20.5 uW | tt (18.1 uW at ss_cold, 23.1 uW at ff_hot) |
-| Ramp loading, (0.23, 0.2) beside dark against bright units (project row) | 2 mV | 0.008 mV | tt |
-| FLAG before the first strobe (project row) | 0.1 of vdd | below 1e-7 of vdd | every corner |
-| Held-node movement before its trip, light on (project row) | 3 mV | 0.17 mV (worst) | ff_hot; 0.19 mV in the inl run at ff_hot and 1.6 V |
+| Power during conversion | 45 uW | 21.97 uW | tt (19.16 uW ss_cold, 25.19 uW ff_hot, 20.56 uW fs_hot) |
+| Ramp loading, (0.23, 0.2) beside dark against bright units (project row) | 2 mV | 0.24 mV | tt |
+| FLAG before the first strobe (project row) | 0.1 of vdd | below 5e-8 of vdd | every corner |
+| Held-node movement before its trip, light on (project row) | 3 mV | 1.03 mV (worst) | ff_hot; 1.07 mV in the inl run at ff_hot and 1.6 V |
+| Bias-line step in the 300 ns after a comparator trip (project row, one unit) | 0.5 mV | 0.34 mV (worst) | ff_hot; 0.31 tt, 0.27 ss_cold, 0.27 fs_hot |
 | Model threshold against transistors | 4 mV | not built | |
 | Sequencer bench, slack and routing | 0 failures, 0 ns, 0 | not built | |
 
-The inl bench also prints both headroom margins of the pixel comparator. At 1.6 V the held device keeps 0.187 V of V_SD at 0.2 V input at ff_hot (0.1 V needed), and the tail source keeps 0.287 V at 0.65 V input at ss_cold, against its V_DSAT of 0.108 V (px_comp headroom bench, `doc/crossings.md`). The last comparator trips 1.87 us or more before FLAG_LATCH rises, and the ramp slope in every pair's window lies between 49.92 and 50.03 mV/us.
+Over the 40 mismatch samples the threshold's mean is 71.1 mV (A above B) and 71.8 mV (B above A), from 56.2 to 81.4 mV, because the MIM capacitor is high at ss_cold. The pair offset has a sigma of 4.81 mV, the edge comparator's offset 3.87 mV (near VREF, so 0.58 mV referred to the pixels), and the integrator's pedestal is -3.1 mV. The inl bench prints both headroom margins: at 1.6 V the held device keeps 0.203 V of V_SD at 0.2 V input at fs_hot (0.15 V needed), and the tail source keeps 0.290 V at 0.65 V input at ss_cold. The last comparator trips 1.90 us or more before FLAG_LATCH rises, the ramp slope in every pair's window lies between 49.1 and 50.7 mV/us, and PIX_RST is at the rail 20 ns after its edge.
+
+The bias_kick bench also prints the drift of the bias line up to the moment V_int reaches VREF, which comes from the edge comparator's second stage leaving its rail as it nears its decision: under 0.12 mV at tt, ss_cold and ff_hot, and 2.2 mV at fs_hot. That drift is part of every threshold the benches measure.
+
+The five leaf blocks pass DRC, LVS and a row each on their own extraction at the four corners (`signoff/edge_blocks.toml`): held-device V_SD of px_comp at least 0.21 V, sense droop under 0.05 mV in 12 us, XOR delay spread, integrator current flat to 0.31 % from 0.1 to 0.6 V, and edge comparator offset within 0.2 mV.
+
+### Layout
+
+![Layout of the edge unit](doc/edge_unit_layout.png)
+
+The unit measures 90.6 by 103.5 um, 9,378 um2, which is over the 8,000 um2 aimed at. The blocks fill about 4,300 um2 of it, and the rest is wiring channels and the free space beside the two sense nodes and below the XOR. Rows run from the bottom: the latch and the integrator's port channel; the XOR with the bias diode, the integrator with C_int and the edge comparator; the two pixel comparators (the same cell in the same orientation) with the bias decoupling; the two sense nodes, each over its comparator, with equal vertical sense routes; and the channel where the sense nodes' shared lines join. The pixel comparator's pair is common-centroid with a dummy at each end, and its mirror is interdigitated; the edge comparator's pair is common-centroid with dummies; the integrator's two sources face the bias diode. RAMP reaches both comparators by branches of one shape. No line of the sequencer, nor pwm_a, pwm_b, x, xb or dec, crosses or runs beside sense_a, sense_b or vint, and a ground track separates the bias track from comparator B's output track. The picture is rendered from the GDS by `layout/render_png.py` (`make layout-png`).
+
+## Ports of edge_unit
+
+| Port | Direction | Level or range | Notes |
+|---|---|---|---|
+| VDD, VSS | supply | 1.6 to 1.95 V | metal4 pads on the comparator rails |
+| IBIAS | input | 1 uA drawn out of the pin, about VDD - 1.1 V | the sink needs 1 Gohm or more of its own impedance |
+| VRST | input | 0.6 V | sense-node reset level |
+| VREF | input | 0.4 V | edge comparator reference |
+| RAMP | input | 0.15 to 0.65 V at 50 mV/us | shared by a column |
+| PIX_RST, SHUTTER, INT_RST, FLAG_LATCH | input | CMOS, 0 to VDD | from the sequencer edge_seq |
+| PD_A, PD_B | analog | 0.15 to 0.6 V | photodiodes, about 10 fF each |
+| FLAG | output | CMOS, 0 to VDD | the kit latch's Q |
 
 ## Use
 
-The tools are those of the machine: ngspice 45 with the d_cosim Icarus bridge, Icarus Verilog, xschem, and the SKY130 PDK under `PDK_ROOT`, with Python 3, NumPy and pytest. The project also needs `signoff`, the sign-off command installed on the machine, which judges every figure against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has all that fails on the pending list, `signoff/pending`.
+The tools are those of the machine: ngspice 45 with the d_cosim Icarus bridge, Icarus Verilog, xschem, Magic, Netgen and KLayout (with its Python module in `$PYTHON_EXE`), and the SKY130 PDK under `PDK_ROOT`, with Python 3, NumPy and pytest. The project also needs `signoff`, the sign-off command installed on the machine, which judges every figure against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has all that fails on the pending list, `signoff/pending`.
 
-Set up and run the main job (the Python packages, netlists from the schematics, the sequencer build, then every bench at every corner):
+Set up and run the main job (the Python packages, netlists from the schematics, the sequencer build, the layout, then every bench at every corner on the extracted unit):
 
-    python3 -m pip install numpy pytest && make all && signoff run signoff/edge_unit.toml
+    python3 -m pip install numpy pytest && make all layout && signoff run signoff/edge_unit.toml
 
 The tests that CI runs, in a fresh clone:
 
     bash .ci/run
 
-`.ci/run` installs the Python packages, regenerates the netlists and checks them against the committed ones, builds the sequencer, runs `make test` (pytest on the measurement code), prints `signoff/pending`, and runs `signoff run` on every configuration in `signoff/`.
+`.ci/run` installs the Python packages, regenerates the netlists and checks them against the committed ones, builds the sequencer and the layout, runs `make test` (pytest on the measurement code), prints `signoff/pending`, and runs `signoff run` on every configuration in `signoff/`, with the time each took. The three configurations are `edge_blocks` (the five leaf blocks: DRC, LVS, extraction and a row each), `edge_unit_drawn` (the whole unit: DRC, LVS, extraction, the bias_kick row and the layout fault) and `edge_unit` (every row of the specification on the unit's extraction, and the circuit fault). A fresh-clone run takes about 17 minutes on 8 cores, most of it the 40 mismatch samples and the twelve-unit column.
 
-Other targets: `make sim-typ` prints the twelve pairs' levels, pulse widths and flags at tt, `make corners` runs the flags and inl benches at every corner, `make mc` runs the 40 mismatch samples, and `make crossings` runs each block's own bench at the corners and at the crossings of the specification's ranges (outside CI). `make layout drc lvs pex model logic datasheet` fail with a message until those parts exist.
+Other targets: `make sim-typ` prints the twelve pairs' levels, pulse widths and flags at tt, `make corners` runs the flags and inl benches at every corner, `make mc` runs the 40 mismatch samples, and `make crossings` runs each block's own bench at the corners and at the crossings of the specification's ranges (outside CI, schematic netlists). `make layout` runs the Magic scripts into `build/layout`, `make drc` and `make lvs` run those checks of both drawn configurations, and `make pex` extracts the unit and simulates one conversion of it (the bias_kick bench at tt). `make model logic datasheet` fail with a message until those parts exist.
 
 ## Layout of the repository
 
