@@ -20,4 +20,4 @@ Each block's own bench was run once, outside CI, with `make crossings` on the sc
 
 The held device's V_SD at 0.2 V is smallest at fs_hot, 0.212 V, against the 0.15 V that the px_comp block row asks for; with the earlier regular-threshold mirror it was 0.104 V there. The tail keeps at least 0.25 V of V_SD at 0.65 V input (sf_cold), twice its V_DSAT. The comparator's delay curvature is largest at fs_hot, 0.37% of full scale on the schematic, and the unit's pulse_inl there is 0.45% on the extraction. The offset sigmas are computed from the kit's matching constants and the simulated transconductances, so they change only through gm. The integrator gain follows the MIM capacitor's corner, so the threshold is about 60 mV at tt, 67 to 71 mV where the capacitor is high and 55 mV where it is low, more than 18 mV inside the 30 and 90 mV pairs everywhere.
 
-One miss is recorded: at fs_hot the edge comparator's schematic offset is -3.06 mV, outside the +-2 mV of its block row. The same bench on the block's extraction gives -0.05 mV at fs_hot and at most 0.18 mV at the other sign-off corners (edge_offset in `signoff/edge_blocks.toml`), so the row holds where it is judged. The difference comes from the finger layout: the extraction models each drawn finger with its own width and diffusion, and at fs the second stage's balance is sensitive to them. Referred to the pixels the schematic figure would be 0.46 mV.
+One miss is recorded: at fs_hot the edge comparator's schematic offset is -3.06 mV, outside the +-2 mV of its block row. The same bench on the block's extraction gives -0.05 mV at fs_hot and at most 0.18 mV at the other sign-off corners (edge_offset in `signoff/edge_blocks.toml`), so the row holds where it is judged. The cause of the difference was not traced. The extraction has the tail and second-stage sources as fingers with their own diffusion areas, where the schematic has single devices, and at fs the second stage's balance is sensitive to small changes. Referred to the pixels the schematic figure would be 0.46 mV.
