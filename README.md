@@ -41,7 +41,7 @@ Over the 40 mismatch samples the threshold's mean is 71.1 mV (A above B) and 71.
 
 The bias_kick bench also prints the drift of the bias line up to the moment V_int reaches VREF, which comes from the edge comparator's second stage leaving its rail as it nears its decision: under 0.12 mV at tt, ss_cold and ff_hot, and 2.2 mV at fs_hot. That drift is part of every threshold the benches measure.
 
-The five leaf blocks pass DRC, LVS and a row each on their own extraction at the four corners (`signoff/edge_blocks.toml`): held-device V_SD of px_comp at least 0.21 V, sense droop under 0.05 mV in 12 us, XOR delay spread, integrator current flat to 0.31 % from 0.1 to 0.6 V, and edge comparator offset within 0.2 mV.
+The five leaf blocks pass DRC, LVS and a row each on their own extraction at the four corners (`signoff/edge_blocks.toml`): the held device of px_comp keeps at least 0.211 V of V_SD at 0.2 V input (0.15 V needed), a held sense node droops by at most 0.050 mV in 12 us (1 mV allowed), the XOR's delays spread by at most 0.41 ns (5 ns allowed), the integrator current changes by at most 0.31 % from 0.1 to 0.6 V (1 % allowed), and the edge comparator's offset is within 0.18 mV (2 mV allowed). Block areas: px_comp 788 um2, px_sense 228 um2, XOR 272 um2, integrator 875 um2, edge comparator 736 um2.
 
 ### Layout
 
