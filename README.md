@@ -2,7 +2,7 @@
 
 rumpulse-edge is a pixel-pair edge-detection unit for a low-power vision sensor on SKY130 (1.8 V devices, 1.6 to 1.95 V, -20 to 85 C). Each pixel's held sense voltage is turned into a pulse by its own comparator against a shared ramp (0.15 to 0.65 V at 50 mV/us). An XOR gate leaves a pulse as long as the difference of the two, a gated 0.5 uA current source integrates it on 1.5 pF of MIM capacitance, and an edge comparator against VREF (0.4 V) flags the pair when the two pixels differ by more than 60 mV. A latch keeps the answer on FLAG, and a SystemVerilog sequencer runs one conversion every 20 cycles of a 1 MHz clock.
 
-The technique is the PWM computational pixel with XOR subtraction of Li (Design of computational CMOS image sensors, chapters 4.2 and 5), carried from 0.35 um at 3.3 V to 1.8 V devices. The original used minimum-size comparators with a 33 mV offset. Here the comparator pair is 26 um2 a device with a weak-inversion NMOS load, and a shutter switch with an anti-blooming switch separates each photodiode from its held node during the ramp, so steady light cannot move a held level.
+The technique is the PWM computational pixel with XOR subtraction of Li (Design of computational CMOS image sensors, chapters 4.2 and 5), carried from 0.35 um at 3.3 V to 1.8 V devices. The original used minimum-size comparators with a 33 mV offset. Here the comparator pair is 26 um2 a device with a low-threshold NMOS load in weak inversion, and a shutter switch with an anti-blooming switch separates each photodiode from its held node during the ramp, so steady light cannot move a held level.
 
 ```
              VRST (0.6 V)                       RAMP (0.15 -> 0.65 V, 50 mV/us, shared)
@@ -12,7 +12,7 @@ The technique is the PWM computational pixel with XOR subtraction of Li (Design 
  PD_B --[px_sense B]-- sense_b --[px_comp B]-- pwm_b --+--[xor_pulse]-- x, xb --[integrator]-- vint --[edge_comp]-- dec --[latch]-- FLAG
                 |                                                            |     C_int 1.5 pF      |                  |
         PIX_RST, SHUTTER                                                  INT_RST                 VREF (0.4 V)     FLAG_LATCH
- IBIAS (1 uA drawn out) -- bias diode in the unit -- VBP to every PMOS current source
+ IBIAS (1 uA drawn out) -- bias diode and its decoupling in the unit -- VBP to every PMOS current source
 
  edge_seq (SystemVerilog, CLK 1 MHz): PIX_RST, SHUTTER, RAMP_START (to the ramp generator), INT_RST, FLAG_LATCH
 ```
