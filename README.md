@@ -74,7 +74,7 @@ The tests that CI runs, in a fresh clone:
 
     bash .ci/run
 
-`.ci/run` installs the Python packages, regenerates the netlists and checks them against the committed ones, builds the sequencer and the layout, runs `make test` (pytest on the measurement code), prints `signoff/pending`, and runs `signoff run` on every configuration in `signoff/`, with the time each took. The three configurations are `edge_blocks` (the five leaf blocks: DRC, LVS, extraction and a row each), `edge_unit_drawn` (the whole unit: DRC, LVS, extraction, the bias_kick row and the layout fault) and `edge_unit` (every row of the specification on the unit's extraction, and the circuit fault). A fresh-clone run takes about 17 minutes on 8 cores, most of it the 40 mismatch samples and the twelve-unit column.
+`.ci/run` installs the Python packages, regenerates the netlists and checks them against the committed ones, builds the sequencer and the layout, runs `make test` (pytest on the measurement code), prints `signoff/pending`, and runs `signoff run` on every configuration in `signoff/`, with the time each took. The three configurations are `edge_blocks` (the five leaf blocks: DRC, LVS, extraction and a row each), `edge_unit_drawn` (the whole unit: DRC, LVS, extraction, the bias_kick row and the layout fault) and `edge_unit` (every row of the specification on the unit's extraction, and the circuit fault). In the local runs of this revision on 8 cores they took 36 s, 18 s and 14.3 minutes, most of it the 40 mismatch samples and the twelve-unit column.
 
 Other targets: `make sim-typ` prints the twelve pairs' levels, pulse widths and flags at tt, `make corners` runs the flags and inl benches at every corner, `make mc` runs the 40 mismatch samples, and `make crossings` runs each block's own bench at the corners and at the crossings of the specification's ranges (outside CI, schematic netlists). `make layout` runs the Magic scripts into `build/layout`, `make drc` and `make lvs` run those checks of both drawn configurations, and `make pex` extracts the unit and simulates one conversion of it (the bias_kick bench at tt). `make model logic datasheet` fail with a message until those parts exist.
 
