@@ -100,7 +100,8 @@ is now drawn, and the rows named in the last column run on its flat extraction.
        V_SD at 0.2 V and pulse_inl reached 0.88%.
      - serious
      - fs_hot is the fourth corner. The mirror load and the common-source device are
-       nfet_01v8_lvt (load 36/1.2 um, W/L 30), so the held device keeps 0.21 V at fs_hot.
+       nfet_01v8_lvt (load 36/1.2 um, W/L 30), so the held device keeps 0.21 V at fs_hot
+       (px_comp_headroom on the schematic and on the block's extraction).
      - ``pulse_inl`` and ``flags_corners`` at fs_hot; ``inl`` prints ``vsd_held_0p2`` at every
        corner; block row ``held_headroom`` (at least 0.15 V) on px_comp's extraction;
        ``make crossings`` with fs and sf at 1.6 V, hot and cold (``doc/crossings.md``).

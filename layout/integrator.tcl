@@ -1,5 +1,6 @@
 snap internal
 cd build/layout
+file delete -force integrator.mag
 load integrator -quiet
 
 # DEVICES
