@@ -1,0 +1,189 @@
+// Edge threshold of the real-number model by bisection, then the decisions of a synthetic image.
+`timescale 1ns / 1ps
+
+module model_bench #(
+    parameter real SENSE_PEDESTAL_MV    = 3.0,
+    parameter real COMP_A_DELAY_LOW_NS  = 110.0,
+    parameter real COMP_A_DELAY_MID_NS  = 130.0,
+    parameter real COMP_A_DELAY_HIGH_NS = 160.0,
+    parameter real COMP_B_DELAY_LOW_NS  = 110.0,
+    parameter real COMP_B_DELAY_MID_NS  = 130.0,
+    parameter real COMP_B_DELAY_HIGH_NS = 160.0,
+    parameter real XOR_WIDTH_ERROR_NS   = 0.0,
+    parameter real INT_GAIN_V_PER_US    = 0.3333,
+    parameter real INT_PEDESTAL_MV      = 0.0,
+    parameter real INT_COMPLIANCE_V     = 1.2,
+    parameter real EDGE_OFFSET_MV       = 0.0,
+    parameter real EDGE_DELAY_NS        = 50.0,
+    parameter real RAMP_START_V         = 0.15,
+    parameter real RAMP_STOP_V          = 0.65,
+    parameter real RAMP_SLOPE_MV_PER_US = 50.0,
+    parameter real VRST_V               = 0.6,
+    parameter real VREF_V               = 0.4,
+    parameter real COMMON_MODE_V        = 0.4,
+    parameter int  IMAGE_PAIRS          = 63
+);
+
+    localparam int UNITS = IMAGE_PAIRS + 2;  // two for the threshold search, then one image row
+    localparam real SEARCH_LOW_MV = 20.0;
+    localparam real SEARCH_HIGH_MV = 120.0;
+    localparam int SEARCH_STEPS = 16;
+
+    // SEQUENCER AND RAMP
+    logic clk = 1'b0, rst_n = 1'b0;
+    logic pix_rst, shutter, ramp_start, int_rst, flag_latch;
+    real ramp_v;
+
+    always #500 clk = ~clk;
+    initial #1200 rst_n = 1'b1;
+
+    edge_seq sequencer (.clk, .rst_n, .pix_rst, .shutter, .ramp_start, .int_rst, .flag_latch);
+
+    ramp_model #(.START_V(RAMP_START_V), .STOP_V(RAMP_STOP_V), .SLOPE_MV_PER_US(RAMP_SLOPE_MV_PER_US))
+        ramp (.ramp_start, .ramp_v);
+
+    // UNITS
+    real light_a [UNITS];
+    real light_b [UNITS];
+    real offset_a_mv [UNITS];
+    real offset_b_mv [UNITS];
+    real gain_error_pct [UNITS];
+    real edge_offset_mv [UNITS];
+    logic [UNITS-1:0] flag;
+    real vrst_v = VRST_V, vref_v = VREF_V;
+
+    for (genvar unit = 0; unit < UNITS; unit++) begin : units
+        real sense_a_v, sense_b_v, vint_v;
+        edge_unit_model #(
+            .SENSE_PEDESTAL_MV(SENSE_PEDESTAL_MV),
+            .COMP_A_DELAY_LOW_NS(COMP_A_DELAY_LOW_NS), .COMP_A_DELAY_MID_NS(COMP_A_DELAY_MID_NS),
+            .COMP_A_DELAY_HIGH_NS(COMP_A_DELAY_HIGH_NS),
+            .COMP_B_DELAY_LOW_NS(COMP_B_DELAY_LOW_NS), .COMP_B_DELAY_MID_NS(COMP_B_DELAY_MID_NS),
+            .COMP_B_DELAY_HIGH_NS(COMP_B_DELAY_HIGH_NS),
+            .XOR_WIDTH_ERROR_NS(XOR_WIDTH_ERROR_NS),
+            .INT_GAIN_V_PER_US(INT_GAIN_V_PER_US), .INT_PEDESTAL_MV(INT_PEDESTAL_MV),
+            .INT_COMPLIANCE_V(INT_COMPLIANCE_V),
+            .EDGE_OFFSET_MV(EDGE_OFFSET_MV), .EDGE_DELAY_NS(EDGE_DELAY_NS)
+        ) model (
+            .ramp_v, .vrst_v, .vref_v,
+            .light_a_v(light_a[unit]), .light_b_v(light_b[unit]),
+            .comp_a_offset_mv(offset_a_mv[unit]), .comp_b_offset_mv(offset_b_mv[unit]),
+            .int_gain_error_pct(gain_error_pct[unit]), .edge_offset_mv(edge_offset_mv[unit]),
+            .pix_rst, .shutter, .int_rst, .flag_latch,
+            .flag(flag[unit]), .sense_a_v, .sense_b_v, .vint_v
+        );
+    end
+
+    // ONE CONVERSION
+    // Levels are set in the last cycles of the conversion before, ahead of exposure.
+    // Reset holds FLAG_LATCH high, so its rise during reset does not count.
+    task automatic convert();
+        do @(posedge flag_latch); while (rst_n !== 1'b1);
+        @(negedge flag_latch);
+        #1;
+    endtask
+
+    task automatic set_pair(int unit, real difference_mv);
+        light_a[unit] = COMMON_MODE_V + difference_mv / 2000.0;
+        light_b[unit] = COMMON_MODE_V - difference_mv / 2000.0;
+    endtask
+
+    // THRESHOLD SEARCH
+    // Unit 0 has A above B and unit 1 B above A; both bisect on their own flags.
+    real low_mv [2];
+    real high_mv [2];
+    real trial_mv [2];
+
+    initial begin : search
+        int image;
+        int fields, row, column, read_unit;
+        real level_a, level_b, draw_a, draw_b, draw_gain, draw_edge;
+        string path;
+
+        for (int unit = 0; unit < UNITS; unit++) begin
+            light_a[unit] = COMMON_MODE_V;
+            light_b[unit] = COMMON_MODE_V;
+            offset_a_mv[unit] = 0.0;
+            offset_b_mv[unit] = 0.0;
+            gain_error_pct[unit] = 0.0;
+            edge_offset_mv[unit] = 0.0;
+        end
+
+        // The first conversion after reset checks both ends of the search.
+        set_pair(0, SEARCH_LOW_MV);
+        set_pair(1, -SEARCH_LOW_MV);
+        convert();
+        if (flag[0] !== 1'b0 || flag[1] !== 1'b0) begin
+            $display("error: flags %b %b at %0.1f mV, expected 0", flag[0], flag[1], SEARCH_LOW_MV);
+            $finish;
+        end
+        set_pair(0, SEARCH_HIGH_MV);
+        set_pair(1, -SEARCH_HIGH_MV);
+        convert();
+        if (flag[0] !== 1'b1 || flag[1] !== 1'b1) begin
+            $display("error: flags %b %b at %0.1f mV, expected 1", flag[0], flag[1], SEARCH_HIGH_MV);
+            $finish;
+        end
+
+        for (int side = 0; side < 2; side++) begin
+            low_mv[side] = SEARCH_LOW_MV;
+            high_mv[side] = SEARCH_HIGH_MV;
+        end
+        repeat (SEARCH_STEPS) begin
+            for (int side = 0; side < 2; side++) begin
+                trial_mv[side] = (low_mv[side] + high_mv[side]) / 2.0;
+                set_pair(side, side == 0 ? trial_mv[side] : -trial_mv[side]);
+            end
+            convert();
+            for (int side = 0; side < 2; side++) begin
+                if (flag[side] === 1'b1)
+                    high_mv[side] = trial_mv[side];
+                else if (flag[side] === 1'b0)
+                    low_mv[side] = trial_mv[side];
+                else begin
+                    $display("error: flag of search unit %0d is %b", side, flag[side]);
+                    $finish;
+                end
+            end
+        end
+        $display("threshold_pos_mv = %.4f", (low_mv[0] + high_mv[0]) / 2.0);
+        $display("threshold_neg_mv = %.4f", (low_mv[1] + high_mv[1]) / 2.0);
+
+        // IMAGE
+        // Each line of the file is one unit: row, column, both light levels and its four mismatch
+        // draws. One image row is converted at a time, each pair by its own unit.
+        if ($value$plusargs("image=%s", path)) begin
+            image = $fopen(path, "r");
+            if (image == 0) begin
+                $display("error: cannot open %s", path);
+                $finish;
+            end
+            while (!$feof(image)) begin
+                read_unit = 0;
+                while (read_unit < IMAGE_PAIRS) begin
+                    fields = $fscanf(image, "%d %d %f %f %f %f %f %f\n", row, column,
+                                     level_a, level_b, draw_a, draw_b, draw_gain, draw_edge);
+                    if (fields != 8 || column != read_unit) begin
+                        $display("error: %s: a line of row %0d holds %0d fields or is out of order",
+                                 path, row, fields);
+                        $finish;
+                    end
+                    light_a[read_unit + 2] = level_a;
+                    light_b[read_unit + 2] = level_b;
+                    offset_a_mv[read_unit + 2] = draw_a;
+                    offset_b_mv[read_unit + 2] = draw_b;
+                    gain_error_pct[read_unit + 2] = draw_gain;
+                    edge_offset_mv[read_unit + 2] = draw_edge;
+                    read_unit++;
+                end
+                convert();
+                for (int unit = 0; unit < IMAGE_PAIRS; unit++)
+                    $display("decision %0d %0d %b", row, unit, flag[unit + 2]);
+            end
+            $fclose(image);
+        end
+        $display("model bench done");
+        $finish;
+    end
+
+endmodule
