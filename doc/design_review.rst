@@ -130,9 +130,11 @@ is now drawn, and the rows named in the last column run on its flat extraction.
    * - 13
      - FLAG sits at a random state until the first clock edge after power-up.
      - moderate
-     - Not built in this revision: the sequencer's reset test in Icarus comes with the logic bench.
-     - Listed in ``signoff/pending`` under ``logic`` and ``edge_unit:spec:logic_bench``; ``power``
-       prints ``flag_before_strobe`` (row ``flag_reset``).
+     - The sequencer forces its reset levels past its flops while RST_N is low, so they are known
+       from time 0 and FLAG is written 0 before the clock starts.
+     - ``logic`` holds RST_N low from time 0 and fails on any unknown output (row ``logic_bench``);
+       ``power`` prints ``flag_at_start_share`` at 0.2 us and ``flag_before_strobe`` (row
+       ``flag_reset``).
    * - 14
      - The bench photodiode model loads the PIX_RST line that it only needs to read.
      - moderate

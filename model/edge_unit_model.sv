@@ -2,19 +2,20 @@
 `timescale 1ns / 1ps
 
 module edge_unit_model #(
-    parameter real SENSE_PEDESTAL_MV       = 3.0,    // reset level below VRST
-    parameter real COMP_A_DELAY_LOW_NS     = 110.0,  // trip delay at 0.2 V, systematic offset included
-    parameter real COMP_A_DELAY_MID_NS     = 130.0,  // at 0.4 V
-    parameter real COMP_A_DELAY_HIGH_NS    = 160.0,  // at 0.6 V
-    parameter real COMP_B_DELAY_LOW_NS     = 110.0,
-    parameter real COMP_B_DELAY_MID_NS     = 130.0,
-    parameter real COMP_B_DELAY_HIGH_NS    = 160.0,
-    parameter real XOR_WIDTH_ERROR_NS      = 0.0,    // XOR pulse less the trip-time difference
-    parameter real INT_GAIN_V_PER_US       = 0.3333, // I_int / C_int
-    parameter real INT_PEDESTAL_MV         = 0.0,    // V_int of a zero-width pulse
-    parameter real INT_COMPLIANCE_V        = 1.2,    // highest V_int the source can reach
-    parameter real EDGE_OFFSET_MV          = 0.0,    // V_int - VREF at the edge comparator's trip
-    parameter real EDGE_DELAY_NS           = 50.0
+    // Defaults are the extracted unit's at tt, as the model bench measured them.
+    parameter real SENSE_PEDESTAL_MV    = 1.2,     // reset level below VRST
+    parameter real COMP_A_DELAY_LOW_NS  = 19.1,    // trip delay at 0.2 V, systematic offset included
+    parameter real COMP_A_DELAY_MID_NS  = 69.1,    // at 0.4 V
+    parameter real COMP_A_DELAY_HIGH_NS = 106.3,   // at 0.6 V
+    parameter real COMP_B_DELAY_LOW_NS  = 19.0,
+    parameter real COMP_B_DELAY_MID_NS  = 69.0,
+    parameter real COMP_B_DELAY_HIGH_NS = 106.3,
+    parameter real XOR_WIDTH_ERROR_NS   = 0.5,     // XOR pulse less the trip-time difference
+    parameter real INT_GAIN_V_PER_US    = 0.3157,  // I_int / C_int
+    parameter real INT_PEDESTAL_MV      = -12.1,   // V_int of a zero-width pulse
+    parameter real INT_COMPLIANCE_V     = 1.124,   // highest V_int the source can reach
+    parameter real EDGE_OFFSET_MV       = 4.5,     // V_int - VREF at the edge comparator's trip
+    parameter real RAMP_SLOPE_MV_PER_US = 50.0     // ramp that the delays were measured on
 ) (
     input  real  ramp_v,
     input  real  vrst_v,
@@ -77,20 +78,26 @@ module edge_unit_model #(
         return 0.0;
     endfunction
 
+    // A negative delay is a trip ahead of the ramp's crossing, from the comparator's systematic
+    // offset at that level, so it lowers the trip level by the ramp's travel in that time.
+    function automatic real early_v(real delay);
+        return (delay < 0.0) ? delay * RAMP_SLOPE_MV_PER_US * 1e-6 : 0.0;
+    endfunction
+
     always @(ramp_v, sense_a_v, sense_b_v, comp_a_offset_mv, comp_b_offset_mv, settle) begin : compare
-        real trip_a, trip_b, wait_a, wait_b;
-        trip_a = sense_a_v + comp_a_offset_mv / 1000.0;
-        trip_b = sense_b_v + comp_b_offset_mv / 1000.0;
+        real delay_a, delay_b, trip_a, trip_b, wait_a, wait_b;
+        delay_a = delay_ns(sense_a_v, COMP_A_DELAY_LOW_NS, COMP_A_DELAY_MID_NS, COMP_A_DELAY_HIGH_NS);
+        delay_b = delay_ns(sense_b_v, COMP_B_DELAY_LOW_NS, COMP_B_DELAY_MID_NS, COMP_B_DELAY_HIGH_NS);
+        trip_a = sense_a_v + comp_a_offset_mv / 1000.0 + early_v(delay_a);
+        trip_b = sense_b_v + comp_b_offset_mv / 1000.0 + early_v(delay_b);
         if ((ramp_v >= trip_a) != above_a) begin
             above_a = ramp_v >= trip_a;
-            wait_a = delay_ns(sense_a_v, COMP_A_DELAY_LOW_NS, COMP_A_DELAY_MID_NS, COMP_A_DELAY_HIGH_NS)
-                     - lag_ns(trip_a);
+            wait_a = ((delay_a > 0.0) ? delay_a : 0.0) - lag_ns(trip_a);
             pwm_a <= #((wait_a > 0.0) ? wait_a : 0.0) !above_a;
         end
         if ((ramp_v >= trip_b) != above_b) begin
             above_b = ramp_v >= trip_b;
-            wait_b = delay_ns(sense_b_v, COMP_B_DELAY_LOW_NS, COMP_B_DELAY_MID_NS, COMP_B_DELAY_HIGH_NS)
-                     - lag_ns(trip_b);
+            wait_b = ((delay_b > 0.0) ? delay_b : 0.0) - lag_ns(trip_b);
             pwm_b <= #((wait_b > 0.0) ? wait_b : 0.0) !above_b;
         end
         ramp_last_v = ramp_v;
@@ -98,14 +105,12 @@ module edge_unit_model #(
     end
 
     // XOR
-    // The width error is applied to the falling edge, which is where the gate's skew shows.
+    // A longer pulse than the trip-time difference delays its fall, a shorter one its rise. The gate
+    // is inertial, so a glitch shorter than its delay never reaches the integrator.
+    localparam real XOR_RISE_NS = (XOR_WIDTH_ERROR_NS < 0.0) ? -XOR_WIDTH_ERROR_NS : 0.0;
+    localparam real XOR_FALL_NS = (XOR_WIDTH_ERROR_NS > 0.0) ? XOR_WIDTH_ERROR_NS : 0.0;
     logic x;
-    always @(pwm_a, pwm_b) begin
-        if (pwm_a ^ pwm_b)
-            x <= 1'b1;
-        else
-            x <= #((XOR_WIDTH_ERROR_NS > 0.0) ? XOR_WIDTH_ERROR_NS : 0.0) 1'b0;
-    end
+    assign #(XOR_RISE_NS, XOR_FALL_NS) x = pwm_a ^ pwm_b;
 
     // INTEGRATOR
     // V_int = pedestal + gain * T, charged while X is high and INT_RST low, and held at compliance.
@@ -136,12 +141,13 @@ module edge_unit_model #(
     always @(negedge int_rst) vint_v = INT_PEDESTAL_MV / 1000.0;
 
     // EDGE COMPARATOR AND LATCH
+    // The comparator decides at once, since V_int settles long before the strobe.
     logic decision;
     always @(vint_v, vref_v, edge_offset_mv, int_rst, settle) begin
         if (int_rst === 1'bx || int_rst === 1'bz)
-            decision <= #(EDGE_DELAY_NS) 1'bx;
+            decision = 1'bx;
         else
-            decision <= #(EDGE_DELAY_NS) vint_v > vref_v + (EDGE_OFFSET_MV + edge_offset_mv) / 1000.0;
+            decision = vint_v > vref_v + (EDGE_OFFSET_MV + edge_offset_mv) / 1000.0;
     end
 
     always @(flag_latch, decision, settle) begin

@@ -2,19 +2,18 @@
 `timescale 1ns / 1ps
 
 module model_bench #(
-    parameter real SENSE_PEDESTAL_MV    = 3.0,
-    parameter real COMP_A_DELAY_LOW_NS  = 110.0,
-    parameter real COMP_A_DELAY_MID_NS  = 130.0,
-    parameter real COMP_A_DELAY_HIGH_NS = 160.0,
-    parameter real COMP_B_DELAY_LOW_NS  = 110.0,
-    parameter real COMP_B_DELAY_MID_NS  = 130.0,
-    parameter real COMP_B_DELAY_HIGH_NS = 160.0,
-    parameter real XOR_WIDTH_ERROR_NS   = 0.0,
-    parameter real INT_GAIN_V_PER_US    = 0.3333,
-    parameter real INT_PEDESTAL_MV      = 0.0,
-    parameter real INT_COMPLIANCE_V     = 1.2,
-    parameter real EDGE_OFFSET_MV       = 0.0,
-    parameter real EDGE_DELAY_NS        = 50.0,
+    parameter real SENSE_PEDESTAL_MV    = 1.2,
+    parameter real COMP_A_DELAY_LOW_NS  = 19.1,
+    parameter real COMP_A_DELAY_MID_NS  = 69.1,
+    parameter real COMP_A_DELAY_HIGH_NS = 106.3,
+    parameter real COMP_B_DELAY_LOW_NS  = 19.0,
+    parameter real COMP_B_DELAY_MID_NS  = 69.0,
+    parameter real COMP_B_DELAY_HIGH_NS = 106.3,
+    parameter real XOR_WIDTH_ERROR_NS   = 0.5,
+    parameter real INT_GAIN_V_PER_US    = 0.3157,
+    parameter real INT_PEDESTAL_MV      = -12.1,
+    parameter real INT_COMPLIANCE_V     = 1.124,
+    parameter real EDGE_OFFSET_MV       = 4.5,
     parameter real RAMP_START_V         = 0.15,
     parameter real RAMP_STOP_V          = 0.65,
     parameter real RAMP_SLOPE_MV_PER_US = 50.0,
@@ -63,7 +62,8 @@ module model_bench #(
             .XOR_WIDTH_ERROR_NS(XOR_WIDTH_ERROR_NS),
             .INT_GAIN_V_PER_US(INT_GAIN_V_PER_US), .INT_PEDESTAL_MV(INT_PEDESTAL_MV),
             .INT_COMPLIANCE_V(INT_COMPLIANCE_V),
-            .EDGE_OFFSET_MV(EDGE_OFFSET_MV), .EDGE_DELAY_NS(EDGE_DELAY_NS)
+            .EDGE_OFFSET_MV(EDGE_OFFSET_MV),
+            .RAMP_SLOPE_MV_PER_US(RAMP_SLOPE_MV_PER_US)
         ) model (
             .ramp_v, .vrst_v, .vref_v,
             .light_a_v(light_a[unit]), .light_b_v(light_b[unit]),

@@ -1,0 +1,273 @@
+import argparse
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+import measure  # noqa: E402
+
+
+class PlotError(Exception):
+    pass
+
+
+CORNERS = ["tt", "ss_cold", "ff_hot", "fs_hot"]
+COLORS = {"tt": "#1f77b4", "ss_cold": "#2ca02c", "ff_hot": "#d62728", "fs_hot": "#9467bd"}
+INL_SUPPLY = "1.6"
+INL_CHAINS = 9
+FULL_SCALE_US = 8.0
+MC_CORNER = "ss_cold"
+MC_SAMPLES = 40
+DECISION_PAIRS_MV = [30, 90]
+CONVERSION_US = (21.5, 41.5)  # the second whole conversion, as the power bench averages it
+PHASES_US = [("reset", 0, 2), ("exposure", 2, 6), ("ramp", 6, 17), ("latch", 17, 18), ("reset", 18, 20)]
+SIZE_IN = (8, 5)
+DPI = 100
+
+
+# RUN FOLDER RECORDS
+
+def read_post(path):
+    """Figures printed by a bench's measurement, one 'name = value' line each."""
+    if not os.path.isfile(path):
+        raise PlotError(f"{path}: no such file")
+    figures = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            if not line.strip():
+                continue
+            match = re.fullmatch(r"\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*", line)
+            if not match:
+                raise PlotError(f"{path}:{number}: not a line 'name = value'")
+            name, text = match.groups()
+            try:
+                value = float(text)
+            except ValueError:
+                raise PlotError(f"{path}:{number}: {name} is not a number") from None
+            if not math.isfinite(value):
+                raise PlotError(f"{path}:{number}: {name} is not finite")
+            if name in figures:
+                raise PlotError(f"{path}:{number}: {name} printed twice")
+            figures[name] = value
+    if not figures:
+        raise PlotError(f"{path}: no figures")
+    return figures
+
+
+def required(figures, name, path):
+    if name not in figures:
+        raise PlotError(f"{path}: no figure {name}")
+    return figures[name]
+
+
+def inl_curve(path):
+    """Held levels (mV) and pulse widths (us) of the inl bench's chains, by level, and its INL in %."""
+    figures = read_post(path)
+    chains = sorted(match.group(1) for match in map(re.compile(r"(xu\d+_[ab])_held_mv").fullmatch, figures)
+                    if match)
+    if len(chains) != INL_CHAINS:
+        raise PlotError(f"{path}: {len(chains)} chains with a held level, expected {INL_CHAINS}")
+    points = sorted((figures[f"{chain}_held_mv"], required(figures, f"{chain}_width_us", path)) for chain in chains)
+    held, width = (np.array(column) for column in zip(*points))
+    return held, width, required(figures, "inl_pct", path)
+
+
+def best_fit_residual(held, width):
+    slope, offset = np.polyfit(held, width, 1)
+    return width - (slope * held + offset)
+
+
+def mc_thresholds(spec):
+    """Threshold of each mismatch sample, A above B and B above A (mV), in sample order."""
+    folder = os.path.join(spec, "mc")
+    if not os.path.isdir(folder):
+        raise PlotError(f"{folder}: no such folder")
+    samples = {}
+    for name in os.listdir(folder):
+        match = re.fullmatch(rf"{MC_CORNER}_sample_(\d+)", name)
+        if match:
+            samples[int(match.group(1))] = os.path.join(folder, name, "post.log")
+    if sorted(samples) != list(range(1, MC_SAMPLES + 1)):
+        raise PlotError(f"{folder}: samples {sorted(samples)} of {MC_CORNER}, expected 1 to {MC_SAMPLES}")
+    positive, negative = [], []
+    for number in sorted(samples):
+        figures = read_post(samples[number])
+        positive.append(required(figures, "threshold_pos_mv", samples[number]))
+        negative.append(required(figures, "threshold_neg_mv", samples[number]))
+    return np.array(positive), np.array(negative)
+
+
+def flag_share(positive, negative, difference):
+    """Share of samples that flag a pair difference (mV, A minus B), signed."""
+    difference = np.atleast_1d(np.asarray(difference, dtype=float))
+    share = np.zeros(difference.shape)
+    above = difference > 0
+    share[above] = np.mean(positive[None, :] < difference[above, None], axis=1)
+    share[~above] = np.mean(negative[None, :] < -difference[~above, None], axis=1)
+    return share
+
+
+def supply_window(path, start_us, stop_us):
+    """Time from the window's start (us) and current drawn from VDD (uA) of the supply record."""
+    try:
+        waves = measure.load(path)
+        time = measure.vector(waves, "time")
+        branch = measure.vector(waves, "vsupply#branch")
+    except measure.MeasureError as error:
+        raise PlotError(str(error)) from None
+    start, stop = 1e-6 * start_us, 1e-6 * stop_us
+    if time[0] > start or time[-1] < stop:
+        raise PlotError(f"{path}: the record spans {1e6 * time[0]:.2f} to {1e6 * time[-1]:.2f} us, "
+                        f"not {start_us} to {stop_us} us")
+    inside = time[(time > start) & (time < stop)]
+    moments = np.concatenate([[start], inside, [stop]])
+    current = -1e6 * np.interp(moments, time, branch)
+    return 1e6 * (moments - start), current
+
+
+def time_mean(time, values):
+    return float(np.sum(np.diff(time) * (values[1:] + values[:-1]) / 2) / (time[-1] - time[0]))
+
+
+# FIGURES
+
+def new_figure(rows=1, ratios=None):
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(rows, 1, figsize=SIZE_IN, dpi=DPI, sharex=True,
+                                gridspec_kw={"height_ratios": ratios} if ratios else None)
+    return figure, axes
+
+
+def save(figure, path):
+    import matplotlib.pyplot as plt
+
+    figure.tight_layout()
+    figure.savefig(path, dpi=DPI, metadata={"Software": None})
+    plt.close(figure)
+    print(f"wrote {path}")
+
+
+def plot_inl(curves, path):
+    figure, (top, bottom) = new_figure(2, [2, 1])
+    for corner, (held, width, inl_pct) in curves.items():
+        label = f"{corner}, INL {inl_pct:.3f} %"
+        top.plot(held, width, "o-", color=COLORS[corner], markersize=4, linewidth=1, label=label)
+        bottom.plot(held, 1e3 * best_fit_residual(held, width), "o-", color=COLORS[corner], markersize=4,
+                    linewidth=1)
+    top.set_ylabel("pulse width (us)")
+    top.set_title(f"Pulse width against held pixel voltage, {INL_SUPPLY} V")
+    top.legend(loc="upper left")
+    top.grid(True, alpha=0.3)
+    bottom.axhline(0, color="black", linewidth=0.5)
+    bottom.set_xlabel("held pixel voltage (mV)")
+    bottom.set_ylabel("residual (ns)")
+    bottom.grid(True, alpha=0.3)
+    limit = FULL_SCALE_US * 1e3 * 0.01
+    bottom.set_ylim(-limit, limit)
+    save(figure, path)
+
+
+def plot_scurve(positive, negative, path):
+    from statistics import NormalDist
+
+    figure, axis = new_figure()
+    span = max(DECISION_PAIRS_MV) + 30
+    difference = np.linspace(-span, span, 2 * 10 * span + 1)
+    axis.plot(difference, flag_share(positive, negative, difference), color="black", linewidth=1.2,
+              label=f"share of {len(positive)} samples that flag")
+    for sign, thresholds, name in ((1, positive, "A above B"), (-1, negative, "B above A")):
+        mean, sigma = float(np.mean(thresholds)), float(np.std(thresholds, ddof=1))
+        side = difference[sign * difference > 0]
+        gaussian = NormalDist(mean, sigma)
+        axis.plot(side, [gaussian.cdf(sign * value) for value in side], "--",
+                  color="#1f77b4" if sign > 0 else "#d62728", linewidth=1,
+                  label=f"Gaussian, {name}: {mean:.1f} mV, sigma {sigma:.2f} mV")
+    for pair in DECISION_PAIRS_MV:
+        for value in (-pair, pair):
+            axis.axvline(value, color="gray", linestyle=":", linewidth=1)
+            axis.text(value, 1.04, f"{value:+d}", ha="center", fontsize=8, color="gray")
+    axis.set_xlim(-span, span)
+    axis.set_ylim(-0.02, 1.1)
+    axis.set_xlabel("pair difference V_A - V_B (mV)")
+    axis.set_ylabel("flag probability")
+    axis.legend(loc="center", fontsize=8)
+    axis.grid(True, alpha=0.3)
+    save(figure, path)
+
+
+def plot_histogram(positive, negative, path):
+    figure, axis = new_figure()
+    both = np.concatenate([positive, negative])
+    bins = np.arange(2 * math.floor(np.min(both) / 2), 2 * math.ceil(np.max(both) / 2) + 2, 2.0)
+    labels = [f"{name}: mean {np.mean(thresholds):.1f} mV, sigma {np.std(thresholds, ddof=1):.2f} mV"
+              for thresholds, name in ((positive, "A above B"), (negative, "B above A"))]
+    axis.hist([positive, negative], bins=bins, color=["#1f77b4", "#d62728"], label=labels)
+    axis.set_xlabel("edge threshold (mV)")
+    axis.set_ylabel(f"samples of {len(positive)}")
+    axis.set_title(f"Edge threshold, {len(positive)} mismatch samples at {MC_CORNER}")
+    axis.legend(loc="upper left", fontsize=8)
+    axis.grid(True, alpha=0.3)
+    save(figure, path)
+
+
+def plot_supply(time, current, path):
+    mean = time_mean(time, current)
+    figure, axis = new_figure()
+    top = max(float(np.max(current)), mean) * 1.15
+    for number, (name, start, stop) in enumerate(PHASES_US):
+        if number % 2:
+            axis.axvspan(start, stop, color="gray", alpha=0.12, linewidth=0)
+        axis.text((start + stop) / 2, top * 0.97, name, ha="center", va="top", fontsize=8)
+    axis.plot(time, current, color="black", linewidth=0.8, label="VDD current")
+    axis.axhline(mean, color="#d62728", linestyle="--", linewidth=1, label=f"mean {mean:.2f} uA")
+    axis.set_xlim(0, CONVERSION_US[1] - CONVERSION_US[0])
+    axis.set_ylim(0, top)
+    axis.set_xlabel(f"time from {CONVERSION_US[0]} us, second conversion (us)")
+    axis.set_ylabel("current from VDD (uA)")
+    axis.set_title("Supply current over one conversion, tt")
+    axis.legend(loc="center left", fontsize=8)
+    axis.grid(True, alpha=0.3)
+    save(figure, path)
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="Datasheet plots from a sign-off run of the edge unit.")
+    parser.add_argument("run", nargs="?", default="build/signoff/edge_unit", help="the run folder")
+    parser.add_argument("--out", default="doc", help="folder for the PNGs")
+    options = parser.parse_args(argv[1:])
+
+    # Every input is read before the first PNG is written, so a broken run leaves the old set whole.
+    spec = os.path.join(options.run, "spec")
+    try:
+        if not os.path.isdir(spec):
+            raise PlotError(f"{spec}: no such folder")
+        if not os.path.isdir(options.out):
+            raise PlotError(f"{options.out}: no such folder")
+        curves = {corner: inl_curve(os.path.join(spec, "inl", f"{corner}_vdd_{INL_SUPPLY}", "post.log"))
+                  for corner in CORNERS}
+        positive, negative = mc_thresholds(spec)
+        time, current = supply_window(os.path.join(spec, "power", "tt", "supply.dat"), *CONVERSION_US)
+    except PlotError as error:
+        print(f"plots.py: {error}", file=sys.stderr)
+        return 1
+
+    # Matplotlib is imported only here, so the parsing tests need NumPy alone.
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    plt.style.use("default")
+    plt.rcParams.update({"font.family": "DejaVu Sans", "font.size": 9, "axes.titlesize": 10})
+
+    plot_inl(curves, os.path.join(options.out, "pulse_width_inl.png"))
+    plot_scurve(positive, negative, os.path.join(options.out, "threshold_scurve.png"))
+    plot_histogram(positive, negative, os.path.join(options.out, "threshold_histogram.png"))
+    plot_supply(time, current, os.path.join(options.out, "supply_current.png"))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

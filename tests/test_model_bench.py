@@ -1,0 +1,205 @@
+import os
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+
+import model_bench  # noqa: E402
+from model_bench import BenchError  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+VDD = 1.8
+
+
+# SYNTHETIC PARAMETER RECORD
+# Comparator A's delay is 50 ns + 100 ns/V * (V - 0.4), B's a flat 60 ns, the XOR adds 5 ns,
+# the integrator gives -10 mV + 0.3 V/us * T up to 1.1 V, the edge comparator trips 5 mV above
+# VREF, and a dark pixel holds 2 mV below VRST.
+
+def delay_a(level):
+    return 50e-9 + 100e-9 * (level - 0.4)
+
+
+def delay_b(level):
+    return 60e-9
+
+
+def held(target):
+    return 0.598 if target >= 0.6 else target
+
+
+def conversion_events(number, pair):
+    begin = 1.5e-6 + 20e-6 * number
+    ramp_start = begin + 6e-6
+    trips = [ramp_start + (held(level) - 0.15) / 0.05e6 + delay(held(level))
+             for level, delay in zip(pair, (delay_a, delay_b))]
+    return begin, ramp_start, trips
+
+
+def digital(time, rises, falls):
+    """Logic level with 0.2 ns edges centred on each event."""
+    level = np.zeros_like(time)
+    for rise, fall in zip(rises, falls):
+        level += np.clip((time - rise) / 0.2e-9 + 0.5, 0, 1) - np.clip((time - fall) / 0.2e-9 + 0.5, 0, 1)
+    return VDD * level
+
+
+def write_record(directory, pairs=model_bench.PARAMETER_PAIRS, gain=0.3e6):
+    events = []
+    for number, pair in enumerate(pairs):
+        begin, ramp_start, trips = conversion_events(number, pair)
+        events += [begin, ramp_start, begin + 17e-6, begin + 18e-6, *trips, max(trips) + 5e-9]
+    stop = 1.5e-6 + 20e-6 * len(pairs) + 0.1e-6
+    grid = np.union1d(np.arange(0, stop, 10e-9), [event + shift for event in events for shift in (-0.1e-9, 0, 0.1e-9)])
+    time = np.unique(np.round(grid, 13))
+    columns = {name: np.zeros_like(time) for name in
+               ("ramp", "ramp_start", "flag_latch", "flag", "vref_sweep", "xunit.sense_a", "xunit.sense_b",
+                "xunit.pwm_a", "xunit.pwm_b", "xunit.x", "xunit.vint", "xunit.dec")}
+    columns["ramp"] += 0.15
+    columns["vref_sweep"] += 0.4
+    ramp_rises, ramp_falls, latch_rises, latch_falls = [], [], [], []
+    pwm = {"a": ([], []), "b": ([], [])}
+    x_rises, x_falls = [], []
+    for number, pair in enumerate(pairs):
+        begin, ramp_start, trips = conversion_events(number, pair)
+        inside = (time >= begin - 1.4e-6) & (time < begin + 18.6e-6)
+        for side, level in zip(("a", "b"), pair):
+            columns[f"xunit.sense_{side}"][inside] = held(level)
+        ramp_rises.append(ramp_start)
+        ramp_falls.append(begin + 18e-6)
+        latch_rises.append(begin + 17e-6)
+        latch_falls.append(begin + 18e-6)
+        running = (time >= ramp_start) & (time < begin + 18e-6)
+        columns["ramp"][running] = np.minimum(0.15 + 0.05e6 * (time[running] - ramp_start), 0.65)
+        for side, trip in zip(("a", "b"), trips):
+            pwm[side][0].append(trip)
+            pwm[side][1].append(begin + 18e-6)
+        x_rises.append(min(trips))
+        x_falls.append(max(trips) + 5e-9)
+        width = max(trips) + 5e-9 - min(trips)
+        charged = np.clip(time - min(trips), 0, width)
+        columns["xunit.vint"][running] = np.minimum(-0.010 + gain * charged[running], 1.1)
+        if number == len(pairs) - 1:
+            sweep = time - begin
+            up = (sweep >= 13.5e-6) & (sweep < 15.7e-6)
+            down = (sweep >= 15.7e-6) & (sweep < 17.9e-6)
+            columns["vref_sweep"][up] = 0.2 + 0.4 * (sweep[up] - 13.5e-6) / 2.2e-6
+            columns["vref_sweep"][down] = 0.6 - 0.4 * (sweep[down] - 15.7e-6) / 2.2e-6
+            columns["vref_sweep"][(sweep >= 17.9e-6) & (sweep < 18e-6)] = 0.2
+    columns["ramp_start"] = digital(time, ramp_rises, ramp_falls)
+    columns["flag_latch"] = digital(time, latch_rises, latch_falls)
+    for side in "ab":
+        columns[f"xunit.pwm_{side}"] = VDD - digital(time, pwm[side][0], pwm[side][1])
+    columns["xunit.x"] = digital(time, x_rises, x_falls)
+    columns["xunit.dec"] = VDD * (columns["xunit.vint"] > columns["vref_sweep"] + 0.005)
+    names = list(columns)
+    with open(os.path.join(directory, "parameters.dat"), "w") as handle:
+        handle.write("time " + " ".join(names) + "\n")
+        for row in range(len(time)):
+            handle.write(f"{time[row]:.12e} " + " ".join(f"{columns[name][row]:.9e}" for name in names) + "\n")
+    with open(os.path.join(directory, "parameters_targets.dat"), "w") as handle:
+        handle.write("level_a " + " ".join(str(pair[0]) for pair in pairs) + "\n")
+        handle.write("level_b " + " ".join(str(pair[1]) for pair in pairs) + "\n")
+        handle.write(f"conversions {len(pairs)}\n")
+
+
+@pytest.fixture(scope="module")
+def record(tmp_path_factory):
+    directory = tmp_path_factory.mktemp("parameters")
+    write_record(directory)
+    return directory
+
+
+def test_parameters_of_a_known_record(record, monkeypatch):
+    monkeypatch.chdir(record)
+    figures = model_bench.parameters(VDD)
+    assert figures["SENSE_PEDESTAL_MV"] == pytest.approx(2.0, abs=0.01)
+    assert figures["COMP_A_DELAY_LOW_NS"] == pytest.approx(30.0, abs=0.5)
+    assert figures["COMP_A_DELAY_MID_NS"] == pytest.approx(50.0, abs=0.5)
+    assert figures["COMP_A_DELAY_HIGH_NS"] == pytest.approx(70.0, abs=0.5)
+    assert figures["COMP_B_DELAY_MID_NS"] == pytest.approx(60.0, abs=0.5)
+    assert figures["XOR_WIDTH_ERROR_NS"] == pytest.approx(5.0, abs=0.5)
+    assert figures["INT_GAIN_V_PER_US"] == pytest.approx(0.3, rel=1e-3)
+    assert figures["INT_PEDESTAL_MV"] == pytest.approx(-10.0, abs=0.2)
+    assert figures["INT_COMPLIANCE_V"] == pytest.approx(1.1, abs=1e-3)
+    assert figures["EDGE_OFFSET_MV"] == pytest.approx(5.0, abs=0.2)
+    assert figures["RAMP_SLOPE_MV_PER_US"] == pytest.approx(50.0, rel=1e-3)
+    assert figures["RAMP_START_V"] == pytest.approx(0.15, abs=1e-4)
+
+
+def test_parameters_fail_without_the_count(record, monkeypatch, tmp_path):
+    for name in ("parameters.dat",):
+        os.symlink(os.path.join(record, name), tmp_path / name)
+    (tmp_path / "parameters_targets.dat").write_text("level_a 0.2\nlevel_b 0.6\n")
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(MeasureError):
+        model_bench.parameters(VDD)
+
+
+def test_parameters_fail_on_a_missing_record(monkeypatch, tmp_path):
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(MeasureError):
+        model_bench.parameters(VDD)
+
+
+# SEARCH AND SCORES
+
+def test_bracket_takes_the_last_clear_and_first_flagged_difference():
+    results = [(0.070, True), (0.050, False), (0.060, False), (0.065, True)]
+    assert model_bench.bracket(results) == (0.060, 0.065)
+    negative = [(-difference, flag) for difference, flag in reversed(results)]
+    assert model_bench.bracket(negative) == (0.060, 0.065)
+
+
+def test_bracket_refuses_flags_that_do_not_rise_once():
+    with pytest.raises(MeasureError):
+        model_bench.bracket([(0.050, True), (0.060, False), (0.070, True)])
+
+
+def test_bracket_reports_an_open_end():
+    assert model_bench.bracket([(0.050, False), (0.060, False)]) == (0.060, None)
+    assert model_bench.bracket([(0.050, True), (0.060, True)]) == (None, 0.050)
+
+
+def test_worse_error_takes_either_polarity():
+    assert model_bench.worse_error((0.065, 0.060), (0.064, 0.063)) == pytest.approx(0.003)
+    assert model_bench.worse_error((0.060, 0.065), (0.063, 0.064)) == pytest.approx(0.003)
+
+
+def test_pair_at_puts_a_above_b_for_a_positive_difference():
+    assert model_bench.pair_at(0.060) == pytest.approx((0.43, 0.37))
+    assert model_bench.pair_at(-0.060) == pytest.approx((0.37, 0.43))
+
+
+def test_image_score():
+    differences = {(0, 0): 0.100, (0, 1): -0.100, (0, 2): 0.055, (0, 3): 0.010}
+    decisions = {(0, 0): True, (0, 1): True, (0, 2): True, (0, 3): False}
+    assert model_bench.image_score(decisions, differences) == (75.0, 1)
+    with pytest.raises(BenchError):
+        model_bench.image_score({(0, 0): True}, differences)
+
+
+# MODEL OUTPUT
+
+FINISHED = "threshold_pos_mv = 61.5000\nthreshold_neg_mv = 59.2500\ndecision 0 0 1\ndecision 0 1 0\nmodel bench done\n"
+
+
+def test_model_output_read():
+    pos, neg, decisions = model_bench.read_model_output(FINISHED)
+    assert (pos, neg) == (pytest.approx(0.0615), pytest.approx(0.05925))
+    assert decisions == {(0, 0): True, (0, 1): False}
+
+
+@pytest.mark.parametrize("text", [
+    FINISHED.replace("model bench done\n", ""),
+    FINISHED.replace("threshold_neg_mv = 59.2500\n", ""),
+    FINISHED.replace("decision 0 1 0", "decision 0 1 x"),
+    FINISHED.replace("threshold_pos_mv = 61.5000", "threshold_pos_mv 61.5"),
+    "",
+])
+def test_model_output_refuses_a_broken_log(text):
+    with pytest.raises(BenchError):
+        model_bench.read_model_output(text)
