@@ -1,9 +1,3 @@
-"""Model bench: the model's parameters from the extracted unit, its threshold against a threshold search
-on the same unit, and its decisions on a synthetic image.
-
-Runs as a signoff command bench with cell edge_unit, once a corner, in $SIGNOFF_DIR.
-"""
-
 import os
 import subprocess
 import sys

@@ -1,5 +1,3 @@
-"""64 by 64 synthetic scene of held pixel levels (V), for the model's edge decisions."""
-
 import numpy as np
 
 SIZE = 64

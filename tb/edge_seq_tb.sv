@@ -116,8 +116,7 @@ module edge_seq_tb;
         check_flags();
     end
 
-    // The reset levels must appear at once. FLAG is left for the next check because the edge
-    // comparator takes its own delay to see the shorted integrator.
+    // The reset levels must appear at once; FLAG is checked with the rest at the next edge.
     always @(negedge rst_n) begin
         #1;
         check_outputs();

@@ -19,7 +19,7 @@ The technique is the PWM computational pixel with XOR subtraction of Li (Design 
 
 ## Results
 
-Every figure below comes from the flat extraction of the drawn unit (Magic, wiring capacitance, no wire resistance), made by `signoff run` on each configuration of this revision with 8 cores, the same runs that `.ci/run` makes. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -20 C, capacitors high), ff_hot (ff, 1.95 V, 85 C, capacitors low) and fs_hot (fs, 1.6 V, 85 C). The sequencer's buffers and the flag load are kit cells simulated from their SPICE netlists.
+Every transistor figure below comes from the flat extraction of the drawn unit (Magic, wiring capacitance, no wire resistance), made by `signoff run` on each configuration of this revision with 8 cores, the same runs that `.ci/run` makes. The model, logic and flow rows come from the same run of `signoff/edge_unit.toml`, which ends SIGNOFF PASS. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -20 C, capacitors high), ff_hot (ff, 1.95 V, 85 C, capacitors low) and fs_hot (fs, 1.6 V, 85 C). The sequencer's buffers and the flag load are kit cells simulated from their SPICE netlists.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
@@ -34,10 +34,16 @@ Every figure below comes from the flat extraction of the drawn unit (Magic, wiri
 | FLAG before the first strobe (project row) | 0.1 of vdd | below 5e-8 of vdd | every corner |
 | Held-node movement before its trip, light on (project row) | 3 mV | 1.03 mV (worst) | ff_hot; 1.07 mV in the inl run at ff_hot and 1.6 V |
 | Bias-line step in the 300 ns after a comparator trip (project row, one unit) | 0.5 mV | 0.34 mV (worst) | ff_hot; 0.31 tt, 0.27 ss_cold, 0.27 fs_hot |
-| Model threshold against transistors | 4 mV | not built | |
-| Sequencer bench, slack and routing | 0 failures, 0 ns, 0 | not built | |
+| Threshold from V_int of a 90 mV pair, scaled (project row) | 40 to 80 mV | 57.4 to 70.4 mV | ff_hot to ss_cold; 63.7 mV tt |
+| Model threshold against the extracted unit, worse polarity | 4 mV | 0.72 mV (worst) | ff_hot; 0.72 tt, 0.72 ss_cold, 0.007 fs_hot |
+| Model edges right on a 64 by 64 synthetic image (stretch) | 98 % | 99.38 % (worst) | ss_cold; 99.75 % tt, 99.73 % ff_hot, 99.78 % fs_hot |
+| Sequencer bench around the model and reset test | 0 failures | 0 of 29,748 checks | Icarus |
+| Sequencer worst setup and hold slack, 5 % derate | 0 ns | 597.0 ns and 0.235 ns | OpenROAD, sky130hd, slow and fast corners |
+| Sequencer detailed-route violations | 0 | 0 | OpenROAD, sky130hd |
 
 Over the 40 mismatch samples the threshold's mean is 71.1 mV (A above B) and 71.8 mV (B above A), from 56.2 to 81.4 mV, because the MIM capacitor is high at ss_cold. The pair offset has a sigma of 4.81 mV, the edge comparator's offset 3.87 mV (near VREF, so 0.58 mV referred to the pixels), and the integrator's pedestal is -3.1 mV. The inl bench prints both headroom margins: at 1.6 V the held device keeps 0.203 V of V_SD at 0.2 V input at fs_hot (0.15 V needed), and the tail source keeps 0.290 V at 0.65 V input at ss_cold. The last comparator trips 1.90 us or more before FLAG_LATCH rises, the ramp slope in every pair's window lies between 49.1 and 50.7 mV/us, and PIX_RST is at the rail 20 ns after its edge.
+
+The model's thresholds at the four corners (65.2, 71.1, 59.3 and 65.8 mV) follow the extracted unit's (64.5, 70.4, 58.6 and 65.8 mV), found by columns of twelve units at stepped differences, and the model takes every parameter from a run of the extracted unit at the same corner. doc/datasheet.md gives the parameters at each corner, the minimum, typical and maximum of every figure with its run folder, and the plots.
 
 The bias_kick bench also prints the drift of the bias line up to the moment V_int reaches VREF, which comes from the edge comparator's second stage leaving its rail as it nears its decision: under 0.12 mV at tt, ss_cold and ff_hot, and 2.2 mV at fs_hot. That drift is part of every threshold the benches measure.
 
@@ -64,19 +70,19 @@ The unit measures 90.6 by 103.5 um, 9,378 um2, which is over the 8,000 um2 aimed
 
 ## Use
 
-The tools are those of the machine: ngspice 45 with the d_cosim Icarus bridge, Icarus Verilog, xschem, Magic, Netgen and KLayout (with its Python module in `$PYTHON_EXE`), and the SKY130 PDK under `PDK_ROOT`, with Python 3, NumPy and pytest. The project also needs `signoff`, the sign-off command installed on the machine, which judges every figure against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has all that fails on the pending list, `signoff/pending`.
+The tools are those of the machine: ngspice 45 with the d_cosim Icarus bridge, Icarus Verilog, xschem, Magic, Netgen and KLayout (with its Python module in `$PYTHON_EXE`), OpenROAD with Yosys and the OpenROAD flow scripts under `FLOW_HOME`, and the SKY130 PDK under `PDK_ROOT`, with Python 3, NumPy, Matplotlib and pytest. The project also needs `signoff`, the sign-off command installed on the machine, which judges every figure against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has all that fails on the pending list, `signoff/pending`.
 
 Set up and run the main job (the Python packages, netlists from the schematics, the sequencer build, the layout, then every bench at every corner on the extracted unit):
 
-    python3 -m pip install numpy pytest && make all layout && signoff run signoff/edge_unit.toml
+    python3 -m pip install numpy pytest matplotlib && make all layout && signoff run signoff/edge_unit.toml
 
 The tests that CI runs, in a fresh clone:
 
     bash .ci/run
 
-`.ci/run` installs the Python packages, regenerates the netlists and checks them against the committed ones, builds the sequencer and the layout, runs `make test` (pytest on the measurement code), prints `signoff/pending`, and runs `signoff run` on every configuration in `signoff/`, with the time each took. The three configurations are `edge_blocks` (the five leaf blocks: DRC, LVS, extraction and a row each), `edge_unit_drawn` (the whole unit: DRC, LVS, extraction, the bias_kick row and the layout fault) and `edge_unit` (every row of the specification on the unit's extraction, and the circuit fault). In the local runs of this revision on 8 cores they took 36 s, 18 s and 14.3 minutes, most of it the 40 mismatch samples and the twelve-unit column.
+`.ci/run` installs the Python packages, regenerates the netlists and checks them against the committed ones, builds the sequencer and the layout, runs `make test` (pytest on the measurement, model bench, logic bench and plot code), prints `signoff/pending`, runs `signoff run` on every configuration in `signoff/` with the time each took, and makes the datasheet plots again from the run. The three configurations are `edge_blocks` (the five leaf blocks: DRC, LVS, extraction and a row each), `edge_unit_drawn` (the whole unit: DRC, LVS, extraction, the bias_kick row and the layout fault) and `edge_unit` (every row of the specification on the unit's extraction, the model bench, the sequencer's logic bench and flow, and three planted faults: the edge comparator's inputs swapped, C_int drawn at half its size, and FLAG_LATCH one cycle early). In the local runs of this revision on 8 cores they took about 40 s, 20 s and 14.4 minutes, most of it the 40 mismatch samples, the twelve-unit column and the model bench's threshold search.
 
-Other targets: `make sim-typ` prints the twelve pairs' levels, pulse widths and flags at tt, `make corners` runs the flags and inl benches at every corner, `make mc` runs the 40 mismatch samples, and `make crossings` runs each block's own bench at the corners and at the crossings of the specification's ranges (outside CI, schematic netlists). `make layout` runs the Magic scripts into `build/layout`, `make drc` and `make lvs` run those checks of both drawn configurations, and `make pex` extracts the unit and simulates one conversion of it (the bias_kick bench at tt). `make model logic datasheet` fail with a message until those parts exist.
+Other targets: `make sim-typ` prints the twelve pairs' levels, pulse widths and flags at tt, `make corners` runs the flags and inl benches at every corner, `make mc` runs the 40 mismatch samples, and `make crossings` runs each block's own bench at the corners and at the crossings of the specification's ranges (outside CI, schematic netlists). `make layout` runs the Magic scripts into `build/layout`, `make drc` and `make lvs` run those checks of both drawn configurations, and `make pex` extracts the unit and simulates one conversion of it (the bias_kick bench at tt). `make model` runs the model bench at every corner (parameters from the extracted unit, the model in Icarus, the threshold search on the extracted unit and the synthetic image), `make logic` runs the sequencer's logic bench and its OpenROAD flow (`make logic-bench` and `make flow` alone; the flow's own `make lvs` fails as installed and is left out), and `make datasheet` makes the plots in doc/ from the last full run of `signoff/edge_unit.toml`, which it runs first if there is none.
 
 ## Layout of the repository
 
@@ -86,7 +92,10 @@ Other targets: `make sim-typ` prints the twelve pairs' levels, pulse widths and 
 | spice/ | netlists generated by xschem from xschem/ (`make netlists`), the hand-written unit and column |
 | layout/ | one Magic Tcl script a block and one for the whole unit (`make layout` writes their .mag and GDS into build/layout), and the script that renders the layout picture |
 | rtl/ | the sequencer edge_seq |
+| model/ | the real-number model of the unit, the bench ramp, the model bench and the synthetic image |
+| tb/ | the sequencer's logic bench around the model, with its reset test |
+| flow/ | the OpenROAD flow script of the sequencer on sky130hd, its SDC and timing script |
 | benches/ | ngspice decks, the shared sources of a conversion, the measurement script, block benches |
 | signoff/ | the three sign-off configurations, the locked limits and the pending list |
-| doc/ | the design review table, the block benches at the crossings, notes on design and layout failures, the layout picture |
-| tests/ | tests of the measurement code, bench cases and planted faults |
+| doc/ | the datasheet with its plot script and plots, the design review table, the block benches at the crossings, notes on design and layout failures, the layout picture |
+| tests/ | tests of the measurement, model bench, logic bench and plot code, bench cases and planted faults |
