@@ -88,6 +88,16 @@ module model_bench #(
         light_b[unit] = COMMON_MODE_V - difference_mv / 2000.0;
     endtask
 
+    task automatic search_end(real difference_mv, logic expected);
+        set_pair(0, difference_mv);
+        set_pair(1, -difference_mv);
+        convert();
+        if (flag[0] !== expected || flag[1] !== expected) begin
+            $display("error: flags %b %b at %0.1f mV, expected %b", flag[0], flag[1], difference_mv, expected);
+            $finish;
+        end
+    endtask
+
     // THRESHOLD SEARCH
     // Unit 0 has A above B and unit 1 B above A; both bisect on their own flags.
     real low_mv [2];
@@ -109,21 +119,9 @@ module model_bench #(
             edge_offset_mv[unit] = 0.0;
         end
 
-        // The first conversion after reset checks both ends of the search.
-        set_pair(0, SEARCH_LOW_MV);
-        set_pair(1, -SEARCH_LOW_MV);
-        convert();
-        if (flag[0] !== 1'b0 || flag[1] !== 1'b0) begin
-            $display("error: flags %b %b at %0.1f mV, expected 0", flag[0], flag[1], SEARCH_LOW_MV);
-            $finish;
-        end
-        set_pair(0, SEARCH_HIGH_MV);
-        set_pair(1, -SEARCH_HIGH_MV);
-        convert();
-        if (flag[0] !== 1'b1 || flag[1] !== 1'b1) begin
-            $display("error: flags %b %b at %0.1f mV, expected 1", flag[0], flag[1], SEARCH_HIGH_MV);
-            $finish;
-        end
+        // The first conversions after reset check both ends of the search.
+        search_end(SEARCH_LOW_MV, 1'b0);
+        search_end(SEARCH_HIGH_MV, 1'b1);
 
         for (int side = 0; side < 2; side++) begin
             low_mv[side] = SEARCH_LOW_MV;
