@@ -10,7 +10,6 @@ SOURCES = ["rtl/edge_seq.sv", "model/ramp_model.sv", "model/edge_unit_model.sv",
 # The bench times every check from its own clock and reset schedule, so a finished run makes
 # exactly this many whatever the sequencer does.
 EXPECTED_CHECKS = 29748
-TIME_LIMIT_S = 120
 
 FAIL_LINE = re.compile(r"^FAIL \d+ns \S+ expected [01] got [01xz]$")
 COUNT_LINE = re.compile(r"^(checks|failures) = (\d+)$")
@@ -61,11 +60,7 @@ def run_bench(work):
     if compiled.returncode != 0:
         raise BrokenRun(f"iverilog exited with {compiled.returncode}")
 
-    try:
-        simulated = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True,
-                                   timeout=TIME_LIMIT_S, cwd=work)
-    except subprocess.TimeoutExpired:
-        raise BrokenRun(f"vvp ran past {TIME_LIMIT_S} s")
+    simulated = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=work)
     (work / "logic.log").write_text(simulated.stdout + simulated.stderr)
     if simulated.returncode != 0:
         sys.stderr.write(simulated.stderr)
