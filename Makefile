@@ -3,12 +3,13 @@
 SHELL := /bin/bash
 CONFIG := signoff/edge_unit.toml
 BLOCKS := px_sense px_comp xor_pulse integrator edge_comp
+COLUMN_BLOCKS := ramp_gen
 CORNERS := tt ss_cold ff_hot fs_hot
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-NETLISTS := $(BLOCKS:%=spice/%.spice)
+NETLISTS := $(BLOCKS:%=spice/%.spice) $(COLUMN_BLOCKS:%=spice/%.spice)
 SEQUENCER := build/rtl/edge_seq.vvp
 
 BLOCK_CONFIG := benches/blocks.toml

@@ -11,7 +11,7 @@ xcol vdd 0 vrst vref ramp pix_rst shutter int_rst flag_latch
 + pd_a0 pd_a1 pd_a2 pd_a3 pd_a4 pd_a5 pd_a6 pd_a7 pd_a8 pd_a9 pd_a10 pd_a11
 + pd_b0 pd_b1 pd_b2 pd_b3 pd_b4 pd_b5 pd_b6 pd_b7 pd_b8 pd_b9 pd_b10 pd_b11
 + flag0 flag1 flag2 flag3 flag4 flag5 flag6 flag7 flag8 flag9 flag10 flag11
-+ edge_column
++ edge_array
 vibias0 ibias0 ibias0_sink 0
 xsink0 ibias0_sink bias_sink
 xsink1 ibias1 bias_sink

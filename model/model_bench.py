@@ -111,7 +111,7 @@ def search_deck(name, pairs):
              "+ " + " ".join(f"pd_a{unit}" for unit in range(UNITS)),
              "+ " + " ".join(f"pd_b{unit}" for unit in range(UNITS)),
              "+ " + " ".join(f"flag{unit}" for unit in range(UNITS)),
-             "+ edge_column"]
+             "+ edge_array"]
     for unit, (level_a, level_b) in enumerate(pairs):
         lines += [f"xsink{unit} ibias{unit} bias_sink",
                   f"vlevel_a{unit} level_a{unit} 0 {level_a:.6f}",

@@ -1,6 +1,6 @@
-* The shared lines run 240 um down the column, so each unit adds its own stretch of wire load.
+* Each unit is 103.5 um tall, so every shared line runs about 1.24 mm down the twelve units.
 
-.subckt edge_column VDD VSS VRST VREF RAMP PIX_RST SHUTTER INT_RST FLAG_LATCH
+.subckt edge_array VDD VSS VRST VREF RAMP PIX_RST SHUTTER INT_RST FLAG_LATCH
 + IBIAS0 IBIAS1 IBIAS2 IBIAS3 IBIAS4 IBIAS5 IBIAS6 IBIAS7 IBIAS8 IBIAS9 IBIAS10 IBIAS11
 + PD_A0 PD_A1 PD_A2 PD_A3 PD_A4 PD_A5 PD_A6 PD_A7 PD_A8 PD_A9 PD_A10 PD_A11
 + PD_B0 PD_B1 PD_B2 PD_B3 PD_B4 PD_B5 PD_B6 PD_B7 PD_B8 PD_B9 PD_B10 PD_B11
@@ -21,11 +21,27 @@ xu10 VDD VSS IBIAS10 VRST VREF RAMP PIX_RST SHUTTER INT_RST FLAG_LATCH PD_A10 PD
 xu11 VDD VSS IBIAS11 VRST VREF RAMP PIX_RST SHUTTER INT_RST FLAG_LATCH PD_A11 PD_B11 FLAG11 edge_unit
 
 * SHARED LINE LOADS
-cw_ramp RAMP VSS 25f
-cw_vref VREF VSS 25f
-cw_vrst VRST VSS 25f
-cw_pix_rst PIX_RST VSS 25f
-cw_shutter SHUTTER VSS 25f
-cw_int_rst INT_RST VSS 25f
-cw_flag_latch FLAG_LATCH VSS 25f
+* A 0.4 um metal4 line between two neighbours at 1 um pitch extracts (Magic) to 17.5 fF over one unit's
+* 103.5 um, most of it to the neighbours; twelve units make 210 fF a line.
+cw_ramp RAMP VSS 210f
+cw_vref VREF VSS 210f
+cw_vrst VRST VSS 210f
+cw_pix_rst PIX_RST VSS 210f
+cw_shutter SHUTTER VSS 210f
+cw_int_rst INT_RST VSS 210f
+cw_flag_latch FLAG_LATCH VSS 210f
+.ends edge_array
+
+.subckt edge_column VDD VSS IBIAS_RAMP VRAMP_LO RAMP_START VRST VREF RAMP PIX_RST SHUTTER INT_RST FLAG_LATCH
++ IBIAS0 IBIAS1 IBIAS2 IBIAS3 IBIAS4 IBIAS5 IBIAS6 IBIAS7 IBIAS8 IBIAS9 IBIAS10 IBIAS11
++ PD_A0 PD_A1 PD_A2 PD_A3 PD_A4 PD_A5 PD_A6 PD_A7 PD_A8 PD_A9 PD_A10 PD_A11
++ PD_B0 PD_B1 PD_B2 PD_B3 PD_B4 PD_B5 PD_B6 PD_B7 PD_B8 PD_B9 PD_B10 PD_B11
++ FLAG0 FLAG1 FLAG2 FLAG3 FLAG4 FLAG5 FLAG6 FLAG7 FLAG8 FLAG9 FLAG10 FLAG11
+xgen VDD VSS IBIAS_RAMP VRAMP_LO RAMP_START RAMP ramp_gen
+xarray VDD VSS VRST VREF RAMP PIX_RST SHUTTER INT_RST FLAG_LATCH
++ IBIAS0 IBIAS1 IBIAS2 IBIAS3 IBIAS4 IBIAS5 IBIAS6 IBIAS7 IBIAS8 IBIAS9 IBIAS10 IBIAS11
++ PD_A0 PD_A1 PD_A2 PD_A3 PD_A4 PD_A5 PD_A6 PD_A7 PD_A8 PD_A9 PD_A10 PD_A11
++ PD_B0 PD_B1 PD_B2 PD_B3 PD_B4 PD_B5 PD_B6 PD_B7 PD_B8 PD_B9 PD_B10 PD_B11
++ FLAG0 FLAG1 FLAG2 FLAG3 FLAG4 FLAG5 FLAG6 FLAG7 FLAG8 FLAG9 FLAG10 FLAG11
++ edge_array
 .ends edge_column

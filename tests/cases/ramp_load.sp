@@ -16,7 +16,7 @@ xdark vdd 0 vrst vref ramp pix_rst shutter int_rst flag_latch
 + dark_pd_a0 dark_pd_a1 dark_pd_a2 dark_pd_a3 dark_pd_a4 dark_pd_a5 dark_pd_a6 dark_pd_a7 dark_pd_a8 dark_pd_a9 dark_pd_a10 dark_pd_a11
 + dark_pd_b0 dark_pd_b1 dark_pd_b2 dark_pd_b3 dark_pd_b4 dark_pd_b5 dark_pd_b6 dark_pd_b7 dark_pd_b8 dark_pd_b9 dark_pd_b10 dark_pd_b11
 + dark_flag0 dark_flag1 dark_flag2 dark_flag3 dark_flag4 dark_flag5 dark_flag6 dark_flag7 dark_flag8 dark_flag9 dark_flag10 dark_flag11
-+ edge_column
++ edge_array
 xdark_sink0 dark_ibias0 bias_sink
 xdark_sink1 dark_ibias1 bias_sink
 xdark_sink2 dark_ibias2 bias_sink
@@ -73,7 +73,7 @@ xbright vdd 0 vrst vref ramp_bright pix_rst shutter int_rst flag_latch
 + bright_pd_a0 bright_pd_a1 bright_pd_a2 bright_pd_a3 bright_pd_a4 bright_pd_a5 bright_pd_a6 bright_pd_a7 bright_pd_a8 bright_pd_a9 bright_pd_a10 bright_pd_a11
 + bright_pd_b0 bright_pd_b1 bright_pd_b2 bright_pd_b3 bright_pd_b4 bright_pd_b5 bright_pd_b6 bright_pd_b7 bright_pd_b8 bright_pd_b9 bright_pd_b10 bright_pd_b11
 + bright_flag0 bright_flag1 bright_flag2 bright_flag3 bright_flag4 bright_flag5 bright_flag6 bright_flag7 bright_flag8 bright_flag9 bright_flag10 bright_flag11
-+ edge_column
++ edge_array
 xbright_sink0 bright_ibias0 bias_sink
 xbright_sink1 bright_ibias1 bias_sink
 xbright_sink2 bright_ibias2 bias_sink
