@@ -1,6 +1,7 @@
 * Step on the bias line at the comparator trips, and the integrator slope early and late in a pulse
 
 .include $ROOT/benches/conversion.inc
+xramp ramp_start ramp ramp_generator
 .model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/edge_seq.vvp"]
 .include $ROOT/spice/edge_unit.spice
 

@@ -33,10 +33,10 @@ rvrst vrst_source vrst 1k
 vvref vref_source 0 0.4
 rvref vref_source vref 1k
 
-* RAMP GENERATOR
+* BENCH RAMP GENERATOR
 * 0.5 uA into 10 pF gives 50 mV/us. The charge current fades within 2 mV of 0.65 V so the ramp
 * rests there without a hard clamp, and a switch returns it to 0.15 V while RAMP_START is low.
-* An ideal follower and 1 kohm feed the column.
+* An ideal follower and 1 kohm feed the column. Decks of the unit place it as xramp; the column has its own.
 .subckt ramp_generator ramp_start ramp
 cramp ramp_hold 0 10p
 bramp 0 ramp_hold i = 0.5u * 0.5 * (1 + tanh((v(ramp_start) - {vdd/2}) / 0.05)) * 0.5 * (1 - tanh((v(ramp_hold) - 0.6505) / 0.0005))
@@ -46,7 +46,6 @@ sramp ramp_hold ramp_floor 0 ramp_start ramp_return
 eramp ramp_follow 0 ramp_hold 0 1
 rramp ramp_follow ramp 1k
 .ends ramp_generator
-xramp ramp_start ramp ramp_generator
 
 * BENCH MODELS
 * The bias sink stands for a cascoded reference: 1 uA with 1 Gohm and 1 pF.

@@ -1,6 +1,7 @@
 * Flags of twelve pixel pairs in a column sharing one ramp, two conversions
 
 .include $ROOT/benches/conversion.inc
+xramp ramp_start ramp ramp_generator
 .model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/edge_seq.vvp"]
 .include $ROOT/spice/edge_unit.spice
 .include $ROOT/spice/edge_column.spice

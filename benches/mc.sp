@@ -1,6 +1,7 @@
 * Mismatch sample of one edge unit: offsets, integrator gain, edge trip and four decisions
 
 .include $ROOT/benches/conversion.inc
+xramp ramp_start ramp ramp_generator
 .model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/edge_seq.vvp"]
 .include $ROOT/spice/edge_unit.spice
 

@@ -53,6 +53,7 @@ def deck_head(title):
 .include {os.environ['SIGNOFF_NETLIST']}
 .include {KIT_CELLS}
 .include {ROOT}/benches/conversion.inc
+xramp ramp_start ramp ramp_generator
 .model seq_logic d_cosim simulation="ivlng" sim_args=["{ROOT}/build/rtl/edge_seq.vvp"]
 """
 

@@ -1,6 +1,7 @@
 * Ramp loading: the (0.23, 0.2) pair beside eleven dark units and, on its own ramp, beside eleven bright ones
 
 .include $ROOT/benches/conversion.inc
+xramp ramp_start ramp ramp_generator
 .model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/edge_seq.vvp"]
 .include $ROOT/spice/edge_unit.spice
 .include $ROOT/spice/edge_column.spice
