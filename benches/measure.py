@@ -130,11 +130,11 @@ def best_fit_inl(levels, widths):
 
 # BENCH FIGURES
 
-def pair_figures(waves, vdd, unit, target_a, target_b, start, latch_rise, latch_fall):
+def pair_figures(waves, vdd, unit, target_a, target_b, start, latch_rise, latch_fall, array="xcol."):
     time = vector(waves, "time")
     half = vdd / 2
     ramp = vector(waves, "ramp")
-    prefix = f"xcol.xu{unit}."
+    prefix = f"{array}xu{unit}."
     pwm_a = vector(waves, prefix + "pwm_a")
     pwm_b = vector(waves, prefix + "pwm_b")
     figures = {
@@ -354,6 +354,219 @@ def ramp_load(directory, vdd):
     return printed
 
 
+# COLUMN WITH ITS OWN RAMP
+
+COLUMN = "xcol.xarray."
+FULL_SCALE = 8e-6
+RAMP_LEVELS = np.linspace(0.2, 0.6, 41)
+
+
+def ramp_stop(waves, vdd, start):
+    time = vector(waves, "time")
+    stop = first_crossing(time, vector(waves, "ramp_start"), vdd / 2, -1, start)
+    if stop is None:
+        raise MeasureError(f"RAMP_START does not fall after the ramp start at {1e6 * start:.3f} us")
+    return stop
+
+
+def last_trip(time, pwm, vdd, start, stop):
+    """Last fall of a comparator output within the ramp, so that a comparator turned back counts at its final trip."""
+    falls = [moment for moment in crossings(time, pwm, vdd / 2, -1) if start <= moment <= stop]
+    return falls[-1] if falls else None
+
+
+def ramp_inl(time, ramp, start, stop):
+    """Largest deviation of the ramp's crossing times of 0.2 to 0.6 V from their best-fit line, s."""
+    moments = []
+    for level in RAMP_LEVELS:
+        moment = first_crossing(time, ramp, level, +1, start, stop)
+        if moment is None:
+            raise MeasureError(f"the ramp from {1e6 * start:.3f} us never reaches {level:.3f} V")
+        moments.append(moment)
+    deviation, _ = best_fit_inl(RAMP_LEVELS, moments)
+    return deviation
+
+
+def column_flags(directory, vdd):
+    waves = load(os.path.join(directory, "column_flags.dat"))
+    path = os.path.join(directory, "targets.dat")
+    targets = load_targets(path)
+    found = ran_conversions(waves, vdd, path)
+    time = vector(waves, "time")
+    ramp = vector(waves, "ramp")
+    printed = pix_rst_edge(waves, vdd, found[-1][0])
+    wrong = 0
+    deviations, margins, slopes = [], [], []
+    for number, (start, latch_rise, latch_fall) in enumerate(found, start=1):
+        stop = ramp_stop(waves, vdd, start)
+        latest = -math.inf
+        for unit, (target_a, target_b) in enumerate(targets):
+            figures, trips = pair_figures(waves, vdd, unit, target_a, target_b, start, latch_rise, latch_fall, COLUMN)
+            if None in trips:
+                figures["missing_trips"] = float(trips.count(None))
+            if figures["flag"] != figures["expected"]:
+                wrong += 1
+            if "slope_mv_per_us" in figures:
+                slopes.append(figures["slope_mv_per_us"])
+            for name, value in figures.items():
+                printed.append((f"conv{number}_pair{unit}_{name}", value))
+            for side in "ab":
+                trip = last_trip(time, vector(waves, f"{COLUMN}xu{unit}.pwm_{side}"), vdd, start, stop)
+                if trip is None:
+                    raise MeasureError(f"conversion {number}: comparator {side} of unit {unit} never trips in its ramp")
+                latest = max(latest, trip)
+        deviation = ramp_inl(time, ramp, start, stop)
+        deviations.append(100 * deviation / FULL_SCALE)
+        margins.append(1e6 * (latch_rise - latest))
+        printed += [(f"conv{number}_ramp_inl_pct", deviations[-1]), (f"conv{number}_latch_margin_us", margins[-1])]
+    if not slopes:
+        raise MeasureError("no pair has both trips before the latch, so no ramp slope was measured")
+    printed += [("wrong_flags", float(wrong)), ("ramp_inl_pct", max(deviations)), ("latch_margin_us", min(margins)),
+                ("slope_min_mv_per_us", min(slopes)), ("slope_max_mv_per_us", max(slopes))]
+    return printed
+
+
+def stepped_threshold(rows, vref, polarity):
+    """Threshold from units at stepped differences: rows of (difference, V_int at the latch, flag), in V.
+
+    The flags bracket the threshold between the largest unflagged and the smallest flagged difference, and
+    V_int of those two units, interpolated to VREF, places it within the bracket.
+    """
+    rows = sorted(rows)
+    if len(rows) < 2:
+        raise MeasureError(f"{polarity}: fewer than two units")
+    flagged = [flag for _, _, flag in rows]
+    if not any(flagged):
+        raise MeasureError(f"{polarity}: no unit is flagged, so the threshold lies above the stepped range "
+                           f"(largest difference {1e3 * rows[-1][0]:.2f} mV)")
+    if all(flagged):
+        raise MeasureError(f"{polarity}: every unit is flagged, so the threshold lies below the stepped range "
+                           f"(smallest difference {1e3 * rows[0][0]:.2f} mV)")
+    first = flagged.index(True)
+    if not all(flagged[first:]):
+        pattern = "".join("1" if flag else "0" for flag in flagged)
+        raise MeasureError(f"{polarity}: the flags in order of difference read {pattern}, not monotonic")
+    (low, vint_low, _), (high, vint_high, _) = rows[first - 1], rows[first]
+    if vint_high <= vint_low:
+        raise MeasureError(f"{polarity}: V_int does not grow from {1e3 * low:.2f} to {1e3 * high:.2f} mV")
+    threshold = low + (vref - vint_low) * (high - low) / (vint_high - vint_low)
+    if not low - 0.5e-3 <= threshold <= high + 0.5e-3:
+        raise MeasureError(f"{polarity}: V_int places the threshold at {1e3 * threshold:.2f} mV, outside the "
+                           f"bracket of the flags, {1e3 * low:.2f} to {1e3 * high:.2f} mV")
+    return low, high, threshold
+
+
+def column_threshold(directory, vdd):
+    waves = load(os.path.join(directory, "column_threshold.dat"))
+    path = os.path.join(directory, "targets.dat")
+    targets = load_targets(path)
+    (start, latch_rise, latch_fall), = ran_conversions(waves, vdd, path)
+    time = vector(waves, "time")
+    vref = value_at(time, vector(waves, "vref"), latch_rise)
+    printed = [("vref_mv", 1e3 * vref)]
+    rows = {"pos": [], "neg": []}
+    levels = []
+    for unit, (target_a, target_b) in enumerate(targets):
+        if target_a == target_b:
+            raise MeasureError(f"unit {unit}: a pair of equal levels has no polarity")
+        prefix = f"{COLUMN}xu{unit}."
+        held_a, held_b = (value_at(time, vector(waves, prefix + f"sense_{side}"), start - 10e-9) for side in "ab")
+        polarity = "pos" if target_a > target_b else "neg"
+        difference = held_a - held_b if polarity == "pos" else held_b - held_a
+        if difference <= 0:
+            raise MeasureError(f"unit {unit}: the held levels {held_a:.4f} and {held_b:.4f} V are not in the order set")
+        vint = value_at(time, vector(waves, prefix + "vint"), latch_rise)
+        flag = value_at(time, vector(waves, f"flag{unit}"), latch_fall + 0.5e-6) > vdd / 2
+        rows[polarity].append((difference, vint, flag))
+        levels += [held_a, held_b]
+        printed += [(f"unit{unit}_difference_mv", 1e3 * difference), (f"unit{unit}_vint_mv", 1e3 * vint),
+                    (f"unit{unit}_flag", float(flag))]
+    printed.append(("level_spacing_mv", 1e3 * float(np.min(np.diff(np.sort(levels))))))
+    for polarity in ("pos", "neg"):
+        low, high, threshold = stepped_threshold(rows[polarity], vref, polarity)
+        printed += [(f"threshold_{polarity}_low_mv", 1e3 * low), (f"threshold_{polarity}_high_mv", 1e3 * high),
+                    (f"threshold_{polarity}_mv", 1e3 * threshold)]
+    return printed
+
+
+# Columns of the crowd bench, each with its own ramp_gen, and the cases: a pair in a crowd column against the
+# same unit of the dark column.
+CROWD_COLUMNS = ("dark", "low", "high")
+CROWD_CASES = (("pair0_beside_370", "low", 0), ("pair0_beside_425", "high", 0), ("pair1_beside_370", "low", 1))
+CROWD_UNITS = 12
+CROWD_TAIL = 0.5e-6
+
+
+def lone_ramp_start(waves, vdd):
+    """Ramp start of a record that stops inside its one ramp."""
+    time = vector(waves, "time")
+    line = vector(waves, "ramp_start")
+    rises = crossings(time, line, vdd / 2, +1)
+    if len(rises) != 1:
+        raise MeasureError(f"RAMP_START rises {len(rises)} times in a record that should hold one ramp start")
+    if any(moment > rises[0] for moment in crossings(time, line, vdd / 2, -1)):
+        raise MeasureError("RAMP_START falls again inside the record")
+    return rises[0]
+
+
+def column_crowd(directory, vdd):
+    waves = load(os.path.join(directory, "column_crowd.dat"))
+    time = vector(waves, "time")
+    half = vdd / 2
+    start = lone_ramp_start(waves, vdd)
+    end = time[-1]
+    printed = []
+
+    # transitions of every comparator output
+    transitions = {}
+    for column in CROWD_COLUMNS:
+        most = 0
+        for unit in range(CROWD_UNITS):
+            for side in "ab":
+                pwm = vector(waves, f"x{column}.xarray.xu{unit}.pwm_{side}")
+                most = max(most, sum(1 for moment in crossings(time, pwm, half, 0) if moment >= start))
+        transitions[column] = most
+        printed.append((f"{column}_transitions", float(most)))
+
+    # line dip against the dark column's ramp
+    running = time >= start
+    dark_ramp = vector(waves, "ramp_dark")
+    for column in CROWD_COLUMNS[1:]:
+        below = np.max(dark_ramp[running] - vector(waves, f"ramp_{column}")[running])
+        neighbour = value_at(time, vector(waves, f"x{column}.xarray.xu2.sense_a"), start - 10e-9)
+        printed += [(f"{column}_ramp_dip_mv", 1e3 * float(below)), (f"{column}_neighbour_mv", 1e3 * neighbour)]
+
+    # pair widths
+    errors = []
+    for case, column, unit in CROWD_CASES:
+        widths = {}
+        for placed in ("dark", column):
+            prefix = f"x{placed}.xarray.xu{unit}."
+            trips = []
+            for side in "ab":
+                trip = last_trip(time, vector(waves, prefix + f"pwm_{side}"), vdd, start, end)
+                if trip is None:
+                    raise MeasureError(f"{prefix}pwm_{side} never trips in the record")
+                trips.append(trip)
+            if end - max(trips) < CROWD_TAIL:
+                raise MeasureError(f"the record ends {1e9 * (end - max(trips)):.0f} ns after the last trip of "
+                                   f"{prefix[:-1]}, under {1e9 * CROWD_TAIL:.0f} ns")
+            widths[placed] = time_above(time, vector(waves, prefix + "x"), half, start, end)
+            if placed == "dark":
+                early, late = sorted(trips)
+                slope = (value_at(time, dark_ramp, late) - value_at(time, dark_ramp, early)) / (late - early)
+        held = [value_at(time, vector(waves, f"x{column}.xarray.xu{unit}.sense_{side}"), start - 10e-9) for side in "ab"]
+        error = abs(widths[column] - widths["dark"]) * slope
+        errors.append(error)
+        printed += [(f"{case}_va_mv", 1e3 * held[0]), (f"{case}_vb_mv", 1e3 * held[1]),
+                    (f"{case}_width_mv", 1e3 * widths[column] * slope),
+                    (f"{case}_dark_width_mv", 1e3 * widths["dark"] * slope),
+                    (f"{case}_slope_mv_per_us", 1e-3 * slope), (f"{case}_error_mv", 1e3 * error),
+                    (f"{case}_transitions", float(transitions[column]))]
+    printed += [("crowd_error_mv", 1e3 * max(errors)), ("crowd_transitions", float(max(transitions.values())))]
+    return printed
+
+
 def main(argv):
     if len(argv) != 2 or argv[1] not in BENCHES:
         print(f"usage: measure.py {{{','.join(BENCHES)}}}", file=sys.stderr)
@@ -375,7 +588,8 @@ def main(argv):
 
 
 INL_CHAINS = [(f"xu{unit}", side) for unit in range(5) for side in ("a", "b")][:9]
-BENCHES = {"flags": flags, "inl": inl, "mc": mc, "ramp_load": ramp_load}
+BENCHES = {"flags": flags, "inl": inl, "mc": mc, "ramp_load": ramp_load, "column_flags": column_flags,
+           "column_threshold": column_threshold, "column_crowd": column_crowd}
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))
