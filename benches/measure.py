@@ -530,9 +530,9 @@ def column_crowd(directory, vdd):
 
     # line dip against the dark column's ramp
     running = time >= start
-    dark_ramp = vector(waves, "ramp_dark")
+    dark_ramp = vector(waves, "dark_ramp")
     for column in CROWD_COLUMNS[1:]:
-        below = np.max(dark_ramp[running] - vector(waves, f"ramp_{column}")[running])
+        below = np.max(dark_ramp[running] - vector(waves, f"{column}_ramp")[running])
         neighbour = value_at(time, vector(waves, f"x{column}.xarray.xu2.sense_a"), start - 10e-9)
         printed += [(f"{column}_ramp_dip_mv", 1e3 * float(below)), (f"{column}_neighbour_mv", 1e3 * neighbour)]
 

@@ -132,7 +132,7 @@ C {devices/lab_pin.sym} 620 -30 0 1 {name=l56 lab=tail}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l57 lab=VDD}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l58 lab=first}
 T {same as MIN1} 650 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=MLD1 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 300 0 0 {name=MLD1 L=1 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -141,7 +141,7 @@ C {devices/lab_pin.sym} 320 270 0 1 {name=l60 lab=mirror}
 C {devices/lab_pin.sym} 320 300 0 1 {name=l61 lab=VSS}
 C {devices/lab_pin.sym} 320 330 0 1 {name=l62 lab=VSS}
 T {mirror load, density of MOUT} 350 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=MLD2 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 300 0 0 {name=MLD2 L=1 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -159,7 +159,7 @@ C {devices/lab_pin.sym} 920 -30 0 1 {name=l68 lab=VDD}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l69 lab=VDD}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l70 lab=RAMP}
 T {output source, twelve unit fingers, 6 uA} 950 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=MOUT L=1 W=24 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 300 0 0 {name=MOUT L=1 W=24 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

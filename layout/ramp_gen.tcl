@@ -1,0 +1,465 @@
+snap internal
+cd build/layout
+file delete -force ramp_gen.mag
+load ramp_gen -quiet
+
+# SIZES
+# C_r plates are the integrator's C_int plate, so both follow the same MIM edge and area terms.
+set plate 26.0
+set miller 31.0
+
+# DEVICES
+# Made while units are internal; the kit's generators draw at the wrong scale under microns.
+set unit_cell [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 4 l 4 nf 1 guard 1 topc 1 botc 0 viagl 100 viagr 100]
+set tail_cell [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 4 l 4 nf 4 guard 1 topc 1 botc 0 viagl 100 viagr 100]
+set pout_cell [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 4 l 4 nf 12 guard 1 topc 1 botc 0 viagl 100 viagr 100]
+set decap_cell [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 10 l 10 nf 1 guard 1 topc 1 botc 0 viagl 100 viagr 100]
+set line_cap_cell [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt w 12 l 8 nf 10 guard 1 topc 1 botc 0 viagl 100 viagr 100]
+set pair_cell [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt w 4 l 2 nf 4 guard 0 topc 1 botc 0]
+set dummy_cell [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt w 4 l 2 nf 1 guard 0 topc 1 botc 0]
+set load_cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 2 l 1 nf 4 guard 1 topc 1 botc 0 viagl 100 viagr 100]
+set out_cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 6 l 1 nf 4 guard 1 topc 1 botc 0 viagl 100 viagr 100]
+set reset_cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 1 l 0.5 nf 1 guard 1 topc 0 botc 1 viagl 100]
+set invp_cell [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 0.84 l 0.15 nf 1 guard 1 topc 0 viagl 100 viagr 100]
+set invn_cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 0.42 l 0.15 nf 1 guard 1 botc 0 viagl 100 viagr 100]
+set zero_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 w 0.35 l 12.9 nx 8 snake 1 guard 1 viagb 100]
+set plate_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $plate l $plate]
+set miller_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $miller l $miller]
+
+load ramp_gen
+units microns
+
+proc place {cell x y} {
+    box values $x $y $x $y
+    getcell $cell child 0 0 parent $x $y
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+    paint $layer
+}
+
+# The kit's via procedures read the box in internal units.
+proc kit_via {kind x y half} {
+    box values [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    units internal
+    sky130::${kind}_draw
+    units microns
+}
+
+proc via1 {x y} { kit_via via1 $x $y 0.13 }
+proc via2 {x y} { kit_via via2 $x $y 0.14 }
+proc via3 {x y} { kit_via via3 $x $y 0.16 }
+
+# Metal1 to metal3 at one point; metal1 to metal4 with the metal3 pad that via2 and via3 need together.
+proc up12 {x y} {
+    via1 $x $y
+    via2 $x $y
+}
+
+proc stack23 {x y} {
+    via2 $x $y
+    rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    via3 $x $y
+}
+
+# Metal5 needs 1.6 um, wider than the pad of the kit's via4.
+proc via4 {x y} {
+    kit_via via4 $x $y 0.59
+    rect metal5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
+}
+
+proc hline {layer x1 x2 y {width 0.3}} {
+    rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
+}
+
+proc vline {layer x y1 y2 {width 0.3}} {
+    rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
+}
+
+proc mcon {x y} {
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+
+# FLOORPLAN
+# From the bottom: the VSS rail; the reset switch, inverter, mirror load, output device and nulling
+# resistor; the input pair; one row of 4/4 PMOS on IBIAS_RAMP; the via islands of the capacitors; the
+# MIM array with the Miller capacitor beside C_r's first plate. The line capacitance and the bias
+# decoupling lie under the array, shielded from vcr by C_r's bottom plates.
+set right 89.2
+set y_unit 21.2       ;# PMOS row
+set y_pair 13.5
+set y_load 5.5
+set y_out 5.8
+set y_reset 5.0
+set y_zero 8.0
+set y_island 25.4
+set y_miller_low 28.0 ;# bottom of the Miller capacitor's metal3
+
+set ring_left 1.0
+set x_bias_a [expr {$ring_left + 2.715}]
+set x_src [expr {$x_bias_a + 5.43}]
+set x_bias_b [expr {$x_src + 5.43}]
+set x_tail [expr {$x_bias_b + 2.715 + 9.15}]
+set x_pout [expr {$x_tail + 9.15 + 26.31}]
+set x_pair $x_tail
+set x_load $x_tail
+set x_out [expr {$x_load + 3.15 + 0.6 + 3.15}]
+set x_zero [expr {$x_out + 3.15 + 0.6 + 3.91}]
+set x_reset 6.605
+set x_inv 13.0
+set y_invn 4.7
+set y_invp 8.0
+
+# Plates: metal3 reaches 0.93 um past the capacitor's width (its bottom-plate strip) and 0.2 um past
+# its length; neighbours keep the kit's 1.2 um between bottom plates.
+set half_x [expr {$plate / 2.0 + 0.93}]
+set half_y [expr {$plate / 2.0 + 0.2}]
+set pitch_x [expr {2 * $half_x + 1.2}]
+set pitch_y [expr {2 * $half_y + 1.2}]
+set miller_half_x [expr {$miller / 2.0 + 0.93}]
+set miller_half_y [expr {$miller / 2.0 + 0.2}]
+set array_left 1.3
+set y_miller [expr {$y_miller_low + $miller_half_y}]
+set row1_low [expr {$y_miller + $miller_half_y + 1.2}]
+for {set column 0} {$column < 3} {incr column} {
+    set x_column($column) [expr {$array_left + $half_x + $column * $pitch_x}]
+}
+for {set row 0} {$row < 3} {incr row} {
+    set y_row($row) [expr {$row1_low + $half_y + ($row - 1) * $pitch_y}]
+}
+set x_miller [expr {$x_column(0) + $half_x + 1.2 + $miller_half_x}]
+set plates {0 0 0 1 1 1 2 1 0 2 1 2 2 2}
+
+# PLACEMENT
+place $unit_cell $x_bias_a $y_unit       ;# XMBIAS1
+place $unit_cell $x_src $y_unit          ;# XMSRC
+place $unit_cell $x_bias_b $y_unit       ;# XMBIAS2
+place $tail_cell $x_tail $y_unit         ;# XMTAIL
+place $pout_cell $x_pout $y_unit         ;# XMPOUT
+place $pair_cell $x_pair $y_pair         ;# XMIN1, XMIN2
+set dummy_offset 6.3
+place $dummy_cell [expr {$x_pair - $dummy_offset}] $y_pair
+place $dummy_cell [expr {$x_pair + $dummy_offset}] $y_pair
+place $load_cell $x_load $y_load         ;# XMLD1, XMLD2
+place $out_cell $x_out $y_out            ;# XMOUT
+place $zero_cell $x_zero $y_zero         ;# XRZ
+place $reset_cell $x_reset $y_reset      ;# XMRST
+place $invp_cell $x_inv $y_invp          ;# XMINVP
+place $invn_cell $x_inv $y_invn          ;# XMINVN
+foreach {column row} $plates {
+    place $plate_cell $x_column($column) $y_row($row)    ;# XCR1 to XCR7
+}
+place $miller_cell $x_miller $y_miller   ;# XCC
+set x_decap_a [expr {$ring_left + 5.715}]
+set x_decap_b [expr {$x_decap_a + 11.43}]
+set y_decap $y_row(0)
+place $decap_cell $x_decap_a $y_decap    ;# XMDEC1
+place $decap_cell $x_decap_b $y_decap    ;# XMDEC2
+set x_line_cap [expr {$ring_left + 42.02}]
+set line_cap_pitch 13.31
+set y_line_cap [expr {$row1_low + 6.92 + 0.1}]
+for {set index 0} {$index < 4} {incr index} {
+    place $line_cap_cell $x_line_cap [expr {$y_line_cap + $index * $line_cap_pitch}]    ;# XMCL1 to XMCL12
+}
+
+# RAILS
+set vdd_y [expr {$y_unit - 2.3}]
+hline metal2 0 $right $vdd_y 0.6
+hline metal2 0 $right 0.6 1.2
+set bias_y [expr {$y_unit + 2.14}]
+hline metal2 0 [expr {$x_pout + 18.0}] $bias_y
+set drain_y [expr {$y_unit + 0.2}]
+
+# PMOS ROW
+# Rings of neighbouring cells share a side. Every gate bar is on IBIAS_RAMP; the diodes are the outer
+# unit cells, with the ramp source between them.
+set ring_sides [list $ring_left [expr {$x_src - 2.715}] [expr {$x_src + 2.715}] [expr {$x_bias_b + 2.715}] \
+    [expr {$x_tail + 9.15}] [expr {$x_pout + 26.31}]]
+foreach x $ring_sides {
+    via1 $x $vdd_y
+}
+foreach {x half} [list $x_bias_a 1.98 $x_src 1.98 $x_bias_b 1.98 $x_tail 8.415 $x_pout 25.575] {
+    rect metal1 [expr {$x - $half}] [expr {$y_unit + 2.025}] [expr {$x + $half}] [expr {$y_unit + 2.255}]
+    via1 $x $bias_y
+}
+foreach x [list [expr {$x_pout - 12.87}] [expr {$x_pout + 12.87}]] {
+    via1 $x $bias_y
+}
+
+# Diode drains on the inner columns, sources on the outer ones.
+rect metal1 [expr {$x_bias_a + 1.9}] [expr {$y_unit + 1.7}] [expr {$x_bias_a + 2.26}] [expr {$y_unit + 2.255}]
+rect metal1 [expr {$x_bias_b - 2.26}] [expr {$y_unit + 1.7}] [expr {$x_bias_b - 1.9}] [expr {$y_unit + 2.255}]
+proc source_link {x side} {
+    global y_unit
+    rect metal1 $x [expr {$y_unit - 1.0}] [expr {$x + $side * 0.685}] [expr {$y_unit - 0.6}]
+}
+source_link [expr {$x_bias_a - 2.145}] -1
+source_link [expr {$x_bias_b + 2.145}] 1
+source_link [expr {$x_src + 2.145}] 1
+source_link [expr {$x_tail - 8.58}] -1
+source_link [expr {$x_tail + 8.58}] 1
+source_link [expr {$x_pout - 25.74}] -1
+source_link [expr {$x_pout + 25.74}] 1
+set vdd_column_y [expr {$y_unit - 1.95}]
+via1 $x_tail $vdd_column_y
+for {set k 2} {$k <= 10} {incr k 2} {
+    via1 [expr {$x_pout + ($k - 6) * 4.29}] $vdd_column_y
+}
+
+# Tail and output drains.
+foreach x [list [expr {$x_tail - 4.29}] [expr {$x_tail + 4.29}]] { via1 $x $drain_y }
+hline metal2 [expr {$x_tail - 4.44}] [expr {$x_tail + 4.44}] $drain_y
+for {set k 1} {$k <= 11} {incr k 2} {
+    via1 [expr {$x_pout + ($k - 6) * 4.29}] $drain_y
+}
+set x_out_riser [expr {$x_out + 1.29}]
+hline metal2 [expr {$x_out_riser - 0.15}] $right $drain_y
+
+# DECOUPLING
+# Gate bars up to IBIAS_RAMP; sources and drains to the rings, whose left side is the VDD strap.
+foreach x [list $x_decap_a $x_decap_b] {
+    rect metal1 [expr {$x - 4.98}] [expr {$y_decap + 5.025}] [expr {$x + 4.98}] [expr {$y_decap + 5.255}]
+    via1 $x [expr {$y_decap + 5.14}]
+    foreach side {-1 1} {
+        rect metal1 [expr {$x + $side * 5.145}] [expr {$y_decap - 1.0}] [expr {$x + $side * 5.83}] [expr {$y_decap - 0.6}]
+    }
+}
+hline metal2 $x_decap_a $x_decap_b [expr {$y_decap + 5.14}]
+set x_decap_gate [expr {($x_decap_a + $x_decap_b) / 2.0}]
+vline metal2 $x_decap_gate $bias_y [expr {$y_decap + 5.14}]
+
+# VDD STRAP
+# One metal1 line on the shared left ring side feeds the decoupling and the line capacitance.
+vline metal1 $ring_left $y_unit [expr {$y_line_cap + 1.0}] 0.23
+
+# LINE CAPACITANCE
+# Gates on RAMP, sources and drains on VDD through a bar under each row.
+set x_ramp_riser [expr {$x_line_cap + 42.02 + 1.3}]
+for {set index 0} {$index < 4} {incr index} {
+    set y [expr {$y_line_cap + $index * $line_cap_pitch}]
+    rect metal1 [expr {$x_line_cap - 41.285}] [expr {$y + 6.025}] [expr {$x_line_cap + 41.285}] [expr {$y + 6.255}]
+    rect metal1 [expr {$x_line_cap - 42.02}] [expr {$y - 6.45}] [expr {$x_line_cap + 42.02}] [expr {$y - 6.1}]
+    foreach dx {-33 -16.5 0 16.5 33} { via1 [expr {$x_line_cap + $dx}] [expr {$y + 6.14}] }
+    hline metal2 [expr {$x_line_cap - 33.15}] [expr {$x_ramp_riser + 0.15}] [expr {$y + 6.14}]
+}
+vline metal2 $x_ramp_riser $drain_y [expr {$y_line_cap + 3 * $line_cap_pitch + 6.29}]
+
+# INPUT PAIR
+# Fingers A B B A (RAMP_SENSE, vcr, vcr, RAMP_SENSE) with a dummy at each end. Its well joins the
+# PMOS row's well, which ties it to VDD.
+rect nwell [expr {$x_pair - $dummy_offset - 1.47}] [expr {$y_pair + 2.0}] [expr {$x_pair + $dummy_offset + 1.47}] [expr {$y_unit - 2.6}]
+set vcr_gate_y [expr {$y_pair + 3.2}]
+set sense_y [expr {$y_pair + 4.4}]
+rect metal1 [expr {$x_pair - 2.125}] [expr {$y_pair + 2.025}] [expr {$x_pair + 2.125}] [expr {$y_pair + 2.255}]
+via1 $x_pair [expr {$y_pair + 2.14}]
+vline metal2 $x_pair [expr {$y_pair + 2.14}] $vcr_gate_y
+foreach side {-1 1} {
+    set x [expr {$x_pair + $side * 3.435}]
+    rect metal1 [expr {$x - 0.15}] [expr {$y_pair + 2.025}] [expr {$x + 0.15}] [expr {$sense_y + 0.15}]
+    via1 $x $sense_y
+}
+hline metal2 0 [expr {$x_pair + 3.6}] $sense_y
+
+foreach side {-1 1} {
+    set x [expr {$x_pair + $side * $dummy_offset}]
+    rect metal1 [expr {$x - 1.26}] [expr {$y_pair + 1.7}] [expr {$x + 1.26}] [expr {$y_pair + 2.255}]
+    rect metal1 [expr {$x - 0.15}] [expr {$y_pair + 1.7}] [expr {$x + 0.15}] [expr {$vdd_y + 0.1}]
+    via1 $x $vdd_y
+}
+
+set tail_y [expr {$y_pair - 0.5}]
+set mirror_y [expr {$y_pair - 1.9}]
+set first_y [expr {$y_pair - 3.0}]
+foreach column {-2.29 2.29} { via1 [expr {$x_pair + $column}] $tail_y }
+hline metal2 [expr {$x_pair - 2.44}] [expr {$x_pair + 2.44}] $tail_y
+via2 $x_pair $tail_y
+via2 $x_pair $drain_y
+vline metal3 $x_pair $tail_y $drain_y 0.4
+foreach column {-4.58 4.58} { via1 [expr {$x_pair + $column}] $mirror_y }
+hline metal2 [expr {$x_pair - 4.73}] [expr {$x_pair + 4.73}] $mirror_y
+rect metal1 [expr {$x_pair - 0.115}] [expr {$first_y - 0.15}] [expr {$x_pair + 0.115}] [expr {$y_pair - 2.0}]
+via1 $x_pair $first_y
+
+# MIRROR LOAD
+# Drain columns A B A with sources between (ABBA fingers); A is the diode side, joined to the gate bar.
+rect metal1 [expr {$x_load - 2.415}] [expr {$y_load + 1.005}] [expr {$x_load + 2.415}] [expr {$y_load + 1.235}]
+foreach side {-1 1} {
+    rect metal1 [expr {$x_load + $side * 2.695}] [expr {$y_load + 0.7}] [expr {$x_load + $side * 2.3}] [expr {$y_load + 1.235}]
+}
+via1 [expr {$x_load - 2.58}] [expr {$y_load + 0.1}]
+vline metal2 [expr {$x_load - 2.58}] [expr {$y_load + 0.1}] $mirror_y
+via1 $x_load [expr {$y_load - 0.2}]
+vline metal2 $x_load [expr {$y_load - 0.2}] $first_y
+foreach column {-1.29 1.29} {
+    via1 [expr {$x_load + $column}] [expr {$y_load - 0.9}]
+    vline metal2 [expr {$x_load + $column}] 0.6 [expr {$y_load - 0.9}]
+}
+
+# OUTPUT STAGE
+rect metal1 [expr {$x_out - 2.415}] [expr {$y_out + 3.005}] [expr {$x_out + 2.415}] [expr {$y_out + 3.235}]
+via1 $x_out [expr {$y_out + 3.12}]
+vline metal2 $x_out [expr {$y_out + 3.12}] $first_y
+foreach side {-1 1} {
+    rect metal1 [expr {$x_out + $side * 2.58}] [expr {$y_out - 1.0}] [expr {$x_out + $side * 3.15}] [expr {$y_out - 0.6}]
+}
+via1 $x_out [expr {$y_out - 2.8}]
+vline metal2 $x_out 0.6 [expr {$y_out - 2.8}]
+set out_drain_y [expr {$y_out + 1.7}]
+foreach column {-1.29 1.29} { via1 [expr {$x_out + $column}] $out_drain_y }
+hline metal2 [expr {$x_out - 1.44}] [expr {$x_out + 1.44}] $out_drain_y
+via2 $x_out_riser $out_drain_y
+via2 $x_out_riser $drain_y
+vline metal3 $x_out_riser $out_drain_y $drain_y 0.4
+
+# NULLING RESISTOR
+# Both ends of the snake are at its bottom: first on the left, zero on the right.
+set zero_term_y [expr {$y_zero - 5.37}]
+foreach side {-1 1} {
+    set x [expr {$x_zero + $side * 2.905}]
+    foreach dy {-0.6 0 0.6} { mcon $x [expr {$zero_term_y + $dy}] }
+    rect metal1 [expr {$x - 0.145}] [expr {$zero_term_y - 0.75}] [expr {$x + 0.145}] [expr {$zero_term_y + 0.75}]
+    via1 $x $zero_term_y
+}
+set x_first_drop [expr {$x_zero - 2.905}]
+hline metal2 $x_pair [expr {$x_first_drop + 0.15}] $first_y
+vline metal2 $x_first_drop $zero_term_y $first_y
+set x_zero_lane [expr {$x_zero + 2.905}]
+via2 $x_zero_lane $zero_term_y
+vline metal3 $x_zero_lane $zero_term_y $y_island 0.4
+foreach dx {-2.5 0 2.5} {
+    via1 [expr {$x_zero + $dx}] [expr {$y_zero - 7.015}]
+}
+vline metal2 [expr {$x_zero - 2.5}] 0.6 [expr {$y_zero - 7.015}]
+vline metal2 [expr {$x_zero + 2.5}] 0.6 [expr {$y_zero - 7.015}]
+vline metal2 $x_zero 0.6 [expr {$y_zero - 7.015}]
+
+# RESET SWITCH AND INVERTER
+# rst leaves the switch's gate below it and VRAMP_LO leaves its source to the left, so neither
+# crosses the vcr lane, which comes down onto the drain from above.
+set x_vcr [expr {$x_reset + 0.395}]
+up12 $x_vcr [expr {$y_reset + 0.3}]
+set rst_y [expr {$y_reset - 0.62}]
+via1 $x_reset $rst_y
+set lo_y [expr {$y_reset + 0.3}]
+via1 [expr {$x_reset - 0.395}] $lo_y
+hline metal2 0 [expr {$x_reset - 0.25}] $lo_y
+rect metal1 [expr {$x_reset - 1.08}] 0.2 [expr {$x_reset - 0.85}] [expr {$y_reset - 1.0}]
+foreach y {0.35 0.85} { via1 [expr {$x_reset - 0.965}] $y }
+
+set gate_y [expr {($y_invp + $y_invn) / 2.0}]
+rect metal1 [expr {$x_inv - 0.145}] [expr {$y_invn + 0.215}] [expr {$x_inv + 0.145}] [expr {$y_invp - 0.445}]
+up12 $x_inv $gate_y
+vline metal3 $x_inv 0 $gate_y 0.6
+rect metal1 [expr {$x_inv - 0.905}] [expr {$y_invp - 0.24}] [expr {$x_inv - 0.105}] [expr {$y_invp + 0.6}]
+rect metal1 [expr {$x_inv - 0.905}] [expr {$y_invn - 0.365}] [expr {$x_inv - 0.105}] [expr {$y_invn + 0.055}]
+set x_rst_join [expr {$x_inv - 1.4}]
+foreach y [list [expr {$y_invp + 0.18}] [expr {$y_invn - 0.155}]] {
+    via1 [expr {$x_inv + 0.23}] $y
+    hline metal2 [expr {$x_rst_join - 0.15}] [expr {$x_inv + 0.36}] $y
+}
+vline metal2 $x_rst_join $rst_y [expr {$y_invp + 0.33}]
+hline metal2 [expr {$x_reset - 0.13}] [expr {$x_rst_join + 0.15}] $rst_y
+foreach side {-1 1} {
+    rect metal1 [expr {$x_inv + $side * 0.79 - 0.115}] 0.2 [expr {$x_inv + $side * 0.79 + 0.115}] [expr {$y_invn - 0.5}]
+    foreach y {0.35 0.85} { via1 [expr {$x_inv + $side * 0.79}] $y }
+    rect metal1 [expr {$x_inv + $side * 0.79 - 0.115}] [expr {$y_invp + 1.0}] [expr {$x_inv + $side * 0.79 + 0.115}] [expr {$vdd_y + 0.1}]
+    via1 [expr {$x_inv + $side * 0.79}] $vdd_y
+}
+
+# NMOS RING TIES
+foreach {x y_top} [list [expr {$x_load - 3.15}] [expr {$y_load - 1.5}] [expr {$x_load + 3.15}] [expr {$y_load - 1.5}] \
+        [expr {$x_out - 3.15}] [expr {$y_out - 3.5}] [expr {$x_out + 3.15}] [expr {$y_out - 3.5}]] {
+    rect metal1 [expr {$x - 0.115}] 0.2 [expr {$x + 0.115}] $y_top
+    foreach y {0.35 0.85} { via1 $x $y }
+}
+
+# VCR
+# The first plate's top plate comes down on a metal4 strap to the lane; the other plates join it on
+# metal5 over their top plates. The lane passes the ramp source's drain and the pair's vcr gates.
+set plate_top_low [expr {$y_row(0) - $plate / 2.0 + 0.195}]
+set vcr_top [expr {$plate_top_low - 2.6}]
+rect metal4 [expr {$x_vcr - 0.4}] [expr {$vcr_top - 0.5}] [expr {$x_vcr + 0.4}] [expr {$plate_top_low + 0.5}]
+via3 $x_vcr [expr {$vcr_top - 0.1}]
+vline metal3 $x_vcr [expr {$y_reset + 0.3}] $vcr_top 0.6
+set x_src_drain [expr {$x_src - 2.145}]
+via1 $x_src_drain $drain_y
+hline metal2 $x_vcr $x_src_drain $drain_y
+via2 $x_vcr $drain_y
+via2 $x_vcr $vcr_gate_y
+hline metal2 $x_vcr $x_pair $vcr_gate_y
+foreach {column row} $plates {
+    via4 [expr {$x_column($column) - 0.7}] $y_row($row)
+}
+foreach row {1 2} {
+    hline metal5 [expr {$x_column(0) - 1.5}] [expr {$x_column(2) + 0.1}] $y_row($row) 1.6
+}
+vline metal5 [expr {$x_column(0) - 0.7}] [expr {$y_row(0) - 0.8}] [expr {$y_row(2) + 0.8}] 1.6
+
+# C_R BOTTOM PLATES
+# Strip chains down each column, joined on metal4 above the array and led down the right edge to VSS.
+set strip_x [expr {$plate / 2.0 + 0.67}]
+set strip_half [expr {$plate / 2.0 + 0.14}]
+set top_bus [expr {$y_row(2) + $half_y + 0.9}]
+foreach column {0 1 2} {
+    set x [expr {$x_column($column) + $strip_x}]
+    set low [expr {$column == 0 ? $y_row(0) : $y_row(1)}]
+    rect metal4 [expr {$x - 0.24}] [expr {$low - $strip_half}] [expr {$x + 0.24}] [expr {$top_bus + 0.4}]
+}
+rect metal4 [expr {$x_column(0) + $strip_x - 0.24}] [expr {$top_bus - 0.4}] [expr {$right}] [expr {$top_bus + 0.4}]
+set x_vss_trunk [expr {$right - 0.5}]
+rect metal4 [expr {$x_vss_trunk - 0.4}] [expr {$y_island - 0.5}] [expr {$x_vss_trunk + 0.4}] [expr {$top_bus + 0.4}]
+via3 $x_vss_trunk $y_island
+vline metal3 $x_vss_trunk 0 [expr {$y_island + 0.3}] 0.6
+foreach y {0.35 0.85} { via2 $x_vss_trunk $y }
+
+# MILLER CAPACITOR
+# Top plate (zero) down on a metal4 strap to the resistor's lane; the bottom plate's strip down to the
+# RAMP drain line.
+set miller_top_low [expr {$y_miller - $miller / 2.0 + 0.195}]
+rect metal4 [expr {$x_zero_lane - 0.4}] [expr {$y_island - 0.5}] [expr {$x_zero_lane + 0.4}] [expr {$miller_top_low + 0.5}]
+via3 $x_zero_lane $y_island
+set x_miller_strip [expr {$x_miller + $miller / 2.0 + 0.67}]
+rect metal4 [expr {$x_miller_strip - 0.24}] [expr {$y_island - 0.5}] [expr {$x_miller_strip + 0.24}] [expr {$y_miller - $miller / 2.0}]
+rect metal4 [expr {$x_miller_strip - 0.4}] [expr {$y_island - 0.5}] [expr {$x_miller_strip + 0.4}] [expr {$y_island + 0.5}]
+via3 $x_miller_strip $y_island
+vline metal3 $x_miller_strip $drain_y [expr {$y_island + 0.3}] 0.6
+via2 $x_miller_strip $drain_y
+
+# PORTS
+proc pad {name layer x1 y1 x2 y2} {
+    global port_pads
+    rect $layer $x1 $y1 $x2 $y2
+    set port_pads($name) [list $layer $x1 $y1 $x2 $y2]
+}
+pad VDD metal2 0 [expr {$vdd_y - 0.3}] 0.7 [expr {$vdd_y + 0.3}]
+pad VSS metal3 [expr {$x_vss_trunk - 0.3}] 0 [expr {$x_vss_trunk + 0.3}] 0.6
+pad IBIAS_RAMP metal2 0 [expr {$bias_y - 0.3}] 0.7 [expr {$bias_y + 0.3}]
+pad VRAMP_LO metal2 0 [expr {$lo_y - 0.3}] 0.7 [expr {$lo_y + 0.3}]
+pad RAMP_START metal3 [expr {$x_inv - 0.3}] 0 [expr {$x_inv + 0.3}] 0.6
+pad RAMP metal2 [expr {$right - 0.7}] [expr {$drain_y - 0.3}] $right [expr {$drain_y + 0.3}]
+pad RAMP_SENSE metal2 0 [expr {$sense_y - 0.3}] 0.7 [expr {$sense_y + 0.3}]
+set index 0
+foreach name {VDD VSS IBIAS_RAMP VRAMP_LO RAMP_START RAMP RAMP_SENSE} {
+    lassign $port_pads($name) layer x1 y1 x2 y2
+    box values $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make [incr index]
+}
+
+# PROBED NETS
+foreach {name layer x y} [list vcr metal3 $x_vcr [expr {$y_unit + 4.0}] first metal2 [expr {$x_first_drop - 2.0}] $first_y \
+        tail metal3 $x_pair [expr {$y_pair + 6.0}] zero metal3 $x_zero_lane [expr {$y_unit + 3.5}]] {
+    box values $x $y $x $y
+    label $name c $layer
+}
+
+select top cell
+lassign [box values] x1 y1 x2 y2
+puts [format "ramp_gen: %.1f x %.1f um, %.0f um2" [expr {$x2 - $x1}] [expr {$y2 - $y1}] [expr {($x2 - $x1) * ($y2 - $y1)}]]
+
+writeall force ramp_gen $unit_cell $tail_cell $pout_cell $decap_cell $line_cap_cell $pair_cell $dummy_cell \
+    $load_cell $out_cell $reset_cell $invp_cell $invn_cell $zero_cell $plate_cell $miller_cell
+load ramp_gen
+gds write ramp_gen
+quit -noprompt
