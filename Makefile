@@ -2,6 +2,7 @@
 
 SHELL := /bin/bash
 CONFIG := signoff/edge_unit.toml
+COLUMN_CONFIG := signoff/edge_column.toml
 BLOCKS := px_sense px_comp xor_pulse integrator edge_comp
 COLUMN_BLOCKS := ramp_gen
 CORNERS := tt ss_cold ff_hot fs_hot
@@ -16,7 +17,8 @@ BLOCK_CONFIG := benches/blocks.toml
 BLOCK_BENCHES := px_chain px_comp_headroom px_comp_delay px_comp_offset xor_skew int_gain int_current ecomp_dc
 CROSSINGS := tt ss_cold ff_hot fs_hot ff_hot_low ss_cold_caplow ff_hot_caphigh fs_cold sf_hot sf_cold
 
-.PHONY: all netlists rtl logic-bench flow test signoff sim-typ corners mc crossings layout layout-png drc lvs pex model logic datasheet clean
+.PHONY: all netlists rtl logic-bench flow test signoff sim-typ corners mc crossings layout layout-png drc lvs pex model logic
+.PHONY: column sim-column datasheet clean
 
 all: netlists rtl
 
@@ -83,7 +85,7 @@ crossings: all
 # The unit's script places the blocks' cells, so they are drawn first.
 BLOCK_CONFIG_DRAWN := signoff/edge_blocks.toml
 UNIT_CONFIG_DRAWN := signoff/edge_unit_drawn.toml
-LAYOUTS := $(BLOCKS:%=build/layout/%.gds) build/layout/edge_unit.gds
+LAYOUTS := $(BLOCKS:%=build/layout/%.gds) build/layout/edge_unit.gds $(COLUMN_BLOCKS:%=build/layout/%.gds)
 
 layout: $(LAYOUTS)
 
@@ -110,6 +112,15 @@ pex: layout all
 
 layout-png: build/layout/edge_unit.gds
 	$(PYTHON_EXE) layout/render_png.py $< doc/edge_unit_layout.png
+
+# COLUMN
+# Twelve extracted units with the extracted ramp generator; every column bench at every corner.
+column: all layout
+	signoff run $(COLUMN_CONFIG)
+
+sim-column: all layout
+	signoff sim $(COLUMN_CONFIG) column_flags --corner tt
+	python3 benches/table.py build/signoff/edge_column.sim.column_flags/spec/column_flags/tt/post.log
 
 # MODEL, LOGIC AND DATASHEET
 # The model bench takes its parameters from the extracted unit at every corner and runs the model in Icarus.

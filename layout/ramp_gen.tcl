@@ -7,6 +7,9 @@ load ramp_gen -quiet
 # C_r plates are the integrator's C_int plate, so both follow the same MIM edge and area terms.
 set plate 26.0
 set miller 31.0
+# The nulling resistor is a snake of the kit's PCell; the extraction of 12 fingers of 14.305 um gives L = 170 um.
+set zero_fingers 12
+set zero_finger 14.305
 
 # DEVICES
 # Made while units are internal; the kit's generators draw at the wrong scale under microns.
@@ -17,12 +20,12 @@ set decap_cell [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 10 l 1
 set line_cap_cell [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt w 12 l 8 nf 10 guard 1 topc 1 botc 0 viagl 100 viagr 100]
 set pair_cell [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt w 4 l 2 nf 4 guard 0 topc 1 botc 0]
 set dummy_cell [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt w 4 l 2 nf 1 guard 0 topc 1 botc 0]
-set load_cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 2 l 1 nf 4 guard 1 topc 1 botc 0 viagl 100 viagr 100]
-set out_cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 6 l 1 nf 4 guard 1 topc 1 botc 0 viagl 100 viagr 100]
+set load_cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt w 2 l 1 nf 4 guard 1 topc 1 botc 0 viagl 100 viagr 100]
+set out_cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt w 6 l 1 nf 4 guard 1 topc 1 botc 0 viagl 100 viagr 100]
 set reset_cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 1 l 0.5 nf 1 guard 1 topc 0 botc 1 viagl 100]
 set invp_cell [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 0.84 l 0.15 nf 1 guard 1 topc 0 viagl 100 viagr 100]
 set invn_cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 0.42 l 0.15 nf 1 guard 1 botc 0 viagl 100 viagr 100]
-set zero_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 w 0.35 l 12.9 nx 8 snake 1 guard 1 viagb 100]
+set zero_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 w 0.35 l $zero_finger nx $zero_fingers snake 1 guard 1 viagb 100]
 set plate_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $plate l $plate]
 set miller_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $miller l $miller]
 
@@ -51,22 +54,10 @@ proc via1 {x y} { kit_via via1 $x $y 0.13 }
 proc via2 {x y} { kit_via via2 $x $y 0.14 }
 proc via3 {x y} { kit_via via3 $x $y 0.16 }
 
-# Metal1 to metal3 at one point; metal1 to metal4 with the metal3 pad that via2 and via3 need together.
+# Metal1 to metal3 at one point.
 proc up12 {x y} {
     via1 $x $y
     via2 $x $y
-}
-
-proc stack23 {x y} {
-    via2 $x $y
-    rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    via3 $x $y
-}
-
-# Metal5 needs 1.6 um, wider than the pad of the kit's via4.
-proc via4 {x y} {
-    kit_via via4 $x $y 0.59
-    rect metal5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
 }
 
 proc hline {layer x1 x2 y {width 0.3}} {
@@ -86,13 +77,11 @@ proc mcon {x y} {
 # resistor; the input pair; one row of 4/4 PMOS on IBIAS_RAMP; the via islands of the capacitors; the
 # MIM array with the Miller capacitor beside C_r's first plate. The line capacitance and the bias
 # decoupling lie under the array, shielded from vcr by C_r's bottom plates.
-set right 89.2
 set y_unit 21.2       ;# PMOS row
 set y_pair 13.5
 set y_load 5.5
 set y_out 5.8
 set y_reset 5.0
-set y_zero 8.0
 set y_island 25.4
 set y_miller_low 28.0 ;# bottom of the Miller capacitor's metal3
 
@@ -105,7 +94,9 @@ set x_pout [expr {$x_tail + 9.15 + 26.31}]
 set x_pair $x_tail
 set x_load $x_tail
 set x_out [expr {$x_load + 3.15 + 0.6 + 3.15}]
-set x_zero [expr {$x_out + 3.15 + 0.6 + 3.91}]
+set zero_half [expr {($zero_fingers - 1) * 0.83 / 2.0}]    ;# terminal columns
+set x_zero [expr {$x_out + 3.15 + 0.6 + $zero_half + 1.005}]
+set y_zero [expr {0.985 + $zero_finger / 2.0 + 0.565}]
 set x_reset 6.605
 set x_inv 13.0
 set y_invn 4.7
@@ -129,6 +120,8 @@ for {set row 0} {$row < 3} {incr row} {
     set y_row($row) [expr {$row1_low + $half_y + ($row - 1) * $pitch_y}]
 }
 set x_miller [expr {$x_column(0) + $half_x + 1.2 + $miller_half_x}]
+# The VSS trunk on the right keeps its metal3 1.2 um from the bottom plates.
+set right [expr {max(89.2, $x_column(2) + $half_x + 1.92)}]
 set plates {0 0 0 1 1 1 2 1 0 2 1 2 2 2}
 
 # PLACEMENT
@@ -157,8 +150,8 @@ set y_decap $y_row(0)
 place $decap_cell $x_decap_a $y_decap    ;# XMDEC1
 place $decap_cell $x_decap_b $y_decap    ;# XMDEC2
 set x_line_cap [expr {$ring_left + 42.02}]
-set line_cap_pitch 13.31
-set y_line_cap [expr {$row1_low + 6.92 + 0.1}]
+set line_cap_pitch 13.91
+set y_line_cap [expr {$row1_low + 6.92 - 1.0}]
 for {set index 0} {$index < 4} {incr index} {
     place $line_cap_cell $x_line_cap [expr {$y_line_cap + $index * $line_cap_pitch}]    ;# XMCL1 to XMCL12
 }
@@ -231,10 +224,11 @@ vline metal2 $x_decap_gate $bias_y [expr {$y_decap + 5.14}]
 
 # VDD STRAP
 # One metal1 line on the shared left ring side feeds the decoupling and the line capacitance.
-vline metal1 $ring_left $y_unit [expr {$y_line_cap + 1.0}] 0.23
+vline metal1 $ring_left $y_unit [expr {$y_line_cap + 3 * $line_cap_pitch}] 0.23
 
 # LINE CAPACITANCE
-# Gates on RAMP, sources and drains on VDD through a bar under each row.
+# Gates on RAMP, sources and drains on VDD through a bar under each row. The rows keep rings of
+# their own, since rings shared across a row boundary break the contact spacing at the corners.
 set x_ramp_riser [expr {$x_line_cap + 42.02 + 1.3}]
 for {set index 0} {$index < 4} {incr index} {
     set y [expr {$y_line_cap + $index * $line_cap_pitch}]
@@ -242,6 +236,9 @@ for {set index 0} {$index < 4} {incr index} {
     rect metal1 [expr {$x_line_cap - 42.02}] [expr {$y - 6.45}] [expr {$x_line_cap + 42.02}] [expr {$y - 6.1}]
     foreach dx {-33 -16.5 0 16.5 33} { via1 [expr {$x_line_cap + $dx}] [expr {$y + 6.14}] }
     hline metal2 [expr {$x_line_cap - 33.15}] [expr {$x_ramp_riser + 0.15}] [expr {$y + 6.14}]
+    if {$index < 3} {
+        rect nwell [expr {$x_line_cap - 42.285}] [expr {$y + 6.0}] [expr {$x_line_cap + 42.285}] [expr {$y + $line_cap_pitch - 6.0}]
+    }
 }
 vline metal2 $x_ramp_riser $drain_y [expr {$y_line_cap + 3 * $line_cap_pitch + 6.29}]
 
@@ -314,25 +311,23 @@ vline metal3 $x_out_riser $out_drain_y $drain_y 0.4
 
 # NULLING RESISTOR
 # Both ends of the snake are at its bottom: first on the left, zero on the right.
-set zero_term_y [expr {$y_zero - 5.37}]
+set zero_term_y [expr {$y_zero - $zero_finger / 2.0 + 1.08}]
 foreach side {-1 1} {
-    set x [expr {$x_zero + $side * 2.905}]
+    set x [expr {$x_zero + $side * $zero_half}]
     foreach dy {-0.6 0 0.6} { mcon $x [expr {$zero_term_y + $dy}] }
     rect metal1 [expr {$x - 0.145}] [expr {$zero_term_y - 0.75}] [expr {$x + 0.145}] [expr {$zero_term_y + 0.75}]
     via1 $x $zero_term_y
 }
-set x_first_drop [expr {$x_zero - 2.905}]
+set x_first_drop [expr {$x_zero - $zero_half}]
 hline metal2 $x_pair [expr {$x_first_drop + 0.15}] $first_y
 vline metal2 $x_first_drop $zero_term_y $first_y
-set x_zero_lane [expr {$x_zero + 2.905}]
+set x_zero_lane [expr {$x_zero + $zero_half}]
 via2 $x_zero_lane $zero_term_y
 vline metal3 $x_zero_lane $zero_term_y $y_island 0.4
+rect metal3 [expr {$x_zero_lane - 0.3}] [expr {$y_island - 0.3}] [expr {$x_zero_lane + 0.3}] [expr {$y_island + 0.3}]
 foreach dx {-2.5 0 2.5} {
-    via1 [expr {$x_zero + $dx}] [expr {$y_zero - 7.015}]
+    via1 [expr {$x_zero + $dx}] 0.985
 }
-vline metal2 [expr {$x_zero - 2.5}] 0.6 [expr {$y_zero - 7.015}]
-vline metal2 [expr {$x_zero + 2.5}] 0.6 [expr {$y_zero - 7.015}]
-vline metal2 $x_zero 0.6 [expr {$y_zero - 7.015}]
 
 # RESET SWITCH AND INVERTER
 # rst leaves the switch's gate below it and VRAMP_LO leaves its source to the left, so neither
@@ -363,52 +358,52 @@ hline metal2 [expr {$x_reset - 0.13}] [expr {$x_rst_join + 0.15}] $rst_y
 foreach side {-1 1} {
     rect metal1 [expr {$x_inv + $side * 0.79 - 0.115}] 0.2 [expr {$x_inv + $side * 0.79 + 0.115}] [expr {$y_invn - 0.5}]
     foreach y {0.35 0.85} { via1 [expr {$x_inv + $side * 0.79}] $y }
-    rect metal1 [expr {$x_inv + $side * 0.79 - 0.115}] [expr {$y_invp + 1.0}] [expr {$x_inv + $side * 0.79 + 0.115}] [expr {$vdd_y + 0.1}]
-    via1 [expr {$x_inv + $side * 0.79}] $vdd_y
 }
+rect metal1 [expr {$x_inv + 0.675}] [expr {$y_invp + 1.0}] [expr {$x_inv + 0.905}] [expr {$vdd_y + 0.1}]
+via1 [expr {$x_inv + 0.79}] $vdd_y
 
 # NMOS RING TIES
-foreach {x y_top} [list [expr {$x_load - 3.15}] [expr {$y_load - 1.5}] [expr {$x_load + 3.15}] [expr {$y_load - 1.5}] \
-        [expr {$x_out - 3.15}] [expr {$y_out - 3.5}] [expr {$x_out + 3.15}] [expr {$y_out - 3.5}]] {
+foreach {x y_top} [list [expr {$x_load - 3.15}] [expr {$y_load - 1.0}] [expr {$x_load + 3.15}] [expr {$y_load - 1.0}] \
+        [expr {$x_out - 3.15}] [expr {$y_out - 3.0}] [expr {$x_out + 3.15}] [expr {$y_out - 3.0}]] {
     rect metal1 [expr {$x - 0.115}] 0.2 [expr {$x + 0.115}] $y_top
     foreach y {0.35 0.85} { via1 $x $y }
 }
 
 # VCR
-# The first plate's top plate comes down on a metal4 strap to the lane; the other plates join it on
-# metal5 over their top plates. The lane passes the ramp source's drain and the pair's vcr gates.
+# The first plate's top plate comes down on a metal4 strap to the lane. Top plates are chained up each
+# column and joined by a bus above the array, which clears the ends of the bottom-plate strips.
 set plate_top_low [expr {$y_row(0) - $plate / 2.0 + 0.195}]
 set vcr_top [expr {$plate_top_low - 2.6}]
 rect metal4 [expr {$x_vcr - 0.4}] [expr {$vcr_top - 0.5}] [expr {$x_vcr + 0.4}] [expr {$plate_top_low + 0.5}]
 via3 $x_vcr [expr {$vcr_top - 0.1}]
 vline metal3 $x_vcr [expr {$y_reset + 0.3}] $vcr_top 0.6
 set x_src_drain [expr {$x_src - 2.145}]
-via1 $x_src_drain $drain_y
-hline metal2 $x_vcr $x_src_drain $drain_y
-via2 $x_vcr $drain_y
+up12 $x_src_drain $drain_y
 via2 $x_vcr $vcr_gate_y
 hline metal2 $x_vcr $x_pair $vcr_gate_y
-foreach {column row} $plates {
-    via4 [expr {$x_column($column) - 0.7}] $y_row($row)
-}
-foreach row {1 2} {
-    hline metal5 [expr {$x_column(0) - 1.5}] [expr {$x_column(2) + 0.1}] $y_row($row) 1.6
-}
-vline metal5 [expr {$x_column(0) - 0.7}] [expr {$y_row(0) - 0.8}] [expr {$y_row(2) + 0.8}] 1.6
-
-# C_R BOTTOM PLATES
-# Strip chains down each column, joined on metal4 above the array and led down the right edge to VSS.
-set strip_x [expr {$plate / 2.0 + 0.67}]
-set strip_half [expr {$plate / 2.0 + 0.14}]
 set top_bus [expr {$y_row(2) + $half_y + 0.9}]
 foreach column {0 1 2} {
-    set x [expr {$x_column($column) + $strip_x}]
+    set x [expr {$x_column($column) - 0.73}]
     set low [expr {$column == 0 ? $y_row(0) : $y_row(1)}]
-    rect metal4 [expr {$x - 0.24}] [expr {$low - $strip_half}] [expr {$x + 0.24}] [expr {$top_bus + 0.4}]
+    rect metal4 [expr {$x - 2.0}] $low [expr {$x + 2.0}] [expr {$top_bus + 0.4}]
 }
-rect metal4 [expr {$x_column(0) + $strip_x - 0.24}] [expr {$top_bus - 0.4}] [expr {$right}] [expr {$top_bus + 0.4}]
+rect metal4 [expr {$x_column(0) - 2.73}] [expr {$top_bus - 0.4}] [expr {$x_column(2) + 1.27}] [expr {$top_bus + 0.4}]
+
+# C_R BOTTOM PLATES
+# Strip chains run down each column to a VSS line in the gap under the second row, which goes on
+# down the right edge to the rail.
+set strip_x [expr {$plate / 2.0 + 0.67}]
+set strip_half [expr {$plate / 2.0 + 0.14}]
+set gap_low [expr {$y_row(1) - $half_y - 0.95}]
+set gap_high [expr {$y_row(1) - $half_y - 0.15}]
 set x_vss_trunk [expr {$right - 0.5}]
-rect metal4 [expr {$x_vss_trunk - 0.4}] [expr {$y_island - 0.5}] [expr {$x_vss_trunk + 0.4}] [expr {$top_bus + 0.4}]
+foreach column {0 1 2} {
+    set x [expr {$x_column($column) + $strip_x}]
+    set low [expr {$column == 0 ? $y_row(0) - $strip_half : $gap_low}]
+    rect metal4 [expr {$x - 0.24}] $low [expr {$x + 0.24}] [expr {$y_row(2) + $strip_half}]
+}
+rect metal4 [expr {$x_column(0) + $strip_x - 0.24}] $gap_low [expr {$x_vss_trunk + 0.4}] $gap_high
+rect metal4 [expr {$x_vss_trunk - 0.4}] [expr {$y_island - 0.5}] [expr {$x_vss_trunk + 0.4}] $gap_high
 via3 $x_vss_trunk $y_island
 vline metal3 $x_vss_trunk 0 [expr {$y_island + 0.3}] 0.6
 foreach y {0.35 0.85} { via2 $x_vss_trunk $y }
@@ -449,7 +444,8 @@ foreach name {VDD VSS IBIAS_RAMP VRAMP_LO RAMP_START RAMP RAMP_SENSE} {
 
 # PROBED NETS
 foreach {name layer x y} [list vcr metal3 $x_vcr [expr {$y_unit + 4.0}] first metal2 [expr {$x_first_drop - 2.0}] $first_y \
-        tail metal3 $x_pair [expr {$y_pair + 6.0}] zero metal3 $x_zero_lane [expr {$y_unit + 3.5}]] {
+        tail metal3 $x_pair [expr {$y_pair + 6.0}] zero metal3 $x_zero_lane [expr {$y_unit + 3.5}] \
+        mirror metal2 [expr {$x_pair + 3.0}] $mirror_y] {
     box values $x $y $x $y
     label $name c $layer
 }
