@@ -25,9 +25,8 @@ cbias pin 0 1p
 .ends bias_sink
 
 .control
-option interp
 save ramp xgen.vcr vsupply#branch
-tran 5n 24u
+tran 5n 24u 0 10n
 
 * CROSSINGS OF 41 LEVELS
 * Each measure is dropped after use, so one that fails leaves no old value behind and voids the run.
@@ -59,13 +58,15 @@ meas tran vcr_top find v(xgen.vcr) at = 20u
 meas tran ramp_floor find v(ramp) at = 7.9u
 let return_level = ramp_floor + 5m
 meas tran return_time when v(ramp) = $&return_level fall = 1 from = 20u
+meas tran ramp_after_1us find v(ramp) at = 21u
 meas tran supply_reset avg vsupply#branch from = 6u to = 7.9u
 let lag_mid_mv = 1e3 * (lag_mid - 0.4)
 let lag_top_mv = 1e3 * (vcr_top - ramp_top)
 let start_offset_mv = 1e3 * (ramp_floor - 0.15)
 let return_ns = 1e9 * (return_time - 20u)
+let above_floor_1us_mv = 1e3 * (ramp_after_1us - ramp_floor)
 let supply_ua = -1e6 * supply_reset
 print ramp_inl_pct ramp_slope_mv_us
-print lag_mid_mv lag_top_mv ramp_top start_offset_mv return_ns supply_ua
+print lag_mid_mv lag_top_mv ramp_top start_offset_mv return_ns above_floor_1us_mv supply_ua
 .endc
 .end

@@ -140,7 +140,7 @@ C {devices/lab_pin.sym} 280 300 0 0 {name=l59 lab=mirror}
 C {devices/lab_pin.sym} 320 270 0 1 {name=l60 lab=mirror}
 C {devices/lab_pin.sym} 320 300 0 1 {name=l61 lab=VSS}
 C {devices/lab_pin.sym} 320 330 0 1 {name=l62 lab=VSS}
-T {mirror load, density of MOUT} 350 280 0 0 0.2 0.2 {}
+T {lvt mirror, leaves the pair headroom at 0.15 V} 350 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 300 0 0 {name=MLD2 L=1 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -158,7 +158,7 @@ C {devices/lab_pin.sym} 880 0 0 0 {name=l67 lab=IBIAS_RAMP}
 C {devices/lab_pin.sym} 920 -30 0 1 {name=l68 lab=VDD}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l69 lab=VDD}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l70 lab=RAMP}
-T {output source, twelve unit fingers, 6 uA} 950 -20 0 0 0.2 0.2 {}
+T {twelve unit fingers, 6 uA for the line} 950 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 300 0 0 {name=MOUT L=1 W=24 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -168,15 +168,15 @@ C {devices/lab_pin.sym} 920 270 0 1 {name=l72 lab=RAMP}
 C {devices/lab_pin.sym} 920 300 0 1 {name=l73 lab=VSS}
 C {devices/lab_pin.sym} 920 330 0 1 {name=l74 lab=VSS}
 T {six times MLD1, no systematic offset} 950 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1200 0 0 0 {name=RZ L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1200 0 0 0 {name=RZ L=170 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 -30 0 1 {name=l75 lab=first}
 C {devices/lab_pin.sym} 1200 30 0 1 {name=l76 lab=zero}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l77 lab=VSS}
-T {zero on the output pole} 1250 -20 0 0 0.2 0.2 {}
+T {about 190 kohm, zero just below the output pole} 1250 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 300 0 0 {name=CC W=31 L=31 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 270 0 1 {name=l78 lab=zero}
 C {devices/lab_pin.sym} 1200 330 0 1 {name=l79 lab=RAMP}
-T {Miller cap, sets the loop bandwidth} 1250 280 0 0 0.2 0.2 {}
+T {1.9 pF, unity gain near 1 MHz} 1250 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 0 0 0 {name=MCL1 L=8 W=40 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -185,7 +185,7 @@ C {devices/lab_pin.sym} 1480 0 0 0 {name=l80 lab=RAMP}
 C {devices/lab_pin.sym} 1520 -30 0 1 {name=l81 lab=VDD}
 C {devices/lab_pin.sym} 1520 0 0 1 {name=l82 lab=VDD}
 C {devices/lab_pin.sym} 1520 30 0 1 {name=l83 lab=VDD}
-T {line capacitance against the crowd dip} 1550 -20 0 0 0.2 0.2 {}
+T {12 x 2.8 pF on the line, a 60 fC crowd dips it under 2 mV} 1550 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 0 0 0 {name=MCL2 L=8 W=40 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
