@@ -4,8 +4,9 @@ file delete -force ramp_gen.mag
 load ramp_gen -quiet
 
 # SIZES
-# C_r plates are the integrator's C_int plate, so both follow the same MIM edge and area terms.
-set plate 26.0
+# C_r plates are the integrator's C_int plate trimmed by 0.3 um, which centres the column's threshold at
+# typical; both follow the same MIM edge and area terms.
+set plate 25.9
 set miller 31.0
 # The nulling resistor is a snake of the kit's PCell; the extraction of 12 fingers of 14.305 um gives L = 170 um.
 set zero_fingers 12

@@ -56,26 +56,26 @@ C {devices/lab_pin.sym} 1220 -630 0 1 {name=l18 lab=VDD}
 C {devices/lab_pin.sym} 1220 -600 0 1 {name=l19 lab=VDD}
 C {devices/lab_pin.sym} 1220 -570 0 1 {name=l20 lab=vcr}
 T {unit source 0.5 uA, replica of the integrator} 1250 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -600 0 0 {name=CR1 W=26 L=26 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -600 0 0 {name=CR1 W=25.9 L=25.9 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 -630 0 1 {name=l21 lab=vcr}
 C {devices/lab_pin.sym} 1500 -570 0 1 {name=l22 lab=VSS}
-T {C_r plate, same as C_int} 1550 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1650 -600 0 0 {name=CR2 W=26 L=26 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {C_r plate, C_int's less 0.3 um: 60 mV at tt} 1550 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1650 -600 0 0 {name=CR2 W=25.9 L=25.9 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1650 -630 0 1 {name=l23 lab=vcr}
 C {devices/lab_pin.sym} 1650 -570 0 1 {name=l24 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -600 0 0 {name=CR3 W=26 L=26 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -600 0 0 {name=CR3 W=25.9 L=25.9 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 -630 0 1 {name=l25 lab=vcr}
 C {devices/lab_pin.sym} 1800 -570 0 1 {name=l26 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1950 -600 0 0 {name=CR4 W=26 L=26 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1950 -600 0 0 {name=CR4 W=25.9 L=25.9 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1950 -630 0 1 {name=l27 lab=vcr}
 C {devices/lab_pin.sym} 1950 -570 0 1 {name=l28 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -600 0 0 {name=CR5 W=26 L=26 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -600 0 0 {name=CR5 W=25.9 L=25.9 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 -630 0 1 {name=l29 lab=vcr}
 C {devices/lab_pin.sym} 2100 -570 0 1 {name=l30 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2250 -600 0 0 {name=CR6 W=26 L=26 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2250 -600 0 0 {name=CR6 W=25.9 L=25.9 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 2250 -630 0 1 {name=l31 lab=vcr}
 C {devices/lab_pin.sym} 2250 -570 0 1 {name=l32 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -600 0 0 {name=CR7 W=26 L=26 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -600 0 0 {name=CR7 W=25.9 L=25.9 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 -630 0 1 {name=l33 lab=vcr}
 C {devices/lab_pin.sym} 2400 -570 0 1 {name=l34 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=MRST L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
