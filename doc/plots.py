@@ -3,6 +3,7 @@ import math
 import os
 import re
 import sys
+import tomllib
 
 import numpy as np
 
@@ -24,11 +25,27 @@ MC_SAMPLES = 40
 DECISION_PAIRS_MV = [30, 90]
 CONVERSION_US = (21.5, 41.5)  # the second whole conversion, as the power bench averages it
 PHASES_US = [("reset", 0, 2), ("exposure", 2, 6), ("ramp", 6, 17), ("latch", 17, 18), ("reset", 18, 20)]
+CROWD_CORNERS = ["ss_cold", "ff_hot"]
+CROWD_WINDOW_NS = (-300, 600)  # about the crowd's first trip
+CROWD_RAMP = "low_ramp"
+CROWD_COMPARATOR = "xlow.xarray.xu2.pwm_a"  # a neighbour at 0.37 V
+CROWD_PAIR = "xlow.xarray.xu1."  # the pair (0.432, 0.368)
 SIZE_IN = (8, 5)
 DPI = 100
 
 
 # RUN FOLDER RECORDS
+
+def read_corners(path=os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "signoff",
+                                    "corners.limits.toml")):
+    """The corners of the locked limits, each a table with its name and vdd."""
+    try:
+        with open(path, "rb") as handle:
+            corners = tomllib.load(handle)["corner"]
+    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        raise PlotError(f"{path}: no corners ({error})") from None
+    return corners
+
 
 def read_post(path):
     """Figures printed by a bench's measurement, one 'name = value' line each."""
@@ -126,6 +143,53 @@ def supply_window(path, start_us, stop_us):
     moments = np.concatenate([[start], inside, [stop]])
     current = -1e6 * np.interp(moments, time, branch)
     return 1e6 * (moments - start), current
+
+
+def corner_thresholds(unit_spec, column_spec):
+    """Thresholds (mV, A above B and B above A) at every corner: the unit with the bench ramp, from the model
+    bench's search on the extracted unit, and the column with its own ramp, from column_threshold."""
+    unit, column = {}, {}
+    for corner in CORNERS:
+        path = os.path.join(unit_spec, "model", corner, "command.log")
+        figures = read_post(path)
+        unit[corner] = (required(figures, "unit_threshold_pos_mv", path),
+                        required(figures, "unit_threshold_neg_mv", path))
+        path = os.path.join(column_spec, "column_threshold", corner, "post.log")
+        figures = read_post(path)
+        column[corner] = (required(figures, "threshold_pos_mv", path), required(figures, "threshold_neg_mv", path))
+    return unit, column
+
+
+def crowd_window(path, vdd):
+    """RAMP, a crowd comparator's output and the (0.432, 0.368) pair's pwm_b and X about the crowd's trip.
+
+    Time is in ns from the crowd comparator's first fall after ramp start; RAMP is given as its departure (mV)
+    from the straight line through it over the first 200 ns of the window.
+    """
+    try:
+        waves = measure.load(path)
+        time = measure.vector(waves, "time")
+        start = measure.first_crossing(time, measure.vector(waves, "ramp_start"), vdd / 2, +1, 0)
+        if start is None:
+            raise PlotError(f"{path}: RAMP_START never rises")
+        crowd = measure.vector(waves, CROWD_COMPARATOR)
+        trip = measure.first_crossing(time, crowd, vdd / 2, -1, start)
+        if trip is None:
+            raise PlotError(f"{path}: {CROWD_COMPARATOR} never trips")
+        traces = {name: measure.vector(waves, name) for name in (CROWD_RAMP, CROWD_PAIR + "pwm_b", CROWD_PAIR + "x")}
+    except measure.MeasureError as error:
+        raise PlotError(str(error)) from None
+    low, high = (trip + 1e-9 * edge for edge in CROWD_WINDOW_NS)
+    if time[0] > low or time[-1] < high:
+        raise PlotError(f"{path}: the record does not span {CROWD_WINDOW_NS} ns about the crowd's trip")
+    inside = (time >= low) & (time <= high)
+    moments = time[inside]
+    ramp = traces[CROWD_RAMP][inside]
+    early = moments < low + 200e-9
+    slope, offset = np.polyfit(moments[early], ramp[early], 1)
+    return {"time_ns": 1e9 * (moments - trip), "ramp_mv": 1e3 * (ramp - (slope * moments + offset)),
+            "crowd": crowd[inside], "pwm_b": traces[CROWD_PAIR + "pwm_b"][inside],
+            "x": traces[CROWD_PAIR + "x"][inside]}
 
 
 def time_mean(time, values):
@@ -234,9 +298,51 @@ def plot_supply(time, current, path):
     save(figure, path)
 
 
+def plot_corner_thresholds(unit, column, path):
+    figure, axis = new_figure()
+    places = np.arange(len(CORNERS))
+    for offset, (name, values, color) in enumerate((("unit, bench ramp at 50 mV/us", unit, "#7f7f7f"),
+                                                     ("column, its own ramp", column, "#1f77b4"))):
+        for side, marker in ((0, "o"), (1, "s")):
+            axis.plot(places + 0.12 * (2 * offset - 1), [values[corner][side] for corner in CORNERS], marker,
+                      color=color, markersize=6, fillstyle="full" if side == 0 else "none",
+                      label=f"{name}, {'A above B' if side == 0 else 'B above A'}")
+    for limit in (57, 63):
+        axis.axhline(limit, color="#1f77b4", linestyle=":", linewidth=1)
+    axis.axhline(60, color="black", linewidth=0.5)
+    axis.set_xticks(places, CORNERS)
+    axis.set_ylabel("edge threshold (mV)")
+    axis.set_title("Edge threshold at the four corners, extracted layout")
+    axis.legend(loc="upper right", fontsize=8)
+    axis.grid(True, alpha=0.3)
+    save(figure, path)
+
+
+def plot_crowd(windows, path):
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(3, len(windows), figsize=SIZE_IN, dpi=DPI, sharex=True, squeeze=False)
+    for column, (corner, window) in enumerate(windows.items()):
+        time = window["time_ns"]
+        axes[0][column].plot(time, window["ramp_mv"], color="#1f77b4", linewidth=1)
+        axes[0][column].set_title(f"{corner}")
+        axes[1][column].plot(time, window["crowd"], color="#2ca02c", linewidth=1)
+        axes[2][column].plot(time, window["pwm_b"], color="#9467bd", linewidth=1, label="pwm_b")
+        axes[2][column].plot(time, window["x"], color="#d62728", linewidth=1, label="X")
+        axes[2][column].set_xlabel("time from the crowd's trip (ns)")
+        for axis in axes[:, column]:
+            axis.grid(True, alpha=0.3)
+    axes[0][0].set_ylabel("RAMP off line (mV)")
+    axes[1][0].set_ylabel("neighbour pwm_a (V)")
+    axes[2][0].set_ylabel("pair (V)")
+    axes[2][0].legend(loc="center right", fontsize=8)
+    save(figure, path)
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description="Datasheet plots from a sign-off run of the edge unit.")
     parser.add_argument("run", nargs="?", default="build/signoff/edge_unit", help="the run folder")
+    parser.add_argument("--column", default="build/signoff/edge_column", help="the column's run folder")
     parser.add_argument("--out", default="doc", help="folder for the PNGs")
     options = parser.parse_args(argv[1:])
 
@@ -251,6 +357,11 @@ def main(argv):
                   for corner in CORNERS}
         positive, negative = mc_thresholds(spec)
         time, current = supply_window(os.path.join(spec, "power", "tt", "supply.dat"), *CONVERSION_US)
+        column_spec = os.path.join(options.column, "spec")
+        unit_thresholds, column_thresholds = corner_thresholds(spec, column_spec)
+        supplies = {corner["name"]: corner["vdd"] for corner in read_corners()}
+        windows = {corner: crowd_window(os.path.join(column_spec, "column_crowd", corner, "column_crowd.dat"),
+                                        supplies[corner]) for corner in CROWD_CORNERS}
     except PlotError as error:
         print(f"plots.py: {error}", file=sys.stderr)
         return 1
@@ -266,6 +377,8 @@ def main(argv):
     plot_scurve(positive, negative, os.path.join(options.out, "threshold_scurve.png"))
     plot_histogram(positive, negative, os.path.join(options.out, "threshold_histogram.png"))
     plot_supply(time, current, os.path.join(options.out, "supply_current.png"))
+    plot_corner_thresholds(unit_thresholds, column_thresholds, os.path.join(options.out, "threshold_corners.png"))
+    plot_crowd(windows, os.path.join(options.out, "column_crowd.png"))
     return 0
 
 

@@ -142,6 +142,75 @@ def test_supply_short_or_garbled(tmp_path):
         plots.supply_window(tmp_path / "none.dat", 21.5, 41.5)
 
 
+# THRESHOLDS AT THE CORNERS
+
+def write_thresholds(tmp_path, unit, column):
+    for number, corner in enumerate(plots.CORNERS):
+        write_post(os.path.join(tmp_path, "unit", "model", corner, "command.log"),
+                   [f"unit_threshold_pos_mv = {unit + number}", f"unit_threshold_neg_mv = {unit - number}"])
+        write_post(os.path.join(tmp_path, "column", "column_threshold", corner, "post.log"),
+                   [f"threshold_pos_mv = {column - number}", f"threshold_neg_mv = {column + number}"])
+
+
+def test_corner_thresholds_by_corner_and_polarity(tmp_path):
+    write_thresholds(tmp_path, 64, 59)
+    unit, column = plots.corner_thresholds(tmp_path / "unit", tmp_path / "column")
+    assert unit["tt"] == (64, 64) and unit["fs_hot"] == (67, 61)
+    assert column["ss_cold"] == (58, 60) and column["ff_hot"] == (57, 61)
+
+
+def test_corner_thresholds_missing_or_incomplete(tmp_path):
+    write_thresholds(tmp_path, 64, 59)
+    os.remove(os.path.join(tmp_path, "column", "column_threshold", "ff_hot", "post.log"))
+    with pytest.raises(plots.PlotError, match="no such file"):
+        plots.corner_thresholds(tmp_path / "unit", tmp_path / "column")
+    write_post(os.path.join(tmp_path, "column", "column_threshold", "ff_hot", "post.log"), ["threshold_pos_mv = 60"])
+    with pytest.raises(plots.PlotError, match="no figure threshold_neg_mv"):
+        plots.corner_thresholds(tmp_path / "unit", tmp_path / "column")
+
+
+# CROWD RECORD
+
+CROWD_NAMES = ["ramp_start", plots.CROWD_RAMP, plots.CROWD_COMPARATOR, plots.CROWD_PAIR + "pwm_b",
+               plots.CROWD_PAIR + "x"]
+
+
+def write_crowd(path, vdd=1.8, trip=8.0e-6, dip_mv=3.0):
+    """A ramp at 50 mV/us from 7.5 us with a dip of dip_mv at the trip, recovering over 100 ns."""
+    time = np.arange(7.0e-6, 9.0e-6, 1e-9)
+    ramp = 0.15 + 0.05e6 * np.clip(time - 7.5e-6, 0, None)
+    after = time - trip
+    ramp -= 1e-3 * dip_mv * np.where(after >= 0, np.exp(-np.clip(after, 0, None) / 100e-9), 0)
+    columns = {"ramp_start": np.where(time > 7.5e-6, vdd, 0.0), plots.CROWD_RAMP: ramp,
+               plots.CROWD_COMPARATOR: np.where(time < trip, vdd, 0.0),
+               plots.CROWD_PAIR + "pwm_b": np.where(time < trip - 40e-9, vdd, 0.0),
+               plots.CROWD_PAIR + "x": np.where(time >= trip - 40e-9, vdd, 0.0)}
+    with open(path, "w") as handle:
+        handle.write(" time " + " ".join(CROWD_NAMES) + "\n")
+        for row, moment in enumerate(time):
+            handle.write(f" {moment:.10e} " + " ".join(f"{columns[name][row]:.10e}" for name in CROWD_NAMES) + "\n")
+
+
+def test_crowd_window_centred_on_the_trip(tmp_path):
+    path = tmp_path / "column_crowd.dat"
+    write_crowd(path, dip_mv=3.0)
+    window = plots.crowd_window(path, 1.8)
+    assert window["time_ns"][0] == pytest.approx(-300, abs=1.5) and window["time_ns"][-1] == pytest.approx(600, abs=1.5)
+    assert np.min(window["ramp_mv"]) == pytest.approx(-3.0, abs=0.05)
+    assert np.max(np.abs(window["ramp_mv"][window["time_ns"] < -1])) < 0.01
+    assert window["x"][np.searchsorted(window["time_ns"], -20)] == pytest.approx(1.8)
+    assert window["pwm_b"][np.searchsorted(window["time_ns"], -20)] == pytest.approx(0.0)
+
+
+def test_crowd_window_short_or_missing(tmp_path):
+    path = tmp_path / "column_crowd.dat"
+    write_crowd(path, trip=8.8e-6)
+    with pytest.raises(plots.PlotError, match="does not span"):
+        plots.crowd_window(path, 1.8)
+    with pytest.raises(plots.PlotError, match="no such file"):
+        plots.crowd_window(tmp_path / "none.dat", 1.8)
+
+
 # COMMAND
 
 def test_command_fails_on_a_missing_run(tmp_path, capsys):
