@@ -227,12 +227,14 @@ xflag_load_high11 high_flag11 0 0 vdd_logic vdd_logic high_flag_out11 sky130_fd_
 .control
 set wr_singlescale
 set wr_vecnames
-option interp
 save ramp_start dark_ramp xdark.xarray.xu0.pwm_a xdark.xarray.xu0.pwm_b xdark.xarray.xu1.pwm_a xdark.xarray.xu1.pwm_b xdark.xarray.xu2.pwm_a xdark.xarray.xu2.pwm_b xdark.xarray.xu3.pwm_a xdark.xarray.xu3.pwm_b xdark.xarray.xu4.pwm_a xdark.xarray.xu4.pwm_b xdark.xarray.xu5.pwm_a xdark.xarray.xu5.pwm_b xdark.xarray.xu6.pwm_a xdark.xarray.xu6.pwm_b xdark.xarray.xu7.pwm_a xdark.xarray.xu7.pwm_b xdark.xarray.xu8.pwm_a xdark.xarray.xu8.pwm_b xdark.xarray.xu9.pwm_a xdark.xarray.xu9.pwm_b xdark.xarray.xu10.pwm_a xdark.xarray.xu10.pwm_b xdark.xarray.xu11.pwm_a xdark.xarray.xu11.pwm_b xdark.xarray.xu0.x xdark.xarray.xu0.sense_a xdark.xarray.xu0.sense_b xdark.xarray.xu1.x xdark.xarray.xu1.sense_a xdark.xarray.xu1.sense_b low_ramp xlow.xarray.xu0.pwm_a xlow.xarray.xu0.pwm_b xlow.xarray.xu1.pwm_a xlow.xarray.xu1.pwm_b xlow.xarray.xu2.pwm_a xlow.xarray.xu2.pwm_b xlow.xarray.xu3.pwm_a xlow.xarray.xu3.pwm_b xlow.xarray.xu4.pwm_a xlow.xarray.xu4.pwm_b xlow.xarray.xu5.pwm_a xlow.xarray.xu5.pwm_b xlow.xarray.xu6.pwm_a xlow.xarray.xu6.pwm_b xlow.xarray.xu7.pwm_a xlow.xarray.xu7.pwm_b xlow.xarray.xu8.pwm_a xlow.xarray.xu8.pwm_b xlow.xarray.xu9.pwm_a xlow.xarray.xu9.pwm_b xlow.xarray.xu10.pwm_a xlow.xarray.xu10.pwm_b xlow.xarray.xu11.pwm_a xlow.xarray.xu11.pwm_b xlow.xarray.xu0.x xlow.xarray.xu0.sense_a xlow.xarray.xu0.sense_b xlow.xarray.xu1.x xlow.xarray.xu1.sense_a xlow.xarray.xu1.sense_b xlow.xarray.xu2.sense_a high_ramp xhigh.xarray.xu0.pwm_a xhigh.xarray.xu0.pwm_b xhigh.xarray.xu1.pwm_a xhigh.xarray.xu1.pwm_b xhigh.xarray.xu2.pwm_a xhigh.xarray.xu2.pwm_b xhigh.xarray.xu3.pwm_a xhigh.xarray.xu3.pwm_b xhigh.xarray.xu4.pwm_a xhigh.xarray.xu4.pwm_b xhigh.xarray.xu5.pwm_a xhigh.xarray.xu5.pwm_b xhigh.xarray.xu6.pwm_a xhigh.xarray.xu6.pwm_b xhigh.xarray.xu7.pwm_a xhigh.xarray.xu7.pwm_b xhigh.xarray.xu8.pwm_a xhigh.xarray.xu8.pwm_b xhigh.xarray.xu9.pwm_a xhigh.xarray.xu9.pwm_b xhigh.xarray.xu10.pwm_a xhigh.xarray.xu10.pwm_b xhigh.xarray.xu11.pwm_a xhigh.xarray.xu11.pwm_b xhigh.xarray.xu0.x xhigh.xarray.xu0.sense_a xhigh.xarray.xu0.sense_b xhigh.xarray.xu1.x xhigh.xarray.xu1.sense_a xhigh.xarray.xu1.sense_b xhigh.xarray.xu2.sense_a
 * One ramp only. The record starts just before it and ends 1 us or more past the last pair trip at
-* 44.5 mV/us (ss_cold), before the dark pixels trip at 56.7 mV/us (ff_hot). Points every 1 ns, so that a
-* comparator turned back for a few tens of ns shows; steps of 10 ns at most, as in the other decks.
+* 44.5 mV/us (ss_cold), before the dark pixels trip at 56.7 mV/us (ff_hot). The record is linearized to
+* 1 ns after the run, so that a comparator turned back for a few tens of ns shows, while steps stay at 10 ns
+* at most as in the other decks. option interp cannot be used here: with an output step below the largest
+* step it falls behind the simulation and extrapolates far beyond the rails.
 tran 1n 15u 7u 10n
+linearize
 wrdata column_crowd.dat ramp_start dark_ramp xdark.xarray.xu0.pwm_a xdark.xarray.xu0.pwm_b xdark.xarray.xu1.pwm_a xdark.xarray.xu1.pwm_b xdark.xarray.xu2.pwm_a xdark.xarray.xu2.pwm_b xdark.xarray.xu3.pwm_a xdark.xarray.xu3.pwm_b xdark.xarray.xu4.pwm_a xdark.xarray.xu4.pwm_b xdark.xarray.xu5.pwm_a xdark.xarray.xu5.pwm_b xdark.xarray.xu6.pwm_a xdark.xarray.xu6.pwm_b xdark.xarray.xu7.pwm_a xdark.xarray.xu7.pwm_b xdark.xarray.xu8.pwm_a xdark.xarray.xu8.pwm_b xdark.xarray.xu9.pwm_a xdark.xarray.xu9.pwm_b xdark.xarray.xu10.pwm_a xdark.xarray.xu10.pwm_b xdark.xarray.xu11.pwm_a xdark.xarray.xu11.pwm_b xdark.xarray.xu0.x xdark.xarray.xu0.sense_a xdark.xarray.xu0.sense_b xdark.xarray.xu1.x xdark.xarray.xu1.sense_a xdark.xarray.xu1.sense_b low_ramp xlow.xarray.xu0.pwm_a xlow.xarray.xu0.pwm_b xlow.xarray.xu1.pwm_a xlow.xarray.xu1.pwm_b xlow.xarray.xu2.pwm_a xlow.xarray.xu2.pwm_b xlow.xarray.xu3.pwm_a xlow.xarray.xu3.pwm_b xlow.xarray.xu4.pwm_a xlow.xarray.xu4.pwm_b xlow.xarray.xu5.pwm_a xlow.xarray.xu5.pwm_b xlow.xarray.xu6.pwm_a xlow.xarray.xu6.pwm_b xlow.xarray.xu7.pwm_a xlow.xarray.xu7.pwm_b xlow.xarray.xu8.pwm_a xlow.xarray.xu8.pwm_b xlow.xarray.xu9.pwm_a xlow.xarray.xu9.pwm_b xlow.xarray.xu10.pwm_a xlow.xarray.xu10.pwm_b xlow.xarray.xu11.pwm_a xlow.xarray.xu11.pwm_b xlow.xarray.xu0.x xlow.xarray.xu0.sense_a xlow.xarray.xu0.sense_b xlow.xarray.xu1.x xlow.xarray.xu1.sense_a xlow.xarray.xu1.sense_b xlow.xarray.xu2.sense_a high_ramp xhigh.xarray.xu0.pwm_a xhigh.xarray.xu0.pwm_b xhigh.xarray.xu1.pwm_a xhigh.xarray.xu1.pwm_b xhigh.xarray.xu2.pwm_a xhigh.xarray.xu2.pwm_b xhigh.xarray.xu3.pwm_a xhigh.xarray.xu3.pwm_b xhigh.xarray.xu4.pwm_a xhigh.xarray.xu4.pwm_b xhigh.xarray.xu5.pwm_a xhigh.xarray.xu5.pwm_b xhigh.xarray.xu6.pwm_a xhigh.xarray.xu6.pwm_b xhigh.xarray.xu7.pwm_a xhigh.xarray.xu7.pwm_b xhigh.xarray.xu8.pwm_a xhigh.xarray.xu8.pwm_b xhigh.xarray.xu9.pwm_a xhigh.xarray.xu9.pwm_b xhigh.xarray.xu10.pwm_a xhigh.xarray.xu10.pwm_b xhigh.xarray.xu11.pwm_a xhigh.xarray.xu11.pwm_b xhigh.xarray.xu0.x xhigh.xarray.xu0.sense_a xhigh.xarray.xu0.sense_b xhigh.xarray.xu1.x xhigh.xarray.xu1.sense_a xhigh.xarray.xu1.sense_b xhigh.xarray.xu2.sense_a
 .endc
 .end
