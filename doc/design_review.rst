@@ -3,7 +3,8 @@ Design review of the edge unit
 
 The plan was reviewed before design by reviewers who had only the specification and the plan, and a
 second reading of the plan added three cases (R1 to R3). A review of the first cut as built added
-cases 9 to 14. The table keeps each case that held, what we changed, and the run that shows it.
+cases 9 to 14, and a review of the drawn unit with the plan of the column and its modes added cases 15
+to 22. The table keeps each case that held, what we changed, and the run that shows it.
 Figures of cases 1 to 8 and R1 to R3 come from schematic netlists with estimated wire loads; the unit
 is now drawn, and the rows named in the last column run on its flat extraction.
 
@@ -140,3 +141,60 @@ is now drawn, and the rows named in the last column run on its flat extraction.
      - moderate
      - The model delays a copy of PIX_RST made by a behavioural source, so it draws no current.
      - ``flags`` prints ``pix_rst_20ns_v`` and ``pix_rst_200ns_v`` at every corner.
+   * - 15
+     - Every transistor row of ``edge_unit.toml`` read "met on the schematic", because the benches'
+       kit buffers and flag loads were simulated from their SPICE netlists.
+     - moderate
+     - Each kit cell that a bench instantiates has a ``[[cell]]`` entry with the kit's GDS and
+       ``parasitics = "c"``, so it is extracted as the unit is. In the drawn configurations they are
+       row cells, judged with the kit's taps, since a lone kit cell fails Magic's tap rules.
+     - signoff's table of ``edge_unit.toml`` and ``edge_column.toml``: no row reads "on the
+       schematic".
+   * - 16
+     - The threshold was not centred: 64.5 mV at tt with the bench ramp, 70.4 mV at ss_cold.
+     - moderate
+     - C_int's plate is 26.2 um square (27.2 before), 1.46 pF in all at vint. A first cut at 26 um
+       gave 58.9 mV, because the pedestal grew on the smaller plate.
+     - Project rows ``unit_centre_pos`` and ``unit_centre_neg`` (58 to 62 mV at tt) on the model
+       bench's search of the extracted unit.
+   * - 17
+     - The column's shared-line loads were out of date (25 fF for 240 um).
+     - moderate
+     - Each line carries 210 fF, twelve times the 17.5 fF that Magic extracts for a 0.4 um metal4
+       line between two neighbours over one unit's 103.5 um.
+     - Every bench that places the twelve units (``flags``, ``ramp_load``, the model bench's search
+       and the column benches).
+   * - 18
+     - Power-down would leave every bias sink drawing 1 uA from VDD.
+     - serious
+     - Not built yet: the power-down mode comes with the modes.
+     - The modes (``signoff/pending``).
+   * - 19
+     - SIGN sampled on X would have no setup time when A is brighter.
+     - serious
+     - Not built yet: the signed edge comes with the modes.
+     - The modes (``signoff/pending``).
+   * - 20
+     - Without centring, the column's ramp would have to run at 46.5 mV/us and the last pixel would
+       trip as FLAG_LATCH rises.
+     - moderate
+     - The unit is centred first (case 16), and C_r is seven plates of 25.9 um, so the ramp runs near
+       50 mV/us at tt and 44 mV/us at ss_cold.
+     - ``column_flags`` prints the latch margin; project row ``latch_margin`` (0.5 us or more) at
+       every corner.
+   * - 21
+     - The crowd cases could not show a comparator turned back, and the threshold bench was itself a
+       crowd.
+     - moderate
+     - ``column_crowd`` adds the pair (0.432, 0.368) beside ten units at 0.37 V, whose B side trips
+       40 ns before the crowd. ``column_threshold`` spreads its 24 comparator levels at least 13 mV
+       apart over 0.225 to 0.564 V. The ramp generator holds the line with about 33 pF of MOS gate
+       capacitance under C_r.
+     - Project rows ``crowd_error`` (2 mV) and ``crowd_transitions`` (1) at every corner;
+       ``threshold_centre_pos`` and ``threshold_centre_neg``.
+   * - 22
+     - The modes change the unit, and the column had no pins for them.
+     - moderate
+     - Not built yet: PD, PD_RAMP, SLEEP and SIGN come with the modes, which revise the drawn unit and
+       ramp_gen, and every row then runs again on the new extraction.
+     - The modes (``signoff/pending``).
