@@ -2,6 +2,8 @@
 
 rumpulse-edge is a pixel-pair edge-detection unit for a low-power vision sensor on SKY130 (1.8 V devices, 1.6 to 1.95 V, -20 to 85 C). Each pixel's held sense voltage is turned into a pulse by its own comparator against a shared ramp (0.15 to 0.65 V at 50 mV/us). An XOR gate leaves a pulse as long as the difference of the two, a gated 0.5 uA current source integrates it on 1.5 pF of MIM capacitance, and an edge comparator against VREF (0.4 V) flags the pair when the two pixels differ by more than 60 mV. A latch keeps the answer on FLAG, and a SystemVerilog sequencer runs one conversion every 20 cycles of a 1 MHz clock.
 
+The column edge_column places twelve such units on shared lines with their own ramp generator ramp_gen, a replica of the integrator that charges C_r from the same unit current source. Its threshold is then VREF times a ratio of matched currents and matched capacitors, so it stays within 58.7 and 61.8 mV over the four corners, where the unit with the bench's ramp moves from 54.8 to 65.7 mV with the MIM capacitance.
+
 The technique is the PWM computational pixel with XOR subtraction of Li (Design of computational CMOS image sensors, chapters 4.2 and 5), carried from 0.35 um at 3.3 V to 1.8 V devices. The original used minimum-size comparators with a 33 mV offset. Here the comparator pair is 26 um2 a device with a low-threshold NMOS load in weak inversion, and a shutter switch with an anti-blooming switch separates each photodiode from its held node during the ramp, so steady light cannot move a held level.
 
 ```
@@ -19,41 +21,113 @@ The technique is the PWM computational pixel with XOR subtraction of Li (Design 
 
 ## Results
 
-Every transistor figure below comes from the flat extraction of the drawn unit (Magic, wiring capacitance, no wire resistance), made by `signoff run` on each configuration of this revision with 8 cores, the same runs that `.ci/run` makes. The model, logic and flow rows come from the same run of `signoff/edge_unit.toml`, which ends SIGNOFF PASS. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -20 C, capacitors high), ff_hot (ff, 1.95 V, 85 C, capacitors low) and fs_hot (fs, 1.6 V, 85 C). The sequencer's buffers and the flag load are kit cells simulated from their SPICE netlists.
+Every transistor figure below comes from the flat extraction of the drawn unit (Magic, wiring capacitance, no wire resistance), made by `signoff run` on each configuration of this revision with 8 cores, the same runs that `.ci/run` makes. The model, logic and flow rows come from the same run of `signoff/edge_unit.toml`, which ends SIGNOFF PASS. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -20 C, capacitors high), ff_hot (ff, 1.95 V, 85 C, capacitors low) and fs_hot (fs, 1.6 V, 85 C). The sequencer's buffers and the flag loads are kit cells extracted from the kit's layout, so every row of signoff's table is judged on extracted netlists.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
 | Wrong flags, twelve pairs, typical | 0 | 0 | tt |
 | Wrong flags, twelve pairs, every corner | 0 | 0 | tt, ss_cold, ff_hot, fs_hot |
-| Pulse-width INL, 0.2 to 0.6 V, at 1.6 V | 1 % | 0.454 % (worst) | fs_hot; 0.074 % ss_cold, 0.096 % tt, 0.135 % ff_hot, all at 1.6 V |
-| Threshold sigma, A above B | 10 mV (stretch 6) | 5.30 mV | ss_cold, 40 samples |
-| Threshold sigma, B above A | 10 mV (stretch 6) | 5.22 mV | ss_cold, 40 samples |
+| Pulse-width INL, 0.2 to 0.6 V, at 1.6 V | 1 % | 0.455 % (worst) | fs_hot; 0.071 % ss_cold, 0.095 % tt, 0.140 % ff_hot, all at 1.6 V |
+| Threshold sigma, A above B | 10 mV (stretch 6) | 5.42 mV | ss_cold, 40 samples |
+| Threshold sigma, B above A | 10 mV (stretch 6) | 4.92 mV | ss_cold, 40 samples |
 | Instances deciding +-30 and +-90 mV | 38 of 40 | 40 of 40 | ss_cold, 40 samples |
-| Power during conversion | 45 uW | 21.97 uW | tt (19.16 uW ss_cold, 25.19 uW ff_hot, 20.56 uW fs_hot) |
-| Ramp loading, (0.23, 0.2) beside dark against bright units (project row) | 2 mV | 0.24 mV | tt |
+| Power during conversion | 45 uW | 21.92 uW | tt (19.18 uW ss_cold, 25.09 uW ff_hot, 20.56 uW fs_hot) |
+| Extracted threshold with the bench ramp, A above B and B above A (project rows) | 58 to 62 mV | 59.96 and 59.97 mV | tt |
+| Ramp loading, (0.23, 0.2) beside dark against bright units (project row) | 2 mV | 0.50 mV | tt |
 | FLAG before the first strobe (project row) | 0.1 of vdd | below 5e-8 of vdd | every corner |
 | Held-node movement before its trip, light on (project row) | 3 mV | 1.03 mV (worst) | ff_hot; 1.07 mV in the inl run at ff_hot and 1.6 V |
-| Bias-line step in the 300 ns after a comparator trip (project row, one unit) | 0.5 mV | 0.34 mV (worst) | ff_hot; 0.31 tt, 0.27 ss_cold, 0.27 fs_hot |
-| Threshold from V_int of a 90 mV pair, scaled (project row) | 40 to 80 mV | 57.4 to 70.4 mV | ff_hot to ss_cold; 63.7 mV tt |
-| Model threshold against the extracted unit, worse polarity | 4 mV | 0.72 mV (worst) | ff_hot; 0.72 tt, 0.72 ss_cold, 0.007 fs_hot |
-| Model edges right on a 64 by 64 synthetic image (stretch) | 98 % | 99.38 % (worst) | ss_cold; 99.75 % tt, 99.73 % ff_hot, 99.78 % fs_hot |
+| Bias-line step in the 300 ns after a comparator trip (project row, one unit) | 0.5 mV | 0.34 mV (worst) | ff_hot; 0.31 tt, 0.27 ss_cold, 0.26 fs_hot |
+| Threshold from V_int of a 90 mV pair, scaled (project row) | 40 to 80 mV | 53.2 to 65.2 mV | ff_hot to ss_cold; 59.1 mV tt |
+| Model threshold against the extracted unit, worse polarity | 4 mV | 0.73 mV (worst) | ff_hot; 0.72 tt, 0.007 ss_cold, 0.007 fs_hot |
+| Model edges right on a 64 by 64 synthetic image (stretch) | 98 % | 99.73 % (worst) | ff_hot; 99.75 % tt, 99.78 % ss_cold, 99.75 % fs_hot |
 | Sequencer bench around the model and reset test | 0 failures | 0 of 29,748 checks | Icarus |
 | Sequencer worst setup and hold slack, 5 % derate | 0 ns | 597.0 ns and 0.235 ns | OpenROAD, sky130hd, slow and fast corners |
 | Sequencer detailed-route violations | 0 | 0 | OpenROAD, sky130hd |
 
-Over the 40 mismatch samples the threshold's mean is 71.1 mV (A above B) and 71.8 mV (B above A), from 56.2 to 81.4 mV, because the MIM capacitor is high at ss_cold. The pair offset has a sigma of 4.81 mV, the edge comparator's offset 3.87 mV (near VREF, so 0.58 mV referred to the pixels), and the integrator's pedestal is -3.1 mV. The inl bench prints both headroom margins: at 1.6 V the held device keeps 0.203 V of V_SD at 0.2 V input at fs_hot (0.15 V needed), and the tail source keeps 0.290 V at 0.65 V input at ss_cold. The last comparator trips 1.90 us or more before FLAG_LATCH rises, the ramp slope in every pair's window lies between 49.1 and 50.7 mV/us, and PIX_RST is at the rail 20 ns after its edge.
+C_int is a 26.2 um square plate, which with the edge comparator's gate and the wiring makes 1.46 pF at vint, and it puts the extracted threshold at tt on 60 mV with the bench ramp. Over the 40 mismatch samples at ss_cold the threshold's mean is 65.7 mV (A above B) and 66.4 mV (B above A), from 54.3 to 79.2 mV, because the MIM capacitor is high there. The pair offset has a sigma of 4.66 mV, the edge comparator's offset 4.02 mV (near VREF, so 0.6 mV referred to the pixels), and the integrator's pedestal is -3.9 mV. The inl bench prints both headroom margins: at 1.6 V the held device keeps 0.202 V of V_SD at 0.2 V input at fs_hot (0.15 V needed), and the tail source keeps 0.290 V at 0.65 V input at ss_cold. The last comparator trips 1.91 us or more before FLAG_LATCH rises, and PIX_RST is at the rail 20 ns after its edge.
 
-The model's thresholds at the four corners (65.2, 71.1, 59.3 and 65.8 mV) follow the extracted unit's (64.5, 70.4, 58.6 and 65.8 mV), found by columns of twelve units at stepped differences, and the model takes every parameter from a run of the extracted unit at the same corner. doc/datasheet.md gives the parameters at each corner, the minimum, typical and maximum of every figure with its run folder, and the plots.
+The model's thresholds at the four corners (60.7, 65.7, 55.5 and 61.4 mV at tt, ss_cold, ff_hot and fs_hot) follow the extracted unit's (60.0, 65.7, 54.8 and 61.4 mV), found by columns of twelve units at stepped differences, and the model takes every parameter from a run of the extracted unit at the same corner. doc/datasheet.md gives the parameters at each corner, the minimum, typical and maximum of every figure with its run folder, and the plots.
 
-The bias_kick bench also prints the drift of the bias line up to the moment V_int reaches VREF, which comes from the edge comparator's second stage leaving its rail as it nears its decision: under 0.12 mV at tt, ss_cold and ff_hot, and 2.2 mV at fs_hot. That drift is part of every threshold the benches measure.
+The bias_kick bench also prints the drift of the bias line up to the moment V_int reaches VREF, which comes from the edge comparator's second stage leaving its rail as it nears its decision: under 0.12 mV at tt, ss_cold and ff_hot, and 2.3 mV at fs_hot. That drift is part of every threshold the benches measure.
 
-The five leaf blocks pass DRC, LVS and a row each on their own extraction at the four corners (`signoff/edge_blocks.toml`): the held device of px_comp keeps at least 0.211 V of V_SD at 0.2 V input (0.15 V needed), a held sense node droops by at most 0.050 mV in 12 us (1 mV allowed), the XOR's delays spread by at most 0.41 ns (5 ns allowed), the integrator current changes by at most 0.31 % from 0.1 to 0.6 V (1 % allowed), and the edge comparator's offset is within 0.18 mV (2 mV allowed). Block areas: px_comp 788 um2, px_sense 228 um2, XOR 272 um2, integrator 875 um2, edge comparator 736 um2.
+The leaf blocks pass DRC, LVS and a row each on their own extraction at the four corners (`signoff/edge_blocks.toml`): the held device of px_comp keeps at least 0.211 V of V_SD at 0.2 V input (0.15 V needed), a held sense node droops by at most 0.050 mV in 12 us (1 mV allowed), the XOR's delays spread by at most 0.41 ns (5 ns allowed), the integrator current changes by at most 0.31 % from 0.1 to 0.6 V (1 % allowed), the edge comparator's offset is within 0.18 mV (2 mV allowed), and ramp_gen's ramp alone on 1.7 pF bends from its best-fit line by at most 0.173 % of full scale (0.3 % allowed). Block areas: px_comp 788 um2, px_sense 228 um2, XOR 272 um2, integrator 846 um2, edge comparator 736 um2, ramp_gen 10,320 um2.
 
 ### Layout
 
 ![Layout of the edge unit](doc/edge_unit_layout.png)
 
 The unit measures 90.6 by 103.5 um, 9,378 um2, which is over the 8,000 um2 aimed at. The blocks fill about 4,300 um2 of it, and the rest is wiring channels and the free space beside the two sense nodes and below the XOR. Rows run from the bottom: the latch and the integrator's port channel; the XOR with the bias diode, the integrator with C_int and the edge comparator; the two pixel comparators (the same cell in the same orientation) with the bias decoupling; the two sense nodes, each over its comparator, with equal vertical sense routes; and the channel where the sense nodes' shared lines join. The pixel comparator's pair is common-centroid with a dummy at each end, and its mirror is interdigitated; the edge comparator's pair is common-centroid with dummies; the integrator's two sources face the bias diode. RAMP reaches both comparators by branches of one shape. No line of the sequencer, nor pwm_a, pwm_b, x, xb or dec, crosses or runs beside sense_a, sense_b or vint, and a ground track separates the bias track from comparator B's output track. The picture is rendered from the GDS by `layout/render_png.py` (`make layout-png`).
+
+## The column
+
+```
+ IBIAS_RAMP (1 uA drawn out) --[bias diodes, decoupled]-- VBPR
+                                                            |
+ VDD --[unit PMOS source, 0.5 uA]-- vcr --[two-stage buffer, unity gain]-- RAMP --+--> 12 x edge_unit, 1.24 mm of line
+                                     |                                      |
+                         C_r, 7 x 25.9 um cap_mim_m3_1         about 33 pF of PMOS gate (line capacitance)
+                                     |
+ VRAMP_LO (0.15 V) --[nfet switch, on while RAMP_START is low]-- vcr
+```
+
+The column edge_column places twelve drawn units on shared lines of 1.24 mm (twelve units of 103.5 um, 210 fF a line from Magic's extraction of a metal4 bus) and drives their RAMP line from its own generator. ramp_gen is a replica of the integrator. The same unit PMOS source, biased from an identical pair of diodes on IBIAS_RAMP, charges C_r, which is seven plates of the MIM type and plate order of C_int. A switch holds vcr at VRAMP_LO while RAMP_START is low, and a two-stage buffer in unity gain (pfet_01v8_lvt input pair, low-threshold NMOS mirror, NMOS output stage with a 6 uA PMOS source, 1.9 pF Miller capacitor with a 170 um poly nulling resistor) copies vcr onto the line. With S = I_r / C_r the threshold becomes
+
+    dV_th = VREF * (I_r / I_int) * (C_int / C_r)
+
+so the MIM corner, temperature and supply cancel. The C_r plates are 25.9 um square, 0.3 um less than C_int's, which sets the threshold at tt to 60 mV on the extracted column. The ramp's slope still follows C_r (44 mV/us at ss_cold, 56 mV/us at ff_hot), and the pixel at 0.6 V trips 0.76 us before FLAG_LATCH at ss_cold.
+
+The line is the hard part. Twelve units in a flat part of a scene trip within a few nanoseconds, and each trip takes up to 3 fC from the line in about 10 ns, faster than any buffer on these currents can answer. The buffer therefore drives about 33 pF of PMOS gate capacitance (twelve pfet_01v8_lvt devices of 40/8 um, gate on RAMP, drawn under the C_r plates), so a full crowd dips the line by only a few millivolts, and the Miller capacitor and nulling resistor are sized for that load. The buffer's feedback input is a port of its own (RAMP_SENSE), joined to RAMP in the column, so that the ramp_loop bench can break the loop without moving its operating point. ramp_gen draws about 9.5 uA in all with its bias, 1.4 uW a unit at 1.8 V.
+
+| Row | Limit | Result | Where |
+|---|---|---|---|
+| Wrong flags, twelve pairs on the column's own ramp, typical | 0 | 0 | tt |
+| Wrong flags, twelve pairs on the column's own ramp, every corner | 0 | 0 | tt, ss_cold, ff_hot, fs_hot |
+| Buffer phase margin, whole column as load, RAMP 0.15, 0.4 and 0.7 V | 60 degrees | 80.5 degrees (worst) | ff_hot; 84.2 tt, 82.9 ss_cold, 85.6 fs_hot |
+| Buffer gain margin, same loop | 10 dB | 31.1 dB (worst) | ss_cold; 34.3 tt, 36.1 ff_hot, 34.6 fs_hot |
+| Threshold, A above B (project row) | 57 to 63 mV | 58.69 to 61.81 mV | ss_cold to ff_hot; 60.00 mV tt, 60.99 mV fs_hot |
+| Threshold, B above A (project row) | 57 to 63 mV | 58.81 to 61.78 mV | ss_cold to ff_hot; 60.07 mV tt, 61.42 mV fs_hot |
+| Pair error in a crowd (project row) | 2 mV | @@crowd_error@@ | @@crowd_where@@ |
+| Transitions of a comparator in one ramp, crowd cases (project row) | 1 | @@crowd_trans@@ | every corner |
+| Ramp INL, 0.2 to 0.6 V (project row) | 0.3 % of 8 us | 0.209 % (worst) | fs_hot; 0.039 % tt, 0.034 % ss_cold, 0.107 % ff_hot |
+| Latch margin, last trip to FLAG_LATCH (project row) | 0.5 us | 0.76 us (worst) | ss_cold; 1.85 us tt, 2.88 us ff_hot, 1.80 us fs_hot |
+
+Every figure of this table comes from one `signoff run signoff/edge_column.toml` of this revision (units and ramp_gen both extracted, verdict @@verdict@@). column_threshold finds each polarity's threshold from six units at differences stepped by 2.4 mV between 54 and 66 mV, with their 24 comparator levels at least 13 mV apart, and interpolates V_int against VREF between the last clear and the first flagged unit. column_crowd runs the pair (0.43, 0.37) beside ten units at 0.37 V and beside ten at 0.425 V, and the pair (0.432, 0.368) beside ten units at 0.37 V, each against the same pair beside ten dark units. @@crowd_text@@ doc/column_crowd.png shows the line, a crowd comparator and the (0.432, 0.368) pair through the crowd's trip at ss_cold and ff_hot.
+
+The threshold at the four corners, both polarities, on the extraction:
+
+| Corner | Unit with the bench ramp (50 mV/us) | Column with its own ramp |
+|---|---|---|
+| tt | 59.96 / 59.97 mV | 60.00 / 60.07 mV |
+| ss_cold | 65.74 / 65.72 mV | 58.69 / 58.81 mV |
+| ff_hot | 54.81 / 54.79 mV | 61.81 / 61.78 mV |
+| fs_hot | 61.36 / 61.28 mV | 60.99 / 61.42 mV |
+
+The unit's figures come from the model bench's search in `signoff run signoff/edge_unit.toml`, the column's from column_threshold. What remains of the corner spread on the column (about 3 mV) is the part of the unit's threshold that does not follow C: the integrator's pedestal, the edge comparator's offset and the comparators' delays.
+
+![Threshold at the corners](doc/threshold_corners.png)
+
+### Layout of ramp_gen
+
+![Layout of ramp_gen](doc/ramp_gen_layout.png)
+
+ramp_gen measures 89.2 by 115.7 um, 10,320 um2. The seven C_r plates and the Miller capacitor fill most of it, in a regular array of three columns, and the line capacitance and the bias decoupling lie under the C_r plates, shielded from vcr by their bottom plates. Below the array one row holds the bias diodes with the ramp source between them (the same 4/4 cell in the same orientation), the buffer's tail and its 6 uA output source. The input pair is common-centroid (A B B A) with a dummy at each end, and the mirror load is drawn in the same order. The reset switch and the RAMP_START inverter sit at the left, 6 um from vcr, and neither RAMP_START nor the inverter's output crosses it.
+
+## Ports of edge_column
+
+| Port | Direction | Level or range | Notes |
+|---|---|---|---|
+| VDD, VSS | supply | 1.6 to 1.95 V | |
+| IBIAS0 to IBIAS11 | input | 1 uA drawn out of each pin | one for each unit's bias diode |
+| IBIAS_RAMP | input | 1 uA drawn out of the pin | ramp_gen's bias diodes, with 1 Gohm or more of sink impedance |
+| VRST, VREF | input | 0.6 and 0.4 V | shared by the twelve units |
+| VRAMP_LO | input | 0.15 V | the ramp's start level |
+| PIX_RST, SHUTTER, INT_RST, FLAG_LATCH | input | CMOS, 0 to VDD | from edge_seq |
+| RAMP_START | input | CMOS, 0 to VDD | from edge_seq, to ramp_gen |
+| PD_A0 to PD_A11, PD_B0 to PD_B11 | analog | 0.15 to 0.6 V | photodiodes |
+| FLAG0 to FLAG11 | output | CMOS, 0 to VDD | |
+| RAMP | output | 0.15 to 0.85 V | the column's ramp line, driven by ramp_gen |
+
+ramp_gen's own ports are VDD, VSS, IBIAS_RAMP, VRAMP_LO, RAMP_START, RAMP and RAMP_SENSE, in that order. The ramp is not clamped. It rises until RAMP_START falls (to about 0.70 V at ss_cold and 0.85 V at ff_hot) and returns to VRAMP_LO while INT_RST is high. The modes of the plan (signed edge, power-down and wake, outside ramp, programmable threshold) are not built yet and stand on the pending list.
 
 ## Ports of edge_unit
 
@@ -80,22 +154,22 @@ The tests that CI runs, in a fresh clone:
 
     bash .ci/run
 
-`.ci/run` installs the Python packages, regenerates the netlists and checks them against the committed ones, builds the sequencer and the layout, runs `make test` (pytest on the measurement, model bench, logic bench and plot code), prints `signoff/pending`, runs `signoff run` on every configuration in `signoff/` with the time each took, and makes the datasheet plots again from the run. The three configurations are `edge_blocks` (the five leaf blocks: DRC, LVS, extraction and a row each), `edge_unit_drawn` (the whole unit: DRC, LVS, extraction, the bias_kick row and the layout fault) and `edge_unit` (every row of the specification on the unit's extraction, the model bench, the sequencer's logic bench and flow, and three planted faults: the edge comparator's inputs swapped, C_int drawn at half its size, and FLAG_LATCH one cycle early). In the local runs of this revision on 8 cores they took about 40 s, 20 s and 14.4 minutes, most of it the 40 mismatch samples, the twelve-unit column and the model bench's threshold search.
+`.ci/run` installs the Python packages, regenerates the netlists and checks them against the committed ones, builds the sequencer and the layout, runs `make test` (pytest on the measurement, model bench, logic bench and plot code), prints `signoff/pending`, runs `signoff run` on every configuration in `signoff/` with the time each took, and makes the datasheet plots again from the runs. The four configurations are `edge_blocks` (the five leaf blocks of the unit and ramp_gen: DRC, LVS, extraction and a row each), `edge_unit_drawn` (the whole unit: DRC, LVS, extraction, the bias_kick row and the layout fault), `edge_unit` (every row of the specification on the unit's extraction, the model bench, the sequencer's logic bench and flow, and three planted faults: the edge comparator's inputs swapped, C_int drawn at half its size, and FLAG_LATCH one cycle early) and `edge_column` (the column's rows on the extracted units and ramp_gen, and one planted fault: the buffer's Miller capacitor left out). The two drawn configurations run first; edge_unit and edge_column then run side by side, each with its own log. @@ci_times@@
 
-Other targets: `make sim-typ` prints the twelve pairs' levels, pulse widths and flags at tt, `make corners` runs the flags and inl benches at every corner, `make mc` runs the 40 mismatch samples, and `make crossings` runs each block's own bench at the corners and at the crossings of the specification's ranges (outside CI, schematic netlists). `make layout` runs the Magic scripts into `build/layout`, `make drc` and `make lvs` run those checks of both drawn configurations, and `make pex` extracts the unit and simulates one conversion of it (the bias_kick bench at tt). `make model` runs the model bench at every corner (parameters from the extracted unit, the model in Icarus, the threshold search on the extracted unit and the synthetic image), `make logic` runs the sequencer's logic bench and its OpenROAD flow (`make logic-bench` and `make flow` alone; the flow's own `make lvs` fails as installed and is left out), and `make datasheet` makes the plots in doc/ from the last full run of `signoff/edge_unit.toml`, which it runs first if there is none.
+Other targets: `make sim-typ` prints the twelve pairs' levels, pulse widths and flags at tt, `make corners` runs the flags and inl benches at every corner, `make mc` runs the 40 mismatch samples, and `make crossings` runs each block's own bench at the corners and at the crossings of the specification's ranges (outside CI, schematic netlists). `make layout` runs the Magic scripts into `build/layout`, `make drc` and `make lvs` run those checks of both drawn configurations, and `make pex` extracts the unit and simulates one conversion of it (the bias_kick bench at tt). `make model` runs the model bench at every corner (parameters from the extracted unit, the model in Icarus, the threshold search on the extracted unit and the synthetic image), `make logic` runs the sequencer's logic bench and its OpenROAD flow (`make logic-bench` and `make flow` alone; the flow's own `make lvs` fails as installed and is left out), `make column` signs off the column, `make sim-column` runs its flags bench at tt and prints the table, and `make datasheet` makes the plots in doc/ from the last full runs of `signoff/edge_unit.toml` and `signoff/edge_column.toml`, running each first if there is none.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| xschem/ | schematics and symbols of the five leaf blocks |
-| spice/ | netlists generated by xschem from xschem/ (`make netlists`), the hand-written unit and column |
-| layout/ | one Magic Tcl script a block and one for the whole unit (`make layout` writes their .mag and GDS into build/layout), and the script that renders the layout picture |
+| xschem/ | schematics and symbols of the five leaf blocks and ramp_gen |
+| spice/ | netlists generated by xschem from xschem/ (`make netlists`), the hand-written unit, and the column (edge_array with the bench ramp, edge_column with ramp_gen) |
+| layout/ | one Magic Tcl script a block, ramp_gen included, and one for the whole unit (`make layout` writes their .mag and GDS into build/layout), and the script that renders the layout pictures |
 | rtl/ | the sequencer edge_seq |
 | model/ | the real-number model of the unit, the bench ramp, the model bench and the synthetic image |
 | tb/ | the sequencer's logic bench around the model, with its reset test |
 | flow/ | the OpenROAD flow script of the sequencer on sky130hd, its SDC and timing script |
 | benches/ | ngspice decks, the shared sources of a conversion, the measurement script, block benches |
-| signoff/ | the three sign-off configurations, the locked limits and the pending list |
+| signoff/ | the four sign-off configurations, the locked limits and the pending list |
 | doc/ | the datasheet with its plot script and plots, the design review table, the block benches at the crossings, notes on design and layout failures, the layout picture |
 | tests/ | tests of the measurement, model bench, logic bench and plot code, bench cases and planted faults |

@@ -30,33 +30,77 @@ The reset levels are forced at once while RST_N is low, with or without a clock,
 
 ## Results
 
-Every figure below was made by one `signoff run signoff/edge_unit.toml` of this revision on 8 cores (14.4 minutes, verdict SIGNOFF PASS), and the last column gives its run folder under build/signoff/edge_unit. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -20 C, capacitors high), ff_hot (ff, 1.95 V, 85 C, capacitors low) and fs_hot (fs, 1.6 V, 85 C). The mismatch rows use 40 samples at ss_cold. Minimum and maximum are taken over the corners that the row's bench ran, and the corner of each figure is given in parentheses.
+Every figure below was made by one `signoff run signoff/edge_unit.toml` of this revision on 8 cores (verdict SIGNOFF PASS), and the last column gives its run folder under build/signoff/edge_unit. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -20 C, capacitors high), ff_hot (ff, 1.95 V, 85 C, capacitors low) and fs_hot (fs, 1.6 V, 85 C). The mismatch rows use 40 samples at ss_cold. Minimum and maximum are taken over the corners that the row's bench ran, and the corner of each figure is given in parentheses.
 
 | Row | Limit | Minimum | Typical | Maximum | Source | Run folder |
 |---|---|---|---|---|---|---|
 | Wrong flags, twelve pairs, 1.8 V, 27 C, typical (flags_typ) | at most 0 pairs | | 0 (tt) | | extracted layout | spec/flags/tt |
 | Wrong flags, twelve pairs, every corner (flags_corners) | at most 0 pairs | 0 | 0 (tt) | 0 | extracted layout | spec/flags/{tt, ss_cold, ff_hot, fs_hot} |
-| Pulse-width INL, 0.2 to 0.6 V, at 1.6 V (pulse_inl) | at most 1 % | 0.074 % (ss_cold) | 0.096 % (tt) | 0.454 % (fs_hot) | extracted layout | spec/inl/{corner}_vdd_1.6 |
-| Threshold sigma, A above B (threshold_sigma_pos) | at most 10 mV | | | 5.30 mV (ss_cold) | extracted layout | spec/mc/ss_cold_sample_1 to 40 |
-| Threshold sigma, B above A (threshold_sigma_neg) | at most 10 mV | | | 5.22 mV (ss_cold) | extracted layout | spec/mc/ss_cold_sample_1 to 40 |
+| Pulse-width INL, 0.2 to 0.6 V, at 1.6 V (pulse_inl) | at most 1 % | 0.071 % (ss_cold) | 0.095 % (tt) | 0.455 % (fs_hot) | extracted layout | spec/inl/{corner}_vdd_1.6 |
+| Threshold sigma, A above B (threshold_sigma_pos) | at most 10 mV | | | 5.42 mV (ss_cold) | extracted layout | spec/mc/ss_cold_sample_1 to 40 |
+| Threshold sigma, B above A (threshold_sigma_neg) | at most 10 mV | | | 4.92 mV (ss_cold) | extracted layout | spec/mc/ss_cold_sample_1 to 40 |
 | Instances deciding +-30 and +-90 mV (decisions_mc) | at least 38 of 40 | 40 of 40 (ss_cold) | | | extracted layout | spec/mc/ss_cold_sample_1 to 40 |
-| Power during conversion (power), judged at tt | at most 45 uW | 19.16 uW (ss_cold) | 21.97 uW (tt) | 25.19 uW (ff_hot) | extracted layout | spec/power/{corner} |
-| Model threshold against the transistors, worse polarity (model_agreement) | at most 4 mV | 0.007 mV (fs_hot) | 0.72 mV (tt) | 0.72 mV (ff_hot) | model against extracted layout | spec/model/{corner} |
+| Power during conversion (power), judged at tt | at most 45 uW | 19.18 uW (ss_cold) | 21.92 uW (tt) | 25.09 uW (ff_hot) | extracted layout | spec/power/{corner} |
+| Model threshold against the transistors, worse polarity (model_agreement) | at most 4 mV | 0.007 mV (ss_cold) | 0.72 mV (tt) | 0.73 mV (ff_hot) | model against extracted layout | spec/model/{corner} |
 | Sequencer bench and reset test (logic_bench) | at most 0 failures | | 0 of 29,748 checks | | model and RTL in Icarus | spec/logic/tt |
 | Sequencer setup slack, 5 % derate (flow_setup_slack) | at least 0 ns | 597.0 ns (slow) | | 598.8 ns (fast) | routed sequencer, OpenROAD | spec/flow/tt |
 | Sequencer hold slack, 5 % derate (flow_hold_slack) | at least 0 ns | 0.235 ns (fast) | | 0.830 ns (slow) | routed sequencer, OpenROAD | spec/flow/tt |
 | Sequencer route violations (flow_route_violations) | at most 0 | | 0 | | routed sequencer, OpenROAD | spec/flow/tt |
-| Threshold sigma, A above B, stretch | at most 6 mV | | | 5.30 mV (ss_cold) | extracted layout | spec/mc/ss_cold_sample_1 to 40 |
-| Threshold sigma, B above A, stretch | at most 6 mV | | | 5.22 mV (ss_cold) | extracted layout | spec/mc/ss_cold_sample_1 to 40 |
-| Model edges right on a 64 by 64 image, stretch (image_accuracy) | at least 98 % | 99.38 % (ss_cold) | 99.75 % (tt) | 99.78 % (fs_hot) | model, parameters from the extracted layout | spec/model/{corner} |
-| Ramp loading, (0.23, 0.2) pair beside dark against bright units (project row ramp_load) | at most 2 mV | | 0.24 mV (tt) | | extracted layout | spec/ramp_load/tt |
+| Threshold sigma, A above B, stretch | at most 6 mV | | | 5.42 mV (ss_cold) | extracted layout | spec/mc/ss_cold_sample_1 to 40 |
+| Threshold sigma, B above A, stretch | at most 6 mV | | | 4.92 mV (ss_cold) | extracted layout | spec/mc/ss_cold_sample_1 to 40 |
+| Model edges right on a 64 by 64 image, stretch (image_accuracy) | at least 98 % | 99.73 % (ff_hot) | 99.75 % (tt) | 99.78 % (ss_cold) | model, parameters from the extracted layout | spec/model/{corner} |
+| Extracted threshold with the bench ramp, A above B (project row unit_centre_pos) | 58 to 62 mV | | 59.96 mV (tt) | | extracted layout | spec/model/tt |
+| Extracted threshold with the bench ramp, B above A (project row unit_centre_neg) | 58 to 62 mV | | 59.97 mV (tt) | | extracted layout | spec/model/tt |
+| Ramp loading, (0.23, 0.2) pair beside dark against bright units (project row ramp_load) | at most 2 mV | | 0.50 mV (tt) | | extracted layout | spec/ramp_load/tt |
 | FLAG before the first strobe (project row flag_reset) | within 0.1 of VDD | 1.9e-9 of VDD (ss_cold) | 2.6e-9 of VDD (tt) | 4.8e-8 of VDD (ff_hot) | extracted layout | spec/power/{corner} |
 | Held-node movement before its trip, light on (project row hold_move) | at most 3 mV | 0.79 mV (ss_cold) | 0.91 mV (tt) | 1.03 mV (ff_hot) | extracted layout | spec/inl/{corner} |
-| Threshold from V_int of a 90 mV pair, scaled (project row threshold_estimate) | 40 to 80 mV | 57.4 mV (ff_hot) | 63.7 mV (tt) | 70.4 mV (ss_cold) | extracted layout | spec/power/{corner} |
+| Threshold from V_int of a 90 mV pair, scaled (project row threshold_estimate) | 40 to 80 mV | 53.2 mV (ff_hot) | 59.1 mV (tt) | 65.2 mV (ss_cold) | extracted layout | spec/power/{corner} |
 
-The same run caught the configuration's three planted faults: the edge comparator's inputs swapped (flag_reset, FLAG at the rail in reset), C_int drawn at half its size (threshold_estimate, 29.8 mV at ff_hot and out of range at two corners), and FLAG_LATCH one cycle early in the sequencer (logic_bench, 213 failures).
+The same run caught the configuration's three planted faults: the edge comparator's inputs swapped (flag_reset, FLAG at the rail in reset), C_int drawn at half its size (threshold_estimate 34.1 mV at tt and 29.1 mV at ff_hot, under its 40 mV bound), and FLAG_LATCH one cycle early in the sequencer (logic_bench, 213 failures).
 
-The netlist column of signoff's values.csv, and its table, call the transistor rows "schematic", and the model, logic and flow rows "configured". The run folders hold the extraction: each cells.spice begins with the lines `* The cells of bench ...` and `* edge_unit, extracted by Magic`, and its edge_unit subcircuit contains the drawn devices with 302 extracted capacitors and no resistors, because the extraction keeps wiring capacitance and no wire resistance. The sequencer's buffers (sky130_fd_sc_hd__buf_4) and the flag load (sky130_fd_sc_hd__buf_1) are kit cells simulated from their SPICE netlists, with no layout extracted. The drawn checks (DRC, LVS, the bias_step row and the layout fault) belong to `signoff run signoff/edge_unit_drawn.toml`, and the five blocks' own rows to `signoff run signoff/edge_blocks.toml`, which are not part of this table.
+The run folders hold the extraction: each cells.spice holds the unit's flat Magic extraction, with wiring capacitance and no wire resistance, and the kit cells of the benches (the sequencer's buffers sky130_fd_sc_hd__buf_4 and the flag loads sky130_fd_sc_hd__buf_1) extracted from the kit's own layout. The netlist column of signoff's values.csv reads "configured" for every row. The drawn checks (DRC, LVS, the bias_step row and the layout fault) belong to `signoff run signoff/edge_unit_drawn.toml`, and the leaf blocks' own rows to `signoff run signoff/edge_blocks.toml`, which are not part of this table.
+
+## Column
+
+The column edge_column places twelve units on shared lines with its own ramp generator ramp_gen, a replica of the integrator: the same unit PMOS source from an identical pair of bias diodes on IBIAS_RAMP charges C_r, seven cap_mim_m3_1 plates of 25.9 um square, and a two-stage buffer in unity gain copies vcr onto the RAMP line. The slope is I_r / C_r, so the threshold becomes VREF (I_r / I_int) (C_int / C_r), a ratio of matched currents and matched capacitors. The buffer drives about 33 pF of PMOS gate capacitance on the line, so that the charge a crowd of comparators takes at its trip moves the line by only a few millivolts, and its Miller capacitor (1.9 pF) and nulling resistor (a 170 um res_high_po_0p35) are sized for that load. The shared lines carry 210 fF each, twelve times Magic's 17.5 fF for a 0.4 um metal4 line between neighbours over one unit's 103.5 um.
+
+| Port | Direction | Level or range | Notes |
+|---|---|---|---|
+| VDD, VSS | supply | 1.6 to 1.95 V | |
+| IBIAS0 to IBIAS11, IBIAS_RAMP | input | 1 uA drawn out of each pin | sinks of 1 Gohm or more |
+| VRST, VREF, VRAMP_LO | input | 0.6, 0.4 and 0.15 V | |
+| PIX_RST, SHUTTER, RAMP_START, INT_RST, FLAG_LATCH | input | CMOS, 0 to VDD | from edge_seq |
+| PD_A0 to PD_A11, PD_B0 to PD_B11 | analog | 0.15 to 0.6 V | photodiodes |
+| FLAG0 to FLAG11 | output | CMOS, 0 to VDD | |
+| RAMP | output | 0.15 to 0.85 V | driven by ramp_gen; not clamped, it rises until RAMP_START falls |
+
+Every figure below was made by one `signoff run signoff/edge_column.toml` of this revision on 8 cores (verdict @@verdict@@), with the twelve units and ramp_gen simulated from their flat extractions. Run folders are under build/signoff/edge_column.
+
+| Row | Limit | Minimum | Typical | Maximum | Source | Run folder |
+|---|---|---|---|---|---|---|
+| Wrong flags, twelve pairs, typical (column_flags_typ) | at most 0 pairs | | 0 (tt) | | extracted layout | spec/column_flags/tt |
+| Wrong flags, twelve pairs, every corner (column_flags_corners) | at most 0 pairs | 0 | 0 (tt) | 0 | extracted layout | spec/column_flags/{corner} |
+| Buffer phase margin, worst of RAMP 0.15, 0.4, 0.7 V (ramp_phase_margin) | at least 60 degrees | 80.5 (ff_hot) | 84.2 (tt) | 85.6 (fs_hot) | extracted layout | spec/ramp_loop/{corner} |
+| Buffer gain margin, same levels (ramp_gain_margin) | at least 10 dB | 31.1 (ss_cold) | 34.3 (tt) | 36.1 (ff_hot) | extracted layout | spec/ramp_loop/{corner} |
+| Threshold, A above B (project row threshold_centre_pos) | 57 to 63 mV | 58.69 mV (ss_cold) | 60.00 mV (tt) | 61.81 mV (ff_hot) | extracted layout | spec/column_threshold/{corner} |
+| Threshold, B above A (project row threshold_centre_neg) | 57 to 63 mV | 58.81 mV (ss_cold) | 60.07 mV (tt) | 61.78 mV (ff_hot) | extracted layout | spec/column_threshold/{corner} |
+| Pair error in a crowd (project row crowd_error) | at most 2 mV | @@ce_min@@ | @@ce_tt@@ | @@ce_max@@ | extracted layout | spec/column_crowd/{corner} |
+| Most transitions of a comparator in one ramp, crowd cases (project row crowd_transitions) | at most 1 | 1 | 1 (tt) | 1 | extracted layout | spec/column_crowd/{corner} |
+| Ramp INL, 0.2 to 0.6 V, of 8 us (project row ramp_inl) | at most 0.3 % | 0.034 % (ss_cold) | 0.039 % (tt) | 0.209 % (fs_hot) | extracted layout | spec/column_flags/{corner} |
+| Last trip to FLAG_LATCH (project row latch_margin) | at least 0.5 us | 0.76 us (ss_cold) | 1.85 us (tt) | 2.88 us (ff_hot) | extracted layout | spec/column_flags/{corner} |
+
+The ramp's slope in the pairs' windows lies between 49.7 and 50.4 mV/us at tt, 44.1 and 44.8 at ss_cold, 55.0 and 58.1 at ff_hot and 49.9 and 51.4 at fs_hot; the threshold does not follow it. column_threshold steps each polarity's difference by 2.4 mV from 54 to 66 mV over six units whose 24 comparator levels lie at least 13 mV apart, and interpolates V_int against VREF between the last clear and the first flagged unit. The same run caught the planted fault of the configuration, the buffer's Miller capacitor left out of schematic and layout (ramp_phase_margin, @@fault_pm@@).
+
+| Corner | Unit, bench ramp at 50 mV/us | Column, its own ramp |
+|---|---|---|
+| tt | 59.96 / 59.97 mV | 60.00 / 60.07 mV |
+| ss_cold | 65.74 / 65.72 mV | 58.69 / 58.81 mV |
+| ff_hot | 54.81 / 54.79 mV | 61.81 / 61.78 mV |
+| fs_hot | 61.36 / 61.28 mV | 60.99 / 61.42 mV |
+
+The thresholds are A above B / B above A, on the extraction. The unit's come from the model bench's search (spec/model/{corner} of the unit's run) and the column's from column_threshold. The ratio removes the MIM corner (11 mV of spread on the unit), and what remains on the column (3.1 mV) is the part of the unit's threshold that does not follow C: the integrator's pedestal, the edge comparator's offset and the comparators' delays.
+
+@@crowd_text@@
 
 ## Model
 
@@ -66,55 +110,68 @@ The model bench takes every parameter from one run of the extracted unit at the 
 
 | Parameter | tt | ss_cold | ff_hot | fs_hot |
 |---|---|---|---|---|
-| Comparator A delay at 0.2 / 0.4 / 0.6 V (ns) | 19.1 / 69.1 / 106.3 | 43.7 / 83.5 / 111.8 | -14.9 / 49.0 / 97.5 | -54.6 / 71.3 / 119.5 |
-| Comparator B delay at 0.2 / 0.4 / 0.6 V (ns) | 19.0 / 69.0 / 106.3 | 43.8 / 83.7 / 112.1 | -14.8 / 49.3 / 97.6 | -54.8 / 72.2 / 119.6 |
-| XOR width error (ns) | 0.52 | -1.78 | -1.51 | 0.82 |
-| Integrator gain (V/us) | 0.316 | 0.279 | 0.355 | 0.311 |
-| Integrator pedestal (mV) | -12.1 | 2.2 | -22.2 | -16.0 |
-| Integrator compliance (V) | 1.12 | 0.88 | 1.33 | 0.95 |
-| Edge comparator offset (mV) | 4.48 | 1.64 | 4.49 | 1.64 |
+| Comparator A delay at 0.2 / 0.4 / 0.6 V (ns) | 19.2 / 68.9 / 106.1 | 44.3 / 82.4 / 111.1 | -15.0 / 49.2 / 97.6 | -54.6 / 71.3 / 119.5 |
+| Comparator B delay at 0.2 / 0.4 / 0.6 V (ns) | 19.2 / 68.7 / 106.1 | 44.4 / 82.6 / 111.3 | -14.8 / 49.4 / 97.7 | -54.8 / 72.2 / 119.6 |
+| XOR width error (ns) | 0.73 | -2.43 | -1.74 | 0.82 |
+| Integrator gain (V/us) | 0.342 | 0.304 | 0.385 | 0.336 |
+| Integrator pedestal (mV) | -15.4 | -1.6 | -27.1 | -19.7 |
+| Integrator compliance (V) | 1.13 | 0.89 | 1.33 | 0.95 |
+| Edge comparator offset (mV) | 4.27 | 0.81 | 5.48 | 1.30 |
 | Reset pedestal of a dark pixel (mV) | 1.20 | 0.87 | 1.54 | 0.95 |
-| Model threshold, A above B / B above A (mV) | 65.22 / 65.23 | 71.11 / 71.09 | 59.34 / 59.31 | 65.81 / 65.72 |
-| Extracted unit threshold (mV) | 64.50 / 64.51 | 70.39 / 70.37 | 58.61 / 58.59 | 65.80 / 65.72 |
+| Model threshold, A above B / B above A (mV) | 60.68 / 60.69 | 65.74 / 65.73 | 55.53 / 55.52 | 61.37 / 61.29 |
+| Extracted unit threshold (mV) | 59.96 / 59.97 | 65.74 / 65.72 | 54.81 / 54.79 | 61.36 / 61.28 |
 
 A negative delay is a trip ahead of the ramp's crossing, because the comparator's systematic offset at the bottom of the window reaches a few millivolts at ff_hot and fs_hot. The model lowers its trip level by the ramp's travel in that time. The delays include that offset at 50 mV/us, and only their difference across a pair moves a threshold.
 
-The synthetic image (model/synthetic_image.py, fixed seed) is a 64 by 64 scene with a sky gradient, ground, a lit wall with a window and a door, a bright disc, a shadow whose edge ramps over five pixels, and 4 mV of pixel texture. Each of its 4,032 horizontal pairs is decided by its own model unit, with offsets drawn with a fixed seed from the mismatch that the mc bench measured on the extraction at ss_cold (3.44 mV a comparator, 2.81 % of integrator gain, 3.92 mV at the edge comparator). A pair counts as correct when its flag equals |V_A - V_B| > 60 mV. Of the pairs, 33 lie within 10 mV of 60 mV, and at ss_cold the threshold itself sits at 70 mV, which gives the lowest score.
+The synthetic image (model/synthetic_image.py, fixed seed) is a 64 by 64 scene with a sky gradient, ground, a lit wall with a window and a door, a bright disc, a shadow whose edge ramps over five pixels, and 4 mV of pixel texture. Each of its 4,032 horizontal pairs is decided by its own model unit, with offsets drawn with a fixed seed from the mismatch that the mc bench measured on the extraction at ss_cold (3.44 mV a comparator, 2.81 % of integrator gain, 3.92 mV at the edge comparator). A pair counts as correct when its flag equals |V_A - V_B| > 60 mV. Of the pairs, 33 lie within 10 mV of 60 mV. The score is lowest at ff_hot (99.73 %), where the threshold sits at 55 mV.
 
 ## Plots
 
-The PNGs are generated by doc/plots.py (`make datasheet`) from the run folder, and each comes from the extracted layout.
+The PNGs are generated by doc/plots.py (`make datasheet`) from the run folders of `signoff run signoff/edge_unit.toml` and `signoff run signoff/edge_column.toml`, and each comes from the extracted layout.
 
 ![Pulse width against held pixel voltage at 1.6 V](pulse_width_inl.png)
 
-The pulse width of the nine chains of the inl bench against their held voltages at each corner and 1.6 V, with the residual against each corner's best-fit line below. The worst INL is 0.454 % at fs_hot, where the held device has the least headroom at the bottom of the range. Run folders spec/inl/{corner}_vdd_1.6.
+The pulse width of the nine chains of the inl bench against their held voltages at each corner and 1.6 V, with the residual against each corner's best-fit line below. The worst INL is 0.455 % at fs_hot, where the held device has the least headroom at the bottom of the range. Run folders spec/inl/{corner}_vdd_1.6.
 
 ![Flag probability against pair difference](threshold_scurve.png)
 
-The share of the 40 mismatch samples at ss_cold whose threshold lies below each pair difference, for both polarities, with a Gaussian of each polarity's mean and sigma. The thresholds sit at 71.1 mV (A above B) and 71.8 mV (B above A) rather than at 60 mV, because C_int is high at ss_cold, and every sample decides the pairs at +-30 and +-90 mV. Run folders spec/mc/ss_cold_sample_1 to 40.
+The share of the 40 mismatch samples at ss_cold whose threshold lies below each pair difference, for both polarities, with a Gaussian of each polarity's mean and sigma. The thresholds sit at 65.7 mV (A above B) and 66.4 mV (B above A) rather than at 60 mV, because C_int is high at ss_cold, and every sample decides the pairs at +-30 and +-90 mV. Run folders spec/mc/ss_cold_sample_1 to 40.
 
 ![Histogram of the edge threshold](threshold_histogram.png)
 
-The same 40 thresholds of each polarity in 2 mV bins. They span 56.2 to 81.4 mV.
+The same 40 thresholds of each polarity in 2 mV bins. They span 54.3 to 79.2 mV.
 
 ![Supply current over one conversion at tt](supply_current.png)
 
-The current drawn from VDD over the second conversion at tt (21.5 to 41.5 us), with the sequencer's phases. It includes the 1 uA bias, while the sequencer's buffers and the flag load run from a separate bench supply. The mean is 12.20 uA, which gives the power row's 21.97 uW at 1.8 V. The bench pair is 0.49 and 0.40 V, so the comparators trip at 11.0 and 12.8 us, and the current falls from 13.1 uA before the first trip to 10.0 uA after the second. The last spike comes at the end of the latch phase (18.0 us). Run folder spec/power/tt.
+The current drawn from VDD over the second conversion at tt (21.5 to 41.5 us), with the sequencer's phases. It includes the 1 uA bias, while the sequencer's buffers and the flag load run from a separate bench supply. The mean is 12.18 uA, which gives the power row's 21.92 uW at 1.8 V. The bench pair is 0.49 and 0.40 V, so the comparators trip at 11.0 and 12.8 us, and the current falls from 13.1 uA before the first trip to 10.0 uA after the second. The last spike comes at the end of the latch phase (18.0 us). Run folder spec/power/tt.
+
+![Threshold at the four corners](threshold_corners.png)
+
+The threshold of each polarity at the four corners, for the unit with the bench's ramp (model bench's search, unit run) and for the column with its own ramp (column_threshold, column run), with the project rows' band of 57 to 63 mV.
+
+![Crowd on the column's ramp](column_crowd.png)
+
+@@crowd_plot_text@@
 
 ![Layout of the edge unit](edge_unit_layout.png)
 
 The drawn unit, 90.6 by 103.5 um, rendered from the GDS by layout/render_png.py (`make layout-png`).
 
+![Layout of ramp_gen](ramp_gen_layout.png)
+
+ramp_gen, 89.2 by 115.7 um: the seven C_r plates and the Miller capacitor in three columns, with the line capacitance and the bias decoupling under the C_r plates, and below them the device row (bias diodes with the ramp source between them, the buffer's tail and output source), the common-centroid input pair with its dummies, the mirror, the output NMOS, the nulling resistor, and at the left the reset switch with the RAMP_START inverter.
+
 ## Changes from the 0.35 um original
 
 The technique is the PWM pixel with XOR subtraction from Design of computational CMOS image sensors, chapter 5. That design ran at 3.3 V with minimum-size devices and reported a 33 mV comparator offset, over half of our 60 mV threshold on its own. We carried it to 1.8 V devices and sized it for matching within 1.6 V of supply. Figures of earlier cuts below come from the schematic runs kept in the Design review of the edge unit and in the failure notes, and figures of the present unit come from the extracted runs above unless marked.
 
-- **Headroom at 1.6 V.** The pixel window (0.2 to 0.6 V) must fit under a 1.6 V supply at both ends, and the two ends are worst at opposite corners. The input pair's n-well is tied to VDD, so body effect lifts the tail at the bottom of the range. With the well tied to the tail the held device kept only 0.023 V of V_SD at 0.2 V input at ff_hot. At 1.6 V the held device now keeps 0.203 V at fs_hot (0.15 V needed), and the tail source keeps 0.290 V at 0.65 V input at ss_cold (vsd_held_0p2 and vsd_tail_0p65 in spec/inl/fs_hot_vdd_1.6 and spec/inl/ss_cold_vdd_1.6).
+- **Headroom at 1.6 V.** The pixel window (0.2 to 0.6 V) must fit under a 1.6 V supply at both ends, and the two ends are worst at opposite corners. The input pair's n-well is tied to VDD, so body effect lifts the tail at the bottom of the range. With the well tied to the tail the held device kept only 0.023 V of V_SD at 0.2 V input at ff_hot. At 1.6 V the held device now keeps 0.202 V at fs_hot (0.15 V needed), and the tail source keeps 0.290 V at 0.65 V input at ss_cold (vsd_held_0p2 and vsd_tail_0p65 in spec/inl/fs_hot_vdd_1.6 and spec/inl/ss_cold_vdd_1.6).
 - **Input pair of pfet_01v8_lvt, 26 um2 a device.** The pair is W 26 um, L 1 um, which gives about 3.0 mV sigma for the pair from the kit's matching constants. A short pair of the same area (W 52 um, L 0.5 um) needed less V_SG, which lowered the tail and lost the bottom of the range.
 - **Low-threshold NMOS mirror load in weak inversion.** The load is nfet_01v8_lvt, 36/1.2 um (W/L 30). Its input-referred term is multiplied by gm_n / gm_p, which is above one (1.26 at tt, 1.38 at ss_cold), so the load needs area as well as the pair. The standard-threshold load left 0.099 V of headroom at fs_hot and an INL of 0.88 %. The common-source stage is also low-threshold (W/L 80), so the first stage sits at the mirror voltage when it trips, and without that the INL at fs_hot reached 3.6 %.
-- **Offset budget.** The comparator offset sigma is 3.40 to 3.49 mV over the four corners from the kit's constants (px_comp_offset bench, schematic). On the extracted unit the threshold sigma is 5.30 and 5.22 mV at ss_cold, within the 6 mV stretch row.
+- **Offset budget.** The comparator offset sigma is 3.40 to 3.49 mV over the four corners from the kit's constants (px_comp_offset bench, schematic). On the extracted unit the threshold sigma is 5.42 and 4.92 mV at ss_cold, within the 6 mV stretch row.
 - **Shutter and anti-blooming switches.** Without a shutter, steady light keeps discharging a pixel during the ramp and makes false edges. A shutter switch separates the photodiode from the held node from ramp start, and an anti-blooming switch holds the photodiode at VRST meanwhile. Every transistor bench keeps the light on through the ramp, and the held node moves by at most 1.03 mV before its trip (1.07 mV at ff_hot and 1.6 V).
 - **MIM hold capacitor.** With only the comparator gate on the sense node, the shutter's charge step depended on the pixel level (15 mV dark against 29 mV near 0.25 V at tt), a gain error of about 4 % that moves the threshold by 2 to 3 mV. A 0.24 pF cap_mim_m3_2 on each sense node brings the step down to 2.6 and 5.4 mV at tt (schematic).
-- **Steered integrator current with a dump node.** The 0.5 uA source is steered by the XOR and its complement between C_int and a dump node held by a diode load, so little charge is shared at switching and no feedback amplifier is needed. C_int is a 1.5 pF cap_mim_m3_1.
-- **Bias decoupling.** Every comparator trip kicked the shared bias line, and the integrator current fell by about 1.7 % for a microsecond, roughly 1 mV of threshold error. The pixel comparators' second-stage sources are now two 1/1 um devices in place of 64 um2 of gate on the line, and two 10/10 um PMOS gates decouple it to VDD. In the layout a ground track separates the bias track from comparator B's output. The step after a trip is 0.27 to 0.34 mV on the extraction at the four corners (bias_kick bench, row bias_step of `signoff run signoff/edge_unit_drawn.toml`).
+- **Steered integrator current with a dump node.** The 0.5 uA source is steered by the XOR and its complement between C_int and a dump node held by a diode load, so little charge is shared at switching and no feedback amplifier is needed. C_int is a cap_mim_m3_1 plate of 26.2 um square, 1.46 pF in all at vint with the edge comparator's gate and the wiring, which puts the extracted threshold at tt on 60 mV with the bench ramp.
+- **Bias decoupling.** Every comparator trip kicked the shared bias line, and the integrator current fell by about 1.7 % for a microsecond, roughly 1 mV of threshold error. The pixel comparators' second-stage sources are now two 1/1 um devices in place of 64 um2 of gate on the line, and two 10/10 um PMOS gates decouple it to VDD. In the layout a ground track separates the bias track from comparator B's output. The step after a trip is 0.26 to 0.34 mV on the extraction at the four corners (bias_kick bench, row bias_step of `signoff run signoff/edge_unit_drawn.toml`).
 - **Drawn and extracted.** The unit is drawn in Magic Tcl (9,378 um2), and every row above simulates its flat extraction. DRC and LVS of the unit are checks of `signoff run signoff/edge_unit_drawn.toml`, which passes both.
+- **Own ramp generator.** The original shared an outside ramp. The column here carries a replica of the integrator that makes its own ramp, so the threshold is set by ratios and holds 58.7 to 61.8 mV over the four corners, where the unit with a fixed 50 mV/us ramp moves from 54.8 to 65.7 mV with the MIM capacitance.
