@@ -7,31 +7,9 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import measure  # noqa: E402
 
-VDD = 1.8
-SLOPE = 50e3  # V/s
-STEP = 5e-9
+from test_measure import SLOPE, STEP, VDD, window, write, write_targets  # noqa: E402
+
 ARRAY = "xcol.xarray."
-
-
-# SYNTHETIC RECORDS
-
-def write(path, columns):
-    names = list(columns)
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in zip(*(columns[name] for name in names)):
-            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
-
-
-def write_targets(path, pairs, conversions):
-    with open(path, "w") as handle:
-        handle.write("level_a " + " ".join(str(a) for a, _ in pairs) + "\n")
-        handle.write("level_b " + " ".join(str(b) for _, b in pairs) + "\n")
-        handle.write(f"conversions {conversions}\n")
-
-
-def window(time, start, stop):
-    return np.where((time >= start) & (time < stop), VDD, 0.0)
 
 
 def bowed_delay(level, bow):

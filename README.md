@@ -76,7 +76,7 @@ The column edge_column places twelve drawn units on shared lines of 1.24 mm (twe
 
 so the MIM corner, temperature and supply cancel. The C_r plates are 25.9 um square, 0.3 um less than C_int's, which sets the threshold at tt to 60 mV on the extracted column. The ramp's slope still follows C_r (44 mV/us at ss_cold, 56 mV/us at ff_hot), and the pixel at 0.6 V trips 0.76 us before FLAG_LATCH at ss_cold.
 
-The line is the hard part. Twelve units in a flat part of a scene trip within a few nanoseconds, and each trip takes up to 3 fC from the line in about 10 ns, faster than any buffer on these currents can answer. The buffer therefore drives about 33 pF of PMOS gate capacitance (twelve pfet_01v8_lvt devices of 40/8 um, gate on RAMP, drawn under the C_r plates), so a full crowd dips the line by only a few millivolts, and the Miller capacitor and nulling resistor are sized for that load. The buffer's feedback input is a port of its own (RAMP_SENSE), joined to RAMP in the column, so that the ramp_loop bench can break the loop without moving its operating point. ramp_gen draws about 9.5 uA in all with its bias, 1.4 uW a unit at 1.8 V.
+The line is the hard part. Twelve units in a flat part of a scene trip within a few nanoseconds, and each trip takes up to 3 fC from the line in about 10 ns, faster than any buffer on these currents can answer. The buffer therefore drives about 33 pF of PMOS gate capacitance (twelve pfet_01v8_lvt devices of 40/8 um, gate on RAMP, drawn under the C_r plates), so a full crowd dips the line by only a few millivolts, and the Miller capacitor and nulling resistor are sized for that load. The buffer's feedback input is a port of its own (RAMP_SENSE), joined to RAMP in the column, so that the ramp_loop bench can break the loop without moving its operating point. ramp_gen draws about 9.5 uA in all with its bias while RAMP_START is low (ramp_gen_ramp bench on its schematic, four corners), 1.4 uW a unit at 1.8 V.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
@@ -86,12 +86,12 @@ The line is the hard part. Twelve units in a flat part of a scene trip within a 
 | Buffer gain margin, same loop | 10 dB | 31.1 dB (worst) | ss_cold; 34.3 tt, 36.1 ff_hot, 34.6 fs_hot |
 | Threshold, A above B (project row) | 57 to 63 mV | 58.69 to 61.81 mV | ss_cold to ff_hot; 60.00 mV tt, 60.99 mV fs_hot |
 | Threshold, B above A (project row) | 57 to 63 mV | 58.81 to 61.78 mV | ss_cold to ff_hot; 60.07 mV tt, 61.42 mV fs_hot |
-| Pair error in a crowd (project row) | 2 mV | @@crowd_error@@ | @@crowd_where@@ |
-| Transitions of a comparator in one ramp, crowd cases (project row) | 1 | @@crowd_trans@@ | every corner |
+| Pair error in a crowd (project row) | 2 mV | 0.52 mV (worst) | ff_hot; 0.40 tt, 0.34 ss_cold, 0.43 fs_hot |
+| Transitions of a comparator in one ramp, crowd cases (project row) | 1 | 1 | every corner |
 | Ramp INL, 0.2 to 0.6 V (project row) | 0.3 % of 8 us | 0.209 % (worst) | fs_hot; 0.039 % tt, 0.034 % ss_cold, 0.107 % ff_hot |
 | Latch margin, last trip to FLAG_LATCH (project row) | 0.5 us | 0.76 us (worst) | ss_cold; 1.85 us tt, 2.88 us ff_hot, 1.80 us fs_hot |
 
-Every figure of this table comes from one `signoff run signoff/edge_column.toml` of this revision (units and ramp_gen both extracted, verdict @@verdict@@). column_threshold finds each polarity's threshold from six units at differences stepped by 2.4 mV between 54 and 66 mV, with their 24 comparator levels at least 13 mV apart, and interpolates V_int against VREF between the last clear and the first flagged unit. column_crowd runs the pair (0.43, 0.37) beside ten units at 0.37 V and beside ten at 0.425 V, and the pair (0.432, 0.368) beside ten units at 0.37 V, each against the same pair beside ten dark units. @@crowd_text@@ doc/column_crowd.png shows the line, a crowd comparator and the (0.432, 0.368) pair through the crowd's trip at ss_cold and ff_hot.
+Every figure of this table comes from one `signoff run signoff/edge_column.toml` of this revision (units and ramp_gen both extracted, verdict SIGNOFF PASS). column_threshold finds each polarity's threshold from six units at differences stepped by 2.4 mV between 54 and 66 mV, with their 24 comparator levels at least 13 mV apart, and interpolates V_int against VREF between the last clear and the first flagged unit. column_crowd runs the pair (0.43, 0.37) beside ten units at 0.37 V and beside ten at 0.425 V, and the pair (0.432, 0.368) beside ten units at 0.37 V, each against the same pair beside ten dark units. In every case each comparator switched once in its ramp. The largest error belongs to the pair (0.43, 0.37) beside ten units at 0.425 V, whose A side crosses 100 ns after the crowd, and it is 0.40 mV at tt and 0.52 mV at ff_hot, where the line dips by 3.3 mV at the crowd's trip (0.9 to 1.4 mV at the other corners). doc/column_crowd.png shows the line, a crowd comparator and the (0.432, 0.368) pair through the crowd's trip at ss_cold and ff_hot.
 
 The threshold at the four corners, both polarities, on the extraction:
 

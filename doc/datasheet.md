@@ -74,7 +74,7 @@ The column edge_column places twelve units on shared lines with its own ramp gen
 | FLAG0 to FLAG11 | output | CMOS, 0 to VDD | |
 | RAMP | output | 0.15 to 0.85 V | driven by ramp_gen; not clamped, it rises until RAMP_START falls |
 
-Every figure below was made by one `signoff run signoff/edge_column.toml` of this revision on 8 cores (verdict @@verdict@@), with the twelve units and ramp_gen simulated from their flat extractions. Run folders are under build/signoff/edge_column.
+Every figure below was made by one `signoff run signoff/edge_column.toml` of this revision on 8 cores (verdict SIGNOFF PASS), with the twelve units and ramp_gen simulated from their flat extractions. Run folders are under build/signoff/edge_column.
 
 | Row | Limit | Minimum | Typical | Maximum | Source | Run folder |
 |---|---|---|---|---|---|---|
@@ -84,12 +84,12 @@ Every figure below was made by one `signoff run signoff/edge_column.toml` of thi
 | Buffer gain margin, same levels (ramp_gain_margin) | at least 10 dB | 31.1 (ss_cold) | 34.3 (tt) | 36.1 (ff_hot) | extracted layout | spec/ramp_loop/{corner} |
 | Threshold, A above B (project row threshold_centre_pos) | 57 to 63 mV | 58.69 mV (ss_cold) | 60.00 mV (tt) | 61.81 mV (ff_hot) | extracted layout | spec/column_threshold/{corner} |
 | Threshold, B above A (project row threshold_centre_neg) | 57 to 63 mV | 58.81 mV (ss_cold) | 60.07 mV (tt) | 61.78 mV (ff_hot) | extracted layout | spec/column_threshold/{corner} |
-| Pair error in a crowd (project row crowd_error) | at most 2 mV | @@ce_min@@ | @@ce_tt@@ | @@ce_max@@ | extracted layout | spec/column_crowd/{corner} |
+| Pair error in a crowd (project row crowd_error) | at most 2 mV | 0.34 mV (ss_cold) | 0.40 mV (tt) | 0.52 mV (ff_hot) | extracted layout | spec/column_crowd/{corner} |
 | Most transitions of a comparator in one ramp, crowd cases (project row crowd_transitions) | at most 1 | 1 | 1 (tt) | 1 | extracted layout | spec/column_crowd/{corner} |
 | Ramp INL, 0.2 to 0.6 V, of 8 us (project row ramp_inl) | at most 0.3 % | 0.034 % (ss_cold) | 0.039 % (tt) | 0.209 % (fs_hot) | extracted layout | spec/column_flags/{corner} |
 | Last trip to FLAG_LATCH (project row latch_margin) | at least 0.5 us | 0.76 us (ss_cold) | 1.85 us (tt) | 2.88 us (ff_hot) | extracted layout | spec/column_flags/{corner} |
 
-The ramp's slope in the pairs' windows lies between 49.7 and 50.4 mV/us at tt, 44.1 and 44.8 at ss_cold, 55.0 and 58.1 at ff_hot and 49.9 and 51.4 at fs_hot; the threshold does not follow it. column_threshold steps each polarity's difference by 2.4 mV from 54 to 66 mV over six units whose 24 comparator levels lie at least 13 mV apart, and interpolates V_int against VREF between the last clear and the first flagged unit. The same run caught the planted fault of the configuration, the buffer's Miller capacitor left out of schematic and layout (ramp_phase_margin, @@fault_pm@@).
+The ramp's slope in the pairs' windows lies between 49.7 and 50.4 mV/us at tt, 44.1 and 44.8 at ss_cold, 55.0 and 58.1 at ff_hot and 49.9 and 51.4 at fs_hot; the threshold does not follow it. column_threshold steps each polarity's difference by 2.4 mV from 54 to 66 mV over six units whose 24 comparator levels lie at least 13 mV apart, and interpolates V_int against VREF between the last clear and the first flagged unit. The same run caught the planted fault of the configuration, the buffer's Miller capacitor left out of schematic and layout (ramp_phase_margin, 5.3 to 6.5 degrees at the four corners).
 
 | Corner | Unit, bench ramp at 50 mV/us | Column, its own ramp |
 |---|---|---|
@@ -100,7 +100,7 @@ The ramp's slope in the pairs' windows lies between 49.7 and 50.4 mV/us at tt, 4
 
 The thresholds are A above B / B above A, on the extraction. The unit's come from the model bench's search (spec/model/{corner} of the unit's run) and the column's from column_threshold. The ratio removes the MIM corner (11 mV of spread on the unit), and what remains on the column (3.1 mV) is the part of the unit's threshold that does not follow C: the integrator's pedestal, the edge comparator's offset and the comparators' delays.
 
-@@crowd_text@@
+column_crowd runs the pair (0.43, 0.37) beside ten units at 0.37 V and beside ten at 0.425 V, and the pair (0.432, 0.368) beside ten units at 0.37 V, each against the same pair beside ten dark units, in one deck of three columns that share the sequencer. In every case and at every corner each comparator switched once in its ramp. The pair's error is largest beside the units at 0.425 V, where its A side crosses 100 ns after the crowd, with 0.40 mV at tt, 0.34 mV at ss_cold, 0.52 mV at ff_hot and 0.43 mV at fs_hot. The line dips at the crowd's trip by 1.4 mV at tt, 0.9 mV at ss_cold, 3.3 mV at ff_hot and 1.0 mV at fs_hot against the dark column's line.
 
 ## Model
 
@@ -151,7 +151,7 @@ The threshold of each polarity at the four corners, for the unit with the bench'
 
 ![Crowd on the column's ramp](column_crowd.png)
 
-@@crowd_plot_text@@
+The RAMP line, one crowd comparator's output (a unit at 0.37 V) and the (0.432, 0.368) pair's pwm_b and X through the crowd's trip at ss_cold and ff_hot, from the column_crowd records of the column run (spec/column_crowd/ss_cold and ff_hot). RAMP is drawn as its departure from the straight line through its first 200 ns. The line dips as the crowd's outputs fall, by 0.9 mV at ss_cold and by 3.3 mV at ff_hot in a spike of about 10 ns, and is back within 0.5 mV after about 100 ns. It then settles 0.2 to 0.6 mV above its earlier line, because the twenty tripped comparators no longer load it and the buffer's lag shrinks. The pair's B side has fallen 40 ns before the crowd and stays low through the dip, and X rises once, so the comparator that trips with 2 mV of overdrive is not turned back.
 
 ![Layout of the edge unit](edge_unit_layout.png)
 
