@@ -4,4 +4,6 @@ The first column_threshold run at tt (twelve extracted units and the extracted r
 
 A looser tolerance was tried and dropped. With reltol 1e-3 the same run took 40 % fewer time points, but V_int of one unit moved by 5 mV of 363, about 0.8 mV of threshold.
 
-Fix: every configuration uses KLU. On a 12 us copy of the tt run it solved in 213 s where Sparse took 351 s, with the same time points and V_int within 5 uV. The options stay method=gear and reltol=1e-4. CI also runs the unit and the column side by side, so that together they keep all cores busy.
+Fix: every configuration uses KLU. On a 12 us copy of the tt run it solved in 213 s where Sparse took 351 s, with the same time points and V_int within 5 uV. The options stay method=gear and reltol=1e-4. The column alone then signs off in 21 minutes on 8 cores (121 CPU-minutes).
+
+Running the unit and the column side by side in CI was tried and dropped. With sixteen simulations on eight cores each run took twice its time, and in a fresh-clone run three of the unit's flags runs passed their 20-minute limit and ramp_load its 30-minute one, so the unit failed. The configurations run one after the other again, and CI stays over its 30-minute aim.
