@@ -21,7 +21,7 @@ The technique is the PWM computational pixel with XOR subtraction of Li (Design 
 
 ## Results
 
-Every transistor figure below comes from the flat extraction of the drawn unit (Magic, wiring capacitance, no wire resistance), made by `signoff run` on each configuration of this revision with 8 cores, the same runs that `.ci/run` makes. The model, logic and flow rows come from the same run of `signoff/edge_unit.toml`, which ends SIGNOFF PASS. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -20 C, capacitors high), ff_hot (ff, 1.95 V, 85 C, capacitors low) and fs_hot (fs, 1.6 V, 85 C). The sequencer's buffers and the flag loads are kit cells extracted from the kit's layout, so every row of signoff's table is judged on extracted netlists.
+Every transistor figure below comes from the flat extraction of the drawn unit (Magic, wiring capacitance, no wire resistance), made by `signoff run` on each configuration with 8 cores, the same runs that `.ci/run` makes. The unit's rows, with the model, logic and flow rows, come from one local run of `signoff/edge_unit.toml` of this circuit, which ends SIGNOFF PASS; it still used the Sparse solver, where every configuration now uses KLU, which moved V_int by under 5 uV in a trial. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -20 C, capacitors high), ff_hot (ff, 1.95 V, 85 C, capacitors low) and fs_hot (fs, 1.6 V, 85 C). The sequencer's buffers and the flag loads are kit cells extracted from the kit's layout, so every row of signoff's table is judged on extracted netlists.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
@@ -91,7 +91,7 @@ The line is the hard part. Twelve units in a flat part of a scene trip within a 
 | Ramp INL, 0.2 to 0.6 V (project row) | 0.3 % of 8 us | 0.209 % (worst) | fs_hot; 0.039 % tt, 0.034 % ss_cold, 0.107 % ff_hot |
 | Latch margin, last trip to FLAG_LATCH (project row) | 0.5 us | 0.76 us (worst) | ss_cold; 1.85 us tt, 2.88 us ff_hot, 1.80 us fs_hot |
 
-Every figure of this table comes from one `signoff run signoff/edge_column.toml` of this revision (units and ramp_gen both extracted, verdict SIGNOFF PASS). column_threshold finds each polarity's threshold from six units at differences stepped by 2.4 mV between 54 and 66 mV, with their 24 comparator levels at least 13 mV apart, and interpolates V_int against VREF between the last clear and the first flagged unit. column_crowd runs the pair (0.43, 0.37) beside ten units at 0.37 V and beside ten at 0.425 V, and the pair (0.432, 0.368) beside ten units at 0.37 V, each against the same pair beside ten dark units. In every case each comparator switched once in its ramp. The largest error belongs to the pair (0.43, 0.37) beside ten units at 0.425 V, whose A side crosses 100 ns after the crowd, and it is 0.40 mV at tt and 0.52 mV at ff_hot, where the line dips by 3.3 mV at the crowd's trip (0.9 to 1.4 mV at the other corners). doc/column_crowd.png shows the line, a crowd comparator and the (0.432, 0.368) pair through the crowd's trip at ss_cold and ff_hot.
+Every figure of this table comes from one `signoff run signoff/edge_column.toml` of this revision (units and ramp_gen both extracted, verdict SIGNOFF PASS), and a fresh-clone CI run gave the same figures. column_threshold finds each polarity's threshold from six units at differences stepped by 2.4 mV between 54 and 66 mV, with their 24 comparator levels at least 13 mV apart, and interpolates V_int against VREF between the last clear and the first flagged unit. column_crowd runs the pair (0.43, 0.37) beside ten units at 0.37 V and beside ten at 0.425 V, and the pair (0.432, 0.368) beside ten units at 0.37 V, each against the same pair beside ten dark units. In every case each comparator switched once in its ramp. The largest error belongs to the pair (0.43, 0.37) beside ten units at 0.425 V, whose A side crosses 100 ns after the crowd, and it is 0.40 mV at tt and 0.52 mV at ff_hot, where the line dips by 3.3 mV at the crowd's trip (0.9 to 1.4 mV at the other corners). doc/column_crowd.png shows the line, a crowd comparator and the (0.432, 0.368) pair through the crowd's trip at ss_cold and ff_hot.
 
 The threshold at the four corners, both polarities, on the extraction:
 

@@ -30,7 +30,7 @@ The reset levels are forced at once while RST_N is low, with or without a clock,
 
 ## Results
 
-Every figure below was made by one `signoff run signoff/edge_unit.toml` of this revision on 8 cores (verdict SIGNOFF PASS), and the last column gives its run folder under build/signoff/edge_unit. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -20 C, capacitors high), ff_hot (ff, 1.95 V, 85 C, capacitors low) and fs_hot (fs, 1.6 V, 85 C). The mismatch rows use 40 samples at ss_cold. Minimum and maximum are taken over the corners that the row's bench ran, and the corner of each figure is given in parentheses.
+Every figure below was made by one local `signoff run signoff/edge_unit.toml` of this circuit on 8 cores (verdict SIGNOFF PASS), and the last column gives its run folder under build/signoff/edge_unit. That run still used the Sparse solver, where every configuration now uses KLU, which moved V_int by under 5 uV in a trial. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -20 C, capacitors high), ff_hot (ff, 1.95 V, 85 C, capacitors low) and fs_hot (fs, 1.6 V, 85 C). The mismatch rows use 40 samples at ss_cold. Minimum and maximum are taken over the corners that the row's bench ran, and the corner of each figure is given in parentheses.
 
 | Row | Limit | Minimum | Typical | Maximum | Source | Run folder |
 |---|---|---|---|---|---|---|
@@ -74,7 +74,7 @@ The column edge_column places twelve units on shared lines with its own ramp gen
 | FLAG0 to FLAG11 | output | CMOS, 0 to VDD | |
 | RAMP | output | 0.15 to 0.85 V | driven by ramp_gen; not clamped, it rises until RAMP_START falls |
 
-Every figure below was made by one `signoff run signoff/edge_column.toml` of this revision on 8 cores (verdict SIGNOFF PASS), with the twelve units and ramp_gen simulated from their flat extractions. Run folders are under build/signoff/edge_column.
+Every figure below was made by one `signoff run signoff/edge_column.toml` of this revision on 8 cores (verdict SIGNOFF PASS, and a fresh-clone CI run gave the same figures), with the twelve units and ramp_gen simulated from their flat extractions. Run folders are under build/signoff/edge_column.
 
 | Row | Limit | Minimum | Typical | Maximum | Source | Run folder |
 |---|---|---|---|---|---|---|
