@@ -1,6 +1,6 @@
 # rumpulse-edge
 
-rumpulse-edge is a pixel-pair edge-detection unit for a low-power vision sensor on SKY130 (1.8 V devices, 1.6 to 1.95 V, -20 to 85 C). Each pixel's held sense voltage is turned into a pulse by its own comparator against a shared ramp (0.15 to 0.65 V at 50 mV/us). An XOR gate leaves a pulse as long as the difference of the two, a gated 0.5 uA current source integrates it on 1.5 pF of MIM capacitance, and an edge comparator against VREF (0.4 V) flags the pair when the two pixels differ by more than 60 mV. A latch keeps the answer on FLAG, and a SystemVerilog sequencer runs one conversion every 20 cycles of a 1 MHz clock.
+rumpulse-edge is a pixel-pair edge-detection unit for a low-power vision sensor on SKY130 (1.8 V devices, 1.6 to 1.95 V, -20 to 85 C). Each pixel's held sense voltage is turned into a pulse by its own comparator against a shared ramp (0.15 to 0.65 V at 50 mV/us). An XOR gate leaves a pulse as long as the difference of the two, a gated 0.5 uA current source integrates it on about 1.5 pF (a MIM plate with the edge comparator's gate and the wiring), and an edge comparator against VREF (0.4 V) flags the pair when the two pixels differ by more than 60 mV. A latch keeps the answer on FLAG, and a SystemVerilog sequencer runs one conversion every 20 cycles of a 1 MHz clock.
 
 The column edge_column places twelve such units on shared lines with their own ramp generator ramp_gen, a replica of the integrator that charges C_r from the same unit current source. Its threshold is then VREF times a ratio of matched currents and matched capacitors, so it stays within 58.7 and 61.8 mV over the four corners, where the unit with the bench's ramp moves from 54.8 to 65.7 mV with the MIM capacitance.
 

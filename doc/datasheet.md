@@ -1,6 +1,6 @@
 # rumpulse-edge datasheet
 
-rumpulse-edge flags an edge between two neighbouring pixels on SKY130 (1.8 V devices, 1.6 to 1.95 V, -20 to 85 C). Each pixel's held sense voltage is compared with a shared ramp (0.15 to 0.65 V at 50 mV/us), so its comparator gives a pulse whose width follows the voltage. An XOR gate leaves a pulse as long as the difference of the two, which gates 0.5 uA into 1.5 pF of MIM capacitance. An edge comparator holds the result against VREF (0.4 V), and the pair is flagged when the two pixels differ by more than 60 mV. A kit latch keeps the answer on FLAG, and the sequencer edge_seq runs one conversion every 20 cycles of a 1 MHz clock.
+rumpulse-edge flags an edge between two neighbouring pixels on SKY130 (1.8 V devices, 1.6 to 1.95 V, -20 to 85 C). Each pixel's held sense voltage is compared with a shared ramp (0.15 to 0.65 V at 50 mV/us), so its comparator gives a pulse whose width follows the voltage. An XOR gate leaves a pulse as long as the difference of the two, which gates 0.5 uA into about 1.5 pF at the integrator's node (a MIM plate with the edge comparator's gate and the wiring). An edge comparator holds the result against VREF (0.4 V), and the pair is flagged when the two pixels differ by more than 60 mV. A kit latch keeps the answer on FLAG, and the sequencer edge_seq runs one conversion every 20 cycles of a 1 MHz clock.
 
 ## Ports
 
