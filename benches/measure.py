@@ -177,6 +177,8 @@ def flags(directory, vdd):
     wrong = 0
     found = ran_conversions(waves, vdd, os.path.join(directory, "targets.dat"))
     printed += pix_rst_edge(waves, vdd, found[-1][0])
+    time = vector(waves, "time")
+    moves = []
     for number, (start, latch_rise, latch_fall) in enumerate(found, start=1):
         last_trip = -math.inf
         for unit, (target_a, target_b) in enumerate(targets):
@@ -185,12 +187,19 @@ def flags(directory, vdd):
                 figures["missing_trips"] = float(trips.count(None))
             else:
                 last_trip = max(last_trip, *trips)
+            for side, trip in zip("ab", trips):
+                if trip is not None:
+                    sense = vector(waves, f"xcol.xu{unit}.sense_{side}")
+                    moves.append(value_at(time, sense, trip - 10e-9) - value_at(time, sense, start + 10e-9))
             if figures["flag"] != figures["expected"]:
                 wrong += 1
             for name, value in figures.items():
                 printed.append((f"conv{number}_pair{unit}_{name}", value))
         if last_trip > -math.inf:
             printed.append((f"conv{number}_latch_margin_us", 1e6 * (latch_rise - last_trip)))
+    if not moves:
+        raise MeasureError("no comparator tripped in any conversion, so no hold movement was measured")
+    printed.append(("hold_move_mv", 1e3 * max(abs(move) for move in moves)))
     printed.append(("wrong_flags", float(wrong)))
     return printed
 
@@ -338,18 +347,21 @@ def mc(directory, vdd):
 
 
 def ramp_load(directory, vdd):
-    """The same pair's pulse width on a ramp loaded by dark units and on one loaded by bright units."""
+    """The same pair's pulse width with its neighbours dark (first conversion) and bright (second)."""
     waves = load(os.path.join(directory, "ramp_load.dat"))
     time = vector(waves, "time")
-    start, latch_rise, _ = single_conversion(waves, vdd)
+    found = conversions(waves, vdd)
+    if len(found) != 2:
+        raise MeasureError(f"{len(found)} whole conversions in a record that should hold two")
     printed, widths = [], []
-    for column, ramp in (("dark", "ramp"), ("bright", "ramp_bright")):
-        width = time_above(time, vector(waves, f"x{column}.xu0.x"), vdd / 2, start, latch_rise)
-        slope = ramp_slope(time, vector(waves, ramp), start)
-        held = [value_at(time, vector(waves, f"x{column}.xu0.sense_{side}"), start - 10e-9) for side in "ab"]
+    for case, (start, latch_rise, _) in zip(("dark", "bright"), found):
+        width = time_above(time, vector(waves, "xcol.xu0.x"), vdd / 2, start, latch_rise)
+        slope = ramp_slope(time, vector(waves, "ramp"), start)
+        held = [value_at(time, vector(waves, f"xcol.xu0.sense_{side}"), start - 10e-9) for side in "ab"]
+        neighbour = value_at(time, vector(waves, "xcol.xu1.sense_a"), start - 10e-9)
         widths.append(width * slope)
-        printed += [(f"{column}_width_mv", 1e3 * width * slope), (f"{column}_slope_mv_per_us", 1e-3 * slope),
-                    (f"{column}_difference_mv", 1e3 * (held[0] - held[1]))]
+        printed += [(f"{case}_width_mv", 1e3 * width * slope), (f"{case}_slope_mv_per_us", 1e-3 * slope),
+                    (f"{case}_difference_mv", 1e3 * (held[0] - held[1])), (f"{case}_neighbour_mv", 1e3 * neighbour)]
     printed.append(("pair_difference_mv", 1e3 * abs(widths[0] - widths[1])))
     return printed
 

@@ -34,7 +34,8 @@ is now drawn, and the rows named in the last column run on its flat extraction.
        integrated generator must hold 1% slope while its load falls from 0.2 pF a comparator to zero.
      - ``flags`` prints the ramp slope in every pair's window and the latch margin after the last trip;
        project row ``ramp_load`` (``tests/cases/ramp_load.sp``) holds the (0.23, 0.2) pair's width
-       beside eleven dark units and beside eleven bright ones within 2 mV.
+       beside eleven dark units and beside eleven bright ones, in two conversions of one column,
+       within 2 mV.
    * - 3
      - A 10 Mohm shunt on the bias sink moves every current and the threshold.
      - moderate
@@ -78,8 +79,8 @@ is now drawn, and the rows named in the last column run on its flat extraction.
      - The well is tied to VDD (row 1), which leaves the held device's gate coupling to a fixed well.
        A 0.24 pF cap_mim_m3_2 hold capacitor on each sense node also holds the shutter's charge step
        to a few mV. Benches leave the node floating and read it before ramp start.
-     - Project row ``hold_move`` (``inl``, every corner, at most 3 mV); ``benches/px_chain.sp`` prints
-       the move and the shutter step.
+     - Project row ``hold_move`` (``flags``, 24 pixels in two conversions, every corner, at most 3 mV);
+       ``benches/px_chain.sp`` prints the move and the shutter step.
    * - R2
      - Without a shutter, steady light keeps discharging the pixel during the ramp and makes false
        edges.

@@ -18,6 +18,11 @@ COMMON_MODE = 0.4
 THRESHOLD_SPEC = 0.060
 UNITS = 12
 SIDE_UNITS = UNITS // 2
+# The transistor search's steps. Fine steps split a coarse step into seven, so that the six units of a
+# polarity fill one coarse bracket; the first run puts them about the model's threshold, which brackets it
+# whenever the model is within 1.8 mV, and a single run then gives the threshold at the same resolution.
+COARSE_STEP = 0.005
+FINE_STEP = COARSE_STEP / (SIDE_UNITS + 1)
 
 # Conversions of the parameter run (A, B in V). The first two reach both ends of the window and the
 # integrator's compliance, the next six the pulse widths around the threshold, and the last leaves
@@ -305,7 +310,25 @@ def bracket(results):
     return (below[-1] if below else None), (above[0] if above else None)
 
 
+def stepped(centres, step):
+    """Six differences a polarity, step apart about each centre; B above A for the second centre."""
+    differences = []
+    for side, centre in enumerate(centres):
+        sign = 1 if side == 0 else -1
+        differences += [sign * (centre + step * (unit - (SIDE_UNITS - 1) / 2)) for unit in range(SIDE_UNITS)]
+    return differences
+
+
 def search(model_pos, model_neg, vdd):
+    """Fine steps about the model's thresholds; where they do not bracket both, the coarse search below."""
+    results = column_flags("search_model", stepped([model_pos, model_neg], FINE_STEP), vdd)
+    brackets = [bracket(results[side * SIDE_UNITS:(side + 1) * SIDE_UNITS]) for side in range(2)]
+    if all(low is not None and high is not None for low, high in brackets):
+        return [((low + high) / 2, (high - low) / 2) for low, high in brackets]
+    return coarse_search(model_pos, model_neg, vdd)
+
+
+def coarse_search(model_pos, model_neg, vdd):
     """Coarse steps of 5 mV about the model's thresholds, then fine steps inside each bracket.
 
     A coarse run that does not bracket a threshold moves that polarity's steps by 25 mV, twice at most.
@@ -313,11 +336,7 @@ def search(model_pos, model_neg, vdd):
     centres = [model_pos, model_neg]
     coarse = [None, None]
     for attempt in range(3):
-        differences = []
-        for side, centre in enumerate(centres):
-            sign = 1 if side == 0 else -1
-            differences += [sign * (centre + 0.005 * (step - 2.5)) for step in range(SIDE_UNITS)]
-        results = column_flags(f"search_coarse{attempt + 1}", differences, vdd)
+        results = column_flags(f"search_coarse{attempt + 1}", stepped(centres, COARSE_STEP), vdd)
         for side in range(2):
             if coarse[side] is not None:
                 continue

@@ -70,8 +70,10 @@ def comparator(time, starts, level, offset=0.0):
     return pwm
 
 
-def flags_record(directory, pairs, flags_seen):
+def flags_record(directory, pairs, flags_seen, droop=0.0):
+    """Two conversions; droop (V/s) lowers every sense node from the first ramp start on."""
     time, ramp, ramp_start, latch, starts = conversion_grid(2)
+    fall = droop * np.clip(time - starts[0], 0, None)
     columns = {"time": time, "ramp": ramp, "ramp_start": ramp_start, "flag_latch": latch,
                "pix_rst": pix_rst_line(time, 2)}
     for unit, ((level_a, level_b), seen) in enumerate(zip(pairs, flags_seen)):
@@ -79,8 +81,8 @@ def flags_record(directory, pairs, flags_seen):
         pwm_b = comparator(time, starts, level_b)
         prefix = f"xcol.xu{unit}."
         columns[f"flag{unit}"] = np.full_like(time, VDD if seen else 0.0)
-        columns[prefix + "sense_a"] = np.full_like(time, level_a)
-        columns[prefix + "sense_b"] = np.full_like(time, level_b)
+        columns[prefix + "sense_a"] = level_a - fall
+        columns[prefix + "sense_b"] = level_b - fall
         columns[prefix + "pwm_a"] = pwm_a
         columns[prefix + "pwm_b"] = pwm_b
         columns[prefix + "x"] = np.where((pwm_a > VDD / 2) != (pwm_b > VDD / 2), VDD, 0.0)
@@ -142,6 +144,18 @@ def test_flags_counts_wrong_flags(tmp_path):
 
     flags_record(tmp_path, PAIRS, [True, True, False])
     assert figures(measure.flags(str(tmp_path), VDD))["wrong_flags"] == 4
+
+
+def test_flags_prints_the_largest_hold_move(tmp_path):
+    flags_record(tmp_path, PAIRS, [True, False, True])
+    assert figures(measure.flags(str(tmp_path), VDD))["hold_move_mv"] == pytest.approx(0, abs=1e-6)
+    flags_record(tmp_path, PAIRS, [True, False, True], droop=100.0)
+    waves = measure.load(str(tmp_path / "flags.dat"))
+    (start, latch_rise, _), _ = measure.conversions(waves, VDD)
+    latest = max(measure.first_crossing(waves["time"], waves[f"xcol.xu{unit}.pwm_{side}"], VDD / 2, -1, start, latch_rise)
+                 for unit in range(len(PAIRS)) for side in "ab")
+    expected = 100.0 * (latest - 10e-9 - start - 10e-9)
+    assert figures(measure.flags(str(tmp_path), VDD))["hold_move_mv"] == pytest.approx(1e3 * expected, rel=0.01)
 
 
 def test_flags_prints_the_pix_rst_edge(tmp_path):
@@ -281,14 +295,31 @@ def test_a_broken_sequence_fails(tmp_path):
 # RAMP LOADING
 
 @pytest.mark.parametrize("dark_extra, bright_extra", [(0.0, 40e-9), (40e-9, 0.0)])
-def test_ramp_load_compares_the_two_columns(tmp_path, dark_extra, bright_extra):
-    time, ramp, ramp_start, latch, starts = conversion_grid(1)
-    columns = {"time": time, "ramp": ramp, "ramp_bright": ramp, "ramp_start": ramp_start, "flag_latch": latch}
-    for column, extra in (("dark", dark_extra), ("bright", bright_extra)):
-        columns[f"x{column}.xu0.x"] = window(time, starts[0] + 1.0e-6, starts[0] + 1.6e-6 + extra)
-        columns[f"x{column}.xu0.sense_a"] = np.full_like(time, 0.23)
-        columns[f"x{column}.xu0.sense_b"] = np.full_like(time, 0.20)
+def test_ramp_load_compares_the_two_conversions(tmp_path, dark_extra, bright_extra):
+    time, ramp, ramp_start, latch, starts = conversion_grid(2)
+    x = np.zeros_like(time)
+    neighbour = np.zeros_like(time)
+    for start, extra, level in zip(starts, (dark_extra, bright_extra), (0.6, 0.2)):
+        x += window(time, start + 1.0e-6, start + 1.6e-6 + extra)
+        neighbour[time >= start - 2e-6] = level
+    columns = {"time": time, "ramp": ramp, "ramp_start": ramp_start, "flag_latch": latch, "xcol.xu0.x": x,
+               "xcol.xu0.sense_a": np.full_like(time, 0.23), "xcol.xu0.sense_b": np.full_like(time, 0.20),
+               "xcol.xu1.sense_a": neighbour}
     write(tmp_path / "ramp_load.dat", columns)
     result = figures(measure.ramp_load(str(tmp_path), VDD))
     assert result["pair_difference_mv"] == pytest.approx(2.0, abs=0.3)
     assert result["dark_width_mv"] == pytest.approx(30 + 1e3 * SLOPE * dark_extra, abs=0.3)
+    assert result["bright_width_mv"] == pytest.approx(30 + 1e3 * SLOPE * bright_extra, abs=0.3)
+    assert result["dark_neighbour_mv"] == pytest.approx(600)
+    assert result["bright_neighbour_mv"] == pytest.approx(200)
+
+
+def test_ramp_load_needs_two_conversions(tmp_path):
+    time, ramp, ramp_start, latch, starts = conversion_grid(1)
+    columns = {"time": time, "ramp": ramp, "ramp_start": ramp_start, "flag_latch": latch,
+               "xcol.xu0.x": window(time, starts[0] + 1.0e-6, starts[0] + 1.6e-6),
+               "xcol.xu0.sense_a": np.full_like(time, 0.23), "xcol.xu0.sense_b": np.full_like(time, 0.20),
+               "xcol.xu1.sense_a": np.full_like(time, 0.6)}
+    write(tmp_path / "ramp_load.dat", columns)
+    with pytest.raises(measure.MeasureError):
+        measure.ramp_load(str(tmp_path), VDD)

@@ -203,3 +203,34 @@ def test_model_output_read():
 def test_model_output_refuses_a_broken_log(text):
     with pytest.raises(BenchError):
         model_bench.read_model_output(text)
+
+
+# THRESHOLD SEARCH
+# A stand-in for the twelve-unit column: each unit flags when its difference's magnitude reaches the
+# polarity's threshold, and every run is recorded by name.
+
+def fake_column(monkeypatch, thresholds):
+    runs = []
+
+    def column_flags(name, differences, vdd):
+        runs.append(name)
+        return [(difference, abs(difference) >= thresholds[0 if difference > 0 else 1]) for difference in differences]
+
+    monkeypatch.setattr(model_bench, "column_flags", column_flags)
+    return runs
+
+
+def test_search_takes_one_run_when_the_model_is_close(monkeypatch):
+    runs = fake_column(monkeypatch, (0.0602, 0.0591))
+    (pos, step_pos), (neg, step_neg) = model_bench.search(0.0600, 0.0600, VDD)
+    assert runs == ["search_model"]
+    assert abs(pos - 0.0602) <= step_pos and abs(neg - 0.0591) <= step_neg
+    assert step_pos == pytest.approx(model_bench.FINE_STEP / 2)
+
+
+def test_search_falls_back_to_coarse_steps_when_the_model_is_far(monkeypatch):
+    runs = fake_column(monkeypatch, (0.0650, 0.0591))
+    (pos, step_pos), (neg, step_neg) = model_bench.search(0.0600, 0.0600, VDD)
+    assert runs == ["search_model", "search_coarse1", "search_fine"]
+    assert abs(pos - 0.0650) <= step_pos and abs(neg - 0.0591) <= step_neg
+    assert step_pos <= model_bench.FINE_STEP / 2 + 1e-12

@@ -21,7 +21,7 @@ The technique is the PWM computational pixel with XOR subtraction of Li (Design 
 
 ## Results
 
-Every transistor figure below comes from the flat extraction of the drawn unit (Magic, wiring capacitance, no wire resistance), made by `signoff run` on each configuration with 8 cores, the same runs that `.ci/run` makes. The unit's rows, with the model, logic and flow rows, come from one local run of `signoff/edge_unit.toml` of this circuit, which ends SIGNOFF PASS; it still used the Sparse solver, where every configuration now uses KLU, which moved V_int by under 5 uV in a trial. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -20 C, capacitors high), ff_hot (ff, 1.95 V, 85 C, capacitors low) and fs_hot (fs, 1.6 V, 85 C). The sequencer's buffers and the flag loads are kit cells extracted from the kit's layout, so every row of signoff's table is judged on extracted netlists.
+Every transistor figure below comes from the flat extraction of the drawn unit (Magic, wiring capacitance, no wire resistance), made by `signoff run` on each configuration with 8 cores, the same runs that `.ci/run` makes. The unit's rows, with the model, logic and flow rows, come from one local run of `signoff/edge_unit.toml` of this revision, which ends SIGNOFF PASS (KLU for every deck but ramp_load, which sets Sparse). The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -20 C, capacitors high), ff_hot (ff, 1.95 V, 85 C, capacitors low) and fs_hot (fs, 1.6 V, 85 C). The sequencer's buffers and the flag loads are kit cells extracted from the kit's layout, so every row of signoff's table is judged on extracted netlists.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
@@ -33,12 +33,12 @@ Every transistor figure below comes from the flat extraction of the drawn unit (
 | Instances deciding +-30 and +-90 mV | 38 of 40 | 40 of 40 | ss_cold, 40 samples |
 | Power during conversion | 45 uW | 21.92 uW | tt (19.18 uW ss_cold, 25.09 uW ff_hot, 20.56 uW fs_hot) |
 | Extracted threshold with the bench ramp, A above B and B above A (project rows) | 58 to 62 mV | 59.96 and 59.97 mV | tt |
-| Ramp loading, (0.23, 0.2) beside dark against bright units (project row) | 2 mV | 0.50 mV | tt |
+| Ramp loading, (0.23, 0.2) beside dark against bright units (project row) | 2 mV | 0.17 mV | tt |
 | FLAG before the first strobe (project row) | 0.1 of vdd | below 5e-8 of vdd | every corner |
-| Held-node movement before its trip, light on (project row) | 3 mV | 1.03 mV (worst) | ff_hot; 1.07 mV in the inl run at ff_hot and 1.6 V |
+| Held-node movement before its trip, light on (project row, flags bench) | 3 mV | 1.02 mV (worst) | ff_hot; 0.94 tt, 0.82 ss_cold, 0.97 fs_hot; 1.07 mV printed by the inl run at ff_hot and 1.6 V |
 | Bias-line step in the 300 ns after a comparator trip (project row, one unit) | 0.5 mV | 0.34 mV (worst) | ff_hot; 0.31 tt, 0.27 ss_cold, 0.26 fs_hot |
 | Threshold from V_int of a 90 mV pair, scaled (project row) | 40 to 80 mV | 53.2 to 65.2 mV | ff_hot to ss_cold; 59.1 mV tt |
-| Model threshold against the extracted unit, worse polarity | 4 mV | 0.73 mV (worst) | ff_hot; 0.72 tt, 0.007 ss_cold, 0.007 fs_hot |
+| Model threshold against the extracted unit, worse polarity | 4 mV | 0.72 mV (worst) | ff_hot; 0.72 tt, 0.004 ss_cold, 0.003 fs_hot |
 | Model edges right on a 64 by 64 synthetic image (stretch) | 98 % | 99.73 % (worst) | ff_hot; 99.75 % tt, 99.78 % ss_cold, 99.75 % fs_hot |
 | Sequencer bench around the model and reset test | 0 failures | 0 of 29,748 checks | Icarus |
 | Sequencer worst setup and hold slack, 5 % derate | 0 ns | 597.0 ns and 0.235 ns | OpenROAD, sky130hd, slow and fast corners |
@@ -154,7 +154,7 @@ The tests that CI runs, in a fresh clone:
 
     bash .ci/run
 
-`.ci/run` installs the Python packages, regenerates the netlists and checks them against the committed ones, builds the sequencer and the layout, runs `make test` (pytest on the measurement, model bench, logic bench and plot code), prints `signoff/pending`, runs `signoff run` on every configuration in `signoff/` with the time each took, and makes the datasheet plots again from the runs. The four configurations are `edge_blocks` (the five leaf blocks of the unit and ramp_gen: DRC, LVS, extraction and a row each), `edge_unit_drawn` (the whole unit: DRC, LVS, extraction, the bias_kick row and the layout fault), `edge_unit` (every row of the specification on the unit's extraction, the model bench, the sequencer's logic bench and flow, and three planted faults: the edge comparator's inputs swapped, C_int drawn at half its size, and FLAG_LATCH one cycle early) and `edge_column` (the column's rows on the extracted units and ramp_gen, and one planted fault: the buffer's Miller capacitor left out). They run one after the other. The column's benches take about 120 CPU-minutes at the four corners, so CI takes about 45 minutes on 8 cores, over the 30 minutes aimed at (doc/failures/column-cpu-time.md).
+`.ci/run` installs the Python packages, regenerates the netlists and checks them against the committed ones, builds the sequencer and the layout, runs `make test` (pytest on the measurement, model bench, logic bench and plot code), prints `signoff/pending`, runs `signoff run` on every configuration in `signoff/` with the time each took, and makes the datasheet plots again from the runs. The four configurations are `edge_blocks` (the five leaf blocks of the unit and ramp_gen: DRC, LVS, extraction and a row each), `edge_unit_drawn` (the whole unit: DRC, LVS, extraction, the bias_kick row and the layout fault), `edge_unit` (every row of the specification on the unit's extraction, the model bench, the sequencer's logic bench and flow, and three planted faults: the edge comparator's inputs swapped, C_int drawn at half its size, and FLAG_LATCH one cycle early) and `edge_column` (the column's rows on the extracted units and ramp_gen, and one planted fault: the buffer's Miller capacitor left out). They run one after the other. Their benches come to about 240 CPU-minutes at the four corners (the column's about 126, the unit's about 115), so CI takes about 50 minutes on 8 cores, over the 30 minutes aimed at; the attempts to shorten it are in doc/failures/column-cpu-time.md. A local `signoff run signoff/edge_unit.toml` of this revision took 24 minutes, and the column took 22 minutes in the fresh-clone CI run of commit 29d132c, whose column is the same.
 
 Other targets: `make sim-typ` prints the twelve pairs' levels, pulse widths and flags at tt, `make corners` runs the flags and inl benches at every corner, `make mc` runs the 40 mismatch samples, and `make crossings` runs each block's own bench at the corners and at the crossings of the specification's ranges (outside CI, schematic netlists). `make layout` runs the Magic scripts into `build/layout`, `make drc` and `make lvs` run those checks of both drawn configurations, and `make pex` extracts the unit and simulates one conversion of it (the bias_kick bench at tt). `make model` runs the model bench at every corner (parameters from the extracted unit, the model in Icarus, the threshold search on the extracted unit and the synthetic image), `make logic` runs the sequencer's logic bench and its OpenROAD flow (`make logic-bench` and `make flow` alone; the flow's own `make lvs` fails as installed and is left out), `make column` signs off the column, `make sim-column` runs its flags bench at tt and prints the table, and `make datasheet` makes the plots in doc/ from the last full runs of `signoff/edge_unit.toml` and `signoff/edge_column.toml`, running each first if there is none.
 

@@ -30,7 +30,7 @@ The reset levels are forced at once while RST_N is low, with or without a clock,
 
 ## Results
 
-Every figure below was made by one local `signoff run signoff/edge_unit.toml` of this circuit on 8 cores (verdict SIGNOFF PASS), and the last column gives its run folder under build/signoff/edge_unit. That run still used the Sparse solver, where every configuration now uses KLU, which moved V_int by under 5 uV in a trial. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -20 C, capacitors high), ff_hot (ff, 1.95 V, 85 C, capacitors low) and fs_hot (fs, 1.6 V, 85 C). The mismatch rows use 40 samples at ss_cold. Minimum and maximum are taken over the corners that the row's bench ran, and the corner of each figure is given in parentheses.
+Every figure below was made by one local `signoff run signoff/edge_unit.toml` of this revision on 8 cores (verdict SIGNOFF PASS), and the last column gives its run folder under build/signoff/edge_unit. It solved every deck with KLU but ramp_load, which sets Sparse. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -20 C, capacitors high), ff_hot (ff, 1.95 V, 85 C, capacitors low) and fs_hot (fs, 1.6 V, 85 C). The mismatch rows use 40 samples at ss_cold. Minimum and maximum are taken over the corners that the row's bench ran, and the corner of each figure is given in parentheses.
 
 | Row | Limit | Minimum | Typical | Maximum | Source | Run folder |
 |---|---|---|---|---|---|---|
@@ -41,7 +41,7 @@ Every figure below was made by one local `signoff run signoff/edge_unit.toml` of
 | Threshold sigma, B above A (threshold_sigma_neg) | at most 10 mV | | | 4.92 mV (ss_cold) | extracted layout | spec/mc/ss_cold_sample_1 to 40 |
 | Instances deciding +-30 and +-90 mV (decisions_mc) | at least 38 of 40 | 40 of 40 (ss_cold) | | | extracted layout | spec/mc/ss_cold_sample_1 to 40 |
 | Power during conversion (power), judged at tt | at most 45 uW | 19.18 uW (ss_cold) | 21.92 uW (tt) | 25.09 uW (ff_hot) | extracted layout | spec/power/{corner} |
-| Model threshold against the transistors, worse polarity (model_agreement) | at most 4 mV | 0.007 mV (ss_cold) | 0.72 mV (tt) | 0.73 mV (ff_hot) | model against extracted layout | spec/model/{corner} |
+| Model threshold against the transistors, worse polarity (model_agreement) | at most 4 mV | 0.003 mV (fs_hot) | 0.72 mV (tt) | 0.72 mV (ff_hot) | model against extracted layout | spec/model/{corner} |
 | Sequencer bench and reset test (logic_bench) | at most 0 failures | | 0 of 29,748 checks | | model and RTL in Icarus | spec/logic/tt |
 | Sequencer setup slack, 5 % derate (flow_setup_slack) | at least 0 ns | 597.0 ns (slow) | | 598.8 ns (fast) | routed sequencer, OpenROAD | spec/flow/tt |
 | Sequencer hold slack, 5 % derate (flow_hold_slack) | at least 0 ns | 0.235 ns (fast) | | 0.830 ns (slow) | routed sequencer, OpenROAD | spec/flow/tt |
@@ -51,9 +51,9 @@ Every figure below was made by one local `signoff run signoff/edge_unit.toml` of
 | Model edges right on a 64 by 64 image, stretch (image_accuracy) | at least 98 % | 99.73 % (ff_hot) | 99.75 % (tt) | 99.78 % (ss_cold) | model, parameters from the extracted layout | spec/model/{corner} |
 | Extracted threshold with the bench ramp, A above B (project row unit_centre_pos) | 58 to 62 mV | | 59.96 mV (tt) | | extracted layout | spec/model/tt |
 | Extracted threshold with the bench ramp, B above A (project row unit_centre_neg) | 58 to 62 mV | | 59.97 mV (tt) | | extracted layout | spec/model/tt |
-| Ramp loading, (0.23, 0.2) pair beside dark against bright units (project row ramp_load) | at most 2 mV | | 0.50 mV (tt) | | extracted layout | spec/ramp_load/tt |
+| Ramp loading, (0.23, 0.2) pair beside dark against bright units (project row ramp_load) | at most 2 mV | | 0.17 mV (tt) | | extracted layout | spec/ramp_load/tt |
 | FLAG before the first strobe (project row flag_reset) | within 0.1 of VDD | 1.9e-9 of VDD (ss_cold) | 2.6e-9 of VDD (tt) | 4.8e-8 of VDD (ff_hot) | extracted layout | spec/power/{corner} |
-| Held-node movement before its trip, light on (project row hold_move) | at most 3 mV | 0.79 mV (ss_cold) | 0.91 mV (tt) | 1.03 mV (ff_hot) | extracted layout | spec/inl/{corner} |
+| Held-node movement before its trip, light on, 24 pixels in two conversions (project row hold_move) | at most 3 mV | 0.82 mV (ss_cold) | 0.94 mV (tt) | 1.02 mV (ff_hot) | extracted layout | spec/flags/{corner} |
 | Threshold from V_int of a 90 mV pair, scaled (project row threshold_estimate) | 40 to 80 mV | 53.2 mV (ff_hot) | 59.1 mV (tt) | 65.2 mV (ss_cold) | extracted layout | spec/power/{corner} |
 
 The same run caught the configuration's three planted faults: the edge comparator's inputs swapped (flag_reset, FLAG at the rail in reset), C_int drawn at half its size (threshold_estimate 34.1 mV at tt and 29.1 mV at ff_hot, under its 40 mV bound), and FLAG_LATCH one cycle early in the sequencer (logic_bench, 213 failures).
@@ -106,7 +106,7 @@ column_crowd runs the pair (0.43, 0.37) beside ten units at 0.37 V and beside te
 
 The real-number model edge_unit_model follows the unit's equations. A comparator's output falls once the ramp has passed its held level plus its offset, after a delay that depends on the level; the XOR is high between the two trips with its own width error; V_int is the pedestal plus the gain times the XOR width, held at the source's compliance; the edge comparator decides V_int against VREF plus its offset; and the latch keeps the decision while FLAG_LATCH is low. A pixel below the ramp start has tripped before the ramp runs, so a difference is clipped there and never inverted.
 
-The model bench takes every parameter from one run of the extracted unit at the same corner (nine conversions, with both comparators and the integrator switching on the shared bias line). It then searches the threshold of each polarity in the model by bisection, and on the extracted unit with columns of twelve units at stepped differences about 0.4 V (a coarse run of 5 mV steps and a fine run of 0.7 mV steps). The unit's threshold is the middle of its last clear and first flagged pair, within +-0.36 mV.
+The model bench takes every parameter from one run of the extracted unit at the same corner (nine conversions, with both comparators and the integrator switching on the shared bias line). It then searches the threshold of each polarity in the model by bisection, and on the extracted unit with columns of twelve units at stepped differences about 0.4 V (a first run of 0.71 mV steps about the model's threshold, which brackets it whenever the model is within 1.8 mV; otherwise a coarse run of 5 mV steps and a fine run of 0.71 mV steps inside its bracket). The unit's threshold is the middle of its last clear and first flagged pair, within +-0.36 mV.
 
 | Parameter | tt | ss_cold | ff_hot | fs_hot |
 |---|---|---|---|---|
@@ -169,7 +169,7 @@ The technique is the PWM pixel with XOR subtraction from Design of computational
 - **Input pair of pfet_01v8_lvt, 26 um2 a device.** The pair is W 26 um, L 1 um, which gives about 3.0 mV sigma for the pair from the kit's matching constants. A short pair of the same area (W 52 um, L 0.5 um) needed less V_SG, which lowered the tail and lost the bottom of the range.
 - **Low-threshold NMOS mirror load in weak inversion.** The load is nfet_01v8_lvt, 36/1.2 um (W/L 30). Its input-referred term is multiplied by gm_n / gm_p, which is above one (1.26 at tt, 1.38 at ss_cold), so the load needs area as well as the pair. The standard-threshold load left 0.099 V of headroom at fs_hot and an INL of 0.88 %. The common-source stage is also low-threshold (W/L 80), so the first stage sits at the mirror voltage when it trips, and without that the INL at fs_hot reached 3.6 %.
 - **Offset budget.** The comparator offset sigma is 3.40 to 3.49 mV over the four corners from the kit's constants (px_comp_offset bench, schematic). On the extracted unit the threshold sigma is 5.42 and 4.92 mV at ss_cold, within the 6 mV stretch row.
-- **Shutter and anti-blooming switches.** Without a shutter, steady light keeps discharging a pixel during the ramp and makes false edges. A shutter switch separates the photodiode from the held node from ramp start, and an anti-blooming switch holds the photodiode at VRST meanwhile. Every transistor bench keeps the light on through the ramp, and the held node moves by at most 1.03 mV before its trip (1.07 mV at ff_hot and 1.6 V).
+- **Shutter and anti-blooming switches.** Without a shutter, steady light keeps discharging a pixel during the ramp and makes false edges. A shutter switch separates the photodiode from the held node from ramp start, and an anti-blooming switch holds the photodiode at VRST meanwhile. Every transistor bench keeps the light on through the ramp, and the held node moves by at most 1.02 mV before its trip in the flags bench (1.07 mV printed by the inl bench at ff_hot and 1.6 V).
 - **MIM hold capacitor.** With only the comparator gate on the sense node, the shutter's charge step depended on the pixel level (15 mV dark against 29 mV near 0.25 V at tt), a gain error of about 4 % that moves the threshold by 2 to 3 mV. A 0.24 pF cap_mim_m3_2 on each sense node brings the step down to 2.6 and 5.4 mV at tt (schematic).
 - **Steered integrator current with a dump node.** The 0.5 uA source is steered by the XOR and its complement between C_int and a dump node held by a diode load, so little charge is shared at switching and no feedback amplifier is needed. C_int is a cap_mim_m3_1 plate of 26.2 um square, 1.46 pF in all at vint with the edge comparator's gate and the wiring, which puts the extracted threshold at tt on 60 mV with the bench ramp.
 - **Bias decoupling.** Every comparator trip kicked the shared bias line, and the integrator current fell by about 1.7 % for a microsecond, roughly 1 mV of threshold error. The pixel comparators' second-stage sources are now two 1/1 um devices in place of 64 um2 of gate on the line, and two 10/10 um PMOS gates decouple it to VDD. In the layout a ground track separates the bias track from comparator B's output. The step after a trip is 0.26 to 0.34 mV on the extraction at the four corners (bias_kick bench, row bias_step of `signoff run signoff/edge_unit_drawn.toml`).

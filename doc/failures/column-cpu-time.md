@@ -7,3 +7,20 @@ A looser tolerance was tried and dropped. With reltol 1e-3 the same run took 40 
 Fix: every configuration uses KLU. On a 12 us copy of the tt run it solved in 213 s where Sparse took 351 s, with the same time points and V_int within 5 uV. The options stay method=gear and reltol=1e-4. The column alone then signs off in 21 minutes on 8 cores (121 CPU-minutes).
 
 Running the unit and the column side by side in CI was tried and dropped. With sixteen simulations on eight cores each run took twice its time, and in a fresh-clone run three of the unit's flags runs passed their 20-minute limit and ramp_load its 30-minute one, so the unit failed. The configurations run one after the other again, and CI stays over its 30-minute aim.
+
+## Attempts at CI time
+
+1. KLU for every configuration (above): about 1.6 times faster on the column's runs, and the column alone then signed off in 21 minutes.
+2. The unit and the column side by side: failed on time limits (above).
+3. One after the other, with 30 and 45 minutes allowed to the unit's flags and ramp_load runs: the fresh-clone CI run of commit 29d132c took 83 minutes and failed. The column signed off in 22 minutes, and the unit's runs other than ramp_load ended within about 20. ramp_load stalled with KLU (doc/failures/ramp_load-klu.md).
+4. Less simulated, the same checked. These figures are from copies of CI's decks at tt, one thread each:
+   - ramp_load is one column with two conversions, solved with Sparse: 8.7 minutes, not a stall.
+   - The model bench's threshold search first runs fine steps (0.71 mV) about the model's threshold. This brackets the threshold whenever the model is within 1.8 mV, which leaves one twelve-unit run a corner where there were two. Where it does not bracket, the coarse and fine runs follow as before.
+   - Project row hold_move is read from the flags bench, on its 24 pixels in both conversions. The inl bench at the nominal supply is then no longer needed, and inl runs at 1.6 V only, for pulse_inl.
+
+   Tried and dropped:
+   - ngspice's device bypass (`bypass=1`): 18 % faster on column_threshold, but it moved V_int by up to 3.3 mV.
+   - A largest step of 50 or 100 ns in place of 10 ns: 1.5 % faster.
+   - column_crowd as one column with three conversions (neighbours dark, then at 0.37 V, then at 0.425 V) in place of three columns with one ramp each. It was slower: the three columns trip at nearly the same moments, so they share their time points, while the one column simulates 55 us where each column simulated 15.
+
+   Each run of signoff already uses one thread (it sets `num_threads=1`). The work left is about 240 CPU-minutes at four corners, counted as minutes of a run while eight run at once. The column's runs took 126 in the CI run of commit 29d132c. The unit's are estimated at about 115 from that run's times, less the runs dropped and with ramp_load at Sparse's time. That is over 30 minutes on 8 cores, even packed without a gap, and CI stays over its aim with the configurations one after the other.
