@@ -23,4 +23,4 @@ Running the unit and the column side by side in CI was tried and dropped. With s
    - A largest step of 50 or 100 ns in place of 10 ns: 1.5 % faster.
    - column_crowd as one column with three conversions (neighbours dark, then at 0.37 V, then at 0.425 V) in place of three columns with one ramp each. It was slower: the three columns trip at nearly the same moments, so they share their time points, while the one column simulates 55 us where each column simulated 15.
 
-   Each run of signoff already uses one thread (it sets `num_threads=1`). The work left is about 240 CPU-minutes at four corners, counted as minutes of a run while eight run at once. The column's runs took 126 in the CI run of commit 29d132c. The unit's are estimated at about 115 from that run's times, less the runs dropped and with ramp_load at Sparse's time. That is over 30 minutes on 8 cores, even packed without a gap, and CI stays over its aim with the configurations one after the other.
+   Each run of signoff already uses one thread (it sets `num_threads=1`). The work left is about 240 CPU-minutes at four corners, counted as minutes of a run while eight run at once. The column's runs took 126 in the CI run of commit 29d132c. The unit's are estimated at about 115 from that run's times, less the runs dropped and with ramp_load at Sparse's time. That is over 30 minutes on 8 cores, even packed without a gap, and CI stays over its aim with the configurations one after the other. A fresh-clone run of `.ci/run` on commit 862b52e passed in 54 minutes: edge_column 27 minutes and edge_unit 25.
