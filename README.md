@@ -154,7 +154,7 @@ The tests that CI runs, in a fresh clone:
 
     bash .ci/run
 
-`.ci/run` installs the Python packages, regenerates the netlists and checks them against the committed ones, builds the sequencer and the layout, runs `make test` (pytest on the measurement, model bench, logic bench and plot code), prints `signoff/pending`, runs `signoff run` on every configuration in `signoff/` with the time each took, and makes the datasheet plots again from the runs. The four configurations are `edge_blocks` (the five leaf blocks of the unit and ramp_gen: DRC, LVS, extraction and a row each), `edge_unit_drawn` (the whole unit: DRC, LVS, extraction, the bias_kick row and the layout fault), `edge_unit` (every row of the specification on the unit's extraction, the model bench, the sequencer's logic bench and flow, and three planted faults: the edge comparator's inputs swapped, C_int drawn at half its size, and FLAG_LATCH one cycle early) and `edge_column` (the column's rows on the extracted units and ramp_gen, and one planted fault: the buffer's Miller capacitor left out). They run one after the other. Their benches come to about 240 CPU-minutes at the four corners (the column's about 126, the unit's about 115), so CI takes over 30 minutes on 8 cores, the time aimed at; the attempts to shorten it are in doc/failures/column-cpu-time.md. A fresh-clone run of `.ci/run` on commit 862b52e (the same circuits and benches as this revision) passed in 3,211 s, about 54 minutes: edge_blocks 55 s, edge_column 1,608 s, edge_unit 1,487 s and edge_unit_drawn 35 s, each SIGNOFF PASS, with the same figures as the local runs.
+`.ci/run` installs the Python packages, regenerates the netlists and checks them against the committed ones, builds the sequencer and the layout, runs `make test` (pytest on the measurement, model bench, logic bench and plot code), prints `signoff/pending`, runs `signoff run` on every configuration in `signoff/` with the time each took, and makes the datasheet plots again from the runs. The four configurations are `edge_blocks` (the five leaf blocks of the unit and ramp_gen: DRC, LVS, extraction and a row each), `edge_unit_drawn` (the whole unit: DRC, LVS, extraction, the bias_kick row and the layout fault), `edge_unit` (every row of the specification on the unit's extraction, the model bench, the sequencer's logic bench and flow, and three planted faults: the edge comparator's inputs swapped, C_int drawn at half its size, and FLAG_LATCH one cycle early) and `edge_column` (the column's rows on the extracted units and ramp_gen, and one planted fault: the buffer's Miller capacitor left out). They run one after the other. Their benches come to about 240 CPU-minutes at the four corners (the column's about 126, the unit's about 115), so CI takes longer on 8 cores than the 30 minutes aimed at; the attempts to shorten it are in doc/failures/column-cpu-time.md. A fresh-clone run of `.ci/run` on commit 862b52e (the same circuits and benches as this revision) passed in 3,211 s, about 54 minutes: edge_blocks 55 s, edge_column 1,608 s, edge_unit 1,487 s and edge_unit_drawn 35 s, each SIGNOFF PASS, with the same figures as the local runs.
 
 Other targets: `make sim-typ` prints the twelve pairs' levels, pulse widths and flags at tt, `make corners` runs the flags and inl benches at every corner, `make mc` runs the 40 mismatch samples, and `make crossings` runs each block's own bench at the corners and at the crossings of the specification's ranges (outside CI, schematic netlists). `make layout` runs the Magic scripts into `build/layout`, `make drc` and `make lvs` run those checks of both drawn configurations, and `make pex` extracts the unit and simulates one conversion of it (the bias_kick bench at tt). `make model` runs the model bench at every corner (parameters from the extracted unit, the model in Icarus, the threshold search on the extracted unit and the synthetic image), `make logic` runs the sequencer's logic bench and its OpenROAD flow (`make logic-bench` and `make flow` alone; the flow's own `make lvs` fails as installed and is left out), `make column` signs off the column, `make sim-column` runs its flags bench at tt and prints the table, and `make datasheet` makes the plots in doc/ from the last full runs of `signoff/edge_unit.toml` and `signoff/edge_column.toml`, running each first if there is none.
 

@@ -11,7 +11,7 @@ Running the unit and the column side by side in CI was tried and dropped. With s
 ## Attempts at CI time
 
 1. KLU for every configuration (above): about 1.6 times faster on the column's runs, and the column alone then signed off in 21 minutes.
-2. The unit and the column side by side: failed on time limits (above).
+2. The unit and the column side by side: failed on time limits (above). ramp_load's part of that failure was probably the KLU stall found later (doc/failures/ramp_load-klu.md); the flags runs' part was the load.
 3. One after the other, with 30 and 45 minutes allowed to the unit's flags and ramp_load runs: the fresh-clone CI run of commit 29d132c took 83 minutes and failed. The column signed off in 22 minutes, and the unit's runs other than ramp_load ended within about 20. ramp_load stalled with KLU (doc/failures/ramp_load-klu.md).
 4. Less simulated, the same checked. These figures are from copies of CI's decks at tt, one thread each:
    - ramp_load is one column with two conversions, solved with Sparse: 8.7 minutes, not a stall.
