@@ -7,7 +7,7 @@
 .include $ROOT/spice/edge_column.spice
 
 * COLUMN
-xcol vdd 0 ibias_ramp vramp_lo ramp_start vrst vref ramp pix_rst shutter int_rst flag_latch
+xcol vdd 0 ibias_ramp vramp_lo ramp_start pd_ramp vrst vref ramp pix_rst shutter int_rst flag_latch
 + ibias0 ibias1 ibias2 ibias3 ibias4 ibias5 ibias6 ibias7 ibias8 ibias9 ibias10 ibias11
 + pd_a0 pd_a1 pd_a2 pd_a3 pd_a4 pd_a5 pd_a6 pd_a7 pd_a8 pd_a9 pd_a10 pd_a11
 + pd_b0 pd_b1 pd_b2 pd_b3 pd_b4 pd_b5 pd_b6 pd_b7 pd_b8 pd_b9 pd_b10 pd_b11
@@ -97,9 +97,19 @@ xflag_load11 flag11 0 0 vdd_logic vdd_logic flag_out11 sky130_fd_sc_hd__buf_1
 set wr_singlescale
 set wr_vecnames
 option interp
+save vsupply#branch
 save ramp ramp_start flag_latch pix_rst flag0 flag1 flag2 flag3 flag4 flag5 flag6 flag7 flag8 flag9 flag10 flag11 xcol.xarray.xu0.sense_a xcol.xarray.xu0.sense_b xcol.xarray.xu1.sense_a xcol.xarray.xu1.sense_b xcol.xarray.xu2.sense_a xcol.xarray.xu2.sense_b xcol.xarray.xu3.sense_a xcol.xarray.xu3.sense_b xcol.xarray.xu4.sense_a xcol.xarray.xu4.sense_b xcol.xarray.xu5.sense_a xcol.xarray.xu5.sense_b xcol.xarray.xu6.sense_a xcol.xarray.xu6.sense_b xcol.xarray.xu7.sense_a xcol.xarray.xu7.sense_b xcol.xarray.xu8.sense_a xcol.xarray.xu8.sense_b xcol.xarray.xu9.sense_a xcol.xarray.xu9.sense_b xcol.xarray.xu10.sense_a xcol.xarray.xu10.sense_b xcol.xarray.xu11.sense_a xcol.xarray.xu11.sense_b xcol.xarray.xu0.pwm_a xcol.xarray.xu0.pwm_b xcol.xarray.xu0.x xcol.xarray.xu1.pwm_a xcol.xarray.xu1.pwm_b xcol.xarray.xu1.x xcol.xarray.xu2.pwm_a xcol.xarray.xu2.pwm_b xcol.xarray.xu2.x xcol.xarray.xu3.pwm_a xcol.xarray.xu3.pwm_b xcol.xarray.xu3.x xcol.xarray.xu4.pwm_a xcol.xarray.xu4.pwm_b xcol.xarray.xu4.x xcol.xarray.xu5.pwm_a xcol.xarray.xu5.pwm_b xcol.xarray.xu5.x xcol.xarray.xu6.pwm_a xcol.xarray.xu6.pwm_b xcol.xarray.xu6.x xcol.xarray.xu7.pwm_a xcol.xarray.xu7.pwm_b xcol.xarray.xu7.x xcol.xarray.xu8.pwm_a xcol.xarray.xu8.pwm_b xcol.xarray.xu8.x xcol.xarray.xu9.pwm_a xcol.xarray.xu9.pwm_b xcol.xarray.xu9.x xcol.xarray.xu10.pwm_a xcol.xarray.xu10.pwm_b xcol.xarray.xu10.x xcol.xarray.xu11.pwm_a xcol.xarray.xu11.pwm_b xcol.xarray.xu11.x
 tran 10n 41.6u 7u
 wrdata column_flags.dat ramp ramp_start flag_latch pix_rst flag0 flag1 flag2 flag3 flag4 flag5 flag6 flag7 flag8 flag9 flag10 flag11 xcol.xarray.xu0.sense_a xcol.xarray.xu0.sense_b xcol.xarray.xu1.sense_a xcol.xarray.xu1.sense_b xcol.xarray.xu2.sense_a xcol.xarray.xu2.sense_b xcol.xarray.xu3.sense_a xcol.xarray.xu3.sense_b xcol.xarray.xu4.sense_a xcol.xarray.xu4.sense_b xcol.xarray.xu5.sense_a xcol.xarray.xu5.sense_b xcol.xarray.xu6.sense_a xcol.xarray.xu6.sense_b xcol.xarray.xu7.sense_a xcol.xarray.xu7.sense_b xcol.xarray.xu8.sense_a xcol.xarray.xu8.sense_b xcol.xarray.xu9.sense_a xcol.xarray.xu9.sense_b xcol.xarray.xu10.sense_a xcol.xarray.xu10.sense_b xcol.xarray.xu11.sense_a xcol.xarray.xu11.sense_b xcol.xarray.xu0.pwm_a xcol.xarray.xu0.pwm_b xcol.xarray.xu0.x xcol.xarray.xu1.pwm_a xcol.xarray.xu1.pwm_b xcol.xarray.xu1.x xcol.xarray.xu2.pwm_a xcol.xarray.xu2.pwm_b xcol.xarray.xu2.x xcol.xarray.xu3.pwm_a xcol.xarray.xu3.pwm_b xcol.xarray.xu3.x xcol.xarray.xu4.pwm_a xcol.xarray.xu4.pwm_b xcol.xarray.xu4.x xcol.xarray.xu5.pwm_a xcol.xarray.xu5.pwm_b xcol.xarray.xu5.x xcol.xarray.xu6.pwm_a xcol.xarray.xu6.pwm_b xcol.xarray.xu6.x xcol.xarray.xu7.pwm_a xcol.xarray.xu7.pwm_b xcol.xarray.xu7.x xcol.xarray.xu8.pwm_a xcol.xarray.xu8.pwm_b xcol.xarray.xu8.x xcol.xarray.xu9.pwm_a xcol.xarray.xu9.pwm_b xcol.xarray.xu9.x xcol.xarray.xu10.pwm_a xcol.xarray.xu10.pwm_b xcol.xarray.xu10.x xcol.xarray.xu11.pwm_a xcol.xarray.xu11.pwm_b xcol.xarray.xu11.x
+
+* POWER
+* The column's mean supply current over the second whole conversion, shared by its twelve units; the
+* sequencer's buffers and the flag loads run from vdd_logic and do not count.
+meas tran column_supply_mean avg vsupply#branch from=21.5u to=41.5u
+let supply = @vsupply[dc]
+let column_power_uw = -column_supply_mean * supply * 1e6
+let power_per_unit_uw = column_power_uw / 12
+print column_power_uw power_per_unit_uw
 compose level_a values 0.2 0.4 0.6 0.23 0.57 0.29 0.6 0.2 0.51 0.4 0.4 0.6
 compose level_b values 0.2 0.4 0.6 0.2 0.6 0.2 0.51 0.29 0.6 0.2 0.6 0.4
 echo level_a $&level_a > targets.dat

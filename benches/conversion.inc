@@ -3,7 +3,9 @@
 
 * SUPPLY
 * The unit has its own supply; the sequencer's buffers and the flag load run from vdd_logic.
-vsupply vdd_source 0 {vdd}
+* A deck may step the unit's supply by supply_step volts, in 10 ns from supply_step_at.
+.param supply_step=0 supply_step_at=1
+vsupply vdd_source 0 dc {vdd} pwl(0 {vdd} {supply_step_at} {vdd} {supply_step_at + 10n} {vdd + supply_step})
 rsupply vdd_source vdd 1
 cdecouple vdd 0 100p
 vlogic vdd_logic 0 {vdd}
@@ -14,18 +16,26 @@ rclk clk_source clk 50
 vrstn rstn_source 0 pwl(0 0 1.2u 0 1.201u {vdd})
 rrstn rstn_source rstn 50
 
+* EXTERNAL RAMP SELECT
+* EXT_RAMP is high until ext_ramp_until and low after it, so the default keeps it low throughout.
+.param ext_ramp_until=-1u
+bext_ramp ext_ramp_source 0 v = {vdd} * 0.5 * (1 - tanh((time - {ext_ramp_until}) / 1n))
+rext_ramp ext_ramp_source ext_ramp 50
+
 * SEQUENCER
 * The deck gives the model seq_logic, since only the deck itself knows the project's root.
 .model seq_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 .model seq_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=500p t_fall=500p)
-aseq_in [clk rstn] [clk_d rstn_d] seq_in
-aseq [clk_d rstn_d] [pix_rst_d shutter_d ramp_start_d int_rst_d flag_latch_d] seq_logic
-aseq_out [pix_rst_d shutter_d ramp_start_d int_rst_d flag_latch_d] [pix_rst_a shutter_a ramp_start_a int_rst_a flag_latch_a] seq_out
+aseq_in [clk rstn ext_ramp] [clk_d rstn_d ext_ramp_d] seq_in
+aseq [clk_d rstn_d ext_ramp_d] [pix_rst_d shutter_d ramp_start_d int_rst_d flag_latch_d pd_ramp_d] seq_logic
+aseq_out [pix_rst_d shutter_d ramp_start_d int_rst_d flag_latch_d pd_ramp_d]
++ [pix_rst_a shutter_a ramp_start_a int_rst_a flag_latch_a pd_ramp_a] seq_out
 xbuf_pix pix_rst_a 0 0 vdd_logic vdd_logic pix_rst sky130_fd_sc_hd__buf_4
 xbuf_shutter shutter_a 0 0 vdd_logic vdd_logic shutter sky130_fd_sc_hd__buf_4
 xbuf_ramp ramp_start_a 0 0 vdd_logic vdd_logic ramp_start sky130_fd_sc_hd__buf_4
 xbuf_int int_rst_a 0 0 vdd_logic vdd_logic int_rst sky130_fd_sc_hd__buf_4
 xbuf_flag flag_latch_a 0 0 vdd_logic vdd_logic flag_latch sky130_fd_sc_hd__buf_4
+xbuf_pd_ramp pd_ramp_a 0 0 vdd_logic vdd_logic pd_ramp sky130_fd_sc_hd__buf_4
 
 * REFERENCES
 vvrst vrst_source 0 0.6
@@ -47,6 +57,14 @@ eramp ramp_follow 0 ramp_hold 0 1
 rramp ramp_follow ramp 1k
 .ends ramp_generator
 
+* An outside ramp: the bench ramp generator, released from the line as EXT_RAMP falls, so that it never
+* fights ramp_gen's buffer once PD_RAMP falls at the next conversion boundary.
+.subckt outside_ramp ramp_start ext_ramp ramp
+xdriver ramp_start driven ramp_generator
+srelease driven ramp ext_ramp 0 ramp_release
+.model ramp_release sw vt={vdd/2} vh=0.05 ron=1 roff=1e13
+.ends outside_ramp
+
 * BENCH MODELS
 * The bias sink stands for a cascoded reference: 1 uA with 1 Gohm and 1 pF.
 .subckt bias_sink pin
@@ -54,6 +72,21 @@ ibias pin 0 1u
 rbias pin 0 1g
 cbias pin 0 1p
 .ends bias_sink
+
+* Where ramp_gen is powered down, its series switch opens and an ideal sink would drive the open pin
+* towards -1000 V, so IBIAS_RAMP takes a wide-swing cascode mirror with real compliance. Its reference
+* branch repeats the output's cascode, so the mirror device sees the same V_DS and the sink gives 1.000 uA
+* within 0.05 % down to about 0.3 V. The 1 uA references are bench sources.
+.subckt cascode_sink pin
+vreference reference 0 1.8
+iref_low reference gate_low 1u
+xref_cascode gate_low gate_high ref_mid 0 sky130_fd_pr__nfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xref_mirror ref_mid gate_low 0 0 sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+iref_high reference gate_high 1u
+xbias_high gate_high gate_high 0 0 sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmirror mid gate_low 0 0 sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcascode pin gate_high mid 0 sky130_fd_pr__nfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+.ends cascode_sink
 
 * A photodiode is a current with 10 fF. Its level after reset is sampled once the reset pedestal has
 * settled, 70 ns after PIX_RST falls, and its light then stops once the pixel has fallen by 0.6 V less

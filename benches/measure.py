@@ -94,7 +94,8 @@ def conversions(waves, vdd):
     """(ramp start, latch rise, latch fall) of every whole conversion in the record.
 
     The sequencer's outputs are held to its table: the ramp runs 12 cycles, the latch opens 11 cycles
-    after ramp start for one cycle, and conversions follow each other every 20 cycles.
+    after ramp start for one cycle, and conversions follow each other every 20 cycles, or 25 where the
+    sequencer waited five cycles after PD_RAMP fell.
     """
     time = vector(waves, "time")
     ramp_start = vector(waves, "ramp_start")
@@ -111,8 +112,8 @@ def conversions(waves, vdd):
             if abs(span - cycles * CYCLE) > 0.05 * CYCLE:
                 raise MeasureError(f"{name} lasts {1e6 * span:.3f} us from {1e6 * start:.3f} us, "
                                    f"not {cycles} cycles: the sequence is broken")
-        if found and abs(start - found[-1][0] - 20 * CYCLE) > 0.05 * CYCLE:
-            raise MeasureError(f"conversions start {1e6 * (start - found[-1][0]):.3f} us apart, not 20 cycles")
+        if found and min(abs(start - found[-1][0] - cycles * CYCLE) for cycles in (20, 25)) > 0.05 * CYCLE:
+            raise MeasureError(f"conversions start {1e6 * (start - found[-1][0]):.3f} us apart, not 20 or 25 cycles")
         found.append((start, rise, fall))
     if not found:
         raise MeasureError("no whole conversion (RAMP_START rise, FLAG_LATCH pulse) in the record")
@@ -355,10 +356,10 @@ def ramp_load(directory, vdd):
         raise MeasureError(f"{len(found)} whole conversions in a record that should hold two")
     printed, widths = [], []
     for case, (start, latch_rise, _) in zip(("dark", "bright"), found):
-        width = time_above(time, vector(waves, "xcol.xu0.x"), vdd / 2, start, latch_rise)
+        width = time_above(time, vector(waves, "xcol.xarray.xu0.x"), vdd / 2, start, latch_rise)
         slope = ramp_slope(time, vector(waves, "ramp"), start)
-        held = [value_at(time, vector(waves, f"xcol.xu0.sense_{side}"), start - 10e-9) for side in "ab"]
-        neighbour = value_at(time, vector(waves, "xcol.xu1.sense_a"), start - 10e-9)
+        held = [value_at(time, vector(waves, f"xcol.xarray.xu0.sense_{side}"), start - 10e-9) for side in "ab"]
+        neighbour = value_at(time, vector(waves, "xcol.xarray.xu1.sense_a"), start - 10e-9)
         widths.append(width * slope)
         printed += [(f"{case}_width_mv", 1e3 * width * slope), (f"{case}_slope_mv_per_us", 1e-3 * slope),
                     (f"{case}_difference_mv", 1e3 * (held[0] - held[1])), (f"{case}_neighbour_mv", 1e3 * neighbour)]
@@ -468,43 +469,11 @@ def stepped_threshold(rows, vref, polarity):
     return low, high, threshold
 
 
-def column_threshold(directory, vdd):
-    waves = load(os.path.join(directory, "column_threshold.dat"))
-    path = os.path.join(directory, "targets.dat")
-    targets = load_targets(path)
-    (start, latch_rise, latch_fall), = ran_conversions(waves, vdd, path)
-    time = vector(waves, "time")
-    vref = value_at(time, vector(waves, "vref"), latch_rise)
-    printed = [("vref_mv", 1e3 * vref)]
-    rows = {"pos": [], "neg": []}
-    levels = []
-    for unit, (target_a, target_b) in enumerate(targets):
-        if target_a == target_b:
-            raise MeasureError(f"unit {unit}: a pair of equal levels has no polarity")
-        prefix = f"{COLUMN}xu{unit}."
-        held_a, held_b = (value_at(time, vector(waves, prefix + f"sense_{side}"), start - 10e-9) for side in "ab")
-        polarity = "pos" if target_a > target_b else "neg"
-        difference = held_a - held_b if polarity == "pos" else held_b - held_a
-        if difference <= 0:
-            raise MeasureError(f"unit {unit}: the held levels {held_a:.4f} and {held_b:.4f} V are not in the order set")
-        vint = value_at(time, vector(waves, prefix + "vint"), latch_rise)
-        flag = value_at(time, vector(waves, f"flag{unit}"), latch_fall + 0.5e-6) > vdd / 2
-        rows[polarity].append((difference, vint, flag))
-        levels += [held_a, held_b]
-        printed += [(f"unit{unit}_difference_mv", 1e3 * difference), (f"unit{unit}_vint_mv", 1e3 * vint),
-                    (f"unit{unit}_flag", float(flag))]
-    printed.append(("level_spacing_mv", 1e3 * float(np.min(np.diff(np.sort(levels))))))
-    for polarity in ("pos", "neg"):
-        low, high, threshold = stepped_threshold(rows[polarity], vref, polarity)
-        printed += [(f"threshold_{polarity}_low_mv", 1e3 * low), (f"threshold_{polarity}_high_mv", 1e3 * high),
-                    (f"threshold_{polarity}_mv", 1e3 * threshold)]
-    return printed
-
-
 # Columns of the crowd bench, each with its own ramp_gen, and the cases: a pair in a crowd column against the
 # same unit of the dark column.
-CROWD_COLUMNS = ("dark", "low", "high")
-CROWD_CASES = (("pair0_beside_370", "low", 0), ("pair0_beside_425", "high", 0), ("pair1_beside_370", "low", 1))
+CROWD_COLUMNS = ("dark", "low", "high", "bright")
+CROWD_CASES = (("pair0_beside_370", "low", 0), ("pair0_beside_425", "high", 0), ("pair1_beside_370", "low", 1),
+               ("pair2_beside_200", "bright", 2))
 CROWD_UNITS = 12
 CROWD_TAIL = 0.5e-6
 
@@ -545,7 +514,7 @@ def column_crowd(directory, vdd):
     dark_ramp = vector(waves, "dark_ramp")
     for column in CROWD_COLUMNS[1:]:
         below = np.max(dark_ramp[running] - vector(waves, f"{column}_ramp")[running])
-        neighbour = value_at(time, vector(waves, f"x{column}.xarray.xu2.sense_a"), start - 10e-9)
+        neighbour = value_at(time, vector(waves, f"x{column}.xarray.xu3.sense_a"), start - 10e-9)
         printed += [(f"{column}_ramp_dip_mv", 1e3 * float(below)), (f"{column}_neighbour_mv", 1e3 * neighbour)]
 
     # pair widths
@@ -601,7 +570,7 @@ def main(argv):
 
 INL_CHAINS = [(f"xu{unit}", side) for unit in range(5) for side in ("a", "b")][:9]
 BENCHES = {"flags": flags, "inl": inl, "mc": mc, "ramp_load": ramp_load, "column_flags": column_flags,
-           "column_threshold": column_threshold, "column_crowd": column_crowd}
+           "column_crowd": column_crowd}
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))

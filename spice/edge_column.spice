@@ -46,3 +46,12 @@ xarray VDD VSS VRST VREF RAMP PIX_RST SHUTTER INT_RST FLAG_LATCH
 + FLAG0 FLAG1 FLAG2 FLAG3 FLAG4 FLAG5 FLAG6 FLAG7 FLAG8 FLAG9 FLAG10 FLAG11
 + edge_array
 .ends edge_column
+
+* REST OF THE LINE
+* Benches of one unit on ramp_gen load the line with the other eleven units and the wire. Before its
+* trips a unit's two comparator inputs draw 6 to 8 nA from a 50 mV/us ramp (0.12 to 0.17 pF, extracted
+* unit, four corners), taken here as 0.15 pF, and the line has 210 fF of wire.
+.subckt ramp_line_load RAMP VSS
+cunits RAMP VSS 1.65p
+cwire RAMP VSS 210f
+.ends ramp_line_load

@@ -149,83 +149,14 @@ def test_column_flags_fails_on_missing_or_garbled_records(tmp_path):
         measure.column_flags(str(tmp_path), VDD)
 
 
-# COLUMN THRESHOLD
-
-# (difference in mV, +1 for A above B) of the twelve units, and their low levels
-STEPS = [(54.0, +1), (56.4, -1), (61.2, +1), (63.6, -1), (54.0, -1), (58.8, +1), (61.2, -1), (66.0, +1),
-         (56.4, +1), (58.8, -1), (63.6, +1), (66.0, -1)]
-LOWS = [0.225, 0.238, 0.251, 0.264, 0.341, 0.354, 0.367, 0.380, 0.459, 0.472, 0.485, 0.498]
-
-
-def threshold_record(directory, threshold_pos, threshold_neg, flag_pos=None, flag_neg=None, flip=None):
-    """V_int at the latch is VREF d / threshold, and a unit is flagged above its flag threshold."""
-    flag_pos = flag_pos or threshold_pos
-    flag_neg = flag_neg or threshold_neg
-    time, ramp_start, latch, _, (start,) = sequence(1)
-    columns = {"time": time, "ramp_start": ramp_start, "flag_latch": latch, "vref": np.full_like(time, 0.4)}
-    pairs = []
-    for unit, ((difference, sign), low) in enumerate(zip(STEPS, LOWS)):
-        high = low + difference / 1e3
-        pair = (high, low) if sign > 0 else (low, high)
-        pairs.append(pair)
-        threshold, flag_at = (threshold_pos, flag_pos) if sign > 0 else (threshold_neg, flag_neg)
-        prefix = f"{ARRAY}xu{unit}."
-        columns[prefix + "sense_a"] = np.full_like(time, pair[0])
-        columns[prefix + "sense_b"] = np.full_like(time, pair[1])
-        columns[prefix + "vint"] = np.where(time > start + 10e-6, 0.4 * difference / threshold, 0.0)
-        flagged = (difference > flag_at) != (unit == flip)
-        columns[f"flag{unit}"] = np.where(time > start + 12e-6, VDD if flagged else 0.0, 0.0)
-    write(os.path.join(directory, "column_threshold.dat"), columns)
-    write_targets(os.path.join(directory, "targets.dat"), pairs, 1)
-
-
-@pytest.mark.parametrize("positive, negative", [(59.5, 62.9), (62.9, 59.5)])
-def test_column_threshold_interpolates_within_the_bracket(tmp_path, positive, negative):
-    threshold_record(tmp_path, positive, negative)
-    result = figures(measure.column_threshold(str(tmp_path), VDD))
-    assert result["threshold_pos_mv"] == pytest.approx(positive, abs=0.01)
-    assert result["threshold_neg_mv"] == pytest.approx(negative, abs=0.01)
-    low, high = (58.8, 61.2) if positive < 60 else (61.2, 63.6)
-    assert result["threshold_pos_low_mv"] == pytest.approx(low, abs=0.01)
-    assert result["threshold_pos_high_mv"] == pytest.approx(high, abs=0.01)
-    assert result["level_spacing_mv"] == pytest.approx(13, abs=0.01)
-
-
-@pytest.mark.parametrize("positive, negative, message", [(70, 60, "above the stepped range"),
-                                                         (60, 50, "below the stepped range")])
-def test_column_threshold_outside_the_steps_fails(tmp_path, positive, negative, message):
-    threshold_record(tmp_path, positive, negative)
-    with pytest.raises(measure.MeasureError, match=message):
-        measure.column_threshold(str(tmp_path), VDD)
-
-
-def test_column_threshold_fails_on_flags_out_of_order(tmp_path):
-    threshold_record(tmp_path, 59.5, 59.5, flip=7)  # the 66 mV unit, A above B, unflagged
-    with pytest.raises(measure.MeasureError, match="not monotonic"):
-        measure.column_threshold(str(tmp_path), VDD)
-
-
-def test_column_threshold_fails_when_vint_and_flags_disagree(tmp_path):
-    threshold_record(tmp_path, 64.5, 59.5, flag_pos=59.5)
-    with pytest.raises(measure.MeasureError, match="outside the bracket"):
-        measure.column_threshold(str(tmp_path), VDD)
-
-
-def test_column_threshold_fails_on_missing_or_garbled_records(tmp_path):
-    with pytest.raises(measure.MeasureError):
-        measure.column_threshold(str(tmp_path), VDD)
-    threshold_record(tmp_path, 59.5, 59.5)
-    (tmp_path / "targets.dat").write_text("level_a 0.3 0.2\nlevel_b 0.2 0.3 0.4\nconversions 1\n")
-    with pytest.raises(measure.MeasureError):
-        measure.column_threshold(str(tmp_path), VDD)
-
-
 # COLUMN CROWD
 
 CROWD_STEP = 2e-9
 RAMP_START = 7.5e-6
-PAIR_LEVELS = [(0.43, 0.37), (0.432, 0.368)]
-NEIGHBOURS = {"dark": 0.6, "low": 0.37, "high": 0.425}
+PAIR_LEVELS = [(0.43, 0.37), (0.432, 0.368), (0.262, 0.198)]
+NEIGHBOURS = {"dark": 0.6, "low": 0.37, "high": 0.425, "bright": 0.2}
+# Units that hold a pair in each column; the dark column is the reference of every case.
+PAIR_UNITS = {"dark": (0, 1, 2), "low": (0, 1), "high": (0, 1), "bright": (2,)}
 
 
 def trip(level):
@@ -244,7 +175,7 @@ def crowd_record(directory, changes, glitch=None, dip=0.0, end=15e-6):
             line -= dip * np.exp(-(((time - trip(0.37)) / 20e-9) ** 2))
         columns[f"{column}_ramp"] = line
         for unit in range(12):
-            levels = PAIR_LEVELS[unit] if unit < 2 else (neighbour, neighbour)
+            levels = PAIR_LEVELS[unit] if unit in PAIR_UNITS[column] else (neighbour, neighbour)
             outputs = []
             for side, level in zip("ab", levels):
                 moment = trip(level) + (changes.get((column, unit), 0.0) if side == "a" else 0.0)
@@ -254,21 +185,25 @@ def crowd_record(directory, changes, glitch=None, dip=0.0, end=15e-6):
                     pwm = output(time, [moment])
                 outputs.append(pwm)
                 columns[f"{array}xu{unit}.pwm_{side}"] = pwm
-                if unit < 3:
+                if unit < 4:
                     columns[f"{array}xu{unit}.sense_{side}"] = np.full_like(time, level)
-            if unit < 2:
+            if unit < 3:
                 columns[f"{array}xu{unit}.x"] = np.where((outputs[0] > VDD / 2) != (outputs[1] > VDD / 2), VDD, 0.0)
     write(os.path.join(directory, "column_crowd.dat"), columns)
 
 
-@pytest.mark.parametrize("low, high, pair1", [(40e-9, 20e-9, -30e-9), (20e-9, -40e-9, 30e-9)])
-def test_column_crowd_takes_the_worst_case(tmp_path, low, high, pair1):
-    crowd_record(tmp_path, {("low", 0): low, ("high", 0): high, ("low", 1): pair1})
+@pytest.mark.parametrize("low, high, pair1, bright", [(40e-9, 20e-9, -30e-9, 10e-9), (20e-9, -40e-9, 30e-9, 10e-9),
+                                                       (10e-9, 20e-9, -30e-9, -60e-9)])
+def test_column_crowd_takes_the_worst_case(tmp_path, low, high, pair1, bright):
+    crowd_record(tmp_path, {("low", 0): low, ("high", 0): high, ("low", 1): pair1, ("bright", 2): bright})
     result = figures(measure.column_crowd(str(tmp_path), VDD))
     assert result["pair0_beside_370_error_mv"] == pytest.approx(1e3 * SLOPE * abs(low), abs=0.05)
     assert result["pair0_beside_425_error_mv"] == pytest.approx(1e3 * SLOPE * abs(high), abs=0.05)
     assert result["pair1_beside_370_error_mv"] == pytest.approx(1e3 * SLOPE * abs(pair1), abs=0.05)
-    assert result["crowd_error_mv"] == pytest.approx(2.0, abs=0.05)
+    assert result["pair2_beside_200_error_mv"] == pytest.approx(1e3 * SLOPE * abs(bright), abs=0.05)
+    assert result["pair2_beside_200_dark_width_mv"] == pytest.approx(64, abs=0.1)
+    worst = max(abs(low), abs(high), abs(pair1), abs(bright))
+    assert result["crowd_error_mv"] == pytest.approx(1e3 * SLOPE * worst, abs=0.05)
     assert result["pair0_beside_370_dark_width_mv"] == pytest.approx(60, abs=0.1)
     assert result["pair1_beside_370_dark_width_mv"] == pytest.approx(64, abs=0.1)
     assert result["pair0_beside_370_slope_mv_per_us"] == pytest.approx(50, rel=0.01)
@@ -276,13 +211,15 @@ def test_column_crowd_takes_the_worst_case(tmp_path, low, high, pair1):
     assert result["dark_transitions"] == 1
 
 
-@pytest.mark.parametrize("glitch", ["low", "high"])
+@pytest.mark.parametrize("glitch", ["low", "high", "bright"])
 def test_column_crowd_counts_a_comparator_turned_back(tmp_path, glitch):
     crowd_record(tmp_path, {}, glitch=glitch)
     result = figures(measure.column_crowd(str(tmp_path), VDD))
     assert result["crowd_transitions"] == 3
     assert result[f"{glitch}_transitions"] == 3
-    assert result["low_transitions" if glitch == "high" else "high_transitions"] == 1
+    for column in ("low", "high", "bright"):
+        if column != glitch:
+            assert result[f"{column}_transitions"] == 1
     assert result["crowd_error_mv"] == pytest.approx(0, abs=0.05)
 
 
@@ -315,3 +252,29 @@ def test_column_crowd_fails_on_missing_or_garbled_records(tmp_path):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(measure.MeasureError):
         measure.column_crowd(str(tmp_path), VDD)
+
+
+# CONVERSION SPACING
+
+def spaced_sequence(gap_cycles):
+    """RAMP_START and FLAG_LATCH of two conversions whose cycles 0 lie gap_cycles apart."""
+    time = np.arange(0, 1.5e-6 + 1e-6 * gap_cycles + 20.1e-6, STEP)
+    ramp_start = np.zeros_like(time)
+    latch = np.zeros_like(time)
+    for begin in (1.5e-6, 1.5e-6 + 1e-6 * gap_cycles):
+        ramp_start += window(time, begin + 6e-6, begin + 18e-6)
+        latch += window(time, begin + 17e-6, begin + 18e-6)
+    return {"time": time, "ramp_start": ramp_start, "flag_latch": latch}
+
+
+@pytest.mark.parametrize("gap_cycles", [20, 25])
+def test_conversions_follow_every_20_or_after_a_wait_25_cycles(gap_cycles):
+    found = measure.conversions(spaced_sequence(gap_cycles), VDD)
+    assert len(found) == 2
+    assert found[1][0] - found[0][0] == pytest.approx(1e-6 * gap_cycles, abs=2 * STEP)
+
+
+@pytest.mark.parametrize("gap_cycles", [19, 23, 26])
+def test_conversions_at_another_spacing_fail(gap_cycles):
+    with pytest.raises(measure.MeasureError, match="apart"):
+        measure.conversions(spaced_sequence(gap_cycles), VDD)

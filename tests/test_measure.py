@@ -302,9 +302,9 @@ def test_ramp_load_compares_the_two_conversions(tmp_path, dark_extra, bright_ext
     for start, extra, level in zip(starts, (dark_extra, bright_extra), (0.6, 0.2)):
         x += window(time, start + 1.0e-6, start + 1.6e-6 + extra)
         neighbour[time >= start - 2e-6] = level
-    columns = {"time": time, "ramp": ramp, "ramp_start": ramp_start, "flag_latch": latch, "xcol.xu0.x": x,
-               "xcol.xu0.sense_a": np.full_like(time, 0.23), "xcol.xu0.sense_b": np.full_like(time, 0.20),
-               "xcol.xu1.sense_a": neighbour}
+    columns = {"time": time, "ramp": ramp, "ramp_start": ramp_start, "flag_latch": latch, "xcol.xarray.xu0.x": x,
+               "xcol.xarray.xu0.sense_a": np.full_like(time, 0.23), "xcol.xarray.xu0.sense_b": np.full_like(time, 0.20),
+               "xcol.xarray.xu1.sense_a": neighbour}
     write(tmp_path / "ramp_load.dat", columns)
     result = figures(measure.ramp_load(str(tmp_path), VDD))
     assert result["pair_difference_mv"] == pytest.approx(2.0, abs=0.3)
@@ -317,9 +317,9 @@ def test_ramp_load_compares_the_two_conversions(tmp_path, dark_extra, bright_ext
 def test_ramp_load_needs_two_conversions(tmp_path):
     time, ramp, ramp_start, latch, starts = conversion_grid(1)
     columns = {"time": time, "ramp": ramp, "ramp_start": ramp_start, "flag_latch": latch,
-               "xcol.xu0.x": window(time, starts[0] + 1.0e-6, starts[0] + 1.6e-6),
-               "xcol.xu0.sense_a": np.full_like(time, 0.23), "xcol.xu0.sense_b": np.full_like(time, 0.20),
-               "xcol.xu1.sense_a": np.full_like(time, 0.6)}
+               "xcol.xarray.xu0.x": window(time, starts[0] + 1.0e-6, starts[0] + 1.6e-6),
+               "xcol.xarray.xu0.sense_a": np.full_like(time, 0.23), "xcol.xarray.xu0.sense_b": np.full_like(time, 0.20),
+               "xcol.xarray.xu1.sense_a": np.full_like(time, 0.6)}
     write(tmp_path / "ramp_load.dat", columns)
     with pytest.raises(measure.MeasureError):
         measure.ramp_load(str(tmp_path), VDD)

@@ -1,11 +1,20 @@
 * Ramp loading: the (0.23, 0.2) pair beside eleven dark units in the first conversion and beside eleven
-* bright ones in the second, on one column and the bench ramp
+* bright ones in the second, on the column with ramp_gen powered down and an outside ramp on its line
 
 .include $ROOT/benches/conversion.inc
-xramp ramp_start ramp ramp_generator
 .model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/edge_seq.vvp"]
 .include $ROOT/spice/edge_unit.spice
+.include $ROOT/spice/ramp_gen.spice
 .include $ROOT/spice/edge_column.spice
+
+* OUTSIDE RAMP
+* EXT_RAMP stays high, so PD_RAMP rises at the first conversion boundary and ramp_gen leaves the line to
+* the bench ramp through its 1 kohm for both conversions.
+.param ext_ramp_until=1
+xoutside ramp_start ext_ramp ramp outside_ramp
+xsink_ramp ibias_ramp cascode_sink
+vvramp_lo vramp_lo_source 0 0.15
+rvramp_lo vramp_lo_source vramp_lo 1k
 
 * SOLVER
 * This deck solves with Sparse, where the configuration gives KLU: with KLU the two-column form of this
@@ -21,12 +30,12 @@ vlevel_low level_low 0 0.2
 vlevel_side level_side 0 pwl(0 0.6 21.4u 0.6 21.401u 0.2)
 
 * COLUMN
-xcol vdd 0 vrst vref ramp pix_rst shutter int_rst flag_latch
+xcol vdd 0 ibias_ramp vramp_lo ramp_start pd_ramp vrst vref ramp pix_rst shutter int_rst flag_latch
 + ibias0 ibias1 ibias2 ibias3 ibias4 ibias5 ibias6 ibias7 ibias8 ibias9 ibias10 ibias11
 + pd_a0 pd_a1 pd_a2 pd_a3 pd_a4 pd_a5 pd_a6 pd_a7 pd_a8 pd_a9 pd_a10 pd_a11
 + pd_b0 pd_b1 pd_b2 pd_b3 pd_b4 pd_b5 pd_b6 pd_b7 pd_b8 pd_b9 pd_b10 pd_b11
 + flag0 flag1 flag2 flag3 flag4 flag5 flag6 flag7 flag8 flag9 flag10 flag11
-+ edge_array
++ edge_column
 xsink0 ibias0 bias_sink
 xsink1 ibias1 bias_sink
 xsink2 ibias2 bias_sink
@@ -80,8 +89,22 @@ xflag_load11 flag11 0 0 vdd_logic vdd_logic flag_out11 sky130_fd_sc_hd__buf_1
 set wr_singlescale
 set wr_vecnames
 option interp
-save ramp ramp_start flag_latch xcol.xu0.x xcol.xu0.sense_a xcol.xu0.sense_b xcol.xu1.sense_a
+save ramp ramp_start flag_latch pd_ramp xcol.xarray.xu0.x xcol.xarray.xu0.sense_a xcol.xarray.xu0.sense_b xcol.xarray.xu1.sense_a
+save xsink_ramp.mid ibias_ramp
+save @m.xsink_ramp.xmirror.msky130_fd_pr__nfet_01v8[vdsat] @m.xsink_ramp.xcascode.msky130_fd_pr__nfet_01v8[vdsat]
 tran 10n 41.6u
-wrdata ramp_load.dat ramp ramp_start flag_latch xcol.xu0.x xcol.xu0.sense_a xcol.xu0.sense_b xcol.xu1.sense_a
+wrdata ramp_load.dat ramp ramp_start flag_latch xcol.xarray.xu0.x xcol.xarray.xu0.sense_a xcol.xarray.xu0.sense_b xcol.xarray.xu1.sense_a
+
+* The sink's margin is read before the first boundary, the last moment at which ramp_gen runs.
+meas tran mirror_vds find v(xsink_ramp.mid) at=1.4u
+meas tran mirror_vdsat find @m.xsink_ramp.xmirror.msky130_fd_pr__nfet_01v8[vdsat] at=1.4u
+meas tran pin_v find v(ibias_ramp) at=1.4u
+meas tran cascode_vdsat find @m.xsink_ramp.xcascode.msky130_fd_pr__nfet_01v8[vdsat] at=1.4u
+let mirror_margin_v = mirror_vds - mirror_vdsat
+let cascode_margin_v = pin_v - mirror_vds - cascode_vdsat
+let sink_margin_v = min(mirror_margin_v, cascode_margin_v)
+meas tran pd_ramp_ramp find v(pd_ramp) at=30u
+let pd_ramp_v = pd_ramp_ramp
+print mirror_margin_v cascode_margin_v sink_margin_v pd_ramp_v
 .endc
 .end

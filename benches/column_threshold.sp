@@ -1,112 +1,0 @@
-* Edge threshold of the column with its own ramp: six units a polarity at pair differences stepped about 60 mV
-
-.include $ROOT/benches/conversion.inc
-.model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/edge_seq.vvp"]
-.include $ROOT/spice/edge_unit.spice
-.include $ROOT/spice/ramp_gen.spice
-.include $ROOT/spice/edge_column.spice
-
-* COLUMN
-xcol vdd 0 ibias_ramp vramp_lo ramp_start vrst vref ramp pix_rst shutter int_rst flag_latch
-+ ibias0 ibias1 ibias2 ibias3 ibias4 ibias5 ibias6 ibias7 ibias8 ibias9 ibias10 ibias11
-+ pd_a0 pd_a1 pd_a2 pd_a3 pd_a4 pd_a5 pd_a6 pd_a7 pd_a8 pd_a9 pd_a10 pd_a11
-+ pd_b0 pd_b1 pd_b2 pd_b3 pd_b4 pd_b5 pd_b6 pd_b7 pd_b8 pd_b9 pd_b10 pd_b11
-+ flag0 flag1 flag2 flag3 flag4 flag5 flag6 flag7 flag8 flag9 flag10 flag11
-+ edge_column
-xsink_ramp ibias_ramp bias_sink
-vramp_lo vramp_lo_source 0 0.15
-rramp_lo vramp_lo_source vramp_lo 1k
-xsink0 ibias0 bias_sink
-xsink1 ibias1 bias_sink
-xsink2 ibias2 bias_sink
-xsink3 ibias3 bias_sink
-xsink4 ibias4 bias_sink
-xsink5 ibias5 bias_sink
-xsink6 ibias6 bias_sink
-xsink7 ibias7 bias_sink
-xsink8 ibias8 bias_sink
-xsink9 ibias9 bias_sink
-xsink10 ibias10 bias_sink
-xsink11 ibias11 bias_sink
-
-* PAIR TABLE
-* Differences of 54 to 66 mV in steps of 2.4 mV, each once a polarity. The low levels run in three groups
-* of four, 13 mV apart, and each group's differences rise, so that no two of the 24 levels lie less than
-* 13 mV apart.
-vlevel_a0 level_a0 0 0.279
-vlevel_b0 level_b0 0 0.225
-vlevel_a1 level_a1 0 0.238
-vlevel_b1 level_b1 0 0.2944
-vlevel_a2 level_a2 0 0.3122
-vlevel_b2 level_b2 0 0.251
-vlevel_a3 level_a3 0 0.264
-vlevel_b3 level_b3 0 0.3276
-vlevel_a4 level_a4 0 0.341
-vlevel_b4 level_b4 0 0.395
-vlevel_a5 level_a5 0 0.4128
-vlevel_b5 level_b5 0 0.354
-vlevel_a6 level_a6 0 0.367
-vlevel_b6 level_b6 0 0.4282
-vlevel_a7 level_a7 0 0.446
-vlevel_b7 level_b7 0 0.38
-vlevel_a8 level_a8 0 0.5154
-vlevel_b8 level_b8 0 0.459
-vlevel_a9 level_a9 0 0.472
-vlevel_b9 level_b9 0 0.5308
-vlevel_a10 level_a10 0 0.5486
-vlevel_b10 level_b10 0 0.485
-vlevel_a11 level_a11 0 0.498
-vlevel_b11 level_b11 0 0.564
-xlight_a0 pd_a0 pix_rst level_a0 photodiode
-xlight_b0 pd_b0 pix_rst level_b0 photodiode
-xlight_a1 pd_a1 pix_rst level_a1 photodiode
-xlight_b1 pd_b1 pix_rst level_b1 photodiode
-xlight_a2 pd_a2 pix_rst level_a2 photodiode
-xlight_b2 pd_b2 pix_rst level_b2 photodiode
-xlight_a3 pd_a3 pix_rst level_a3 photodiode
-xlight_b3 pd_b3 pix_rst level_b3 photodiode
-xlight_a4 pd_a4 pix_rst level_a4 photodiode
-xlight_b4 pd_b4 pix_rst level_b4 photodiode
-xlight_a5 pd_a5 pix_rst level_a5 photodiode
-xlight_b5 pd_b5 pix_rst level_b5 photodiode
-xlight_a6 pd_a6 pix_rst level_a6 photodiode
-xlight_b6 pd_b6 pix_rst level_b6 photodiode
-xlight_a7 pd_a7 pix_rst level_a7 photodiode
-xlight_b7 pd_b7 pix_rst level_b7 photodiode
-xlight_a8 pd_a8 pix_rst level_a8 photodiode
-xlight_b8 pd_b8 pix_rst level_b8 photodiode
-xlight_a9 pd_a9 pix_rst level_a9 photodiode
-xlight_b9 pd_b9 pix_rst level_b9 photodiode
-xlight_a10 pd_a10 pix_rst level_a10 photodiode
-xlight_b10 pd_b10 pix_rst level_b10 photodiode
-xlight_a11 pd_a11 pix_rst level_a11 photodiode
-xlight_b11 pd_b11 pix_rst level_b11 photodiode
-
-* FLAG LOADS
-xflag_load0 flag0 0 0 vdd_logic vdd_logic flag_out0 sky130_fd_sc_hd__buf_1
-xflag_load1 flag1 0 0 vdd_logic vdd_logic flag_out1 sky130_fd_sc_hd__buf_1
-xflag_load2 flag2 0 0 vdd_logic vdd_logic flag_out2 sky130_fd_sc_hd__buf_1
-xflag_load3 flag3 0 0 vdd_logic vdd_logic flag_out3 sky130_fd_sc_hd__buf_1
-xflag_load4 flag4 0 0 vdd_logic vdd_logic flag_out4 sky130_fd_sc_hd__buf_1
-xflag_load5 flag5 0 0 vdd_logic vdd_logic flag_out5 sky130_fd_sc_hd__buf_1
-xflag_load6 flag6 0 0 vdd_logic vdd_logic flag_out6 sky130_fd_sc_hd__buf_1
-xflag_load7 flag7 0 0 vdd_logic vdd_logic flag_out7 sky130_fd_sc_hd__buf_1
-xflag_load8 flag8 0 0 vdd_logic vdd_logic flag_out8 sky130_fd_sc_hd__buf_1
-xflag_load9 flag9 0 0 vdd_logic vdd_logic flag_out9 sky130_fd_sc_hd__buf_1
-xflag_load10 flag10 0 0 vdd_logic vdd_logic flag_out10 sky130_fd_sc_hd__buf_1
-xflag_load11 flag11 0 0 vdd_logic vdd_logic flag_out11 sky130_fd_sc_hd__buf_1
-
-.control
-set wr_singlescale
-set wr_vecnames
-option interp
-save vref ramp_start flag_latch flag0 flag1 flag2 flag3 flag4 flag5 flag6 flag7 flag8 flag9 flag10 flag11 xcol.xarray.xu0.sense_a xcol.xarray.xu0.sense_b xcol.xarray.xu0.vint xcol.xarray.xu1.sense_a xcol.xarray.xu1.sense_b xcol.xarray.xu1.vint xcol.xarray.xu2.sense_a xcol.xarray.xu2.sense_b xcol.xarray.xu2.vint xcol.xarray.xu3.sense_a xcol.xarray.xu3.sense_b xcol.xarray.xu3.vint xcol.xarray.xu4.sense_a xcol.xarray.xu4.sense_b xcol.xarray.xu4.vint xcol.xarray.xu5.sense_a xcol.xarray.xu5.sense_b xcol.xarray.xu5.vint xcol.xarray.xu6.sense_a xcol.xarray.xu6.sense_b xcol.xarray.xu6.vint xcol.xarray.xu7.sense_a xcol.xarray.xu7.sense_b xcol.xarray.xu7.vint xcol.xarray.xu8.sense_a xcol.xarray.xu8.sense_b xcol.xarray.xu8.vint xcol.xarray.xu9.sense_a xcol.xarray.xu9.sense_b xcol.xarray.xu9.vint xcol.xarray.xu10.sense_a xcol.xarray.xu10.sense_b xcol.xarray.xu10.vint xcol.xarray.xu11.sense_a xcol.xarray.xu11.sense_b xcol.xarray.xu11.vint
-tran 10n 20.2u 7u
-wrdata column_threshold.dat vref ramp_start flag_latch flag0 flag1 flag2 flag3 flag4 flag5 flag6 flag7 flag8 flag9 flag10 flag11 xcol.xarray.xu0.sense_a xcol.xarray.xu0.sense_b xcol.xarray.xu0.vint xcol.xarray.xu1.sense_a xcol.xarray.xu1.sense_b xcol.xarray.xu1.vint xcol.xarray.xu2.sense_a xcol.xarray.xu2.sense_b xcol.xarray.xu2.vint xcol.xarray.xu3.sense_a xcol.xarray.xu3.sense_b xcol.xarray.xu3.vint xcol.xarray.xu4.sense_a xcol.xarray.xu4.sense_b xcol.xarray.xu4.vint xcol.xarray.xu5.sense_a xcol.xarray.xu5.sense_b xcol.xarray.xu5.vint xcol.xarray.xu6.sense_a xcol.xarray.xu6.sense_b xcol.xarray.xu6.vint xcol.xarray.xu7.sense_a xcol.xarray.xu7.sense_b xcol.xarray.xu7.vint xcol.xarray.xu8.sense_a xcol.xarray.xu8.sense_b xcol.xarray.xu8.vint xcol.xarray.xu9.sense_a xcol.xarray.xu9.sense_b xcol.xarray.xu9.vint xcol.xarray.xu10.sense_a xcol.xarray.xu10.sense_b xcol.xarray.xu10.vint xcol.xarray.xu11.sense_a xcol.xarray.xu11.sense_b xcol.xarray.xu11.vint
-compose level_a values 0.279 0.238 0.3122 0.264 0.341 0.4128 0.367 0.446 0.5154 0.472 0.5486 0.498
-compose level_b values 0.225 0.2944 0.251 0.3276 0.395 0.354 0.4282 0.38 0.459 0.5308 0.485 0.564
-echo level_a $&level_a > targets.dat
-echo level_b $&level_b >> targets.dat
-echo conversions 1 >> targets.dat
-.endc
-.end
