@@ -7,13 +7,15 @@ cdecouple vdd 0 100p
 
 * GENERATOR
 * RAMP_START follows the sequencer: 8 us of reset, 12 us of ramp, then reset again.
-xgen vdd 0 ibias_ramp vramp_lo ramp_start ramp ramp ramp_gen
+xgen vdd 0 ibias_ramp vramp_lo ramp_start pd_ramp ramp ramp ramp_gen
 vibias_ramp ibias_ramp ibias_ramp_sink 0
 xsink_ramp ibias_ramp_sink bias_sink
 vlevel level_source 0 0.15
 rlevel level_source vramp_lo 1k
 vstart start_source 0 pwl(0 0 8u 0 8.001u {vdd} 20u {vdd} 20.001u 0)
 rstart start_source ramp_start 100
+vpd pd_source 0 0
+rpd pd_source pd_ramp 100
 cline ramp 0 1.7p
 
 * BENCH MODELS

@@ -11,13 +11,15 @@ cdecouple vdd 0 100p
 * GENERATOR
 * RAMP_START is held low, so the reset switch holds vcr at VRAMP_LO. The loop is broken at the
 * buffer's feedback gate: 1 GH keeps the operating point, and 1 F brings the test signal in.
-xgen vdd 0 ibias_ramp vramp_lo ramp_start ramp ramp_sense ramp_gen
+xgen vdd 0 ibias_ramp vramp_lo ramp_start pd_ramp ramp ramp_sense ramp_gen
 vibias_ramp ibias_ramp ibias_ramp_sink 0
 xsink_ramp ibias_ramp_sink bias_sink
 vlevel level_source 0 0.15
 rlevel level_source vramp_lo 1k
 vstart start_source 0 0
 rstart start_source ramp_start 100
+vpd pd_source 0 0
+rpd pd_source pd_ramp 100
 lbreak ramp ramp_sense 1g
 cinject inject ramp_sense 1
 vinject inject 0 dc 0 ac 1

@@ -32,13 +32,13 @@ cw_int_rst INT_RST VSS 210f
 cw_flag_latch FLAG_LATCH VSS 210f
 .ends edge_array
 
-.subckt edge_column VDD VSS IBIAS_RAMP VRAMP_LO RAMP_START VRST VREF RAMP PIX_RST SHUTTER INT_RST FLAG_LATCH
+.subckt edge_column VDD VSS IBIAS_RAMP VRAMP_LO RAMP_START PD_RAMP VRST VREF RAMP PIX_RST SHUTTER INT_RST FLAG_LATCH
 + IBIAS0 IBIAS1 IBIAS2 IBIAS3 IBIAS4 IBIAS5 IBIAS6 IBIAS7 IBIAS8 IBIAS9 IBIAS10 IBIAS11
 + PD_A0 PD_A1 PD_A2 PD_A3 PD_A4 PD_A5 PD_A6 PD_A7 PD_A8 PD_A9 PD_A10 PD_A11
 + PD_B0 PD_B1 PD_B2 PD_B3 PD_B4 PD_B5 PD_B6 PD_B7 PD_B8 PD_B9 PD_B10 PD_B11
 + FLAG0 FLAG1 FLAG2 FLAG3 FLAG4 FLAG5 FLAG6 FLAG7 FLAG8 FLAG9 FLAG10 FLAG11
 * The buffer's feedback input is a port of its own, joined to the line here, so that a bench can break the loop.
-xgen VDD VSS IBIAS_RAMP VRAMP_LO RAMP_START RAMP RAMP ramp_gen
+xgen VDD VSS IBIAS_RAMP VRAMP_LO RAMP_START PD_RAMP RAMP RAMP ramp_gen
 xarray VDD VSS VRST VREF RAMP PIX_RST SHUTTER INT_RST FLAG_LATCH
 + IBIAS0 IBIAS1 IBIAS2 IBIAS3 IBIAS4 IBIAS5 IBIAS6 IBIAS7 IBIAS8 IBIAS9 IBIAS10 IBIAS11
 + PD_A0 PD_A1 PD_A2 PD_A3 PD_A4 PD_A5 PD_A6 PD_A7 PD_A8 PD_A9 PD_A10 PD_A11

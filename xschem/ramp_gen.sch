@@ -9,31 +9,32 @@ C {devices/iopin.sym} -600 -260 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -600 -220 0 0 {name=p3 lab=IBIAS_RAMP}
 C {devices/ipin.sym} -600 -180 0 0 {name=p4 lab=VRAMP_LO}
 C {devices/ipin.sym} -600 -140 0 0 {name=p5 lab=RAMP_START}
-C {devices/opin.sym} -600 -100 0 0 {name=p6 lab=RAMP}
-C {devices/ipin.sym} -600 -60 0 0 {name=p7 lab=RAMP_SENSE}
+C {devices/ipin.sym} -600 -100 0 0 {name=p6 lab=PD_RAMP}
+C {devices/iopin.sym} -600 -60 0 0 {name=p7 lab=RAMP}
+C {devices/ipin.sym} -600 -20 0 0 {name=p8 lab=RAMP_SENSE}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=MBIAS1 L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} -20 -600 0 0 {name=l1 lab=IBIAS_RAMP}
+C {devices/lab_pin.sym} -20 -600 0 0 {name=l1 lab=VBPR}
 C {devices/lab_pin.sym} 20 -630 0 1 {name=l2 lab=VDD}
 C {devices/lab_pin.sym} 20 -600 0 1 {name=l3 lab=VDD}
-C {devices/lab_pin.sym} 20 -570 0 1 {name=l4 lab=IBIAS_RAMP}
+C {devices/lab_pin.sym} 20 -570 0 1 {name=l4 lab=VBPR}
 T {unit diode, as the unit bias} 50 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -600 0 0 {name=MBIAS2 L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 280 -600 0 0 {name=l5 lab=IBIAS_RAMP}
+C {devices/lab_pin.sym} 280 -600 0 0 {name=l5 lab=VBPR}
 C {devices/lab_pin.sym} 320 -630 0 1 {name=l6 lab=VDD}
 C {devices/lab_pin.sym} 320 -600 0 1 {name=l7 lab=VDD}
-C {devices/lab_pin.sym} 320 -570 0 1 {name=l8 lab=IBIAS_RAMP}
+C {devices/lab_pin.sym} 320 -570 0 1 {name=l8 lab=VBPR}
 T {unit diode, as the unit bias} 350 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -600 0 0 {name=MDEC1 L=10 W=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 580 -600 0 0 {name=l9 lab=IBIAS_RAMP}
+C {devices/lab_pin.sym} 580 -600 0 0 {name=l9 lab=VBPR}
 C {devices/lab_pin.sym} 620 -630 0 1 {name=l10 lab=VDD}
 C {devices/lab_pin.sym} 620 -600 0 1 {name=l11 lab=VDD}
 C {devices/lab_pin.sym} 620 -570 0 1 {name=l12 lab=VDD}
@@ -42,7 +43,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 900 -600 0 0 {name=MDEC2 L=10 W=10 nf=1 mult=1 mo
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 880 -600 0 0 {name=l13 lab=IBIAS_RAMP}
+C {devices/lab_pin.sym} 880 -600 0 0 {name=l13 lab=VBPR}
 C {devices/lab_pin.sym} 920 -630 0 1 {name=l14 lab=VDD}
 C {devices/lab_pin.sym} 920 -600 0 1 {name=l15 lab=VDD}
 C {devices/lab_pin.sym} 920 -570 0 1 {name=l16 lab=VDD}
@@ -51,7 +52,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1200 -600 0 0 {name=MSRC L=4 W=4 nf=1 mult=1 mode
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1180 -600 0 0 {name=l17 lab=IBIAS_RAMP}
+C {devices/lab_pin.sym} 1180 -600 0 0 {name=l17 lab=VBPR}
 C {devices/lab_pin.sym} 1220 -630 0 1 {name=l18 lab=VDD}
 C {devices/lab_pin.sym} 1220 -600 0 1 {name=l19 lab=VDD}
 C {devices/lab_pin.sym} 1220 -570 0 1 {name=l20 lab=vcr}
@@ -78,210 +79,273 @@ C {devices/lab_pin.sym} 2250 -570 0 1 {name=l32 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -600 0 0 {name=CR7 W=25.9 L=25.9 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 -630 0 1 {name=l33 lab=vcr}
 C {devices/lab_pin.sym} 2400 -570 0 1 {name=l34 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -900 0 0 {name=MSW L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} -20 -900 0 0 {name=l35 lab=pdb}
+C {devices/lab_pin.sym} 20 -930 0 1 {name=l36 lab=IBIAS_RAMP}
+C {devices/lab_pin.sym} 20 -900 0 1 {name=l37 lab=VSS}
+C {devices/lab_pin.sym} 20 -870 0 1 {name=l38 lab=VBPR}
+T {bias switch, NMOS for the pin at 0.44 V (ss_cold), L 1 for low leakage} 50 -920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -900 0 0 {name=MPU L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 280 -900 0 0 {name=l39 lab=pdb}
+C {devices/lab_pin.sym} 320 -930 0 1 {name=l40 lab=VDD}
+C {devices/lab_pin.sym} 320 -900 0 1 {name=l41 lab=VDD}
+C {devices/lab_pin.sym} 320 -870 0 1 {name=l42 lab=VBPR}
+T {VBPR to VDD in power-down, L 1 so its leakage steals no bias} 350 -920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -900 0 0 {name=MPDF L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 580 -900 0 0 {name=l43 lab=PD_RAMP}
+C {devices/lab_pin.sym} 620 -930 0 1 {name=l44 lab=first}
+C {devices/lab_pin.sym} 620 -900 0 1 {name=l45 lab=VSS}
+C {devices/lab_pin.sym} 620 -870 0 1 {name=l46 lab=VSS}
+T {output gate to VSS in power-down, RAMP released} 650 -920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -900 0 0 {name=MPDP L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 880 -900 0 0 {name=l47 lab=PD_RAMP}
+C {devices/lab_pin.sym} 920 -930 0 1 {name=l48 lab=VDD}
+C {devices/lab_pin.sym} 920 -900 0 1 {name=l49 lab=VDD}
+C {devices/lab_pin.sym} 920 -870 0 1 {name=l50 lab=pdb}
+T {small inverter for the switch gates} 950 -920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -900 0 0 {name=MPDN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1180 -900 0 0 {name=l51 lab=PD_RAMP}
+C {devices/lab_pin.sym} 1220 -930 0 1 {name=l52 lab=pdb}
+C {devices/lab_pin.sym} 1220 -900 0 1 {name=l53 lab=VSS}
+C {devices/lab_pin.sym} 1220 -870 0 1 {name=l54 lab=VSS}
+T {small inverter for the switch gates} 1250 -920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=MRST L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} -20 -300 0 0 {name=l35 lab=rst}
-C {devices/lab_pin.sym} 20 -330 0 1 {name=l36 lab=vcr}
-C {devices/lab_pin.sym} 20 -300 0 1 {name=l37 lab=VSS}
-C {devices/lab_pin.sym} 20 -270 0 1 {name=l38 lab=VRAMP_LO}
+C {devices/lab_pin.sym} -20 -300 0 0 {name=l55 lab=rst}
+C {devices/lab_pin.sym} 20 -330 0 1 {name=l56 lab=vcr}
+C {devices/lab_pin.sym} 20 -300 0 1 {name=l57 lab=VSS}
+C {devices/lab_pin.sym} 20 -270 0 1 {name=l58 lab=VRAMP_LO}
 T {settles C_r in reset, small injection} 50 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=MINVP L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=MRSTP1 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 280 -300 0 0 {name=l39 lab=RAMP_START}
-C {devices/lab_pin.sym} 320 -330 0 1 {name=l40 lab=VDD}
-C {devices/lab_pin.sym} 320 -300 0 1 {name=l41 lab=VDD}
-C {devices/lab_pin.sym} 320 -270 0 1 {name=l42 lab=rst}
-T {small inverter for the reset gate} 350 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -300 0 0 {name=MINVN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 280 -300 0 0 {name=l59 lab=RAMP_START}
+C {devices/lab_pin.sym} 320 -330 0 1 {name=l60 lab=VDD}
+C {devices/lab_pin.sym} 320 -300 0 1 {name=l61 lab=VDD}
+C {devices/lab_pin.sym} 320 -270 0 1 {name=l62 lab=rst}
+T {NAND: rst high while RAMP_START low or PD_RAMP high} 350 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=MRSTP2 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 580 -300 0 0 {name=l43 lab=RAMP_START}
-C {devices/lab_pin.sym} 620 -330 0 1 {name=l44 lab=rst}
-C {devices/lab_pin.sym} 620 -300 0 1 {name=l45 lab=VSS}
-C {devices/lab_pin.sym} 620 -270 0 1 {name=l46 lab=VSS}
-T {small inverter for the reset gate} 650 -320 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 580 -300 0 0 {name=l63 lab=pdb}
+C {devices/lab_pin.sym} 620 -330 0 1 {name=l64 lab=VDD}
+C {devices/lab_pin.sym} 620 -300 0 1 {name=l65 lab=VDD}
+C {devices/lab_pin.sym} 620 -270 0 1 {name=l66 lab=rst}
+T {as MRSTP1} 650 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -300 0 0 {name=MRSTN1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 880 -300 0 0 {name=l67 lab=RAMP_START}
+C {devices/lab_pin.sym} 920 -330 0 1 {name=l68 lab=rst}
+C {devices/lab_pin.sym} 920 -300 0 1 {name=l69 lab=VSS}
+C {devices/lab_pin.sym} 920 -270 0 1 {name=l70 lab=stack}
+T {NAND pull-down, two in series} 950 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -300 0 0 {name=MRSTN2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1180 -300 0 0 {name=l71 lab=pdb}
+C {devices/lab_pin.sym} 1220 -330 0 1 {name=l72 lab=stack}
+C {devices/lab_pin.sym} 1220 -300 0 1 {name=l73 lab=VSS}
+C {devices/lab_pin.sym} 1220 -270 0 1 {name=l74 lab=VSS}
+T {as MRSTN1} 1250 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MTAIL L=4 W=16 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l47 lab=IBIAS_RAMP}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l48 lab=VDD}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l49 lab=VDD}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l50 lab=tail}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l75 lab=VBPR}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l76 lab=VDD}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l77 lab=VDD}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l78 lab=tail}
 T {tail, four unit fingers, 2 uA} 50 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=MIN1 L=2 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 280 0 0 0 {name=l51 lab=RAMP_SENSE}
-C {devices/lab_pin.sym} 320 -30 0 1 {name=l52 lab=tail}
-C {devices/lab_pin.sym} 320 0 0 1 {name=l53 lab=VDD}
-C {devices/lab_pin.sym} 320 30 0 1 {name=l54 lab=mirror}
+C {devices/lab_pin.sym} 280 0 0 0 {name=l79 lab=RAMP_SENSE}
+C {devices/lab_pin.sym} 320 -30 0 1 {name=l80 lab=tail}
+C {devices/lab_pin.sym} 320 0 0 1 {name=l81 lab=VDD}
+C {devices/lab_pin.sym} 320 30 0 1 {name=l82 lab=mirror}
 T {lvt, W/L 4 sets gm/I near 13 for slew} 350 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=MIN2 L=2 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l55 lab=vcr}
-C {devices/lab_pin.sym} 620 -30 0 1 {name=l56 lab=tail}
-C {devices/lab_pin.sym} 620 0 0 1 {name=l57 lab=VDD}
-C {devices/lab_pin.sym} 620 30 0 1 {name=l58 lab=first}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l83 lab=vcr}
+C {devices/lab_pin.sym} 620 -30 0 1 {name=l84 lab=tail}
+C {devices/lab_pin.sym} 620 0 0 1 {name=l85 lab=VDD}
+C {devices/lab_pin.sym} 620 30 0 1 {name=l86 lab=first}
 T {same as MIN1} 650 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 300 0 0 {name=MLD1 L=1 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 280 300 0 0 {name=l59 lab=mirror}
-C {devices/lab_pin.sym} 320 270 0 1 {name=l60 lab=mirror}
-C {devices/lab_pin.sym} 320 300 0 1 {name=l61 lab=VSS}
-C {devices/lab_pin.sym} 320 330 0 1 {name=l62 lab=VSS}
+C {devices/lab_pin.sym} 280 300 0 0 {name=l87 lab=mirror}
+C {devices/lab_pin.sym} 320 270 0 1 {name=l88 lab=mirror}
+C {devices/lab_pin.sym} 320 300 0 1 {name=l89 lab=VSS}
+C {devices/lab_pin.sym} 320 330 0 1 {name=l90 lab=VSS}
 T {lvt mirror, leaves the pair headroom at 0.15 V} 350 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 300 0 0 {name=MLD2 L=1 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 580 300 0 0 {name=l63 lab=mirror}
-C {devices/lab_pin.sym} 620 270 0 1 {name=l64 lab=first}
-C {devices/lab_pin.sym} 620 300 0 1 {name=l65 lab=VSS}
-C {devices/lab_pin.sym} 620 330 0 1 {name=l66 lab=VSS}
+C {devices/lab_pin.sym} 580 300 0 0 {name=l91 lab=mirror}
+C {devices/lab_pin.sym} 620 270 0 1 {name=l92 lab=first}
+C {devices/lab_pin.sym} 620 300 0 1 {name=l93 lab=VSS}
+C {devices/lab_pin.sym} 620 330 0 1 {name=l94 lab=VSS}
 T {same as MLD1} 650 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MPOUT L=4 W=48 nf=12 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 880 0 0 0 {name=l67 lab=IBIAS_RAMP}
-C {devices/lab_pin.sym} 920 -30 0 1 {name=l68 lab=VDD}
-C {devices/lab_pin.sym} 920 0 0 1 {name=l69 lab=VDD}
-C {devices/lab_pin.sym} 920 30 0 1 {name=l70 lab=RAMP}
+C {devices/lab_pin.sym} 880 0 0 0 {name=l95 lab=VBPR}
+C {devices/lab_pin.sym} 920 -30 0 1 {name=l96 lab=VDD}
+C {devices/lab_pin.sym} 920 0 0 1 {name=l97 lab=VDD}
+C {devices/lab_pin.sym} 920 30 0 1 {name=l98 lab=RAMP}
 T {twelve unit fingers, 6 uA for the line} 950 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 300 0 0 {name=MOUT L=1 W=24 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 880 300 0 0 {name=l71 lab=first}
-C {devices/lab_pin.sym} 920 270 0 1 {name=l72 lab=RAMP}
-C {devices/lab_pin.sym} 920 300 0 1 {name=l73 lab=VSS}
-C {devices/lab_pin.sym} 920 330 0 1 {name=l74 lab=VSS}
+C {devices/lab_pin.sym} 880 300 0 0 {name=l99 lab=first}
+C {devices/lab_pin.sym} 920 270 0 1 {name=l100 lab=RAMP}
+C {devices/lab_pin.sym} 920 300 0 1 {name=l101 lab=VSS}
+C {devices/lab_pin.sym} 920 330 0 1 {name=l102 lab=VSS}
 T {six times MLD1, no systematic offset} 950 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1200 0 0 0 {name=RZ L=170 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1200 -30 0 1 {name=l75 lab=first}
-C {devices/lab_pin.sym} 1200 30 0 1 {name=l76 lab=zero}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l77 lab=VSS}
+C {devices/lab_pin.sym} 1200 -30 0 1 {name=l103 lab=first}
+C {devices/lab_pin.sym} 1200 30 0 1 {name=l104 lab=zero}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l105 lab=VSS}
 T {about 190 kohm, zero just below the output pole} 1250 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 300 0 0 {name=CC W=31 L=31 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 1200 270 0 1 {name=l78 lab=zero}
-C {devices/lab_pin.sym} 1200 330 0 1 {name=l79 lab=RAMP}
+C {devices/lab_pin.sym} 1200 270 0 1 {name=l106 lab=zero}
+C {devices/lab_pin.sym} 1200 330 0 1 {name=l107 lab=RAMP}
 T {1.9 pF, unity gain near 1 MHz} 1250 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 0 0 0 {name=MCL1 L=8 W=40 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1480 0 0 0 {name=l80 lab=RAMP}
-C {devices/lab_pin.sym} 1520 -30 0 1 {name=l81 lab=VDD}
-C {devices/lab_pin.sym} 1520 0 0 1 {name=l82 lab=VDD}
-C {devices/lab_pin.sym} 1520 30 0 1 {name=l83 lab=VDD}
+C {devices/lab_pin.sym} 1480 0 0 0 {name=l108 lab=RAMP}
+C {devices/lab_pin.sym} 1520 -30 0 1 {name=l109 lab=VDD}
+C {devices/lab_pin.sym} 1520 0 0 1 {name=l110 lab=VDD}
+C {devices/lab_pin.sym} 1520 30 0 1 {name=l111 lab=VDD}
 T {12 x 2.8 pF on the line, a 60 fC crowd dips it under 2 mV} 1550 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 0 0 0 {name=MCL2 L=8 W=40 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1780 0 0 0 {name=l84 lab=RAMP}
-C {devices/lab_pin.sym} 1820 -30 0 1 {name=l85 lab=VDD}
-C {devices/lab_pin.sym} 1820 0 0 1 {name=l86 lab=VDD}
-C {devices/lab_pin.sym} 1820 30 0 1 {name=l87 lab=VDD}
+C {devices/lab_pin.sym} 1780 0 0 0 {name=l112 lab=RAMP}
+C {devices/lab_pin.sym} 1820 -30 0 1 {name=l113 lab=VDD}
+C {devices/lab_pin.sym} 1820 0 0 1 {name=l114 lab=VDD}
+C {devices/lab_pin.sym} 1820 30 0 1 {name=l115 lab=VDD}
 T {line capacitance} 1850 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 0 0 0 {name=MCL3 L=8 W=40 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2080 0 0 0 {name=l88 lab=RAMP}
-C {devices/lab_pin.sym} 2120 -30 0 1 {name=l89 lab=VDD}
-C {devices/lab_pin.sym} 2120 0 0 1 {name=l90 lab=VDD}
-C {devices/lab_pin.sym} 2120 30 0 1 {name=l91 lab=VDD}
+C {devices/lab_pin.sym} 2080 0 0 0 {name=l116 lab=RAMP}
+C {devices/lab_pin.sym} 2120 -30 0 1 {name=l117 lab=VDD}
+C {devices/lab_pin.sym} 2120 0 0 1 {name=l118 lab=VDD}
+C {devices/lab_pin.sym} 2120 30 0 1 {name=l119 lab=VDD}
 T {line capacitance} 2150 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 0 0 0 {name=MCL4 L=8 W=40 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2380 0 0 0 {name=l92 lab=RAMP}
-C {devices/lab_pin.sym} 2420 -30 0 1 {name=l93 lab=VDD}
-C {devices/lab_pin.sym} 2420 0 0 1 {name=l94 lab=VDD}
-C {devices/lab_pin.sym} 2420 30 0 1 {name=l95 lab=VDD}
+C {devices/lab_pin.sym} 2380 0 0 0 {name=l120 lab=RAMP}
+C {devices/lab_pin.sym} 2420 -30 0 1 {name=l121 lab=VDD}
+C {devices/lab_pin.sym} 2420 0 0 1 {name=l122 lab=VDD}
+C {devices/lab_pin.sym} 2420 30 0 1 {name=l123 lab=VDD}
 T {line capacitance} 2450 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 300 0 0 {name=MCL5 L=8 W=40 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 600 0 0 {name=MCL5 L=8 W=40 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1480 300 0 0 {name=l96 lab=RAMP}
-C {devices/lab_pin.sym} 1520 270 0 1 {name=l97 lab=VDD}
-C {devices/lab_pin.sym} 1520 300 0 1 {name=l98 lab=VDD}
-C {devices/lab_pin.sym} 1520 330 0 1 {name=l99 lab=VDD}
-T {line capacitance} 1550 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 300 0 0 {name=MCL6 L=8 W=40 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1780 300 0 0 {name=l100 lab=RAMP}
-C {devices/lab_pin.sym} 1820 270 0 1 {name=l101 lab=VDD}
-C {devices/lab_pin.sym} 1820 300 0 1 {name=l102 lab=VDD}
-C {devices/lab_pin.sym} 1820 330 0 1 {name=l103 lab=VDD}
-T {line capacitance} 1850 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 300 0 0 {name=MCL7 L=8 W=40 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2080 300 0 0 {name=l104 lab=RAMP}
-C {devices/lab_pin.sym} 2120 270 0 1 {name=l105 lab=VDD}
-C {devices/lab_pin.sym} 2120 300 0 1 {name=l106 lab=VDD}
-C {devices/lab_pin.sym} 2120 330 0 1 {name=l107 lab=VDD}
-T {line capacitance} 2150 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 300 0 0 {name=MCL8 L=8 W=40 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2380 300 0 0 {name=l108 lab=RAMP}
-C {devices/lab_pin.sym} 2420 270 0 1 {name=l109 lab=VDD}
-C {devices/lab_pin.sym} 2420 300 0 1 {name=l110 lab=VDD}
-C {devices/lab_pin.sym} 2420 330 0 1 {name=l111 lab=VDD}
-T {line capacitance} 2450 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 600 0 0 {name=MCL9 L=8 W=40 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1480 600 0 0 {name=l112 lab=RAMP}
-C {devices/lab_pin.sym} 1520 570 0 1 {name=l113 lab=VDD}
-C {devices/lab_pin.sym} 1520 600 0 1 {name=l114 lab=VDD}
-C {devices/lab_pin.sym} 1520 630 0 1 {name=l115 lab=VDD}
+C {devices/lab_pin.sym} 1480 600 0 0 {name=l124 lab=RAMP}
+C {devices/lab_pin.sym} 1520 570 0 1 {name=l125 lab=VDD}
+C {devices/lab_pin.sym} 1520 600 0 1 {name=l126 lab=VDD}
+C {devices/lab_pin.sym} 1520 630 0 1 {name=l127 lab=VDD}
 T {line capacitance} 1550 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 600 0 0 {name=MCL10 L=8 W=40 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 600 0 0 {name=MCL6 L=8 W=40 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1780 600 0 0 {name=l116 lab=RAMP}
-C {devices/lab_pin.sym} 1820 570 0 1 {name=l117 lab=VDD}
-C {devices/lab_pin.sym} 1820 600 0 1 {name=l118 lab=VDD}
-C {devices/lab_pin.sym} 1820 630 0 1 {name=l119 lab=VDD}
+C {devices/lab_pin.sym} 1780 600 0 0 {name=l128 lab=RAMP}
+C {devices/lab_pin.sym} 1820 570 0 1 {name=l129 lab=VDD}
+C {devices/lab_pin.sym} 1820 600 0 1 {name=l130 lab=VDD}
+C {devices/lab_pin.sym} 1820 630 0 1 {name=l131 lab=VDD}
 T {line capacitance} 1850 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 600 0 0 {name=MCL11 L=8 W=40 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 600 0 0 {name=MCL7 L=8 W=40 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2080 600 0 0 {name=l120 lab=RAMP}
-C {devices/lab_pin.sym} 2120 570 0 1 {name=l121 lab=VDD}
-C {devices/lab_pin.sym} 2120 600 0 1 {name=l122 lab=VDD}
-C {devices/lab_pin.sym} 2120 630 0 1 {name=l123 lab=VDD}
+C {devices/lab_pin.sym} 2080 600 0 0 {name=l132 lab=RAMP}
+C {devices/lab_pin.sym} 2120 570 0 1 {name=l133 lab=VDD}
+C {devices/lab_pin.sym} 2120 600 0 1 {name=l134 lab=VDD}
+C {devices/lab_pin.sym} 2120 630 0 1 {name=l135 lab=VDD}
 T {line capacitance} 2150 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 600 0 0 {name=MCL12 L=8 W=40 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 600 0 0 {name=MCL8 L=8 W=40 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2380 600 0 0 {name=l124 lab=RAMP}
-C {devices/lab_pin.sym} 2420 570 0 1 {name=l125 lab=VDD}
-C {devices/lab_pin.sym} 2420 600 0 1 {name=l126 lab=VDD}
-C {devices/lab_pin.sym} 2420 630 0 1 {name=l127 lab=VDD}
+C {devices/lab_pin.sym} 2380 600 0 0 {name=l136 lab=RAMP}
+C {devices/lab_pin.sym} 2420 570 0 1 {name=l137 lab=VDD}
+C {devices/lab_pin.sym} 2420 600 0 1 {name=l138 lab=VDD}
+C {devices/lab_pin.sym} 2420 630 0 1 {name=l139 lab=VDD}
 T {line capacitance} 2450 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 1200 0 0 {name=MCL9 L=8 W=40 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1480 1200 0 0 {name=l140 lab=RAMP}
+C {devices/lab_pin.sym} 1520 1170 0 1 {name=l141 lab=VDD}
+C {devices/lab_pin.sym} 1520 1200 0 1 {name=l142 lab=VDD}
+C {devices/lab_pin.sym} 1520 1230 0 1 {name=l143 lab=VDD}
+T {line capacitance} 1550 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1200 0 0 {name=MCL10 L=8 W=40 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1780 1200 0 0 {name=l144 lab=RAMP}
+C {devices/lab_pin.sym} 1820 1170 0 1 {name=l145 lab=VDD}
+C {devices/lab_pin.sym} 1820 1200 0 1 {name=l146 lab=VDD}
+C {devices/lab_pin.sym} 1820 1230 0 1 {name=l147 lab=VDD}
+T {line capacitance} 1850 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 1200 0 0 {name=MCL11 L=8 W=40 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2080 1200 0 0 {name=l148 lab=RAMP}
+C {devices/lab_pin.sym} 2120 1170 0 1 {name=l149 lab=VDD}
+C {devices/lab_pin.sym} 2120 1200 0 1 {name=l150 lab=VDD}
+C {devices/lab_pin.sym} 2120 1230 0 1 {name=l151 lab=VDD}
+T {line capacitance} 2150 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 1200 0 0 {name=MCL12 L=8 W=40 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2380 1200 0 0 {name=l152 lab=RAMP}
+C {devices/lab_pin.sym} 2420 1170 0 1 {name=l153 lab=VDD}
+C {devices/lab_pin.sym} 2420 1200 0 1 {name=l154 lab=VDD}
+C {devices/lab_pin.sym} 2420 1230 0 1 {name=l155 lab=VDD}
+T {line capacitance} 2450 1180 0 0 0.2 0.2 {}
