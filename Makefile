@@ -56,18 +56,30 @@ signoff: all
 	signoff run $(CONFIG)
 
 # SIMULATIONS
-FLAGS_LOG = build/signoff/edge_unit.sim.flags/spec/flags/$(1)/post.log
+# One run a pair of the flags table, side by side; signoff names each run's folder after the corner and the
+# pair index as it prints it. SIM_JOBS caps the cores that signoff takes.
+PAIRS := 0 1 2 3 4 5 6 7 8 9 10 11
+comma := ,
+empty :=
+space := $(empty) $(empty)
+PAIR_SWEEP := pair=$(subst $(space),$(comma),$(PAIRS))
+FLAGS_RUNS := build/signoff/edge_unit.sim.flags/spec/flags
+SIM_JOBS ?=
+JOBS := $(if $(SIM_JOBS),-j $(SIM_JOBS))
 
+# The table is printed even when a row fails, and make then stops with signoff's status.
 sim-typ: all
-	signoff sim $(CONFIG) flags --corner tt
-	python3 benches/table.py $(call FLAGS_LOG,tt)
+	signoff sim $(CONFIG) flags --corner tt --at $(PAIR_SWEEP) $(JOBS); status=$$?; \
+	python3 benches/table.py --pairs $(words $(PAIRS)) $(FLAGS_RUNS)/tt_pair_*/post.log && exit $$status
 
 corners: all
+	signoff sim $(CONFIG) flags --corner $(subst $(space),$(comma),$(CORNERS)) --at $(PAIR_SWEEP) $(JOBS); status=$$?; \
 	for corner in $(CORNERS); do \
-	  signoff sim $(CONFIG) flags --corner $$corner && \
-	  python3 benches/table.py build/signoff/edge_unit.sim.flags/spec/flags/$$corner/post.log && \
-	  signoff sim $(CONFIG) inl --corner $$corner --at vdd=1.6 || exit 1; \
-	done
+	  echo "$$corner"; \
+	  python3 benches/table.py --pairs $(words $(PAIRS)) $(FLAGS_RUNS)/$${corner}_pair_*/post.log || exit 1; \
+	done; \
+	[ $$status -eq 0 ] || exit $$status
+	signoff sim $(CONFIG) inl --corner $(subst $(space),$(comma),$(CORNERS)) --at vdd=1.6 $(JOBS)
 
 mc: all
 	signoff sim $(CONFIG) mc --corner ss_cold --samples 40

@@ -1,109 +1,54 @@
-* Flags of twelve pixel pairs in a column sharing one ramp, two conversions
+* Flags of one pixel pair of the table, chosen by the pair index, two conversions
 
 .include $ROOT/benches/conversion.inc
 xramp ramp_start ramp ramp_generator
 .model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/edge_seq.vvp"]
 .include $ROOT/spice/edge_unit.spice
-.include $ROOT/spice/edge_column.spice
+.csparam pair={pair}
 
-* COLUMN
-xcol vdd 0 vrst vref ramp pix_rst shutter int_rst flag_latch
-+ ibias0 ibias1 ibias2 ibias3 ibias4 ibias5 ibias6 ibias7 ibias8 ibias9 ibias10 ibias11
-+ pd_a0 pd_a1 pd_a2 pd_a3 pd_a4 pd_a5 pd_a6 pd_a7 pd_a8 pd_a9 pd_a10 pd_a11
-+ pd_b0 pd_b1 pd_b2 pd_b3 pd_b4 pd_b5 pd_b6 pd_b7 pd_b8 pd_b9 pd_b10 pd_b11
-+ flag0 flag1 flag2 flag3 flag4 flag5 flag6 flag7 flag8 flag9 flag10 flag11
-+ edge_array
-vibias0 ibias0 ibias0_sink 0
-xsink0 ibias0_sink bias_sink
-xsink1 ibias1 bias_sink
-xsink2 ibias2 bias_sink
-xsink3 ibias3 bias_sink
-xsink4 ibias4 bias_sink
-xsink5 ibias5 bias_sink
-xsink6 ibias6 bias_sink
-xsink7 ibias7 bias_sink
-xsink8 ibias8 bias_sink
-xsink9 ibias9 bias_sink
-xsink10 ibias10 bias_sink
-xsink11 ibias11 bias_sink
+* UNIT
+xunit vdd 0 ibias vrst vref ramp pix_rst shutter int_rst flag_latch pd_a pd_b flag edge_unit
+vibias ibias ibias_sink 0
+xsink ibias_sink bias_sink
 
-* PAIR TABLE
-vlevel_a0 level_a0 0 0.2
-vlevel_b0 level_b0 0 0.2
-vlevel_a1 level_a1 0 0.4
-vlevel_b1 level_b1 0 0.4
-vlevel_a2 level_a2 0 0.6
-vlevel_b2 level_b2 0 0.6
-vlevel_a3 level_a3 0 0.23
-vlevel_b3 level_b3 0 0.2
-vlevel_a4 level_a4 0 0.57
-vlevel_b4 level_b4 0 0.6
-vlevel_a5 level_a5 0 0.29
-vlevel_b5 level_b5 0 0.2
-vlevel_a6 level_a6 0 0.6
-vlevel_b6 level_b6 0 0.51
-vlevel_a7 level_a7 0 0.2
-vlevel_b7 level_b7 0 0.29
-vlevel_a8 level_a8 0 0.51
-vlevel_b8 level_b8 0 0.6
-vlevel_a9 level_a9 0 0.4
-vlevel_b9 level_b9 0 0.2
-vlevel_a10 level_a10 0 0.4
-vlevel_b10 level_b10 0 0.6
-vlevel_a11 level_a11 0 0.6
-vlevel_b11 level_b11 0 0.4
-xlight_a0 pd_a0 pix_rst level_a0 photodiode
-xlight_b0 pd_b0 pix_rst level_b0 photodiode
-xlight_a1 pd_a1 pix_rst level_a1 photodiode
-xlight_b1 pd_b1 pix_rst level_b1 photodiode
-xlight_a2 pd_a2 pix_rst level_a2 photodiode
-xlight_b2 pd_b2 pix_rst level_b2 photodiode
-xlight_a3 pd_a3 pix_rst level_a3 photodiode
-xlight_b3 pd_b3 pix_rst level_b3 photodiode
-xlight_a4 pd_a4 pix_rst level_a4 photodiode
-xlight_b4 pd_b4 pix_rst level_b4 photodiode
-xlight_a5 pd_a5 pix_rst level_a5 photodiode
-xlight_b5 pd_b5 pix_rst level_b5 photodiode
-xlight_a6 pd_a6 pix_rst level_a6 photodiode
-xlight_b6 pd_b6 pix_rst level_b6 photodiode
-xlight_a7 pd_a7 pix_rst level_a7 photodiode
-xlight_b7 pd_b7 pix_rst level_b7 photodiode
-xlight_a8 pd_a8 pix_rst level_a8 photodiode
-xlight_b8 pd_b8 pix_rst level_b8 photodiode
-xlight_a9 pd_a9 pix_rst level_a9 photodiode
-xlight_b9 pd_b9 pix_rst level_b9 photodiode
-xlight_a10 pd_a10 pix_rst level_a10 photodiode
-xlight_b10 pd_b10 pix_rst level_b10 photodiode
-xlight_a11 pd_a11 pix_rst level_a11 photodiode
-xlight_b11 pd_b11 pix_rst level_b11 photodiode
+* PIXELS
+* The levels are set from the table of pairs in .control, before the transient.
+vlevel_a level_a 0 0
+vlevel_b level_b 0 0
+xlight_a pd_a pix_rst level_a photodiode
+xlight_b pd_b pix_rst level_b photodiode
 
-* FLAG LOADS
-xflag_load0 flag0 0 0 vdd_logic vdd_logic flag_out0 sky130_fd_sc_hd__buf_1
-xflag_load1 flag1 0 0 vdd_logic vdd_logic flag_out1 sky130_fd_sc_hd__buf_1
-xflag_load2 flag2 0 0 vdd_logic vdd_logic flag_out2 sky130_fd_sc_hd__buf_1
-xflag_load3 flag3 0 0 vdd_logic vdd_logic flag_out3 sky130_fd_sc_hd__buf_1
-xflag_load4 flag4 0 0 vdd_logic vdd_logic flag_out4 sky130_fd_sc_hd__buf_1
-xflag_load5 flag5 0 0 vdd_logic vdd_logic flag_out5 sky130_fd_sc_hd__buf_1
-xflag_load6 flag6 0 0 vdd_logic vdd_logic flag_out6 sky130_fd_sc_hd__buf_1
-xflag_load7 flag7 0 0 vdd_logic vdd_logic flag_out7 sky130_fd_sc_hd__buf_1
-xflag_load8 flag8 0 0 vdd_logic vdd_logic flag_out8 sky130_fd_sc_hd__buf_1
-xflag_load9 flag9 0 0 vdd_logic vdd_logic flag_out9 sky130_fd_sc_hd__buf_1
-xflag_load10 flag10 0 0 vdd_logic vdd_logic flag_out10 sky130_fd_sc_hd__buf_1
-xflag_load11 flag11 0 0 vdd_logic vdd_logic flag_out11 sky130_fd_sc_hd__buf_1
+* FLAG LOAD
+xflag_load flag 0 0 vdd_logic vdd_logic flag_out sky130_fd_sc_hd__buf_1
 
 .control
 set wr_singlescale
 set wr_vecnames
 option interp
-save ramp ramp_start flag_latch pix_rst flag0 flag1 flag2 flag3 flag4 flag5 flag6 flag7 flag8 flag9 flag10 flag11 xcol.xu0.sense_a xcol.xu0.sense_b xcol.xu1.sense_a xcol.xu1.sense_b xcol.xu2.sense_a xcol.xu2.sense_b xcol.xu3.sense_a xcol.xu3.sense_b xcol.xu4.sense_a xcol.xu4.sense_b xcol.xu5.sense_a xcol.xu5.sense_b xcol.xu6.sense_a xcol.xu6.sense_b xcol.xu7.sense_a xcol.xu7.sense_b xcol.xu8.sense_a xcol.xu8.sense_b xcol.xu9.sense_a xcol.xu9.sense_b xcol.xu10.sense_a xcol.xu10.sense_b xcol.xu11.sense_a xcol.xu11.sense_b xcol.xu0.pwm_a xcol.xu0.pwm_b xcol.xu0.x xcol.xu1.pwm_a xcol.xu1.pwm_b xcol.xu1.x xcol.xu2.pwm_a xcol.xu2.pwm_b xcol.xu2.x xcol.xu3.pwm_a xcol.xu3.pwm_b xcol.xu3.x xcol.xu4.pwm_a xcol.xu4.pwm_b xcol.xu4.x xcol.xu5.pwm_a xcol.xu5.pwm_b xcol.xu5.x xcol.xu6.pwm_a xcol.xu6.pwm_b xcol.xu6.x xcol.xu7.pwm_a xcol.xu7.pwm_b xcol.xu7.x xcol.xu8.pwm_a xcol.xu8.pwm_b xcol.xu8.x xcol.xu9.pwm_a xcol.xu9.pwm_b xcol.xu9.x xcol.xu10.pwm_a xcol.xu10.pwm_b xcol.xu10.x xcol.xu11.pwm_a xcol.xu11.pwm_b xcol.xu11.x vibias0#branch
+
+* PAIR TABLE
+compose table_a values 0.2 0.4 0.6 0.23 0.57 0.29 0.6 0.2 0.51 0.4 0.4 0.6
+compose table_b values 0.2 0.4 0.6 0.2 0.6 0.2 0.51 0.29 0.6 0.2 0.6 0.4
+
+* An index outside a vector is clamped to its ends without a word, so an unknown pair stops the run here.
+if pair < 0 | pair > length(table_a) - 1 | pair <> floor(pair)
+  echo error: pair $&pair is not in the table of pairs
+  quit 1
+end
+let level_a = table_a[pair]
+let level_b = table_b[pair]
+alter vlevel_a dc = level_a
+alter vlevel_b dc = level_b
+
+* CONVERSIONS
+save ramp ramp_start flag_latch pix_rst flag xunit.sense_a xunit.sense_b xunit.pwm_a xunit.pwm_b xunit.x vibias#branch
 tran 10n 41.6u
-wrdata flags.dat ramp ramp_start flag_latch pix_rst flag0 flag1 flag2 flag3 flag4 flag5 flag6 flag7 flag8 flag9 flag10 flag11 xcol.xu0.sense_a xcol.xu0.sense_b xcol.xu1.sense_a xcol.xu1.sense_b xcol.xu2.sense_a xcol.xu2.sense_b xcol.xu3.sense_a xcol.xu3.sense_b xcol.xu4.sense_a xcol.xu4.sense_b xcol.xu5.sense_a xcol.xu5.sense_b xcol.xu6.sense_a xcol.xu6.sense_b xcol.xu7.sense_a xcol.xu7.sense_b xcol.xu8.sense_a xcol.xu8.sense_b xcol.xu9.sense_a xcol.xu9.sense_b xcol.xu10.sense_a xcol.xu10.sense_b xcol.xu11.sense_a xcol.xu11.sense_b xcol.xu0.pwm_a xcol.xu0.pwm_b xcol.xu0.x xcol.xu1.pwm_a xcol.xu1.pwm_b xcol.xu1.x xcol.xu2.pwm_a xcol.xu2.pwm_b xcol.xu2.x xcol.xu3.pwm_a xcol.xu3.pwm_b xcol.xu3.x xcol.xu4.pwm_a xcol.xu4.pwm_b xcol.xu4.x xcol.xu5.pwm_a xcol.xu5.pwm_b xcol.xu5.x xcol.xu6.pwm_a xcol.xu6.pwm_b xcol.xu6.x xcol.xu7.pwm_a xcol.xu7.pwm_b xcol.xu7.x xcol.xu8.pwm_a xcol.xu8.pwm_b xcol.xu8.x xcol.xu9.pwm_a xcol.xu9.pwm_b xcol.xu9.x xcol.xu10.pwm_a xcol.xu10.pwm_b xcol.xu10.x xcol.xu11.pwm_a xcol.xu11.pwm_b xcol.xu11.x
-meas tran ibias_mean avg vibias0#branch from=21.5u to=41.5u
+wrdata flags.dat ramp ramp_start flag_latch pix_rst flag xunit.sense_a xunit.sense_b xunit.pwm_a xunit.pwm_b xunit.x
+meas tran ibias_mean avg vibias#branch from=21.5u to=41.5u
 let ibias_ua = ibias_mean * 1e6
 print ibias_ua
-compose level_a values 0.2 0.4 0.6 0.23 0.57 0.29 0.6 0.2 0.51 0.4 0.4 0.6
-compose level_b values 0.2 0.4 0.6 0.2 0.6 0.2 0.51 0.29 0.6 0.2 0.6 0.4
-echo level_a $&level_a > targets.dat
+echo pair $&pair > targets.dat
+echo level_a $&level_a >> targets.dat
 echo level_b $&level_b >> targets.dat
 echo conversions 2 >> targets.dat
 .endc

@@ -131,17 +131,22 @@ def best_fit_inl(levels, widths):
 # BENCH FIGURES
 
 def pair_figures(waves, vdd, unit, target_a, target_b, start, latch_rise, latch_fall, array="xcol."):
+    return unit_figures(waves, vdd, f"{array}xu{unit}.", f"flag{unit}", target_a, target_b, start, latch_rise,
+                        latch_fall)
+
+
+def unit_figures(waves, vdd, prefix, flag, target_a, target_b, start, latch_rise, latch_fall):
+    """One conversion of the unit whose nets start with prefix and whose latch drives the vector flag."""
     time = vector(waves, "time")
     half = vdd / 2
     ramp = vector(waves, "ramp")
-    prefix = f"{array}xu{unit}."
     pwm_a = vector(waves, prefix + "pwm_a")
     pwm_b = vector(waves, prefix + "pwm_b")
     figures = {
         "va_mv": 1e3 * value_at(time, vector(waves, prefix + "sense_a"), start - 10e-9),
         "vb_mv": 1e3 * value_at(time, vector(waves, prefix + "sense_b"), start - 10e-9),
         "width_us": 1e6 * time_above(time, vector(waves, prefix + "x"), half, start, latch_rise),
-        "flag": float(value_at(time, vector(waves, f"flag{unit}"), latch_fall + 0.5e-6) > half),
+        "flag": float(value_at(time, vector(waves, flag), latch_fall + 0.5e-6) > half),
     }
     trips = [first_crossing(time, pwm, half, -1, start, latch_rise) for pwm in (pwm_a, pwm_b)]
     for name, trip in zip(("a", "b"), trips):
@@ -171,37 +176,45 @@ def pix_rst_edge(waves, vdd, ramp_start):
 
 
 def flags(directory, vdd):
+    """The one unit of the flags deck at the pair the deck was run for, in every conversion."""
+    path = os.path.join(directory, "targets.dat")
+    pair, target_a, target_b = deck_pair(path)
     waves = load(os.path.join(directory, "flags.dat"))
-    targets = load_targets(os.path.join(directory, "targets.dat"))
-    printed = []
-    wrong = 0
-    found = ran_conversions(waves, vdd, os.path.join(directory, "targets.dat"))
-    printed += pix_rst_edge(waves, vdd, found[-1][0])
+    found = ran_conversions(waves, vdd, path)
     time = vector(waves, "time")
+    printed = pix_rst_edge(waves, vdd, found[-1][0])
+    wrong = False
     moves = []
     for number, (start, latch_rise, latch_fall) in enumerate(found, start=1):
-        last_trip = -math.inf
-        for unit, (target_a, target_b) in enumerate(targets):
-            figures, trips = pair_figures(waves, vdd, unit, target_a, target_b, start, latch_rise, latch_fall)
-            if None in trips:
-                figures["missing_trips"] = float(trips.count(None))
-            else:
-                last_trip = max(last_trip, *trips)
-            for side, trip in zip("ab", trips):
-                if trip is not None:
-                    sense = vector(waves, f"xcol.xu{unit}.sense_{side}")
-                    moves.append(value_at(time, sense, trip - 10e-9) - value_at(time, sense, start + 10e-9))
-            if figures["flag"] != figures["expected"]:
-                wrong += 1
-            for name, value in figures.items():
-                printed.append((f"conv{number}_pair{unit}_{name}", value))
-        if last_trip > -math.inf:
-            printed.append((f"conv{number}_latch_margin_us", 1e6 * (latch_rise - last_trip)))
+        figures, trips = unit_figures(waves, vdd, "xunit.", "flag", target_a, target_b, start, latch_rise,
+                                      latch_fall)
+        if None in trips:
+            figures["missing_trips"] = float(trips.count(None))
+        for side, trip in zip("ab", trips):
+            if trip is not None:
+                sense = vector(waves, f"xunit.sense_{side}")
+                moves.append(value_at(time, sense, trip - 10e-9) - value_at(time, sense, start + 10e-9))
+        wrong = wrong or figures["flag"] != figures["expected"]
+        printed += [(f"conv{number}_pair{pair}_{name}", value) for name, value in figures.items()]
+        if None not in trips:
+            printed.append((f"conv{number}_latch_margin_us", 1e6 * (latch_rise - max(trips))))
     if not moves:
-        raise MeasureError("no comparator tripped in any conversion, so no hold movement was measured")
+        raise MeasureError("neither comparator tripped in any conversion, so no hold movement was measured")
     printed.append(("hold_move_mv", 1e3 * max(abs(move) for move in moves)))
     printed.append(("wrong_flags", float(wrong)))
     return printed
+
+
+def deck_pair(path):
+    """Pair index and levels of a one-unit deck, from its lines 'pair N', 'level_a A' and 'level_b B'."""
+    rows = read_levels(path)
+    for name in ("pair", "level_a", "level_b"):
+        if len(rows.get(name, [])) != 1:
+            raise MeasureError(f"{path}: expected one line '{name}' with one value")
+    pair = rows["pair"][0]
+    if pair != int(pair) or pair < 0:
+        raise MeasureError(f"{path}: pair {pair:g} is not an index")
+    return int(pair), rows["level_a"][0], rows["level_b"][0]
 
 
 def read_levels(path):

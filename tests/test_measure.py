@@ -70,24 +70,30 @@ def comparator(time, starts, level, offset=0.0):
     return pwm
 
 
-def flags_record(directory, pairs, flags_seen, droop=0.0):
-    """Two conversions; droop (V/s) lowers every sense node from the first ramp start on."""
+def flags_record(directory, pair, level_a, level_b, flags_seen, droops=None):
+    """One unit over two conversions. droops maps (conversion, side) to a rate (V/s) at which that
+    sense node falls from that conversion's ramp start."""
     time, ramp, ramp_start, latch, starts = conversion_grid(2)
-    fall = droop * np.clip(time - starts[0], 0, None)
     columns = {"time": time, "ramp": ramp, "ramp_start": ramp_start, "flag_latch": latch,
-               "pix_rst": pix_rst_line(time, 2)}
-    for unit, ((level_a, level_b), seen) in enumerate(zip(pairs, flags_seen)):
-        pwm_a = comparator(time, starts, level_a)
-        pwm_b = comparator(time, starts, level_b)
-        prefix = f"xcol.xu{unit}."
-        columns[f"flag{unit}"] = np.full_like(time, VDD if seen else 0.0)
-        columns[prefix + "sense_a"] = level_a - fall
-        columns[prefix + "sense_b"] = level_b - fall
-        columns[prefix + "pwm_a"] = pwm_a
-        columns[prefix + "pwm_b"] = pwm_b
-        columns[prefix + "x"] = np.where((pwm_a > VDD / 2) != (pwm_b > VDD / 2), VDD, 0.0)
+               "pix_rst": pix_rst_line(time, 2), "flag": np.zeros_like(time)}
+    for side, level in zip("ab", (level_a, level_b)):
+        sense = np.full_like(time, level)
+        for number, start in enumerate(starts):
+            rate = (droops or {}).get((number, side), 0.0)
+            running = (time >= start) & (time < start + 12e-6)
+            sense[running] -= rate * (time[running] - start)
+        columns[f"xunit.sense_{side}"] = sense
+        columns[f"xunit.pwm_{side}"] = comparator(time, starts, level)
+    columns["xunit.x"] = np.where((columns["xunit.pwm_a"] > VDD / 2) != (columns["xunit.pwm_b"] > VDD / 2), VDD, 0.0)
+    for start, seen in zip(starts, flags_seen):
+        columns["flag"][time >= start + 11e-6] = VDD if seen else 0.0
     write(os.path.join(directory, "flags.dat"), columns)
-    write_targets(os.path.join(directory, "targets.dat"), pairs, 2)
+    write_unit_targets(os.path.join(directory, "targets.dat"), pair, level_a, level_b)
+
+
+def write_unit_targets(path, pair, level_a, level_b, conversions=2):
+    with open(path, "w") as handle:
+        handle.write(f"pair {pair}\nlevel_a {level_a}\nlevel_b {level_b}\nconversions {conversions}\n")
 
 
 def figures(printed):
@@ -130,36 +136,58 @@ def test_value_outside_the_record_fails():
 
 # FLAGS
 
-PAIRS = [(0.2, 0.29), (0.4, 0.4), (0.6, 0.4)]
-
-
-def test_flags_counts_wrong_flags(tmp_path):
-    flags_record(tmp_path, PAIRS, [True, False, True])
+def test_flags_names_the_pair_and_gives_known_widths(tmp_path):
+    flags_record(tmp_path, 7, 0.2, 0.29, [True, True])
     result = figures(measure.flags(str(tmp_path), VDD))
     assert result["wrong_flags"] == 0
-    assert result["conv2_pair0_width_us"] == pytest.approx(1.8, abs=0.01)
-    assert result["conv1_pair2_width_us"] == pytest.approx(4.0, abs=0.01)
-    assert result["conv2_pair0_slope_mv_per_us"] == pytest.approx(50, rel=0.01)
-    assert result["conv1_pair1_va_mv"] == pytest.approx(400)
+    for number in (1, 2):
+        assert result[f"conv{number}_pair7_width_us"] == pytest.approx(1.8, abs=0.01)
+        assert result[f"conv{number}_pair7_trip_a_us"] == pytest.approx(1.0, abs=0.01)
+        assert result[f"conv{number}_pair7_trip_b_us"] == pytest.approx(2.8, abs=0.01)
+        assert result[f"conv{number}_pair7_slope_mv_per_us"] == pytest.approx(50, rel=0.01)
+        assert result[f"conv{number}_pair7_va_mv"] == pytest.approx(200)
+        assert result[f"conv{number}_pair7_vb_mv"] == pytest.approx(290)
+        assert result[f"conv{number}_pair7_expected"] == 1
+    assert not any("pair0" in name for name in result)
 
-    flags_record(tmp_path, PAIRS, [True, True, False])
-    assert figures(measure.flags(str(tmp_path), VDD))["wrong_flags"] == 4
+    flags_record(tmp_path, 11, 0.6, 0.4, [True, True])
+    assert figures(measure.flags(str(tmp_path), VDD))["conv2_pair11_width_us"] == pytest.approx(4.0, abs=0.01)
 
 
-def test_flags_prints_the_largest_hold_move(tmp_path):
-    flags_record(tmp_path, PAIRS, [True, False, True])
-    assert figures(measure.flags(str(tmp_path), VDD))["hold_move_mv"] == pytest.approx(0, abs=1e-6)
-    flags_record(tmp_path, PAIRS, [True, False, True], droop=100.0)
-    waves = measure.load(str(tmp_path / "flags.dat"))
-    (start, latch_rise, _), _ = measure.conversions(waves, VDD)
-    latest = max(measure.first_crossing(waves["time"], waves[f"xcol.xu{unit}.pwm_{side}"], VDD / 2, -1, start, latch_rise)
-                 for unit in range(len(PAIRS)) for side in "ab")
-    expected = 100.0 * (latest - 10e-9 - start - 10e-9)
-    assert figures(measure.flags(str(tmp_path), VDD))["hold_move_mv"] == pytest.approx(1e3 * expected, rel=0.01)
+@pytest.mark.parametrize("level_a, level_b, flags_seen, wrong", [
+    (0.2, 0.29, [True, False], 1), (0.2, 0.29, [False, True], 1), (0.2, 0.29, [False, False], 1),
+    (0.4, 0.4, [False, True], 1), (0.4, 0.4, [False, False], 0), (0.23, 0.2, [True, True], 1)])
+def test_flags_counts_a_pair_with_any_wrong_flag_once(tmp_path, level_a, level_b, flags_seen, wrong):
+    flags_record(tmp_path, 3, level_a, level_b, flags_seen)
+    result = figures(measure.flags(str(tmp_path), VDD))
+    assert result["wrong_flags"] == wrong
+    assert [result[f"conv{number}_pair3_flag"] for number in (1, 2)] == [float(seen) for seen in flags_seen]
+
+
+# Trips of (0.4, 0.6): A 5 us and B 9 us after ramp start; a move is taken from 10 ns after ramp start to
+# 10 ns before the node's own trip.
+@pytest.mark.parametrize("droops, expected_mv", [
+    ({}, 0.0),
+    ({(0, "a"): 80.0, (1, "b"): 50.0}, 1e3 * 50.0 * (9e-6 - 20e-9)),
+    ({(0, "b"): 50.0, (1, "a"): 80.0}, 1e3 * 50.0 * (9e-6 - 20e-9)),
+    ({(0, "b"): 40.0, (1, "a"): 200.0}, 1e3 * 200.0 * (5e-6 - 20e-9)),
+    ({(0, "a"): -200.0, (1, "b"): 40.0}, 1e3 * 200.0 * (5e-6 - 20e-9)),
+])
+def test_flags_prints_the_largest_hold_move(tmp_path, droops, expected_mv):
+    flags_record(tmp_path, 10, 0.4, 0.6, [True, True], droops)
+    assert figures(measure.flags(str(tmp_path), VDD))["hold_move_mv"] == pytest.approx(expected_mv, abs=0.01)
+
+
+@pytest.mark.parametrize("level_a, level_b", [(0.6, 0.4), (0.4, 0.6)])
+def test_latch_margin_takes_the_later_trip(tmp_path, level_a, level_b):
+    flags_record(tmp_path, 11, level_a, level_b, [True, True])
+    result = figures(measure.flags(str(tmp_path), VDD))
+    assert result["conv1_latch_margin_us"] == pytest.approx(17 - 6 - 9, abs=0.01)
+    assert result["conv2_latch_margin_us"] == pytest.approx(17 - 6 - 9, abs=0.01)
 
 
 def test_flags_prints_the_pix_rst_edge(tmp_path):
-    flags_record(tmp_path, PAIRS, [True, False, True])
+    flags_record(tmp_path, 0, 0.2, 0.2, [False, False])
     result = figures(measure.flags(str(tmp_path), VDD))
     half = PIX_RST_TAU * np.log(2)
     assert result["pix_rst_20ns_v"] == pytest.approx(VDD * (1 - np.exp(-(half + 20e-9) / PIX_RST_TAU)), abs=0.02)
@@ -167,7 +195,7 @@ def test_flags_prints_the_pix_rst_edge(tmp_path):
 
 
 def test_flags_fails_on_a_record_cut_short(tmp_path):
-    flags_record(tmp_path, PAIRS, [True, False, True])
+    flags_record(tmp_path, 7, 0.2, 0.29, [True, True])
     path = tmp_path / "flags.dat"
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[:int(30e-6 / STEP)]) + "\n")
@@ -176,27 +204,49 @@ def test_flags_fails_on_a_record_cut_short(tmp_path):
 
 
 def test_flags_fails_without_the_conversion_count(tmp_path):
-    flags_record(tmp_path, PAIRS, [True, False, True])
+    flags_record(tmp_path, 7, 0.2, 0.29, [True, True])
     path = tmp_path / "targets.dat"
-    path.write_text("\n".join(path.read_text().splitlines()[:2]) + "\n")
+    path.write_text("\n".join(path.read_text().splitlines()[:3]) + "\n")
     with pytest.raises(measure.MeasureError, match="conversions N"):
         measure.flags(str(tmp_path), VDD)
 
 
-@pytest.mark.parametrize("pairs", [[(0.6, 0.4), (0.3, 0.3)], [(0.3, 0.3), (0.4, 0.6)]])
-def test_latch_margin_takes_the_latest_trip(tmp_path, pairs):
-    flags_record(tmp_path, pairs, [True, False])
-    result = figures(measure.flags(str(tmp_path), VDD))
-    assert result["conv1_latch_margin_us"] == pytest.approx(17 - 6 - 9, abs=0.01)
+@pytest.mark.parametrize("targets", [
+    "level_a 0.2\nlevel_b 0.29\nconversions 2\n",
+    "pair\nlevel_a 0.2\nlevel_b 0.29\nconversions 2\n",
+    "pair 2.5\nlevel_a 0.2\nlevel_b 0.29\nconversions 2\n",
+    "pair -1\nlevel_a 0.2\nlevel_b 0.29\nconversions 2\n",
+    "pair 7\nlevel_a 0.2 0.4\nlevel_b 0.29 0.4\nconversions 2\n",
+    "pair 7\nlevel_b 0.29\nconversions 2\n",
+    "pair 7\nlevel_a 0.2\nlevel_b x\nconversions 2\n",
+])
+def test_flags_fails_without_one_pair(tmp_path, targets):
+    flags_record(tmp_path, 7, 0.2, 0.29, [True, True])
+    (tmp_path / "targets.dat").write_text(targets)
+    with pytest.raises(measure.MeasureError):
+        measure.flags(str(tmp_path), VDD)
+
+
+@pytest.mark.parametrize("name", ["xunit.x", "xunit.pwm_b", "xunit.sense_a", "flag", "pix_rst"])
+def test_flags_fails_on_a_missing_vector(tmp_path, name):
+    flags_record(tmp_path, 7, 0.2, 0.29, [True, True])
+    waves = measure.load(str(tmp_path / "flags.dat"))
+    del waves[name]
+    write(tmp_path / "flags.dat", waves)
+    with pytest.raises(measure.MeasureError, match="no vector"):
+        measure.flags(str(tmp_path), VDD)
 
 
 def test_flags_fails_on_a_missing_record(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.flags(str(tmp_path), VDD)
+    write_unit_targets(tmp_path / "targets.dat", 7, 0.2, 0.29)
+    with pytest.raises(measure.MeasureError, match="no such file"):
+        measure.flags(str(tmp_path), VDD)
 
 
 def test_flags_fails_on_a_garbled_line(tmp_path):
-    flags_record(tmp_path, PAIRS, [True, False, True])
+    flags_record(tmp_path, 7, 0.2, 0.29, [True, True])
     path = tmp_path / "flags.dat"
     lines = path.read_text().splitlines()
     lines[100] = lines[100].replace("e", "x", 1)
@@ -284,7 +334,7 @@ def test_targets_of_unequal_length_fail(tmp_path):
 
 
 def test_a_broken_sequence_fails(tmp_path):
-    flags_record(tmp_path, PAIRS, [True, False, True])
+    flags_record(tmp_path, 7, 0.2, 0.29, [True, True])
     waves = measure.load(str(tmp_path / "flags.dat"))
     time = waves["time"]
     waves["ramp_start"][(time > 36.5e-6) & (time < 39.5e-6)] = 0.0
