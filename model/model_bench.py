@@ -1,6 +1,7 @@
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -16,13 +17,16 @@ VREF = 0.4
 VRST = 0.6
 COMMON_MODE = 0.4
 THRESHOLD_SPEC = 0.060
-UNITS = 12
-SIDE_UNITS = UNITS // 2
-# The transistor search's steps. Fine steps split a coarse step into seven, so that the six units of a
-# polarity fill one coarse bracket; the first run puts them about the model's threshold, which brackets it
-# whenever the model is within 1.8 mV, and a single run then gives the threshold at the same resolution.
+# The transistor search's steps, one unit a run. Fine steps split a coarse step into seven, so that the six
+# runs of a polarity fill one coarse bracket; the first round puts them about the model's threshold, which
+# brackets it whenever the model is within 1.8 mV, and a single round then gives the threshold at the same
+# resolution.
+SIDE_STEPS = 6
 COARSE_STEP = 0.005
-FINE_STEP = COARSE_STEP / (SIDE_UNITS + 1)
+FINE_STEP = COARSE_STEP / (SIDE_STEPS + 1)
+
+# The bench runs at four corners at once, so two one-thread runs each keep it to eight ngspice.
+PARALLEL_RUNS = 2
 
 # Conversions of the parameter run (A, B in V). The first two reach both ends of the window and the
 # integrator's compliance, the next six the pulse widths around the threshold, and the last leaves
@@ -108,32 +112,32 @@ echo conversions {conversions} >> parameters_targets.dat
 """
 
 
-def search_deck(name, pairs):
-    """One conversion of a twelve-unit column, each unit at its own pair, sharing one ramp."""
-    lines = [deck_head(f"Threshold search {name}: twelve units at stepped differences"),
-             f".include {ROOT}/spice/edge_column.spice",
-             "xcol vdd 0 vrst vref ramp pix_rst shutter int_rst flag_latch",
-             "+ " + " ".join(f"ibias{unit}" for unit in range(UNITS)),
-             "+ " + " ".join(f"pd_a{unit}" for unit in range(UNITS)),
-             "+ " + " ".join(f"pd_b{unit}" for unit in range(UNITS)),
-             "+ " + " ".join(f"flag{unit}" for unit in range(UNITS)),
-             "+ edge_array"]
-    for unit, (level_a, level_b) in enumerate(pairs):
-        lines += [f"xsink{unit} ibias{unit} bias_sink",
-                  f"vlevel_a{unit} level_a{unit} 0 {level_a:.6f}",
-                  f"vlevel_b{unit} level_b{unit} 0 {level_b:.6f}",
-                  f"xlight_a{unit} pd_a{unit} pix_rst level_a{unit} photodiode",
-                  f"xlight_b{unit} pd_b{unit} pix_rst level_b{unit} photodiode",
-                  f"xflag_load{unit} flag{unit} 0 0 vdd_logic vdd_logic flag_out{unit} sky130_fd_sc_hd__buf_1"]
-    probes = ["ramp", "ramp_start", "flag_latch"] + [f"flag{unit}" for unit in range(UNITS)]
-    probes += [f"xcol.xu{unit}.sense_{side}" for unit in range(UNITS) for side in "ab"]
-    probes = " ".join(probes)
-    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option interp",
-              f"save {probes}", "tran 10n 20.2u", f"wrdata {name}.dat {probes}",
-              f"echo level_a {' '.join(f'{a:.6f}' for a, _ in pairs)} > {name}_targets.dat",
-              f"echo level_b {' '.join(f'{b:.6f}' for _, b in pairs)} >> {name}_targets.dat",
-              f"echo conversions 1 >> {name}_targets.dat", ".endc", ".end", ""]
-    return "\n".join(lines)
+def search_deck(name, level_a, level_b):
+    """One conversion of one unit at one pair."""
+    probes = "ramp ramp_start flag_latch flag xunit.sense_a xunit.sense_b"
+    return deck_head(f"Threshold search {name}: one unit at one difference") + f"""
+xunit vdd 0 ibias vrst vref ramp pix_rst shutter int_rst flag_latch pd_a pd_b flag edge_unit
+xsink ibias bias_sink
+vlevel_a level_a 0 {level_a:.6f}
+vlevel_b level_b 0 {level_b:.6f}
+xlight_a pd_a pix_rst level_a photodiode
+xlight_b pd_b pix_rst level_b photodiode
+xflag_load flag 0 0 vdd_logic vdd_logic flag_out sky130_fd_sc_hd__buf_1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option interp
+save {probes}
+tran 10n 20.2u
+wrdata {name}.dat {probes}
+echo level_a {level_a:.6f} > {name}_targets.dat
+echo level_b {level_b:.6f} >> {name}_targets.dat
+echo conversions 1 >> {name}_targets.dat
+.endc
+.end
+"""
 
 
 def simulate(name, deck):
@@ -282,18 +286,28 @@ def pair_at(difference):
     return COMMON_MODE + difference / 2, COMMON_MODE - difference / 2
 
 
-def column_flags(name, differences, vdd):
-    pairs = [pair_at(difference) for difference in differences]
-    simulate(name, search_deck(name, pairs))
+def unit_flag(name, difference, vdd):
+    """(held difference A - B, flag) of one unit run at the given difference."""
+    simulate(name, search_deck(name, *pair_at(difference)))
     waves = measure.load(f"{name}.dat")
     (start, _, latch_fall), = measure.ran_conversions(waves, vdd, f"{name}_targets.dat")
     time = vector(waves, "time")
-    results = []
-    for unit in range(UNITS):
-        held = [value_at(time, vector(waves, f"xcol.xu{unit}.sense_{side}"), start - 10e-9) for side in "ab"]
-        flag = value_at(time, vector(waves, f"flag{unit}"), latch_fall + 0.5e-6) > vdd / 2
-        results.append((held[0] - held[1], flag))
-    return results
+    held = [value_at(time, vector(waves, f"xunit.sense_{side}"), start - 10e-9) for side in "ab"]
+    flag = value_at(time, vector(waves, "flag"), latch_fall + 0.5e-6) > vdd / 2
+    return held[0] - held[1], flag
+
+
+def unit_flags(name, differences, vdd):
+    """One run a difference, PARALLEL_RUNS at a time, in the order given; any failed run fails the round."""
+    names = [f"{name}_{index}" for index in range(len(differences))]
+    with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
+        runs = [pool.submit(unit_flag, run, difference, vdd) for run, difference in zip(names, differences)]
+        try:
+            return [run.result() for run in runs]
+        except BaseException:
+            for run in runs:
+                run.cancel()
+            raise
 
 
 def bracket(results):
@@ -315,14 +329,14 @@ def stepped(centres, step):
     differences = []
     for side, centre in enumerate(centres):
         sign = 1 if side == 0 else -1
-        differences += [sign * (centre + step * (unit - (SIDE_UNITS - 1) / 2)) for unit in range(SIDE_UNITS)]
+        differences += [sign * (centre + step * (index - (SIDE_STEPS - 1) / 2)) for index in range(SIDE_STEPS)]
     return differences
 
 
 def search(model_pos, model_neg, vdd):
     """Fine steps about the model's thresholds; where they do not bracket both, the coarse search below."""
-    results = column_flags("search_model", stepped([model_pos, model_neg], FINE_STEP), vdd)
-    brackets = [bracket(results[side * SIDE_UNITS:(side + 1) * SIDE_UNITS]) for side in range(2)]
+    results = unit_flags("search_model", stepped([model_pos, model_neg], FINE_STEP), vdd)
+    brackets = [bracket(results[side * SIDE_STEPS:(side + 1) * SIDE_STEPS]) for side in range(2)]
     if all(low is not None and high is not None for low, high in brackets):
         return [((low + high) / 2, (high - low) / 2) for low, high in brackets]
     return coarse_search(model_pos, model_neg, vdd)
@@ -331,16 +345,16 @@ def search(model_pos, model_neg, vdd):
 def coarse_search(model_pos, model_neg, vdd):
     """Coarse steps of 5 mV about the model's thresholds, then fine steps inside each bracket.
 
-    A coarse run that does not bracket a threshold moves that polarity's steps by 25 mV, twice at most.
+    A coarse round that does not bracket a threshold moves that polarity's steps by 25 mV, twice at most.
     """
     centres = [model_pos, model_neg]
     coarse = [None, None]
     for attempt in range(3):
-        results = column_flags(f"search_coarse{attempt + 1}", stepped(centres, COARSE_STEP), vdd)
+        results = unit_flags(f"search_coarse{attempt + 1}", stepped(centres, COARSE_STEP), vdd)
         for side in range(2):
             if coarse[side] is not None:
                 continue
-            low, high = bracket(results[side * SIDE_UNITS:(side + 1) * SIDE_UNITS])
+            low, high = bracket(results[side * SIDE_STEPS:(side + 1) * SIDE_STEPS])
             if low is None:
                 centres[side] -= 0.025
             elif high is None:
@@ -355,11 +369,11 @@ def coarse_search(model_pos, model_neg, vdd):
     differences = []
     for side, (low, high) in enumerate(coarse):
         sign = 1 if side == 0 else -1
-        differences += [sign * (low + (high - low) * (step + 1) / (SIDE_UNITS + 1)) for step in range(SIDE_UNITS)]
-    results = column_flags("search_fine", differences, vdd)
+        differences += [sign * (low + (high - low) * (step + 1) / (SIDE_STEPS + 1)) for step in range(SIDE_STEPS)]
+    results = unit_flags("search_fine", differences, vdd)
     thresholds = []
     for side, (coarse_low, coarse_high) in enumerate(coarse):
-        low, high = bracket(results[side * SIDE_UNITS:(side + 1) * SIDE_UNITS])
+        low, high = bracket(results[side * SIDE_STEPS:(side + 1) * SIDE_STEPS])
         low = coarse_low if low is None else low
         high = coarse_high if high is None else high
         thresholds.append(((low + high) / 2, (high - low) / 2))

@@ -1,5 +1,7 @@
 import os
 import sys
+import threading
+from time import sleep
 
 import numpy as np
 import pytest
@@ -206,31 +208,154 @@ def test_model_output_refuses_a_broken_log(text):
 
 
 # THRESHOLD SEARCH
-# A stand-in for the twelve-unit column: each unit flags when its difference's magnitude reaches the
-# polarity's threshold, and every run is recorded by name.
+# A stand-in for the one-unit runs: each run flags when its difference's magnitude reaches the polarity's
+# threshold, and every round is recorded by name.
 
-def fake_column(monkeypatch, thresholds):
-    runs = []
+def fake_units(monkeypatch, thresholds):
+    rounds = []
 
-    def column_flags(name, differences, vdd):
-        runs.append(name)
+    def unit_flags(name, differences, vdd):
+        rounds.append(name)
         return [(difference, abs(difference) >= thresholds[0 if difference > 0 else 1]) for difference in differences]
 
-    monkeypatch.setattr(model_bench, "column_flags", column_flags)
-    return runs
+    monkeypatch.setattr(model_bench, "unit_flags", unit_flags)
+    return rounds
 
 
-def test_search_takes_one_run_when_the_model_is_close(monkeypatch):
-    runs = fake_column(monkeypatch, (0.0602, 0.0591))
+def test_search_takes_one_round_when_the_model_is_close(monkeypatch):
+    rounds = fake_units(monkeypatch, (0.0602, 0.0591))
     (pos, step_pos), (neg, step_neg) = model_bench.search(0.0600, 0.0600, VDD)
-    assert runs == ["search_model"]
+    assert rounds == ["search_model"]
     assert abs(pos - 0.0602) <= step_pos and abs(neg - 0.0591) <= step_neg
     assert step_pos == pytest.approx(model_bench.FINE_STEP / 2)
+    assert 1e3 * model_bench.FINE_STEP / 2 == pytest.approx(0.357, abs=0.001)
 
 
 def test_search_falls_back_to_coarse_steps_when_the_model_is_far(monkeypatch):
-    runs = fake_column(monkeypatch, (0.0650, 0.0591))
+    rounds = fake_units(monkeypatch, (0.0650, 0.0591))
     (pos, step_pos), (neg, step_neg) = model_bench.search(0.0600, 0.0600, VDD)
-    assert runs == ["search_model", "search_coarse1", "search_fine"]
+    assert rounds == ["search_model", "search_coarse1", "search_fine"]
     assert abs(pos - 0.0650) <= step_pos and abs(neg - 0.0591) <= step_neg
     assert step_pos <= model_bench.FINE_STEP / 2 + 1e-12
+
+
+def test_search_moves_the_coarse_steps_until_they_bracket(monkeypatch):
+    rounds = fake_units(monkeypatch, (0.0600, 0.0950))
+    (pos, step_pos), (neg, step_neg) = model_bench.search(0.0600, 0.0600, VDD)
+    assert rounds == ["search_model", "search_coarse1", "search_coarse2", "search_fine"]
+    assert abs(pos - 0.0600) <= step_pos and abs(neg - 0.0950) <= step_neg
+
+
+def test_search_fails_when_the_coarse_steps_never_bracket(monkeypatch):
+    fake_units(monkeypatch, (0.0600, 0.2000))
+    with pytest.raises(MeasureError, match="bracketed no threshold"):
+        model_bench.search(0.0600, 0.0600, VDD)
+
+
+# ONE-UNIT RUNS
+# A stand-in for ngspice writes one conversion of one unit: each pixel holds its deck level and the flag is
+# set where the held difference's magnitude reaches 60 mV.
+
+THRESHOLD = 0.060
+
+
+def deck_levels(deck):
+    levels = {}
+    for line in deck.splitlines():
+        fields = line.split()
+        if fields[:1] in (["vlevel_a"], ["vlevel_b"]):
+            levels[fields[0][-1]] = float(fields[3])
+    return levels["a"], levels["b"]
+
+
+def write_unit_record(name, level_a, level_b):
+    time = np.arange(0, 20.2e-6, 10e-9)
+    ramp_start = digital(time, [7.5e-6], [19.5e-6])
+    latch = digital(time, [0, 18.5e-6], [1.5e-6, 19.5e-6])
+    flag = VDD * (time > 18.6e-6) * (abs(level_a - level_b) >= THRESHOLD)
+    columns = {"ramp": np.full_like(time, 0.15), "ramp_start": ramp_start, "flag_latch": latch, "flag": flag,
+               "xunit.sense_a": np.full_like(time, level_a), "xunit.sense_b": np.full_like(time, level_b)}
+    with open(f"{name}.dat", "w") as handle:
+        handle.write("time " + " ".join(columns) + "\n")
+        for row in range(len(time)):
+            handle.write(f"{time[row]:.12e} " + " ".join(f"{columns[key][row]:.9e}" for key in columns) + "\n")
+    with open(f"{name}_targets.dat", "w") as handle:
+        handle.write(f"level_a {level_a}\nlevel_b {level_b}\nconversions 1\n")
+
+
+@pytest.fixture
+def deck_files(monkeypatch, tmp_path):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = tmp_path / f"{name.lower()}.spice"
+        path.write_text("* stand-in\n")
+        monkeypatch.setenv(name, str(path))
+    kit = tmp_path / "kit.spice"
+    kit.write_text("* stand-in\n")
+    monkeypatch.setattr(model_bench, "KIT_CELLS", str(kit))
+    monkeypatch.chdir(tmp_path)
+
+
+def fake_ngspice(monkeypatch, fail=None):
+    """Records the decks it is given and the most runs it saw at once."""
+    seen = {"names": [], "decks": {}, "running": 0, "most": 0}
+    lock = threading.Lock()
+
+    def simulate(name, deck):
+        with lock:
+            seen["names"].append(name)
+            seen["decks"][name] = deck
+            seen["running"] += 1
+            seen["most"] = max(seen["most"], seen["running"])
+        sleep(0.05)
+        with lock:
+            seen["running"] -= 1
+        if name == fail:
+            raise BenchError(f"ngspice stopped on {name}.sp")
+        write_unit_record(name, *deck_levels(deck))
+
+    monkeypatch.setattr(model_bench, "simulate", simulate)
+    return seen
+
+
+def test_search_deck_holds_one_unit_on_one_thread(deck_files):
+    deck = model_bench.search_deck("search_model_3", 0.43, 0.37)
+    units = [line for line in deck.splitlines() if line.split()[-1:] == ["edge_unit"]]
+    assert len(units) == 1 and units[0].startswith("xunit ")
+    assert "edge_array" not in deck and "edge_column" not in deck
+    assert "set num_threads=1" in deck.splitlines()
+    assert deck_levels(deck) == (0.43, 0.37)
+    assert "echo conversions 1 >> search_model_3_targets.dat" in deck
+
+
+def test_unit_flags_keeps_the_order_and_runs_two_at_a_time(deck_files, monkeypatch):
+    seen = fake_ngspice(monkeypatch)
+    differences = [0.062, -0.058, 0.058, -0.062, 0.070, -0.050]
+    results = model_bench.unit_flags("search_model", differences, VDD)
+    assert [difference for difference, _ in results] == pytest.approx(differences, abs=1e-6)
+    assert [flag for _, flag in results] == [True, False, False, True, True, False]
+    assert sorted(seen["names"]) == sorted(f"search_model_{index}" for index in range(6))
+    assert seen["most"] == model_bench.PARALLEL_RUNS == 2
+    assert deck_levels(seen["decks"]["search_model_1"]) == pytest.approx((0.371, 0.429))
+
+
+def test_unit_flags_fails_when_a_run_fails(deck_files, monkeypatch):
+    fake_ngspice(monkeypatch, fail="search_fine_2")
+    with pytest.raises(BenchError, match="search_fine_2"):
+        model_bench.unit_flags("search_fine", [0.05, 0.06, 0.07, -0.05], VDD)
+
+
+def test_unit_flag_fails_without_a_record(deck_files, monkeypatch):
+    monkeypatch.setattr(model_bench, "simulate", lambda name, deck: None)
+    with pytest.raises(MeasureError):
+        model_bench.unit_flag("search_model_0", 0.06, VDD)
+
+
+def test_unit_flag_fails_on_a_record_without_its_conversion(deck_files, monkeypatch):
+    def simulate(name, deck):
+        write_unit_record(name, *deck_levels(deck))
+        with open(f"{name}_targets.dat", "w") as handle:
+            handle.write("level_a 0.43\nlevel_b 0.37\nconversions 2\n")
+
+    monkeypatch.setattr(model_bench, "simulate", simulate)
+    with pytest.raises(MeasureError, match="the deck ran 2"):
+        model_bench.unit_flag("search_model_0", 0.06, VDD)
