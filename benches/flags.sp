@@ -24,7 +24,6 @@ xflag_load flag 0 0 vdd_logic vdd_logic flag_out sky130_fd_sc_hd__buf_1
 .control
 set wr_singlescale
 set wr_vecnames
-option interp
 
 * PAIR TABLE
 compose table_a values 0.2 0.4 0.6 0.23 0.57 0.29 0.6 0.2 0.51 0.4 0.4 0.6
