@@ -93,7 +93,8 @@ xcascode pin gate_high mid 0 sky130_fd_pr__nfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.3
 * the level on the node named level, so every pixel lands on its level whatever its capacitance. A
 * level of 0.6 V or more is a dark pixel. The light is masked while the sample is taken, and is on
 * again at full strength from then on, through the ramp after the shutter has opened. The delay runs
-* on a copy of PIX_RST, so the model reads the line without loading it.
+* on a copy of PIX_RST, so the model reads the line without loading it. The light starts 0.05 V of the
+* delayed PIX_RST below the point where the sample switch opens, so the sample never takes light.
 .subckt photodiode pd pix_rst level iph=400n
 ssample pd sampled pix_rst_late 0 light_sample
 .model light_sample sw vt={vdd/2} vh=0.05 ron=1k roff=1e15
@@ -101,6 +102,6 @@ csample sampled 0 1p
 bcopy pix_rst_copy 0 v = v(pix_rst)
 rlate pix_rst_copy pix_rst_late 100k
 clate pix_rst_late 0 1p
-blight pd 0 i = {iph} * (v(level) < 0.5995 ? 1 : 0) * (v(pix_rst_late) < {vdd/2} ? 1 : 0) * 0.5 * (1 + tanh((v(pd) - v(sampled) + 0.6 - v(level)) / 0.2m))
+blight pd 0 i = {iph} * (v(level) < 0.5995 ? 1 : 0) * (v(pix_rst_late) < {vdd/2 - 0.1} ? 1 : 0) * 0.5 * (1 + tanh((v(pd) - v(sampled) + 0.6 - v(level)) / 0.2m))
 cdiode pd 0 10f
 .ends photodiode
