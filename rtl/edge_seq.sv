@@ -4,47 +4,75 @@
 module edge_seq (
     input  logic clk,
     input  logic rst_n,
+    input  logic ext_ramp,    // column runs from an outside ramp
     output logic pix_rst,     // sense nodes to VRST
     output logic shutter,     // photodiode on the sense node
     output logic ramp_start,  // ramp generator runs
     output logic int_rst,     // integrator shorted
-    output logic flag_latch   // edge latch transparent
+    output logic flag_latch,  // edge latch transparent
+    output logic pd_ramp      // ramp generator down, RAMP left to the outside ramp
 );
 
     localparam logic [4:0] LAST_CYCLE = 5'd19;
+    localparam logic [2:0] IDLE_CYCLES = 3'd5;
 
-    logic [4:0] cycle;
-    logic pix_rst_q, shutter_q, ramp_start_q, int_rst_q, flag_latch_q;
+    logic [4:0] cycle, cycle_before;
+    logic [2:0] idle_left;
+    logic boundary, ramp_wakes, hold;
+    logic pix_rst_q, shutter_q, ramp_start_q, int_rst_q, flag_latch_q, pd_ramp_q;
+
+    // CONVERSION BOUNDARY
+    // EXT_RAMP is sampled only on an edge that would start cycle 0, so PD_RAMP never changes inside
+    // a conversion. When PD_RAMP falls, the counter stays on the last cycle for five more cycles: the
+    // generator's bias line needs 11 us to slew and settle before its ramp starts. The edge that ends
+    // those idle cycles would start cycle 0 too, so it samples EXT_RAMP as well.
+    assign boundary     = cycle == LAST_CYCLE && idle_left == 3'd0;
+    assign ramp_wakes   = boundary && pd_ramp_q && !ext_ramp;
+    assign hold         = ramp_wakes || idle_left != 3'd0;
+    assign cycle_before = hold ? LAST_CYCLE - 5'd1 : cycle;
 
     // CYCLE COUNTER AND OUTPUTS
     // Reset parks the counter on the last cycle, so the first edge after reset starts cycle 0, and
     // holds the latch transparent with the integrator shorted, so FLAG is written 0. Each output is
-    // registered on the edge that enters its cycles, so it is decoded from the cycle before them.
+    // registered on the edge that enters its cycles, so it is decoded from the cycle before them. An
+    // idle cycle repeats the levels of the last cycle, so the edge into it decodes cycle 18.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            cycle      <= LAST_CYCLE;
+            cycle        <= LAST_CYCLE;
+            idle_left    <= 3'd0;
             pix_rst_q    <= 1'b1;
             shutter_q    <= 1'b1;
             ramp_start_q <= 1'b0;
             int_rst_q    <= 1'b1;
             flag_latch_q <= 1'b1;
+            pd_ramp_q    <= 1'b0;
         end else begin
-            cycle        <= (cycle == LAST_CYCLE) ? 5'd0 : cycle + 5'd1;
-            pix_rst_q    <= cycle == LAST_CYCLE || cycle == 5'd0;
-            shutter_q    <= cycle == LAST_CYCLE || cycle <= 5'd4;
-            ramp_start_q <= cycle >= 5'd5 && cycle <= 5'd16;
-            int_rst_q    <= cycle == LAST_CYCLE || cycle <= 5'd4 || cycle == 5'd17 || cycle == 5'd18;
-            flag_latch_q <= cycle == 5'd16;
+            cycle        <= hold ? LAST_CYCLE : (cycle == LAST_CYCLE) ? 5'd0 : cycle + 5'd1;
+            idle_left    <= ramp_wakes ? IDLE_CYCLES - 3'd1
+                          : (idle_left != 3'd0) ? idle_left - 3'd1 : 3'd0;
+            pix_rst_q    <= cycle_before == LAST_CYCLE || cycle_before == 5'd0;
+            shutter_q    <= cycle_before == LAST_CYCLE || cycle_before <= 5'd4;
+            ramp_start_q <= cycle_before >= 5'd5 && cycle_before <= 5'd16;
+            int_rst_q    <= cycle_before == LAST_CYCLE || cycle_before <= 5'd4
+                            || cycle_before == 5'd17 || cycle_before == 5'd18;
+            flag_latch_q <= cycle_before == 5'd16;
+            if (boundary)
+                pd_ramp_q <= ext_ramp;
         end
     end
 
     // RESET OVERRIDE
     // A reset held low from power-up gives the flops no edge until the first clock, so the reset
     // levels are also forced past them. FLAG is then written 0 before the clock starts.
+    // PD_RAMP is held low in reset, so the generator runs as at power-up and the first edge after
+    // reset still starts cycle 0 with no idle cycles; an EXT_RAMP held high raises it on that edge.
+    // A reset of under five cycles from the outside ramp therefore gives the generator less than
+    // 11 us before its first ramp start.
     assign pix_rst    = pix_rst_q | ~rst_n;
     assign shutter    = shutter_q | ~rst_n;
     assign ramp_start = ramp_start_q & rst_n;
     assign int_rst    = int_rst_q | ~rst_n;
     assign flag_latch = flag_latch_q | ~rst_n;
+    assign pd_ramp    = pd_ramp_q & rst_n;
 
 endmodule

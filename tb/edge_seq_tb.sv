@@ -6,22 +6,25 @@ module edge_seq_tb;
     localparam int UNITS = 12;
     localparam int LAST_CYCLE = 19;
     localparam int LATCH_CYCLE = 17;
+    localparam int IDLE_CYCLES = 5;
     localparam real VRST_V = 0.6;
     localparam real VREF_V = 0.4;
     localparam real EDGE_THRESHOLD_V = 0.060;
 
-    // Declared low, so rst_n has no event at time 0 and only the reset override can set the outputs
-    // before the first clock edge.
+    // Declared with their levels, so rst_n and ext_ramp have no event at time 0 and only the reset
+    // override can set the outputs before the first clock edge.
     logic clk = 1'b0;
     logic rst_n = 1'b0;
+    logic ext_ramp = 1'b1;
 
-    logic pix_rst, shutter, ramp_start, int_rst, flag_latch;
+    logic pix_rst, shutter, ramp_start, int_rst, flag_latch, pd_ramp;
     real ramp_v;
 
     always #500 clk = ~clk;
 
     // SEQUENCER AND RAMP
-    edge_seq sequencer (.clk, .rst_n, .pix_rst, .shutter, .ramp_start, .int_rst, .flag_latch);
+    edge_seq sequencer (.clk, .rst_n, .ext_ramp, .pix_rst, .shutter, .ramp_start, .int_rst, .flag_latch,
+                        .pd_ramp);
 
     ramp_model ramp (.ramp_start, .ramp_v);
 
@@ -45,20 +48,32 @@ module edge_seq_tb;
     end
 
     // REFERENCE SEQUENCE
-    // The expected cycle follows the bench's own clock and reset, never the sequencer's outputs,
-    // so a broken sequencer cannot move or skip a check. A cycle of -1 means reset levels.
+    // The expected cycle follows the bench's own clock, reset and ext_ramp, never the sequencer's
+    // outputs, so a broken sequencer cannot move or skip a check. A cycle of -1 means reset levels.
+    // An idle cycle repeats the levels of the last cycle.
     int cycle = -1;
-    bit latched = 1'b0;  // a latch cycle has begun since the last reset
+    int idle = 0;             // idle cycle under way, 1 to IDLE_CYCLES, or 0
+    bit pd_expected = 1'b0;
+    bit latched = 1'b0;       // a latch cycle has begun since the last reset
 
     always @(posedge clk)
         if (rst_n === 1'b1) begin
-            cycle = (cycle < 0 || cycle == LAST_CYCLE) ? 0 : cycle + 1;
+            if (idle > 0 && idle < IDLE_CYCLES)
+                idle++;
+            else if (cycle < 0 || cycle == LAST_CYCLE) begin
+                idle = (pd_expected && !ext_ramp) ? 1 : 0;
+                pd_expected = ext_ramp;
+                cycle = (idle > 0) ? LAST_CYCLE : 0;
+            end else
+                cycle++;
             if (cycle == LATCH_CYCLE)
                 latched = 1'b1;
         end
 
     always @(negedge rst_n) begin
         cycle = -1;
+        idle = 0;
+        pd_expected = 1'b0;
         latched = 1'b0;
     end
 
@@ -98,6 +113,7 @@ module edge_seq_tb;
         expect_bit("ramp_start", row[2], ramp_start);
         expect_bit("int_rst", row[1], int_rst);
         expect_bit("flag_latch", row[0], flag_latch);
+        expect_bit("pd_ramp", pd_expected, pd_ramp);
     endfunction
 
     // FLAG is written 0 in reset and holds it until the first latch cycle after reset.
@@ -116,35 +132,106 @@ module edge_seq_tb;
         check_flags();
     end
 
-    // The reset levels must appear at once; FLAG is checked with the rest at the next edge.
-    always @(negedge rst_n) begin
+    // The reset levels must appear at once and hold from release to the next edge; FLAG is checked
+    // with the rest at the next edge.
+    always @(rst_n) begin
         #1;
         check_outputs();
     end
 
-    // RESET SCHEDULE
-    // Every reset is asserted and released between clock edges.
+    // SCHEDULE
+    // Every reset and every change of ext_ramp falls between clock edges.
+    task automatic run_to_cycle(int target);
+        do begin
+            @(posedge clk);
+            #300;
+        end while (cycle != target || idle != 0);
+    endtask
+
+    task automatic run_to_idle(int target);
+        do begin
+            @(posedge clk);
+            #300;
+        end while (idle != target);
+    endtask
+
     initial begin
         $timeformat(-9, 0, "ns", 0);
 
-        // reset held from power-up, known levels before the first clock edge
+        // reset held from power-up with ext_ramp high, known levels before the first clock edge
         #1 check_outputs();
         #99 check_outputs();
         check_flags();
         #2200 rst_n = 1'b1;
+        repeat (20 * 3) @(posedge clk);
+
+        // ext_ramp falls in cycle 12, pd_ramp falls at the boundary with five idle cycles
+        run_to_cycle(12);
+        ext_ramp = 1'b0;
         repeat (20 * 32) @(posedge clk);
 
         // reset in cycle 10 of a ramp, held over three edges
-        repeat (11) @(posedge clk);
-        #300 rst_n = 1'b0;
+        run_to_cycle(10);
+        rst_n = 1'b0;
         #3400 rst_n = 1'b1;
         repeat (20 * 5) @(posedge clk);
 
         // short reset inside the latch cycle, with no clock edge in it
-        repeat (18) @(posedge clk);
-        #200 rst_n = 1'b0;
+        run_to_cycle(LATCH_CYCLE);
+        rst_n = 1'b0;
         #400 rst_n = 1'b1;
         repeat (20 * 5) @(posedge clk);
+
+        // ext_ramp rises in cycle 8, pd_ramp waits for the boundary
+        run_to_cycle(8);
+        ext_ramp = 1'b1;
+        repeat (20 * 4) @(posedge clk);
+
+        // ext_ramp low from cycle 3 to cycle 12 with pd_ramp high, no change at the boundary
+        run_to_cycle(3);
+        ext_ramp = 1'b0;
+        run_to_cycle(12);
+        ext_ramp = 1'b1;
+        repeat (20 * 2) @(posedge clk);
+
+        // reset in cycle 10 with pd_ramp high, held over three edges, ext_ramp still high
+        run_to_cycle(10);
+        rst_n = 1'b0;
+        #3400 rst_n = 1'b1;
+        repeat (20 * 3) @(posedge clk);
+
+        // reset with pd_ramp high and ext_ramp falling inside it, no idle cycles after it
+        run_to_cycle(4);
+        rst_n = 1'b0;
+        #1000 ext_ramp = 1'b0;
+        #1400 rst_n = 1'b1;
+        repeat (20 * 3) @(posedge clk);
+
+        // ext_ramp high from cycle 3 to cycle 9 with pd_ramp low, no change at the boundary
+        run_to_cycle(3);
+        ext_ramp = 1'b1;
+        run_to_cycle(9);
+        ext_ramp = 1'b0;
+        repeat (20 * 2) @(posedge clk);
+
+        // pd_ramp high for one conversion, then its fall and the idle cycles
+        run_to_cycle(15);
+        ext_ramp = 1'b1;
+        run_to_cycle(15);
+        ext_ramp = 1'b0;
+
+        // ext_ramp rises in the second idle cycle, pd_ramp rises as the idle cycles end
+        run_to_idle(2);
+        ext_ramp = 1'b1;
+        repeat (20 * 2) @(posedge clk);
+
+        // reset in the third idle cycle, the first edge after it starts cycle 0
+        run_to_cycle(12);
+        ext_ramp = 1'b0;
+        run_to_idle(3);
+        rst_n = 1'b0;
+        #1400 rst_n = 1'b1;
+        repeat (20 * 3) @(posedge clk);
 
         #700;
         $display("checks = %0d", checks);

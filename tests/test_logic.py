@@ -45,3 +45,10 @@ def test_failures_are_counted_and_kept():
 def test_broken_logs_fail(text):
     with pytest.raises(logic_bench.BrokenRun):
         read(text)
+
+
+def test_short_run_fails_against_the_bench_count():
+    checks = logic_bench.EXPECTED_CHECKS
+    assert logic_bench.read_log(f"checks = {checks}\nfailures = 0\n") == ([], 0, checks)
+    with pytest.raises(logic_bench.BrokenRun):
+        logic_bench.read_log(f"checks = {checks - 1}\nfailures = 0\n")
