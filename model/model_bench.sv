@@ -30,13 +30,14 @@ module model_bench #(
 
     // SEQUENCER AND RAMP
     logic clk = 1'b0, rst_n = 1'b0;
-    logic pix_rst, shutter, ramp_start, int_rst, flag_latch;
+    logic ext_ramp = 1'b0;  // the model's ramp stands for ramp_gen and the bench ramp alike
+    logic pix_rst, shutter, ramp_start, int_rst, flag_latch, pd_ramp;
     real ramp_v;
 
     always #500 clk = ~clk;
     initial #1200 rst_n = 1'b1;
 
-    edge_seq sequencer (.clk, .rst_n, .pix_rst, .shutter, .ramp_start, .int_rst, .flag_latch);
+    edge_seq sequencer (.clk, .rst_n, .ext_ramp, .pix_rst, .shutter, .ramp_start, .int_rst, .flag_latch, .pd_ramp);
 
     ramp_model #(.START_V(RAMP_START_V), .STOP_V(RAMP_STOP_V), .SLOPE_MV_PER_US(RAMP_SLOPE_MV_PER_US))
         ramp (.ramp_start, .ramp_v);
