@@ -154,7 +154,7 @@ def corner_thresholds(unit_spec, column_spec):
         figures = read_post(path)
         unit[corner] = (required(figures, "unit_threshold_pos_mv", path),
                         required(figures, "unit_threshold_neg_mv", path))
-        path = os.path.join(column_spec, "column_threshold", corner, "post.log")
+        path = os.path.join(column_spec, "column_threshold", corner, "command.log")
         figures = read_post(path)
         column[corner] = (required(figures, "threshold_pos_mv", path), required(figures, "threshold_neg_mv", path))
     return unit, column
@@ -190,6 +190,23 @@ def crowd_window(path, vdd):
     return {"time_ns": 1e9 * (moments - trip), "ramp_mv": 1e3 * (ramp - (slope * moments + offset)),
             "crowd": crowd[inside], "pwm_b": traces[CROWD_PAIR + "pwm_b"][inside],
             "x": traces[CROWD_PAIR + "x"][inside]}
+
+
+def supply_curve(path):
+    """Frequency (Hz) and supply-to-RAMP gain (dB) of a ramp_gen_psrr record; '#' lines are notes."""
+    if not os.path.isfile(path):
+        raise PlotError(f"{path}: no such file")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip() and not line.startswith("#")]
+    if not lines or lines[0][:2] != ["frequency", "gain_db"]:
+        raise PlotError(f"{path}: the first line is not a header starting with frequency gain_db")
+    try:
+        rows = np.array([[float(field) for field in fields[:2]] for fields in lines[1:]])
+    except ValueError:
+        raise PlotError(f"{path}: a value is not a number") from None
+    if len(rows) < 2 or np.any(np.diff(rows[:, 0]) <= 0) or not np.all(np.isfinite(rows)):
+        raise PlotError(f"{path}: fewer than two rows, frequency not rising, or a value not finite")
+    return rows[:, 0], rows[:, 1]
 
 
 def time_mean(time, values):
@@ -298,6 +315,19 @@ def plot_supply(time, current, path):
     save(figure, path)
 
 
+def plot_supply_rejection(before, after, path):
+    figure, axes = new_figure()
+    for label, (frequency, gain), style in (("line capacitance on VDD (before)", before, "--"),
+                                            ("line capacitance on VSS", after, "-")):
+        axes.semilogx(frequency, gain, style, color=COLORS["tt"], linewidth=1.2, label=label)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("supply to RAMP (dB)")
+    axes.set_title("Supply to RAMP of ramp_gen, RAMP_START low, 1.7 pF of line, tt, extracted")
+    axes.legend(loc="upper left")
+    axes.grid(True, which="both", alpha=0.3)
+    save(figure, path)
+
+
 def plot_corner_thresholds(unit, column, path):
     figure, axis = new_figure()
     places = np.arange(len(CORNERS))
@@ -343,6 +373,9 @@ def main(argv):
     parser = argparse.ArgumentParser(description="Datasheet plots from a sign-off run of the edge unit.")
     parser.add_argument("run", nargs="?", default="build/signoff/edge_unit", help="the run folder")
     parser.add_argument("--column", default="build/signoff/edge_column", help="the column's run folder")
+    parser.add_argument("--blocks", default="build/signoff/edge_blocks", help="the leaf blocks' run folder")
+    parser.add_argument("--before", default="doc/ramp_gen_psrr_before.dat",
+                        help="supply to RAMP of the earlier ramp_gen, for comparison")
     parser.add_argument("--out", default="doc", help="folder for the PNGs")
     options = parser.parse_args(argv[1:])
 
@@ -362,6 +395,8 @@ def main(argv):
         supplies = {corner["name"]: corner["vdd"] for corner in read_corners()}
         windows = {corner: crowd_window(os.path.join(column_spec, "column_crowd", corner, "column_crowd.dat"),
                                         supplies[corner]) for corner in CROWD_CORNERS}
+        rejection = (supply_curve(options.before),
+                     supply_curve(os.path.join(options.blocks, "spec", "ramp_gen_psrr", "tt", "psrr.dat")))
     except PlotError as error:
         print(f"plots.py: {error}", file=sys.stderr)
         return 1
@@ -379,6 +414,7 @@ def main(argv):
     plot_supply(time, current, os.path.join(options.out, "supply_current.png"))
     plot_corner_thresholds(unit_thresholds, column_thresholds, os.path.join(options.out, "threshold_corners.png"))
     plot_crowd(windows, os.path.join(options.out, "column_crowd.png"))
+    plot_supply_rejection(*rejection, os.path.join(options.out, "supply_rejection.png"))
     return 0
 
 

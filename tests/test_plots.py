@@ -148,7 +148,7 @@ def write_thresholds(tmp_path, unit, column):
     for number, corner in enumerate(plots.CORNERS):
         write_post(os.path.join(tmp_path, "unit", "model", corner, "command.log"),
                    [f"unit_threshold_pos_mv = {unit + number}", f"unit_threshold_neg_mv = {unit - number}"])
-        write_post(os.path.join(tmp_path, "column", "column_threshold", corner, "post.log"),
+        write_post(os.path.join(tmp_path, "column", "column_threshold", corner, "command.log"),
                    [f"threshold_pos_mv = {column - number}", f"threshold_neg_mv = {column + number}"])
 
 
@@ -161,10 +161,10 @@ def test_corner_thresholds_by_corner_and_polarity(tmp_path):
 
 def test_corner_thresholds_missing_or_incomplete(tmp_path):
     write_thresholds(tmp_path, 64, 59)
-    os.remove(os.path.join(tmp_path, "column", "column_threshold", "ff_hot", "post.log"))
+    os.remove(os.path.join(tmp_path, "column", "column_threshold", "ff_hot", "command.log"))
     with pytest.raises(plots.PlotError, match="no such file"):
         plots.corner_thresholds(tmp_path / "unit", tmp_path / "column")
-    write_post(os.path.join(tmp_path, "column", "column_threshold", "ff_hot", "post.log"), ["threshold_pos_mv = 60"])
+    write_post(os.path.join(tmp_path, "column", "column_threshold", "ff_hot", "command.log"), ["threshold_pos_mv = 60"])
     with pytest.raises(plots.PlotError, match="no figure threshold_neg_mv"):
         plots.corner_thresholds(tmp_path / "unit", tmp_path / "column")
 
@@ -226,3 +226,24 @@ def test_command_fails_without_the_supply_record(tmp_path, capsys):
     assert plots.main(["plots.py", str(tmp_path), "--out", str(tmp_path)]) == 1
     assert "supply.dat: no such file" in capsys.readouterr().err
     assert not list(tmp_path.glob("*.png"))
+
+
+# SUPPLY REJECTION
+
+def test_supply_curve_reads_frequency_and_gain(tmp_path):
+    path = tmp_path / "psrr.dat"
+    path.write_text("# a note\n frequency gain_db phase_deg\n 1e3 -60 170\n 1e6 -35 120\n 1e7 -20 90\n")
+    frequency, gain = plots.supply_curve(str(path))
+    assert list(frequency) == [1e3, 1e6, 1e7]
+    assert list(gain) == [-60, -35, -20]
+
+
+@pytest.mark.parametrize("text", ["", " time gain_db\n 1 2\n 2 3\n", " frequency gain_db\n 1e3 -60\n",
+                                  " frequency gain_db\n 1e3 -60\n 1e2 -50\n", " frequency gain_db\n 1e3 x\n 1e4 -50\n"])
+def test_supply_curve_refuses_a_broken_record(tmp_path, text):
+    path = tmp_path / "psrr.dat"
+    path.write_text(text)
+    with pytest.raises(plots.PlotError):
+        plots.supply_curve(str(path))
+    with pytest.raises(plots.PlotError):
+        plots.supply_curve(str(tmp_path / "missing.dat"))
