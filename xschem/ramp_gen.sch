@@ -210,18 +210,18 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 880 -300 0 0 {name=l91 lab=RAMP_START}
-C {devices/lab_pin.sym} 920 -330 0 1 {name=l92 lab=rst}
+C {devices/lab_pin.sym} 920 -330 0 1 {name=l92 lab=stack}
 C {devices/lab_pin.sym} 920 -300 0 1 {name=l93 lab=VSS}
-C {devices/lab_pin.sym} 920 -270 0 1 {name=l94 lab=stack}
+C {devices/lab_pin.sym} 920 -270 0 1 {name=l94 lab=VSS}
 T {NAND pull-down, two in series} 950 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -300 0 0 {name=MRSTN2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1180 -300 0 0 {name=l95 lab=pdb}
-C {devices/lab_pin.sym} 1220 -330 0 1 {name=l96 lab=stack}
+C {devices/lab_pin.sym} 1220 -330 0 1 {name=l96 lab=rst}
 C {devices/lab_pin.sym} 1220 -300 0 1 {name=l97 lab=VSS}
-C {devices/lab_pin.sym} 1220 -270 0 1 {name=l98 lab=VSS}
+C {devices/lab_pin.sym} 1220 -270 0 1 {name=l98 lab=stack}
 T {as MRSTN1} 1250 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MTAIL L=4 W=16 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
