@@ -193,7 +193,7 @@ for {set index 0} {$index < 6} {incr index} {
 # Line array: three rows of stacks above C_r, whose top bus is followed by a VSS shield on metal4
 # and metal5.
 set top_bus [expr {$y_row(2) + $half_y + 0.9}]
-set shield_low [expr {$top_bus + 0.8}]
+set shield_low [expr {$top_bus + 2.0}]   ;# 1.6 um from the vcr bus, so the shield adds little to C_r
 set shield_high [expr {$shield_low + 2.0}]
 set line_pitch [expr {$line_length + 2.6}]
 set y_line(0) [expr {$shield_high + 3.3 + $line_length / 2.0}]

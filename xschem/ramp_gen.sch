@@ -38,7 +38,7 @@ C {devices/lab_pin.sym} 580 -1200 0 0 {name=l9 lab=VBPR}
 C {devices/lab_pin.sym} 620 -1230 0 1 {name=l10 lab=VDD}
 C {devices/lab_pin.sym} 620 -1200 0 1 {name=l11 lab=VDD}
 C {devices/lab_pin.sym} 620 -1170 0 1 {name=l12 lab=VDD}
-T {eight 10/10 gates for -34 dB supply to RAMP at 1 MHz, wake 6.4 us at ss_cold} 650 -1220 0 0 0.2 0.2 {}
+T {eight 10/10 gates, -33 dB supply to RAMP at 1 MHz, wake in 6.6 us at ss_cold} 650 -1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -1200 0 0 {name=MDEC2 L=10 W=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -141,7 +141,7 @@ C {devices/lab_pin.sym} -20 -900 0 0 {name=l59 lab=pdb}
 C {devices/lab_pin.sym} 20 -930 0 1 {name=l60 lab=IBIAS_RAMP}
 C {devices/lab_pin.sym} 20 -900 0 1 {name=l61 lab=VSS}
 C {devices/lab_pin.sym} 20 -870 0 1 {name=l62 lab=VBPR}
-T {bias switch, NMOS for the pin at 0.44 V (ss_cold), L 1 for low leakage} 50 -920 0 0 0.2 0.2 {}
+T {bias switch, NMOS to pass the pin at 0.39 V (ss_cold), L 1 for low leakage} 50 -920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -900 0 0 {name=MPU L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -168,7 +168,7 @@ C {devices/lab_pin.sym} 880 -900 0 0 {name=l71 lab=PD_RAMP}
 C {devices/lab_pin.sym} 920 -930 0 1 {name=l72 lab=VDD}
 C {devices/lab_pin.sym} 920 -900 0 1 {name=l73 lab=VDD}
 C {devices/lab_pin.sym} 920 -870 0 1 {name=l74 lab=pdb}
-T {L 1, off in power-down: 35 nA at ff_hot with L 0.15} 950 -920 0 0 0.2 0.2 {}
+T {L 1, since L 0.15 leaked 35 nA at ff_hot in power-down} 950 -920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -900 0 0 {name=MPDN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -195,7 +195,7 @@ C {devices/lab_pin.sym} 280 -300 0 0 {name=l83 lab=RAMP_START}
 C {devices/lab_pin.sym} 320 -330 0 1 {name=l84 lab=VDD}
 C {devices/lab_pin.sym} 320 -300 0 1 {name=l85 lab=VDD}
 C {devices/lab_pin.sym} 320 -270 0 1 {name=l86 lab=rst}
-T {NAND: rst high while RAMP_START low or PD_RAMP high} 350 -320 0 0 0.2 0.2 {}
+T {NAND, rst high while RAMP_START is low or PD_RAMP high} 350 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=MRSTP2 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
