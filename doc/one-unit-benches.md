@@ -42,7 +42,7 @@ Every width change is the sum of three parts, and what remains is 0.02 mV or les
 - **Step at ramp start.** At the clock edge where INT_RST falls and the ramp starts, every held node steps down within 1 ns, after the moment where the bench reads the held level. The step is 10.1 mV at 0.2 V, 6.9 mV at 0.4 V and 4.4 mV at 0.6 V among twelve units, and 5.6, 4.3 and 3.2 mV for one unit. A lower pixel steps further, so the difference that the comparators see is wider than the held difference. For pair 5 it is 1.49 mV wider among twelve units and 0.61 mV alone, and for pair 9 it is 3.21 and 1.31 mV wider. This accounts for all of the width change of pairs 3, 5, 7 and 9 measured as width times 50 mV/us.
 - **Slope reading.** In the twelve-unit deck the other units' trips disturb the shared line, so the slope read between one pair's two trips ranged from 48.8 to 50.7 mV/us. Alone it ranges from 49.8 to 50.1 mV/us. This moves the width in mV by -0.56 to +0.86 mV (pairs 3 and 4, whose pulses last 0.6 us, the most).
 
-The step at ramp start and its dependence on the number of units on the line are not understood yet. The bench's held levels do not include it, so the printed levels overstate the level that the comparators see by 3 to 10 mV.
+The step comes from the shutter. SHUTTER falls on the same clock edge as RAMP_START rises, and the shutter switch (nfet_01v8, 0.42/0.5 um) injects its channel charge into the held node as it turns off. A one-unit flags run at tt (pair 5, with SHUTTER and PD_A saved) shows SHUTTER at the rail within 5 ns of the edge, the photodiode node pulled back to VRST by the anti-blooming switch, and the held nodes 5.1 mV (0.288 V) and 5.8 mV (0.198 V) lower 5 ns later, with no further move. The charge grows with the switch's gate drive, so a lower pixel steps further. Why the step is about twice as large among twelve units was not found. The bench's held levels are read 10 ns before the edge and do not include the step, so the printed levels overstate the level that the comparators see by 3 to 10 mV. It is a systematic part of every threshold that the benches measure, and this revision leaves it as it is.
 
 ## Model bench
 
