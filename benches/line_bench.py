@@ -9,8 +9,8 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import measure  # noqa: E402
 from measure import MeasureError, first_crossing, time_above, value_at, vector  # noqa: E402
 
-KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/nonexistent"),
-                         "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+# The kit cells of the decks come extracted from the kit's layout, with the cells of the command's bench.
+KIT_CELLS = ("sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__buf_1")
 
 # Each corner runs this command at once with the others, so two runs of one corner at a time keep
 # eight ngspice on eight cores.
@@ -33,6 +33,20 @@ STEP_MOMENTS = ("after_first", "middle", "before_second")
 HOLD_SETTLE = 300e-9
 
 
+# Crowd columns, one deck each on its own ramp_gen: unit levels (A, B in V) by unit, the rest at the
+# column's crowd level. The dark column is the reference of every case. Its units 0 and 1 hold the pairs
+# (0.43, 0.37) and (0.432, 0.368), as in the columns at 0.37 V and 0.425 V, whose B sides the crowd
+# meets with 0 and -2 mV of overdrive. Unit 2 holds (0.262, 0.198) in the dark column and in the bright
+# one, where ten units sit at 0.2 V near the bottom of the ramp and unit 11 is dark.
+CROWD_PAIRS = {0: (0.43, 0.37), 1: (0.432, 0.368), 2: (0.262, 0.198)}
+CROWD_DARK = 0.6
+CROWD_LEVELS = {"dark": ({0: CROWD_PAIRS[0], 1: CROWD_PAIRS[1], 2: CROWD_PAIRS[2]}, CROWD_DARK),
+                "low": ({0: CROWD_PAIRS[0], 1: CROWD_PAIRS[1]}, 0.37),
+                "high": ({0: CROWD_PAIRS[0], 1: CROWD_PAIRS[1]}, 0.425),
+                "bright": ({2: CROWD_PAIRS[2], 11: (CROWD_DARK, CROWD_DARK)}, 0.2)}
+UNITS = 12
+
+
 class BenchError(Exception):
     pass
 
@@ -41,21 +55,9 @@ class BenchError(Exception):
 
 def deck(name, level_a, level_b, stop_us, extra=""):
     """One conversion of one unit on ramp_gen, with the rest of the line's load."""
-    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not os.path.exists(os.environ.get(variable, "")):
-            raise BenchError(f"{variable} does not name a file")
-    if not os.path.exists(KIT_CELLS):
-        raise BenchError(f"{KIT_CELLS}: no such file")
     probes = ("ramp ramp_start flag_latch pd_ramp flag xunit.sense_a xunit.sense_b xunit.pwm_a xunit.pwm_b "
               "xunit.x xunit.vint vref")
-    return f"""* {name}: one unit on the column's ramp generator
-.include {os.environ['SIGNOFF_HEADER']}
-.include {os.environ['SIGNOFF_NETLIST']}
-.include {KIT_CELLS}
-.include {ROOT}/benches/conversion.inc
-.model seq_logic d_cosim simulation="ivlng" sim_args=["{ROOT}/build/rtl/edge_seq.vvp"]
-.include {ROOT}/spice/edge_column.spice
-{extra}
+    return head(f"{name}: one unit on the column's ramp generator") + f"""{extra}
 * GENERATOR AND LINE
 xgen vdd 0 ibias_ramp vramp_lo ramp_start pd_ramp ramp ramp ramp_gen
 xline ramp 0 ramp_line_load
@@ -86,6 +88,64 @@ echo conversions 1 >> {name}_targets.dat
 .endc
 .end
 """
+
+
+def head(title):
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.path.exists(os.environ.get(variable, "")):
+            raise BenchError(f"{variable} does not name a file")
+    with open(os.environ["SIGNOFF_NETLIST"]) as handle:
+        defined = {line.split()[1].lower() for line in handle if line.lower().startswith(".subckt ")}
+    for cell in ("edge_unit", "ramp_gen") + KIT_CELLS:
+        if cell not in defined:
+            raise BenchError(f"{os.environ['SIGNOFF_NETLIST']} defines no subcircuit {cell}")
+    return f"""* {title}
+.include {os.environ['SIGNOFF_HEADER']}
+.include {os.environ['SIGNOFF_NETLIST']}
+.include {ROOT}/benches/conversion.inc
+.model seq_logic d_cosim simulation="ivlng" sim_args=["{ROOT}/build/rtl/edge_seq.vvp"]
+.include {ROOT}/spice/edge_column.spice
+"""
+
+
+def crowd_deck(name):
+    """One ramp of a column of twelve units on its own ramp_gen, at the levels of CROWD_LEVELS[name]."""
+    pairs, crowd = CROWD_LEVELS[name]
+    unit = "xcol.xarray.xu"
+    lines = [head(f"Crowd column {name}: twelve units on ramp_gen, one ramp"),
+             "xcol vdd 0 ibias_ramp vramp_lo ramp_start pd_ramp vrst vref ramp pix_rst shutter int_rst flag_latch",
+             "+ " + " ".join(f"ibias{index}" for index in range(UNITS)),
+             "+ " + " ".join(f"pd_a{index}" for index in range(UNITS)),
+             "+ " + " ".join(f"pd_b{index}" for index in range(UNITS)),
+             "+ " + " ".join(f"flag{index}" for index in range(UNITS)),
+             "+ edge_column",
+             "xsink_ramp ibias_ramp bias_sink",
+             "vvramp_lo vramp_lo_source 0 0.15",
+             "rvramp_lo vramp_lo_source vramp_lo 1k"]
+    for index in range(UNITS):
+        level_a, level_b = pairs.get(index, (crowd, crowd))
+        lines += [f"xsink{index} ibias{index} bias_sink",
+                  f"vlevel_a{index} level_a{index} 0 {level_a}",
+                  f"vlevel_b{index} level_b{index} 0 {level_b}",
+                  f"xlight_a{index} pd_a{index} pix_rst level_a{index} photodiode",
+                  f"xlight_b{index} pd_b{index} pix_rst level_b{index} photodiode",
+                  f"xflag_load{index} flag{index} 0 0 vdd_logic vdd_logic flag_out{index} sky130_fd_sc_hd__buf_1"]
+    probes = ["ramp", "ramp_start"] + [f"{unit}{index}.pwm_{side}" for index in range(UNITS) for side in "ab"]
+    probes += [f"{unit}{index}.{node}" for index in sorted(pairs) for node in ("x", "sense_a", "sense_b")]
+    probes.append(f"{unit}3.sense_a")
+    probes = " ".join(probes)
+    # One ramp only. The record starts just before it and ends 1 us or more past the last pair trip at
+    # 44.5 mV/us (ss_cold), before the dark pixels trip at 56.7 mV/us (ff_hot). It is linearized to 1 ns
+    # after the run, so that a comparator turned back for a few tens of ns shows; option interp cannot be
+    # used, since with an output step below the largest step it extrapolates far beyond the rails.
+    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save {probes}",
+              "tran 1n 15u 7u 10n", "linearize", f"wrdata {name}.dat {probes}", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def column_crowd(vdd):
+    simulate_all([(name, crowd_deck(name)) for name in measure.CROWD_COLUMNS])
+    return measure.column_crowd(".", vdd)
 
 
 def simulate(name, text):
@@ -219,7 +279,7 @@ def supply_step(vdd):
 
 
 def main(argv):
-    benches = {"column_threshold": column_threshold, "supply_step": supply_step}
+    benches = {"column_threshold": column_threshold, "supply_step": supply_step, "column_crowd": column_crowd}
     if len(argv) != 2 or argv[1] not in benches:
         print(f"usage: line_bench.py {{{','.join(benches)}}}", file=sys.stderr)
         return 2

@@ -482,13 +482,14 @@ def stepped_threshold(rows, vref, polarity):
     return low, high, threshold
 
 
-# Columns of the crowd bench, each with its own ramp_gen, and the cases: a pair in a crowd column against the
-# same unit of the dark column.
+# Columns of the crowd bench, one deck each with its own ramp_gen, and the cases: a pair in a crowd column
+# against the same unit of the dark column.
 CROWD_COLUMNS = ("dark", "low", "high", "bright")
 CROWD_CASES = (("pair0_beside_370", "low", 0), ("pair0_beside_425", "high", 0), ("pair1_beside_370", "low", 1),
                ("pair2_beside_200", "bright", 2))
 CROWD_UNITS = 12
 CROWD_TAIL = 0.5e-6
+CROWD_UNIT = "xcol.xarray.xu"
 
 
 def lone_ramp_start(waves, vdd):
@@ -503,53 +504,67 @@ def lone_ramp_start(waves, vdd):
     return rises[0]
 
 
-def column_crowd(directory, vdd):
-    waves = load(os.path.join(directory, "column_crowd.dat"))
-    time = vector(waves, "time")
+def crowd_figures(records, vdd):
+    """Crowd figures from one record a column, each of one ramp on its own ramp_gen."""
+    missing = [column for column in CROWD_COLUMNS if column not in records]
+    if missing:
+        raise MeasureError(f"no record of the crowd column {', '.join(missing)}")
     half = vdd / 2
-    start = lone_ramp_start(waves, vdd)
-    end = time[-1]
+    starts = {column: lone_ramp_start(records[column], vdd) for column in CROWD_COLUMNS}
+    if max(starts.values()) - min(starts.values()) > 1e-9:
+        raise MeasureError("the crowd columns' ramps start at different moments")
+    start = starts["dark"]
     printed = []
 
     # transitions of every comparator output
     transitions = {}
     for column in CROWD_COLUMNS:
+        waves = records[column]
+        time = vector(waves, "time")
         most = 0
         for unit in range(CROWD_UNITS):
             for side in "ab":
-                pwm = vector(waves, f"x{column}.xarray.xu{unit}.pwm_{side}")
+                pwm = vector(waves, f"{CROWD_UNIT}{unit}.pwm_{side}")
                 most = max(most, sum(1 for moment in crossings(time, pwm, half, 0) if moment >= start))
         transitions[column] = most
         printed.append((f"{column}_transitions", float(most)))
 
     # line dip against the dark column's ramp
-    running = time >= start
-    dark_ramp = vector(waves, "dark_ramp")
+    dark_time = vector(records["dark"], "time")
+    dark_ramp = vector(records["dark"], "ramp")
+    running = dark_time >= start
     for column in CROWD_COLUMNS[1:]:
-        below = np.max(dark_ramp[running] - vector(waves, f"{column}_ramp")[running])
-        neighbour = value_at(time, vector(waves, f"x{column}.xarray.xu3.sense_a"), start - 10e-9)
+        waves = records[column]
+        time = vector(waves, "time")
+        ramp = np.interp(dark_time[running], time, vector(waves, "ramp"))
+        below = np.max(dark_ramp[running] - ramp)
+        neighbour = value_at(time, vector(waves, f"{CROWD_UNIT}3.sense_a"), start - 10e-9)
         printed += [(f"{column}_ramp_dip_mv", 1e3 * float(below)), (f"{column}_neighbour_mv", 1e3 * neighbour)]
 
     # pair widths
     errors = []
     for case, column, unit in CROWD_CASES:
         widths = {}
+        prefix = f"{CROWD_UNIT}{unit}."
         for placed in ("dark", column):
-            prefix = f"x{placed}.xarray.xu{unit}."
+            waves = records[placed]
+            time = vector(waves, "time")
+            end = time[-1]
             trips = []
             for side in "ab":
                 trip = last_trip(time, vector(waves, prefix + f"pwm_{side}"), vdd, start, end)
                 if trip is None:
-                    raise MeasureError(f"{prefix}pwm_{side} never trips in the record")
+                    raise MeasureError(f"{placed}: {prefix}pwm_{side} never trips in the record")
                 trips.append(trip)
             if end - max(trips) < CROWD_TAIL:
-                raise MeasureError(f"the record ends {1e9 * (end - max(trips)):.0f} ns after the last trip of "
-                                   f"{prefix[:-1]}, under {1e9 * CROWD_TAIL:.0f} ns")
+                raise MeasureError(f"{placed}: the record ends {1e9 * (end - max(trips)):.0f} ns after the last trip "
+                                   f"of {prefix[:-1]}, under {1e9 * CROWD_TAIL:.0f} ns")
             widths[placed] = time_above(time, vector(waves, prefix + "x"), half, start, end)
             if placed == "dark":
                 early, late = sorted(trips)
                 slope = (value_at(time, dark_ramp, late) - value_at(time, dark_ramp, early)) / (late - early)
-        held = [value_at(time, vector(waves, f"x{column}.xarray.xu{unit}.sense_{side}"), start - 10e-9) for side in "ab"]
+        waves = records[column]
+        held = [value_at(vector(waves, "time"), vector(waves, prefix + f"sense_{side}"), start - 10e-9) for side in "ab"]
         error = abs(widths[column] - widths["dark"]) * slope
         errors.append(error)
         printed += [(f"{case}_va_mv", 1e3 * held[0]), (f"{case}_vb_mv", 1e3 * held[1]),
@@ -559,6 +574,11 @@ def column_crowd(directory, vdd):
                     (f"{case}_transitions", float(transitions[column]))]
     printed += [("crowd_error_mv", 1e3 * max(errors)), ("crowd_transitions", float(max(transitions.values())))]
     return printed
+
+
+def column_crowd(directory, vdd):
+    """Crowd figures from the records COLUMN.dat of the crowd columns in directory."""
+    return crowd_figures({column: load(os.path.join(directory, f"{column}.dat")) for column in CROWD_COLUMNS}, vdd)
 
 
 def main(argv):
@@ -582,8 +602,7 @@ def main(argv):
 
 
 INL_CHAINS = [(f"xu{unit}", side) for unit in range(5) for side in ("a", "b")][:9]
-BENCHES = {"flags": flags, "inl": inl, "mc": mc, "ramp_load": ramp_load, "column_flags": column_flags,
-           "column_crowd": column_crowd}
+BENCHES = {"flags": flags, "inl": inl, "mc": mc, "ramp_load": ramp_load, "column_flags": column_flags}
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))

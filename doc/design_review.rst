@@ -3,8 +3,9 @@ Design review of the edge unit
 
 The plan was reviewed before design by reviewers who had only the specification and the plan, and a
 second reading of the plan added three cases (R1 to R3). A review of the first cut as built added
-cases 9 to 14, and a review of the drawn unit with the plan of the column and its modes added cases 15
-to 22. The table keeps each case that held, what we changed, and the run that shows it.
+cases 9 to 14, a review of the drawn unit with the plan of the column and its modes added cases 15
+to 22, and a review of the landed column added cases 23 to 29. The table keeps each case that held,
+what we changed, and the run that shows it.
 Figures of cases 1 to 8 and R1 to R3 come from schematic netlists with estimated wire loads; the unit
 is now drawn, and the rows named in the last column run on its flat extraction.
 
@@ -163,13 +164,15 @@ is now drawn, and the rows named in the last column run on its flat extraction.
      - moderate
      - Each line carries 210 fF, twelve times the 17.5 fF that Magic extracts for a 0.4 um metal4
        line between two neighbours over one unit's 103.5 um.
-     - Every bench that places the twelve units (``flags``, ``ramp_load``, the model bench's search
-       and the column benches).
+     - Every bench that places the twelve units (``column_flags``, ``column_crowd``, ``ramp_load``),
+       and the line load of the one-unit column benches (``ramp_line_load``).
    * - 18
      - Power-down would leave every bias sink drawing 1 uA from VDD.
      - serious
-     - Not built yet: the power-down mode comes with the modes.
-     - The modes (``signoff/pending``).
+     - ramp_gen has its own power-down: PD_RAMP opens an NMOS switch between IBIAS_RAMP and its
+       diodes (case 27). The unit's PD is not built yet and comes with the modes.
+     - ``ramp_gen_standby`` (row ``ramp_gen_standby``) for ramp_gen; the unit's standby with the modes
+       (``signoff/pending``).
    * - 19
      - SIGN sampled on X would have no setup time when A is brighter.
      - serious
@@ -188,14 +191,76 @@ is now drawn, and the rows named in the last column run on its flat extraction.
        crowd.
      - moderate
      - ``column_crowd`` adds the pair (0.432, 0.368) beside ten units at 0.37 V, whose B side trips
-       40 ns before the crowd. ``column_threshold`` spreads its 24 comparator levels at least 13 mV
-       apart over 0.225 to 0.564 V. The ramp generator holds the line with about 33 pF of MOS gate
-       capacitance under C_r.
+       40 ns before the crowd. ``column_threshold`` runs one unit a step on ramp_gen, with common
+       modes spread over 0.225 to 0.564 V, so it has no crowd at all. The ramp generator holds the
+       line with 36 pF of MIM capacitance to VSS (case 23).
      - Project rows ``crowd_error`` (2 mV) and ``crowd_transitions`` (1) at every corner;
        ``threshold_centre_pos`` and ``threshold_centre_neg``.
    * - 22
      - The modes change the unit, and the column had no pins for them.
      - moderate
-     - Not built yet: PD, PD_RAMP, SLEEP and SIGN come with the modes, which revise the drawn unit and
-       ramp_gen, and every row then runs again on the new extraction.
+     - ramp_gen has PD_RAMP, edge_seq drives it from EXT_RAMP, and the column's RAMP pin takes an
+       outside ramp (case 27). PD, SLEEP and SIGN come with the modes, which revise the drawn unit,
+       and every row then runs again on the new extraction.
+     - ``outside_ramp`` and ``ramp_load`` for PD_RAMP; the rest with the modes (``signoff/pending``).
+   * - 23
+     - The ramp line followed VDD above the buffer's bandwidth: its 33 pF of PMOS gate had source,
+       drain and well on VDD. Supply to RAMP was -5.7 dB at 1 MHz, and a 20 mV supply step between
+       a pair's trips changed its width by up to 8.5 mV (fs_hot).
+     - serious
+     - The line capacitance is nine stacked MIM pairs to VSS (cap_mim_m3_1 under cap_mim_m3_2, 36 pF,
+       flat over the ramp), drawn above C_r behind a VSS shield. VBPR has eight 10/10 um decoupling
+       gates, so the output source follows VDD. Supply to RAMP is SUPPLY_1MEG dB at 1 MHz (tt).
+       What a step still moves comes from the held nodes, which take about 2.5 mV of a 20 mV step
+       through the unit itself.
+     - Project row ``supply_step_error`` (3 mV, every corner) on the ``supply_step`` bench; the
+       ``ramp_gen_psrr`` bench and the datasheet's supply-rejection plot; planted fault
+       ``line_cap_to_vdd``.
+   * - 24
+     - A twelve-unit deck cost about thirty one-unit decks, and CI took 28.8 to 54 minutes.
+     - moderate
+     - ``flags`` runs one unit a pair (the locked rows' ``pair``), the model bench's search one unit
+       a step, and ``column_threshold``, ``supply_step`` and ``outside_ramp`` run ramp_gen with one
+       unit and the rest of the line's load. Twelve units stay in ``column_flags``,
+       ``column_crowd`` and ``ramp_load``.
+     - ``.ci/run`` prints each configuration's time; doc/one-unit-benches.md compares the one-unit
+       runs with the twelve-unit runs at tt (same flags, every width change explained).
+   * - 25
+     - A MOS line capacitor to VSS would keep only 12 to 16 % of its capacitance near 0.15 to 0.2 V
+       at ss, where a bright crowd sits.
+     - serious
+     - No MOS capacitance on the line. The MIM line capacitance is linear, and the buffer's nulling
+       resistor grew from 170 to 260 um for the larger load.
+     - ``column_crowd`` adds the pair (0.262, 0.198) beside ten units at 0.2 V, at every corner;
+       ``ramp_loop`` at RAMP 0.15, 0.4 and 0.7 V.
+   * - 26
+     - At VREF 0.2 V the edge comparator's input pair is in triode at ff_hot and fs_hot.
+     - moderate
+     - Not built yet: the edge comparator's load comes with the programmable threshold.
      - The modes (``signoff/pending``).
+   * - 27
+     - PD_RAMP as first planned floated vcr, and a generator released 2 us before ramp start would
+       start its ramp late.
+     - moderate
+     - In power-down the reset switch stays on through a NAND of RAMP_START and PD_RAMP, so vcr sits
+       at VRAMP_LO. edge_seq changes PD_RAMP only at a conversion boundary and waits five cycles
+       after it falls, 11 us before the next ramp start; the generator's current is back within
+       0.1 % RECOVERY after PD_RAMP falls. The bench's outside ramp is released as EXT_RAMP falls,
+       before PD_RAMP does.
+     - Project row ``outside_flags`` (the twelve pairs, first conversion on an outside ramp, second on
+       ramp_gen after the wait) at every corner; ``logic_bench``; ``ramp_gen_standby`` prints the
+       recovery.
+   * - 28
+     - A reset while asleep would write FLAG from a powered-down edge comparator.
+     - moderate
+     - Not built yet: SLEEP and the unit's PD come with the modes.
+     - The modes (``signoff/pending``).
+   * - 29
+     - A plain cascode bias sink has no headroom at the bias pins, and a PMOS series switch cannot
+       pass 0.44 V.
+     - moderate
+     - ramp_gen's series switch is an NMOS. Every bench that powers ramp_gen down draws IBIAS_RAMP
+       with a wide-swing cascode mirror, which keeps 1.000 uA down to about 0.3 V and prints its
+       V_DS margin. The unit's bias pin follows with its PD.
+     - ``outside_ramp``, ``ramp_load`` and ``ramp_gen_standby`` print the sink's margins; the unit's
+       part with the modes (``signoff/pending``).

@@ -27,9 +27,10 @@ CONVERSION_US = (21.5, 41.5)  # the second whole conversion, as the power bench 
 PHASES_US = [("reset", 0, 2), ("exposure", 2, 6), ("ramp", 6, 17), ("latch", 17, 18), ("reset", 18, 20)]
 CROWD_CORNERS = ["ss_cold", "ff_hot"]
 CROWD_WINDOW_NS = (-300, 600)  # about the crowd's first trip
-CROWD_RAMP = "low_ramp"
-CROWD_COMPARATOR = "xlow.xarray.xu2.pwm_a"  # a neighbour at 0.37 V
-CROWD_PAIR = "xlow.xarray.xu1."  # the pair (0.432, 0.368)
+CROWD_RECORD = "low.dat"  # the column whose ten neighbours sit at 0.37 V
+CROWD_RAMP = "ramp"
+CROWD_COMPARATOR = "xcol.xarray.xu2.pwm_a"  # a neighbour at 0.37 V
+CROWD_PAIR = "xcol.xarray.xu1."  # the pair (0.432, 0.368)
 SIZE_IN = (8, 5)
 DPI = 100
 
@@ -393,7 +394,7 @@ def main(argv):
         column_spec = os.path.join(options.column, "spec")
         unit_thresholds, column_thresholds = corner_thresholds(spec, column_spec)
         supplies = {corner["name"]: corner["vdd"] for corner in read_corners()}
-        windows = {corner: crowd_window(os.path.join(column_spec, "column_crowd", corner, "column_crowd.dat"),
+        windows = {corner: crowd_window(os.path.join(column_spec, "column_crowd", corner, CROWD_RECORD),
                                         supplies[corner]) for corner in CROWD_CORNERS}
         rejection = (supply_curve(options.before),
                      supply_curve(os.path.join(options.blocks, "spec", "ramp_gen_psrr", "tt", "psrr.dat")))

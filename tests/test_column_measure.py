@@ -164,16 +164,17 @@ def trip(level):
 
 
 def crowd_record(directory, changes, glitch=None, dip=0.0, end=15e-6):
-    """changes maps (column, unit) to a delay of that pair's A trip; glitch names a column whose unit 5 turns back."""
+    """One record a column. changes maps (column, unit) to a delay of that pair's A trip; glitch names a
+    column whose unit 5 turns back."""
     time = np.arange(7e-6, end, CROWD_STEP)
     ramp = np.where(time < RAMP_START, 0.15, 0.15 + SLOPE * (time - RAMP_START))
-    columns = {"time": time, "ramp_start": window(time, RAMP_START, 19.5e-6)}
     for column, neighbour in NEIGHBOURS.items():
-        array = f"x{column}.xarray."
+        columns = {"time": time, "ramp_start": window(time, RAMP_START, 19.5e-6)}
+        array = "xcol.xarray."
         line = ramp.copy()
         if column == "low":
             line -= dip * np.exp(-(((time - trip(0.37)) / 20e-9) ** 2))
-        columns[f"{column}_ramp"] = line
+        columns["ramp"] = line
         for unit in range(12):
             levels = PAIR_LEVELS[unit] if unit in PAIR_UNITS[column] else (neighbour, neighbour)
             outputs = []
@@ -189,7 +190,7 @@ def crowd_record(directory, changes, glitch=None, dip=0.0, end=15e-6):
                     columns[f"{array}xu{unit}.sense_{side}"] = np.full_like(time, level)
             if unit < 3:
                 columns[f"{array}xu{unit}.x"] = np.where((outputs[0] > VDD / 2) != (outputs[1] > VDD / 2), VDD, 0.0)
-    write(os.path.join(directory, "column_crowd.dat"), columns)
+        write(os.path.join(directory, f"{column}.dat"), columns)
 
 
 @pytest.mark.parametrize("low, high, pair1, bright", [(40e-9, 20e-9, -30e-9, 10e-9), (20e-9, -40e-9, 30e-9, 10e-9),
@@ -246,7 +247,7 @@ def test_column_crowd_fails_on_missing_or_garbled_records(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.column_crowd(str(tmp_path), VDD)
     crowd_record(tmp_path, {})
-    path = tmp_path / "column_crowd.dat"
+    path = tmp_path / "high.dat"
     lines = path.read_text().splitlines()
     lines[10] = " ".join(lines[10].split()[:-1])
     path.write_text("\n".join(lines) + "\n")

@@ -164,3 +164,17 @@ def test_a_simulator_error_fails_the_run(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     with pytest.raises(line_bench.BenchError):
         line_bench.simulate("broken", "* broken deck\nr1 a 0 1k\n.control\nsource nofile.sp\n.endc\n.end\n")
+
+
+def test_a_netlist_without_the_kit_cells_fails(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* corner\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt edge_unit A\n.ends\n.subckt ramp_gen B\n.ends\n.subckt sky130_fd_sc_hd__buf_4 A X\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    with pytest.raises(line_bench.BenchError, match="sky130_fd_sc_hd__buf_1"):
+        line_bench.head("title")
+    with open(netlist, "a") as handle:
+        handle.write(".SUBCKT sky130_fd_sc_hd__buf_1 A X\n.ends\n")
+    assert ".include" in line_bench.head("title")
