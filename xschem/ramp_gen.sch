@@ -47,7 +47,7 @@ C {devices/lab_pin.sym} 880 -1200 0 0 {name=l13 lab=VBPR}
 C {devices/lab_pin.sym} 920 -1230 0 1 {name=l14 lab=VDD}
 C {devices/lab_pin.sym} 920 -1200 0 1 {name=l15 lab=VDD}
 C {devices/lab_pin.sym} 920 -1170 0 1 {name=l16 lab=VDD}
-T {gate decoupling} 950 -1220 0 0 0.2 0.2 {}
+T {as MDEC1} 950 -1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -1200 0 0 {name=MDEC3 L=10 W=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -56,7 +56,7 @@ C {devices/lab_pin.sym} 1180 -1200 0 0 {name=l17 lab=VBPR}
 C {devices/lab_pin.sym} 1220 -1230 0 1 {name=l18 lab=VDD}
 C {devices/lab_pin.sym} 1220 -1200 0 1 {name=l19 lab=VDD}
 C {devices/lab_pin.sym} 1220 -1170 0 1 {name=l20 lab=VDD}
-T {gate decoupling} 1250 -1220 0 0 0.2 0.2 {}
+T {as MDEC1} 1250 -1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -1200 0 0 {name=MDEC4 L=10 W=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -65,7 +65,7 @@ C {devices/lab_pin.sym} 1480 -1200 0 0 {name=l21 lab=VBPR}
 C {devices/lab_pin.sym} 1520 -1230 0 1 {name=l22 lab=VDD}
 C {devices/lab_pin.sym} 1520 -1200 0 1 {name=l23 lab=VDD}
 C {devices/lab_pin.sym} 1520 -1170 0 1 {name=l24 lab=VDD}
-T {gate decoupling} 1550 -1220 0 0 0.2 0.2 {}
+T {as MDEC1} 1550 -1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 -1200 0 0 {name=MDEC5 L=10 W=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -74,7 +74,7 @@ C {devices/lab_pin.sym} 1780 -1200 0 0 {name=l25 lab=VBPR}
 C {devices/lab_pin.sym} 1820 -1230 0 1 {name=l26 lab=VDD}
 C {devices/lab_pin.sym} 1820 -1200 0 1 {name=l27 lab=VDD}
 C {devices/lab_pin.sym} 1820 -1170 0 1 {name=l28 lab=VDD}
-T {gate decoupling} 1850 -1220 0 0 0.2 0.2 {}
+T {as MDEC1} 1850 -1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 -1200 0 0 {name=MDEC6 L=10 W=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -83,7 +83,7 @@ C {devices/lab_pin.sym} 2080 -1200 0 0 {name=l29 lab=VBPR}
 C {devices/lab_pin.sym} 2120 -1230 0 1 {name=l30 lab=VDD}
 C {devices/lab_pin.sym} 2120 -1200 0 1 {name=l31 lab=VDD}
 C {devices/lab_pin.sym} 2120 -1170 0 1 {name=l32 lab=VDD}
-T {gate decoupling} 2150 -1220 0 0 0.2 0.2 {}
+T {as MDEC1} 2150 -1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 -1200 0 0 {name=MDEC7 L=10 W=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -92,7 +92,7 @@ C {devices/lab_pin.sym} 2380 -1200 0 0 {name=l33 lab=VBPR}
 C {devices/lab_pin.sym} 2420 -1230 0 1 {name=l34 lab=VDD}
 C {devices/lab_pin.sym} 2420 -1200 0 1 {name=l35 lab=VDD}
 C {devices/lab_pin.sym} 2420 -1170 0 1 {name=l36 lab=VDD}
-T {gate decoupling} 2450 -1220 0 0 0.2 0.2 {}
+T {as MDEC1} 2450 -1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 -1200 0 0 {name=MDEC8 L=10 W=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -101,7 +101,7 @@ C {devices/lab_pin.sym} 2680 -1200 0 0 {name=l37 lab=VBPR}
 C {devices/lab_pin.sym} 2720 -1230 0 1 {name=l38 lab=VDD}
 C {devices/lab_pin.sym} 2720 -1200 0 1 {name=l39 lab=VDD}
 C {devices/lab_pin.sym} 2720 -1170 0 1 {name=l40 lab=VDD}
-T {gate decoupling} 2750 -1220 0 0 0.2 0.2 {}
+T {as MDEC1} 2750 -1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -600 0 0 {name=MSRC L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -159,7 +159,7 @@ C {devices/lab_pin.sym} 580 -900 0 0 {name=l67 lab=PD_RAMP}
 C {devices/lab_pin.sym} 620 -930 0 1 {name=l68 lab=first}
 C {devices/lab_pin.sym} 620 -900 0 1 {name=l69 lab=VSS}
 C {devices/lab_pin.sym} 620 -870 0 1 {name=l70 lab=VSS}
-T {output gate to VSS in power-down, RAMP released} 650 -920 0 0 0.2 0.2 {}
+T {minimum clamp, output gate to VSS in power-down} 650 -920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -900 0 0 {name=MPDP L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -294,60 +294,76 @@ T {about 290 kohm, zero near the output pole with 36 pF of line} 1250 -20 0 0 0.
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 300 0 0 {name=CC W=31 L=31 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 270 0 1 {name=l130 lab=zero}
 C {devices/lab_pin.sym} 1200 330 0 1 {name=l131 lab=RAMP}
-T {1.9 pF, unity gain near 1 MHz} 1250 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 0 0 0 {name=CL1 W=25.9 L=40 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 2700 -30 0 1 {name=l132 lab=RAMP}
-C {devices/lab_pin.sym} 2700 30 0 1 {name=l133 lab=VSS}
-T {nine stacks, 36 pF to VSS, a 60 fC crowd dips the line under 1.8 mV} 2750 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_2.sym} 2700 300 0 0 {name=CLS1 W=23.4 L=40 MF=1 model=cap_mim_m3_2 spiceprefix=X}
-C {devices/lab_pin.sym} 2700 270 0 1 {name=l134 lab=VSS}
-C {devices/lab_pin.sym} 2700 330 0 1 {name=l135 lab=RAMP}
-T {stacked m4 to m5 over CL, clears its bottom-plate strip} 2750 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2850 0 0 0 {name=CL2 W=25.9 L=40 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 2850 -30 0 1 {name=l136 lab=RAMP}
-C {devices/lab_pin.sym} 2850 30 0 1 {name=l137 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_2.sym} 2850 300 0 0 {name=CLS2 W=23.4 L=40 MF=1 model=cap_mim_m3_2 spiceprefix=X}
-C {devices/lab_pin.sym} 2850 270 0 1 {name=l138 lab=VSS}
-C {devices/lab_pin.sym} 2850 330 0 1 {name=l139 lab=RAMP}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 0 0 0 {name=CL3 W=25.9 L=40 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 3000 -30 0 1 {name=l140 lab=RAMP}
-C {devices/lab_pin.sym} 3000 30 0 1 {name=l141 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_2.sym} 3000 300 0 0 {name=CLS3 W=23.4 L=40 MF=1 model=cap_mim_m3_2 spiceprefix=X}
-C {devices/lab_pin.sym} 3000 270 0 1 {name=l142 lab=VSS}
-C {devices/lab_pin.sym} 3000 330 0 1 {name=l143 lab=RAMP}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3150 0 0 0 {name=CL4 W=25.9 L=40 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 3150 -30 0 1 {name=l144 lab=RAMP}
-C {devices/lab_pin.sym} 3150 30 0 1 {name=l145 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_2.sym} 3150 300 0 0 {name=CLS4 W=23.4 L=40 MF=1 model=cap_mim_m3_2 spiceprefix=X}
-C {devices/lab_pin.sym} 3150 270 0 1 {name=l146 lab=VSS}
-C {devices/lab_pin.sym} 3150 330 0 1 {name=l147 lab=RAMP}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3300 0 0 0 {name=CL5 W=25.9 L=40 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 3300 -30 0 1 {name=l148 lab=RAMP}
-C {devices/lab_pin.sym} 3300 30 0 1 {name=l149 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_2.sym} 3300 300 0 0 {name=CLS5 W=23.4 L=40 MF=1 model=cap_mim_m3_2 spiceprefix=X}
-C {devices/lab_pin.sym} 3300 270 0 1 {name=l150 lab=VSS}
-C {devices/lab_pin.sym} 3300 330 0 1 {name=l151 lab=RAMP}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3450 0 0 0 {name=CL6 W=25.9 L=40 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 3450 -30 0 1 {name=l152 lab=RAMP}
-C {devices/lab_pin.sym} 3450 30 0 1 {name=l153 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_2.sym} 3450 300 0 0 {name=CLS6 W=23.4 L=40 MF=1 model=cap_mim_m3_2 spiceprefix=X}
-C {devices/lab_pin.sym} 3450 270 0 1 {name=l154 lab=VSS}
-C {devices/lab_pin.sym} 3450 330 0 1 {name=l155 lab=RAMP}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 0 0 0 {name=CL7 W=25.9 L=40 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 3600 -30 0 1 {name=l156 lab=RAMP}
-C {devices/lab_pin.sym} 3600 30 0 1 {name=l157 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_2.sym} 3600 300 0 0 {name=CLS7 W=23.4 L=40 MF=1 model=cap_mim_m3_2 spiceprefix=X}
-C {devices/lab_pin.sym} 3600 270 0 1 {name=l158 lab=VSS}
-C {devices/lab_pin.sym} 3600 330 0 1 {name=l159 lab=RAMP}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3750 0 0 0 {name=CL8 W=25.9 L=40 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 3750 -30 0 1 {name=l160 lab=RAMP}
-C {devices/lab_pin.sym} 3750 30 0 1 {name=l161 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_2.sym} 3750 300 0 0 {name=CLS8 W=23.4 L=40 MF=1 model=cap_mim_m3_2 spiceprefix=X}
-C {devices/lab_pin.sym} 3750 270 0 1 {name=l162 lab=VSS}
-C {devices/lab_pin.sym} 3750 330 0 1 {name=l163 lab=RAMP}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3900 0 0 0 {name=CL9 W=25.9 L=40 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 3900 -30 0 1 {name=l164 lab=RAMP}
-C {devices/lab_pin.sym} 3900 30 0 1 {name=l165 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_2.sym} 3900 300 0 0 {name=CLS9 W=23.4 L=40 MF=1 model=cap_mim_m3_2 spiceprefix=X}
-C {devices/lab_pin.sym} 3900 270 0 1 {name=l166 lab=VSS}
-C {devices/lab_pin.sym} 3900 330 0 1 {name=l167 lab=RAMP}
+T {1.9 pF, unity gain 1.3 to 1.9 MHz with 36 pF of line} 1250 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 0 0 0 {name=CL1 W=25.9 L=40 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 -30 0 1 {name=l132 lab=RAMP}
+C {devices/lab_pin.sym} 1500 30 0 1 {name=l133 lab=VSS}
+T {nine stacks, 36 pF to VSS, a 60 fC crowd dips the line under 1.8 mV} 1550 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 1500 300 0 0 {name=CLS1 W=23.4 L=40 MF=1 model=cap_mim_m3_2 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 270 0 1 {name=l134 lab=VSS}
+C {devices/lab_pin.sym} 1500 330 0 1 {name=l135 lab=RAMP}
+T {stacked m4 to m5 over CL, clears its bottom-plate strip} 1550 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 0 0 0 {name=CL2 W=25.9 L=40 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 1800 -30 0 1 {name=l136 lab=RAMP}
+C {devices/lab_pin.sym} 1800 30 0 1 {name=l137 lab=VSS}
+T {as CL1} 1850 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 1800 300 0 0 {name=CLS2 W=23.4 L=40 MF=1 model=cap_mim_m3_2 spiceprefix=X}
+C {devices/lab_pin.sym} 1800 270 0 1 {name=l138 lab=VSS}
+C {devices/lab_pin.sym} 1800 330 0 1 {name=l139 lab=RAMP}
+T {as CLS1} 1850 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 0 0 0 {name=CL3 W=25.9 L=40 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 2100 -30 0 1 {name=l140 lab=RAMP}
+C {devices/lab_pin.sym} 2100 30 0 1 {name=l141 lab=VSS}
+T {as CL1} 2150 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 2100 300 0 0 {name=CLS3 W=23.4 L=40 MF=1 model=cap_mim_m3_2 spiceprefix=X}
+C {devices/lab_pin.sym} 2100 270 0 1 {name=l142 lab=VSS}
+C {devices/lab_pin.sym} 2100 330 0 1 {name=l143 lab=RAMP}
+T {as CLS1} 2150 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 0 0 0 {name=CL4 W=25.9 L=40 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 2400 -30 0 1 {name=l144 lab=RAMP}
+C {devices/lab_pin.sym} 2400 30 0 1 {name=l145 lab=VSS}
+T {as CL1} 2450 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 2400 300 0 0 {name=CLS4 W=23.4 L=40 MF=1 model=cap_mim_m3_2 spiceprefix=X}
+C {devices/lab_pin.sym} 2400 270 0 1 {name=l146 lab=VSS}
+C {devices/lab_pin.sym} 2400 330 0 1 {name=l147 lab=RAMP}
+T {as CLS1} 2450 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 0 0 0 {name=CL5 W=25.9 L=40 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 2700 -30 0 1 {name=l148 lab=RAMP}
+C {devices/lab_pin.sym} 2700 30 0 1 {name=l149 lab=VSS}
+T {as CL1} 2750 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 2700 300 0 0 {name=CLS5 W=23.4 L=40 MF=1 model=cap_mim_m3_2 spiceprefix=X}
+C {devices/lab_pin.sym} 2700 270 0 1 {name=l150 lab=VSS}
+C {devices/lab_pin.sym} 2700 330 0 1 {name=l151 lab=RAMP}
+T {as CLS1} 2750 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 600 0 0 {name=CL6 W=25.9 L=40 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 570 0 1 {name=l152 lab=RAMP}
+C {devices/lab_pin.sym} 1500 630 0 1 {name=l153 lab=VSS}
+T {as CL1} 1550 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 1500 900 0 0 {name=CLS6 W=23.4 L=40 MF=1 model=cap_mim_m3_2 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 870 0 1 {name=l154 lab=VSS}
+C {devices/lab_pin.sym} 1500 930 0 1 {name=l155 lab=RAMP}
+T {as CLS1} 1550 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 600 0 0 {name=CL7 W=25.9 L=40 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 1800 570 0 1 {name=l156 lab=RAMP}
+C {devices/lab_pin.sym} 1800 630 0 1 {name=l157 lab=VSS}
+T {as CL1} 1850 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 1800 900 0 0 {name=CLS7 W=23.4 L=40 MF=1 model=cap_mim_m3_2 spiceprefix=X}
+C {devices/lab_pin.sym} 1800 870 0 1 {name=l158 lab=VSS}
+C {devices/lab_pin.sym} 1800 930 0 1 {name=l159 lab=RAMP}
+T {as CLS1} 1850 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 600 0 0 {name=CL8 W=25.9 L=40 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 2100 570 0 1 {name=l160 lab=RAMP}
+C {devices/lab_pin.sym} 2100 630 0 1 {name=l161 lab=VSS}
+T {as CL1} 2150 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 2100 900 0 0 {name=CLS8 W=23.4 L=40 MF=1 model=cap_mim_m3_2 spiceprefix=X}
+C {devices/lab_pin.sym} 2100 870 0 1 {name=l162 lab=VSS}
+C {devices/lab_pin.sym} 2100 930 0 1 {name=l163 lab=RAMP}
+T {as CLS1} 2150 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 600 0 0 {name=CL9 W=25.9 L=40 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 2400 570 0 1 {name=l164 lab=RAMP}
+C {devices/lab_pin.sym} 2400 630 0 1 {name=l165 lab=VSS}
+T {as CL1} 2450 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 2400 900 0 0 {name=CLS9 W=23.4 L=40 MF=1 model=cap_mim_m3_2 spiceprefix=X}
+C {devices/lab_pin.sym} 2400 870 0 1 {name=l166 lab=VSS}
+C {devices/lab_pin.sym} 2400 930 0 1 {name=l167 lab=RAMP}
+T {as CLS1} 2450 880 0 0 0.2 0.2 {}
