@@ -216,7 +216,7 @@ hline metal2 0 [expr {$x_pout + 18.0}] $bias_y
 set drain_y [expr {$y_unit + 0.2}]
 
 # PMOS ROW
-# Rings of neighbouring cells share a side. Every gate bar is on IBIAS_RAMP; the diodes are the outer
+# Rings of neighbouring cells share a side. Every gate bar is on VBPR; the diodes are the outer
 # unit cells, with the ramp source between them.
 set ring_sides [list $ring_left [expr {$x_src - 2.715}] [expr {$x_src + 2.715}] [expr {$x_bias_b + 2.715}] \
     [expr {$x_tail + 9.15}] [expr {$x_pout + 26.31}]]
@@ -369,8 +369,8 @@ foreach dx {-2.5 0 2.5} {
 
 # RESET SWITCH AND NAND
 # rst leaves the switch's gate below it and VRAMP_LO leaves its source to the left, so neither
-# crosses the vcr lane, which comes down onto the drain from above. The NAND's RAMP_START half keeps
-# the place and wiring of the former inverter, and its pdb half stands to the right.
+# crosses the vcr lane, which comes down onto the drain from above. The NAND's RAMP_START pair is
+# drawn as an inverter, and its pdb pair stands 3.5 um to the right.
 set x_vcr [expr {$x_reset + 0.395}]
 up12 $x_vcr [expr {$y_reset + 0.3}]
 set rst_y [expr {$y_reset - 0.62}]
