@@ -73,20 +73,9 @@ rbias pin 0 1g
 cbias pin 0 1p
 .ends bias_sink
 
-* Where ramp_gen is powered down, its series switch opens and an ideal sink would drive the open pin
-* towards -1000 V, so IBIAS_RAMP takes a wide-swing cascode mirror with real compliance. Its reference
-* branch repeats the output's cascode, so the mirror device sees the same V_DS and the sink gives 1.000 uA
-* within 0.05 % down to about 0.3 V. The 1 uA references are bench sources.
-.subckt cascode_sink pin
-vreference reference 0 1.8
-iref_low reference gate_low 1u
-xref_cascode gate_low gate_high ref_mid 0 sky130_fd_pr__nfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xref_mirror ref_mid gate_low 0 0 sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-iref_high reference gate_high 1u
-xbias_high gate_high gate_high 0 0 sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmirror mid gate_low 0 0 sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcascode pin gate_high mid 0 sky130_fd_pr__nfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-.ends cascode_sink
+* Where ramp_gen is powered down, IBIAS_RAMP takes the wide-swing cascode sink, from its own supply.
+.include cascode_sink.inc
+vsink_supply sink_supply 0 {vdd}
 
 * A photodiode is a current with 10 fF. Its level after reset is sampled once the reset pedestal has
 * settled, 70 ns after PIX_RST falls, and its light then stops once the pixel has fallen by 0.6 V less

@@ -16,7 +16,7 @@
 * GENERATOR, LINE AND OUTSIDE RAMP
 xgen vdd 0 ibias_ramp vramp_lo ramp_start pd_ramp ramp ramp ramp_gen
 xline ramp 0 ramp_line_load
-xsink_ramp ibias_ramp cascode_sink
+xsink_ramp ibias_ramp sink_supply cascode_sink
 vvramp_lo vramp_lo_source 0 0.15
 rvramp_lo vramp_lo_source vramp_lo 1k
 xoutside ramp_start ext_ramp ramp outside_ramp
@@ -57,15 +57,15 @@ alter vlevel_b dc = level_b
 * CONVERSIONS
 save ramp ramp_start flag_latch pix_rst pd_ramp ext_ramp flag xunit.sense_a xunit.sense_b xunit.pwm_a xunit.pwm_b xunit.x
 save xsink_ramp.mid ibias_ramp
-save @m.xsink_ramp.xmirror.msky130_fd_pr__nfet_01v8[vdsat] @m.xsink_ramp.xcascode.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xsink_ramp.xmmirror.msky130_fd_pr__nfet_01v8[vdsat] @m.xsink_ramp.xmcas.msky130_fd_pr__nfet_01v8[vdsat]
 tran 10n 45.6u
 wrdata flags.dat ramp ramp_start flag_latch pix_rst flag xunit.sense_a xunit.sense_b xunit.pwm_a xunit.pwm_b xunit.x
 
 * The sink's margin is read in the second conversion's ramp, with ramp_gen running.
 meas tran mirror_vds find v(xsink_ramp.mid) at=38u
-meas tran mirror_vdsat find @m.xsink_ramp.xmirror.msky130_fd_pr__nfet_01v8[vdsat] at=38u
+meas tran mirror_vdsat find @m.xsink_ramp.xmmirror.msky130_fd_pr__nfet_01v8[vdsat] at=38u
 meas tran pin_v find v(ibias_ramp) at=38u
-meas tran cascode_vdsat find @m.xsink_ramp.xcascode.msky130_fd_pr__nfet_01v8[vdsat] at=38u
+meas tran cascode_vdsat find @m.xsink_ramp.xmcas.msky130_fd_pr__nfet_01v8[vdsat] at=38u
 let mirror_margin_v = mirror_vds - mirror_vdsat
 let cascode_margin_v = pin_v - mirror_vds - cascode_vdsat
 let sink_margin_v = min(mirror_margin_v, cascode_margin_v)

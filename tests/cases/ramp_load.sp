@@ -12,7 +12,7 @@
 * the bench ramp through its 1 kohm for both conversions.
 .param ext_ramp_until=1
 xoutside ramp_start ext_ramp ramp outside_ramp
-xsink_ramp ibias_ramp cascode_sink
+xsink_ramp ibias_ramp sink_supply cascode_sink
 vvramp_lo vramp_lo_source 0 0.15
 rvramp_lo vramp_lo_source vramp_lo 1k
 
@@ -91,15 +91,15 @@ set wr_vecnames
 option interp
 save ramp ramp_start flag_latch pd_ramp xcol.xarray.xu0.x xcol.xarray.xu0.sense_a xcol.xarray.xu0.sense_b xcol.xarray.xu1.sense_a
 save xsink_ramp.mid ibias_ramp
-save @m.xsink_ramp.xmirror.msky130_fd_pr__nfet_01v8[vdsat] @m.xsink_ramp.xcascode.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xsink_ramp.xmmirror.msky130_fd_pr__nfet_01v8[vdsat] @m.xsink_ramp.xmcas.msky130_fd_pr__nfet_01v8[vdsat]
 tran 10n 41.6u
 wrdata ramp_load.dat ramp ramp_start flag_latch xcol.xarray.xu0.x xcol.xarray.xu0.sense_a xcol.xarray.xu0.sense_b xcol.xarray.xu1.sense_a
 
 * The sink's margin is read before the first boundary, the last moment at which ramp_gen runs.
 meas tran mirror_vds find v(xsink_ramp.mid) at=1.4u
-meas tran mirror_vdsat find @m.xsink_ramp.xmirror.msky130_fd_pr__nfet_01v8[vdsat] at=1.4u
+meas tran mirror_vdsat find @m.xsink_ramp.xmmirror.msky130_fd_pr__nfet_01v8[vdsat] at=1.4u
 meas tran pin_v find v(ibias_ramp) at=1.4u
-meas tran cascode_vdsat find @m.xsink_ramp.xcascode.msky130_fd_pr__nfet_01v8[vdsat] at=1.4u
+meas tran cascode_vdsat find @m.xsink_ramp.xmcas.msky130_fd_pr__nfet_01v8[vdsat] at=1.4u
 let mirror_margin_v = mirror_vds - mirror_vdsat
 let cascode_margin_v = pin_v - mirror_vds - cascode_vdsat
 let sink_margin_v = min(mirror_margin_v, cascode_margin_v)
