@@ -210,9 +210,9 @@ is now drawn, and the rows named in the last column run on its flat extraction.
      - serious
      - The line capacitance is nine stacked MIM pairs to VSS (cap_mim_m3_1 under cap_mim_m3_2, 36 pF,
        flat over the ramp), drawn above C_r behind a VSS shield. VBPR has eight 10/10 um decoupling
-       gates, so the output source follows VDD. Supply to RAMP is SUPPLY_1MEG dB at 1 MHz (tt).
-       What a step still moves comes from the held nodes, which take about 2.5 mV of a 20 mV step
-       through the unit itself.
+       gates, so the output source follows VDD. Supply to RAMP is -32.9 dB at 1 MHz (tt, extracted),
+       where it was -5.7 dB. What a step still moves comes from the held nodes, which take about
+       2.5 mV of a 20 mV step through the unit itself.
      - Project row ``supply_step_error`` (3 mV, every corner) on the ``supply_step`` bench; the
        ``ramp_gen_psrr`` bench and the datasheet's supply-rejection plot; planted fault
        ``line_cap_to_vdd``.
@@ -245,7 +245,7 @@ is now drawn, and the rows named in the last column run on its flat extraction.
      - In power-down the reset switch stays on through a NAND of RAMP_START and PD_RAMP, so vcr sits
        at VRAMP_LO. edge_seq changes PD_RAMP only at a conversion boundary and waits five cycles
        after it falls, 11 us before the next ramp start; the generator's current is back within
-       0.1 % RECOVERY after PD_RAMP falls. The bench's outside ramp is released as EXT_RAMP falls,
+       0.1 % 6.1 to 6.6 us after PD_RAMP falls (extracted, four corners). The bench's outside ramp is released as EXT_RAMP falls,
        before PD_RAMP does.
      - Project row ``outside_flags`` (the twelve pairs, first conversion on an outside ramp, second on
        ramp_gen after the wait) at every corner; ``logic_bench``; ``ramp_gen_standby`` prints the
