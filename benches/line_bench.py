@@ -1,13 +1,12 @@
-import concurrent.futures
 import os
-import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import measure  # noqa: E402
-from measure import MeasureError, first_crossing, time_above, value_at, vector  # noqa: E402
+from measure import MeasureError, time_above, value_at, vector  # noqa: E402
+from spice_run import BenchError, conversion_control, in_parallel, simulate, unit_lines  # noqa: E402
 
 # The kit cells of the decks come extracted from the kit's layout, with the cells of the command's bench.
 KIT_CELLS = ("sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__buf_1")
@@ -47,10 +46,6 @@ CROWD_LEVELS = {"dark": ({0: CROWD_PAIRS[0], 1: CROWD_PAIRS[1], 2: CROWD_PAIRS[2
 UNITS = 12
 
 
-class BenchError(Exception):
-    pass
-
-
 # DECKS
 
 def deck(name, level_a, level_b, stop_us, extra=""):
@@ -66,28 +61,8 @@ vvramp_lo vramp_lo_source 0 0.15
 rvramp_lo vramp_lo_source vramp_lo 1k
 
 * UNIT
-xunit vdd 0 ibias vrst vref ramp pix_rst shutter int_rst flag_latch pd_a pd_b flag edge_unit
-xsink ibias bias_sink
-vlevel_a level_a 0 {level_a:.6f}
-vlevel_b level_b 0 {level_b:.6f}
-xlight_a pd_a pix_rst level_a photodiode
-xlight_b pd_b pix_rst level_b photodiode
-xflag_load flag 0 0 vdd_logic vdd_logic flag_out sky130_fd_sc_hd__buf_1
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option interp
-save {probes}
-tran 10n {stop_us}u
-wrdata {name}.dat {probes}
-echo level_a {level_a:.6f} > {name}_targets.dat
-echo level_b {level_b:.6f} >> {name}_targets.dat
-echo conversions 1 >> {name}_targets.dat
-.endc
-.end
-"""
+{unit_lines(level_a, level_b)}
+{conversion_control(name, probes, stop_us, level_a, level_b)}"""
 
 
 def head(title):
@@ -148,27 +123,9 @@ def column_crowd(vdd):
     return measure.column_crowd(".", vdd)
 
 
-def simulate(name, text):
-    with open(f"{name}.sp", "w") as handle:
-        handle.write(text)
-    with open(f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], stdout=log, stderr=subprocess.STDOUT)
-    with open(f"{name}.log") as log:
-        lines = log.read().splitlines()
-    if result.returncode != 0:
-        raise BenchError(f"ngspice stopped with status {result.returncode} on {name}.sp (see {name}.log)")
-    for line in lines:
-        lowered = line.lower()
-        if lowered.startswith("error") or "simulation(s) aborted" in lowered or "timestep too small" in lowered:
-            raise BenchError(f"{name}.sp: {line.strip()}")
-    return name
-
-
 def simulate_all(runs):
     """Runs the (name, deck) pairs, PARALLEL at a time; the first failure fails the bench."""
-    with concurrent.futures.ThreadPoolExecutor(PARALLEL) as pool:
-        for future in [pool.submit(simulate, name, text) for name, text in runs]:
-            future.result()
+    in_parallel(simulate, runs, PARALLEL)
 
 
 def conversion(name, vdd):

@@ -1,7 +1,6 @@
 import os
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -12,6 +11,7 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 import measure  # noqa: E402
 import synthetic_image  # noqa: E402
 from measure import MeasureError, first_crossing, required_trip, time_above, value_at, vector  # noqa: E402
+from spice_run import BenchError, conversion_control, in_parallel, simulate, unit_lines  # noqa: E402
 
 VREF = 0.4
 VRST = 0.6
@@ -43,10 +43,6 @@ MISMATCH_SEED = 7
 
 KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/nonexistent"),
                          "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
-
-
-class BenchError(Exception):
-    pass
 
 
 # DECKS
@@ -115,45 +111,8 @@ echo conversions {conversions} >> parameters_targets.dat
 def search_deck(name, level_a, level_b):
     """One conversion of one unit at one pair."""
     probes = "ramp ramp_start flag_latch flag xunit.sense_a xunit.sense_b"
-    return deck_head(f"Threshold search {name}: one unit at one difference") + f"""
-xunit vdd 0 ibias vrst vref ramp pix_rst shutter int_rst flag_latch pd_a pd_b flag edge_unit
-xsink ibias bias_sink
-vlevel_a level_a 0 {level_a:.6f}
-vlevel_b level_b 0 {level_b:.6f}
-xlight_a pd_a pix_rst level_a photodiode
-xlight_b pd_b pix_rst level_b photodiode
-xflag_load flag 0 0 vdd_logic vdd_logic flag_out sky130_fd_sc_hd__buf_1
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option interp
-save {probes}
-tran 10n 20.2u
-wrdata {name}.dat {probes}
-echo level_a {level_a:.6f} > {name}_targets.dat
-echo level_b {level_b:.6f} >> {name}_targets.dat
-echo conversions 1 >> {name}_targets.dat
-.endc
-.end
-"""
-
-
-def simulate(name, deck):
-    path = f"{name}.sp"
-    with open(path, "w") as handle:
-        handle.write(deck)
-    with open(f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", path], stdout=log, stderr=subprocess.STDOUT)
-    with open(f"{name}.log") as log:
-        text = log.read()
-    if result.returncode != 0:
-        raise BenchError(f"ngspice stopped with status {result.returncode} on {path} (see {name}.log)")
-    for line in text.splitlines():
-        lowered = line.lower()
-        if lowered.startswith("error") or "simulation(s) aborted" in lowered or "timestep too small" in lowered:
-            raise BenchError(f"{path}: {line.strip()}")
+    return (deck_head(f"Threshold search {name}: one unit at one difference") + "\n" + unit_lines(level_a, level_b)
+            + "\n" + conversion_control(name, probes, 20.2, level_a, level_b))
 
 
 # PARAMETERS
@@ -300,14 +259,8 @@ def unit_flag(name, difference, vdd):
 def unit_flags(name, differences, vdd):
     """One run a difference, PARALLEL_RUNS at a time, in the order given; any failed run fails the round."""
     names = [f"{name}_{index}" for index in range(len(differences))]
-    with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
-        runs = [pool.submit(unit_flag, run, difference, vdd) for run, difference in zip(names, differences)]
-        try:
-            return [run.result() for run in runs]
-        except BaseException:
-            for run in runs:
-                run.cancel()
-            raise
+    return in_parallel(unit_flag, [(run, difference, vdd) for run, difference in zip(names, differences)],
+                       PARALLEL_RUNS)
 
 
 def bracket(results):
