@@ -52,14 +52,18 @@ xflag_load flag 0 0 vdd_logic vdd_logic flag_out sky130_fd_sc_hd__buf_1
 """
 
 
-def conversion_control(name, probes, stop_us, level_a, level_b):
-    """One transient on one thread, its record NAME.dat and the targets NAME_targets.dat of one conversion."""
+def conversion_control(name, probes, stop_us, level_a, level_b, grid=False):
+    """One transient on one thread, its record NAME.dat and the targets NAME_targets.dat of one conversion.
+
+    With grid the record is written on the 10 ns output grid, which rounds a pulse width to 0.5 mV of
+    ramp; without it, at the simulator's own time points.
+    """
+    interp = "option interp\n" if grid else ""
     return f""".control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option interp
-save {probes}
+{interp}save {probes}
 tran 10n {stop_us}u
 wrdata {name}.dat {probes}
 echo level_a {level_a:.6f} > {name}_targets.dat

@@ -112,7 +112,7 @@ def search_deck(name, level_a, level_b):
     """One conversion of one unit at one pair."""
     probes = "ramp ramp_start flag_latch flag xunit.sense_a xunit.sense_b"
     return (deck_head(f"Threshold search {name}: one unit at one difference") + "\n" + unit_lines(level_a, level_b)
-            + "\n" + conversion_control(name, probes, 20.2, level_a, level_b))
+            + "\n" + conversion_control(name, probes, 20.2, level_a, level_b, grid=True))
 
 
 # PARAMETERS
