@@ -61,46 +61,58 @@ The unit measures 90.6 by 103.5 um, 9,378 um2, which is over the 8,000 um2 aimed
 ## The column
 
 ```
- IBIAS_RAMP (1 uA drawn out) --[bias diodes, decoupled]-- VBPR
-                                                            |
+ IBIAS_RAMP (1 uA drawn out) --[NMOS switch, open in power-down]--[bias diodes, decoupled]-- VBPR
+                                                                                               |
  VDD --[unit PMOS source, 0.5 uA]-- vcr --[two-stage buffer, unity gain]-- RAMP --+--> 12 x edge_unit, 1.24 mm of line
                                      |                                      |
-                         C_r, 7 x 25.9 um cap_mim_m3_1         about 33 pF of PMOS gate (line capacitance)
+                         C_r, 7 x 25.9 um cap_mim_m3_1          36 pF of stacked MIM to VSS (line capacitance)
                                      |
- VRAMP_LO (0.15 V) --[nfet switch, on while RAMP_START is low]-- vcr
+ VRAMP_LO (0.15 V) --[nfet switch, on while RAMP_START is low or PD_RAMP is high]-- vcr
 ```
 
-The column edge_column places twelve drawn units on shared lines of 1.24 mm (twelve units of 103.5 um, 210 fF a line from Magic's extraction of a metal4 bus) and drives their RAMP line from its own generator. ramp_gen is a replica of the integrator. The same unit PMOS source, biased from an identical pair of diodes on IBIAS_RAMP, charges C_r, which is seven plates of the MIM type and plate order of C_int. A switch holds vcr at VRAMP_LO while RAMP_START is low, and a two-stage buffer in unity gain (pfet_01v8_lvt input pair, low-threshold NMOS mirror, NMOS output stage with a 6 uA PMOS source, 1.9 pF Miller capacitor with a 170 um poly nulling resistor) copies vcr onto the line. With S = I_r / C_r the threshold becomes
+The column edge_column places twelve drawn units on shared lines of 1.24 mm (twelve units of 103.5 um, 210 fF a line from Magic's extraction of a metal4 bus) and drives their RAMP line from its own generator. ramp_gen is a replica of the integrator. The same unit PMOS source, biased from an identical pair of diodes on IBIAS_RAMP, charges C_r, which is seven plates of the MIM type and plate order of C_int. A switch holds vcr at VRAMP_LO while RAMP_START is low, and a two-stage buffer in unity gain (pfet_01v8_lvt input pair, low-threshold NMOS mirror, NMOS output stage with a 6 uA PMOS source, 1.9 pF Miller capacitor with a 260 um poly nulling resistor) copies vcr onto the line. With S = I_r / C_r the threshold becomes
 
     dV_th = VREF * (I_r / I_int) * (C_int / C_r)
 
 so the MIM corner, temperature and supply cancel. The C_r plates are 25.9 um square, 0.3 um less than C_int's, which sets the threshold at tt to 60 mV on the extracted column. The ramp's slope still follows C_r (44 mV/us at ss_cold, 56 mV/us at ff_hot), and the pixel at 0.6 V trips 0.76 us before FLAG_LATCH at ss_cold.
 
-The line is the hard part. Twelve units in a flat part of a scene trip within a few nanoseconds, and each trip takes up to 3 fC from the line in about 10 ns, faster than any buffer on these currents can answer. The buffer therefore drives about 33 pF of PMOS gate capacitance (twelve pfet_01v8_lvt devices of 40/8 um, gate on RAMP, drawn under the C_r plates), so a full crowd dips the line by only a few millivolts, and the Miller capacitor and nulling resistor are sized for that load. The buffer's feedback input is a port of its own (RAMP_SENSE), joined to RAMP in the column, so that the ramp_loop bench can break the loop without moving its operating point. ramp_gen draws about 9.5 uA in all with its bias while RAMP_START is low (ramp_gen_ramp bench on its schematic, four corners), 1.4 uW a unit at 1.8 V.
+The line is the hard part. Twelve units in a flat part of a scene trip within a few nanoseconds, and each trip takes up to 3 fC from the line in about 10 ns, faster than any buffer on these currents can answer. The line therefore carries 36 pF of its own: nine stacks of a cap_mim_m3_1 (25.9 by 40 um) under a cap_mim_m3_2 (23.4 by 40 um), RAMP on the shared metal4 and VSS on metal3 and metal5. A MIM capacitor is linear, so the line keeps its capacitance at the bottom of the ramp, where a bright crowd sits and where an accumulation MOS capacitor would be weakest. The line capacitance is referenced to VSS, as the held sense nodes are, so a supply step reaches the line only through the buffer. VBPR is decoupled to VDD with eight 10/10 um PMOS gates, so the output source's gate follows VDD. Supply to RAMP is -32.9 dB at 1 MHz (tt) where the earlier line of 33 pF of PMOS gate on VDD gave -5.7 dB (ramp_gen_psrr bench on the extracted ramp_gen). The buffer's feedback input is a port of its own (RAMP_SENSE), joined to RAMP in the column, so that the ramp_loop bench can break the loop without moving its operating point.
+
+![Supply to RAMP](doc/supply_rejection.png)
+
+**Power-down and the outside ramp.** While PD_RAMP is high, an NMOS switch opens between IBIAS_RAMP and the bias diodes, a PMOS pulls VBPR to VDD, so the ramp source, the tail and the output source are off, an NMOS holds the output device's gate at VSS, and the reset switch stays on, so vcr sits at VRAMP_LO and no gate floats. RAMP is then left to the pin, and the column runs from a ramp driven into it. The sequencer edge_seq drives PD_RAMP from its EXT_RAMP input. It samples EXT_RAMP only where a conversion ends, and after PD_RAMP falls it waits five idle cycles, so ramp_gen has 11 us before the next ramp start. The generator's current is back within 0.1 % in 6.1 to 6.6 us (ramp_gen_standby bench, extracted, four corners). An outside driver must let go of the line before PD_RAMP falls, or it fights the buffer. The line keeps its 36 pF, so an outside driver supplies about 2 uA at 50 mV/us, and with an outside ramp the threshold follows that ramp's slope, as the unit's does.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
 | Wrong flags, twelve pairs on the column's own ramp, typical | 0 | 0 | tt |
 | Wrong flags, twelve pairs on the column's own ramp, every corner | 0 | 0 | tt, ss_cold, ff_hot, fs_hot |
-| Buffer phase margin, whole column as load, RAMP 0.15, 0.4 and 0.7 V | 60 degrees | 80.5 degrees (worst) | ff_hot; 84.2 tt, 82.9 ss_cold, 85.6 fs_hot |
-| Buffer gain margin, same loop | 10 dB | 31.1 dB (worst) | ss_cold; 34.3 tt, 36.1 ff_hot, 34.6 fs_hot |
-| Threshold, A above B (project row) | 57 to 63 mV | 58.69 to 61.81 mV | ss_cold to ff_hot; 60.00 mV tt, 60.99 mV fs_hot |
-| Threshold, B above A (project row) | 57 to 63 mV | 58.81 to 61.78 mV | ss_cold to ff_hot; 60.07 mV tt, 61.42 mV fs_hot |
-| Pair error in a crowd (project row) | 2 mV | 0.52 mV (worst) | ff_hot; 0.40 tt, 0.34 ss_cold, 0.43 fs_hot |
+| Buffer phase margin, whole column as load, RAMP 0.15, 0.4 and 0.7 V | 60 degrees | 72.3 degrees (worst) | ss_cold; 76.6 tt, 79.7 ff_hot, 80.3 fs_hot |
+| Buffer gain margin, same loop | 10 dB | 32.0 dB (worst) | ss_cold; 32.6 tt, 33.2 ff_hot, 32.9 fs_hot |
+| Threshold, A above B (project row) | 57 to 63 mV | THRESHOLD_POS | |
+| Threshold, B above A (project row) | 57 to 63 mV | THRESHOLD_NEG | |
+| Pair error in a crowd, four crowds (project row) | 2 mV | CROWD_ERROR | |
 | Transitions of a comparator in one ramp, crowd cases (project row) | 1 | 1 | every corner |
-| Ramp INL, 0.2 to 0.6 V (project row) | 0.3 % of 8 us | 0.209 % (worst) | fs_hot; 0.039 % tt, 0.034 % ss_cold, 0.107 % ff_hot |
-| Latch margin, last trip to FLAG_LATCH (project row) | 0.5 us | 0.76 us (worst) | ss_cold; 1.85 us tt, 2.88 us ff_hot, 1.80 us fs_hot |
+| Pair width change from a 20 mV VDD step in its pulse (project row) | 3 mV | SUPPLY_STEP | |
+| Wrong flags, twelve pairs, first conversion on an outside ramp, second on ramp_gen after PD_RAMP falls (project row) | 0 | OUTSIDE_FLAGS | tt, ss_cold, ff_hot, fs_hot |
+| Ramp loading, (0.23, 0.2) beside dark against bright units, column on an outside ramp (project row) | 2 mV | RAMP_LOAD | tt |
+| Column power during conversion, per unit (project row) | 45 uW | COLUMN_POWER | |
+| Ramp INL, 0.2 to 0.6 V (project row) | 0.3 % of 8 us | RAMP_INL | |
+| Latch margin, last trip to FLAG_LATCH (project row) | 0.5 us | LATCH_MARGIN | |
+| ramp_gen standby current, VDD and IBIAS_RAMP with PD_RAMP high (project row, edge_blocks) | 5 nA | STANDBY | |
 
-Every figure of this table comes from one `signoff run signoff/edge_column.toml` of this revision (units and ramp_gen both extracted, verdict SIGNOFF PASS), and a fresh-clone CI run gave the same figures. column_threshold finds each polarity's threshold from six units at differences stepped by 2.4 mV between 54 and 66 mV, with their 24 comparator levels at least 13 mV apart, and interpolates V_int against VREF between the last clear and the first flagged unit. column_crowd runs the pair (0.43, 0.37) beside ten units at 0.37 V and beside ten at 0.425 V, and the pair (0.432, 0.368) beside ten units at 0.37 V, each against the same pair beside ten dark units. In every case each comparator switched once in its ramp. The largest error belongs to the pair (0.43, 0.37) beside ten units at 0.425 V, whose A side crosses 100 ns after the crowd, and it is 0.40 mV at tt and 0.52 mV at ff_hot, where the line dips by 3.3 mV at the crowd's trip (0.9 to 1.4 mV at the other corners). doc/column_crowd.png shows the line, a crowd comparator and the (0.432, 0.368) pair through the crowd's trip at ss_cold and ff_hot.
+COLUMN_RUN_SENTENCE Twelve units share one deck only where the shared line is what a bench checks: column_flags, column_crowd and ramp_load. column_threshold, supply_step and outside_ramp run ramp_gen with one unit and the rest of the line's load (eleven units' RAMP input capacitance, 1.65 pF, and 210 fF of wire), one run a step.
+
+- column_threshold steps each polarity's difference by 2.4 mV from 54 to 66 mV, over common modes of 0.225 to 0.564 V, and interpolates V_int against VREF between the last clear and the first flagged step.
+- supply_step steps VDD up by 20 mV in 10 ns just after the first trip of the pair (0.29, 0.2), in the middle of its pulse, and 100 ns before its second trip, and compares each run with the same pair without the step. SUPPLY_STEP_SENTENCE
+- column_crowd is four one-column decks, run two at a time and read together. The pair (0.43, 0.37) sits beside ten units at 0.37 V and beside ten at 0.425 V, the pair (0.432, 0.368) beside ten units at 0.37 V, and the pair (0.262, 0.198) beside ten units at 0.2 V, each against the same pair in a column of dark units. In every case each comparator switched once in its ramp. CROWD_SENTENCE
+- outside_ramp runs each of the twelve pairs of the flags bench on one unit and ramp_gen's line, with the bench ramp driven through 1 kohm into RAMP. EXT_RAMP is high in the first conversion, so PD_RAMP is high, and falls in its cycle 18, when the bench ramp lets go of the line. The second conversion then runs on ramp_gen after the five idle cycles. The bench draws IBIAS_RAMP with a wide-swing cascode mirror, whose devices keep SINK_MARGIN of V_DS beyond saturation.
+- ramp_load runs the column with EXT_RAMP high throughout, so the bench ramp drives a line that a crowd loads.
 
 The threshold at the four corners, both polarities, on the extraction:
 
 | Corner | Unit with the bench ramp (50 mV/us) | Column with its own ramp |
 |---|---|---|
-| tt | 59.96 / 59.97 mV | 60.00 / 60.07 mV |
-| ss_cold | 65.74 / 65.72 mV | 58.69 / 58.81 mV |
-| ff_hot | 54.81 / 54.79 mV | 61.81 / 61.78 mV |
-| fs_hot | 61.36 / 61.28 mV | 60.99 / 61.42 mV |
+CORNER_ROWS
 
 The unit's figures come from the model bench's search in `signoff run signoff/edge_unit.toml`, the column's from column_threshold. What remains of the corner spread on the column (about 3 mV) is the part of the unit's threshold that does not follow C: the integrator's pedestal, the edge comparator's offset and the comparators' delays.
 
@@ -110,7 +122,7 @@ The unit's figures come from the model bench's search in `signoff run signoff/ed
 
 ![Layout of ramp_gen](doc/ramp_gen_layout.png)
 
-ramp_gen measures 89.2 by 115.7 um, 10,320 um2. The seven C_r plates and the Miller capacitor fill most of it, in a regular array of three columns, and the line capacitance and the bias decoupling lie under the C_r plates, shielded from vcr by their bottom plates. Below the array one row holds the bias diodes with the ramp source between them (the same 4/4 cell in the same orientation), the buffer's tail and its 6 uA output source. The input pair is common-centroid (A B B A) with a dummy at each end, and the mirror load is drawn in the same order. The reset switch and the RAMP_START inverter sit at the left, 6 um from vcr, and neither RAMP_START nor the inverter's output crosses it.
+ramp_gen measures 89.2 by 250.1 um, 22,309 um2, where the generator with its line capacitance on VDD measured 89.2 by 115.7 um. The seven C_r plates and the Miller capacitor fill the lower array, in three columns, with the bias decoupling under the C_r plates. The line capacitance is a second array of nine stacked MIM pairs above it, behind a VSS shield on metal4 and metal5 that keeps 1.6 um from the vcr bus, so vcr sees no more wiring than before. Below the arrays one row holds the bias diodes with the ramp source between them (the same 4/4 cell in the same orientation), the buffer's tail and its 6 uA output source. The input pair is common-centroid (A B B A) with a dummy at each end, and the mirror load is drawn in the same order. The reset switch, its NAND and the RAMP_START inputs sit at the left, away from vcr, and the power-down switches fill the bottom right corner.
 
 ## Ports of edge_column
 
@@ -118,16 +130,17 @@ ramp_gen measures 89.2 by 115.7 um, 10,320 um2. The seven C_r plates and the Mil
 |---|---|---|---|
 | VDD, VSS | supply | 1.6 to 1.95 V | |
 | IBIAS0 to IBIAS11 | input | 1 uA drawn out of each pin | one for each unit's bias diode |
-| IBIAS_RAMP | input | 1 uA drawn out of the pin | ramp_gen's bias diodes, with 1 Gohm or more of sink impedance |
+| IBIAS_RAMP | input | 1 uA drawn out of the pin | ramp_gen's bias diodes, with 1 Gohm or more of sink impedance; the pin is opened in power-down |
 | VRST, VREF | input | 0.6 and 0.4 V | shared by the twelve units |
 | VRAMP_LO | input | 0.15 V | the ramp's start level |
 | PIX_RST, SHUTTER, INT_RST, FLAG_LATCH | input | CMOS, 0 to VDD | from edge_seq |
 | RAMP_START | input | CMOS, 0 to VDD | from edge_seq, to ramp_gen |
+| PD_RAMP | input | CMOS, 0 to VDD | from edge_seq; high powers ramp_gen down and leaves RAMP to the pin |
 | PD_A0 to PD_A11, PD_B0 to PD_B11 | analog | 0.15 to 0.6 V | photodiodes |
 | FLAG0 to FLAG11 | output | CMOS, 0 to VDD | |
-| RAMP | output | 0.15 to 0.85 V | the column's ramp line, driven by ramp_gen |
+| RAMP | output or input | 0.15 to 0.85 V | driven by ramp_gen, or from outside while PD_RAMP is high (about 36 pF) |
 
-ramp_gen's own ports are VDD, VSS, IBIAS_RAMP, VRAMP_LO, RAMP_START, RAMP and RAMP_SENSE, in that order. The ramp is not clamped. It rises until RAMP_START falls (to about 0.70 V at ss_cold and 0.85 V at ff_hot) and returns to VRAMP_LO while INT_RST is high. The modes of the plan (signed edge, power-down and wake, outside ramp, programmable threshold) are not built yet and stand on the pending list.
+ramp_gen's own ports are VDD, VSS, IBIAS_RAMP, VRAMP_LO, RAMP_START, PD_RAMP, RAMP and RAMP_SENSE, in that order. The ramp is not clamped. It rises until RAMP_START falls (to about 0.70 V at ss_cold and 0.85 V at ff_hot) and returns to VRAMP_LO while INT_RST is high. The other modes (signed edge, the unit's power-down with sleep and wake, programmable threshold) are not built yet and stand on the pending list.
 
 ## Ports of edge_unit
 

@@ -15,7 +15,7 @@ rumpulse-edge flags an edge between two neighbouring pixels on SKY130 (1.8 V dev
 | PD_A, PD_B | analog | 0.15 to 0.6 V | photodiodes, about 10 fF each |
 | FLAG | output | CMOS, 0 to VDD | Q of the kit latch |
 
-The sequencer edge_seq has CLK (1 MHz) and an active-low asynchronous RST_N, and drives PIX_RST, SHUTTER, RAMP_START (to the ramp generator), INT_RST and FLAG_LATCH.
+The sequencer edge_seq has CLK (1 MHz), an active-low asynchronous RST_N and EXT_RAMP, and drives PIX_RST, SHUTTER, RAMP_START (to the ramp generator), INT_RST, FLAG_LATCH and PD_RAMP (the ramp generator's power-down).
 
 | Cycles | PIX_RST | SHUTTER | RAMP_START | INT_RST | FLAG_LATCH |
 |---|---|---|---|---|---|
@@ -27,6 +27,8 @@ The sequencer edge_seq has CLK (1 MHz) and an active-low asynchronous RST_N, and
 | RST_N low | 1 | 1 | 0 | 1 | 1 |
 
 The reset levels are forced at once while RST_N is low, with or without a clock, so FLAG is written 0 before the first conversion. RST_N must stay low over one rising clock edge so that the counter starts from a known state, and the first rising edge after its release starts cycle 0.
+
+PD_RAMP follows EXT_RAMP, but only at the edge that ends a conversion's cycle 19, so it never changes inside a conversion. Where PD_RAMP falls, the sequencer adds five idle cycles with the levels of cycle 19 before the next cycle 0, so the ramp generator has 11 us to wake before its ramp starts. PD_RAMP is low while RST_N is low, and an EXT_RAMP held high raises it at the first edge after reset. EXT_RAMP must be synchronous to CLK. A reset of under five cycles that ends the outside ramp gives the generator less than 11 us before its first ramp start, so RST_N is then held low for five cycles or more.
 
 ## Results
 
