@@ -244,9 +244,10 @@ is now drawn, and the rows named in the last column run on its flat extraction.
      - moderate
      - In power-down the reset switch stays on through a NAND of RAMP_START and PD_RAMP, so vcr sits
        at VRAMP_LO. edge_seq changes PD_RAMP only at a conversion boundary and waits five cycles
-       after it falls, 11 us before the next ramp start; the generator's current is back within
-       0.1 % 6.1 to 6.6 us after PD_RAMP falls (extracted, four corners). The bench's outside ramp is released as EXT_RAMP falls,
-       before PD_RAMP does.
+       after it falls, 11 us before the next ramp start. The generator's current is back within
+       0.1 % 6.1 to 6.6 us after PD_RAMP falls (extracted, four corners). RAMP rises to about 0.24 V
+       while the generator wakes, inside the idle cycles, where INT_RST holds the integrators and the
+       latch is closed. The bench's outside ramp is released as EXT_RAMP falls, before PD_RAMP does.
      - Project row ``outside_flags`` (the twelve pairs, first conversion on an outside ramp, second on
        ramp_gen after the wait) at every corner; ``logic_bench``; ``ramp_gen_standby`` prints the
        recovery.

@@ -80,7 +80,7 @@ The line is the hard part. Twelve units in a flat part of a scene trip within a 
 
 ![Supply to RAMP](doc/supply_rejection.png)
 
-**Power-down and the outside ramp.** While PD_RAMP is high, an NMOS switch opens between IBIAS_RAMP and the bias diodes, a PMOS pulls VBPR to VDD, so the ramp source, the tail and the output source are off, an NMOS holds the output device's gate at VSS, and the reset switch stays on, so vcr sits at VRAMP_LO and no gate floats. RAMP is then left to the pin, and the column runs from a ramp driven into it. The sequencer edge_seq drives PD_RAMP from its EXT_RAMP input. It samples EXT_RAMP only where a conversion ends, and after PD_RAMP falls it waits five idle cycles, so ramp_gen has 11 us before the next ramp start. The generator's current is back within 0.1 % in 6.1 to 6.6 us (ramp_gen_standby bench, extracted, four corners). An outside driver must let go of the line before PD_RAMP falls, or it fights the buffer. The line keeps its 36 pF, so an outside driver supplies about 2 uA at 50 mV/us, and with an outside ramp the threshold follows that ramp's slope, as the unit's does.
+**Power-down and the outside ramp.** While PD_RAMP is high, an NMOS switch opens between IBIAS_RAMP and the bias diodes, a PMOS pulls VBPR to VDD, so the ramp source, the tail and the output source are off, an NMOS holds the output device's gate at VSS, and the reset switch stays on, so vcr sits at VRAMP_LO and no gate floats. RAMP is then left to the pin, and the column runs from a ramp driven into it. The sequencer edge_seq drives PD_RAMP from its EXT_RAMP input. It samples EXT_RAMP only where a conversion ends, and after PD_RAMP falls it waits five idle cycles, so ramp_gen has 11 us before the next ramp start. The generator's current is back within 0.1 % in 6.1 to 6.6 us (ramp_gen_standby bench, extracted, four corners). As ramp_gen wakes, its output source comes back before the buffer's first stage takes hold, and RAMP rises to about 0.24 V 2.4 to 3.7 us after PD_RAMP falls (outside_ramp runs of the column's configuration, four corners). It is back within 5 mV of VRAMP_LO by the end of the idle cycles (13 mV at ss_cold) and within 2 mV of its usual start level by ramp start. The comparators may switch during the wake, but INT_RST holds every integrator and FLAG_LATCH is low, so no flag changes. An outside driver must let go of the line before PD_RAMP falls, or it fights the buffer. The line keeps its 36 pF, so an outside driver supplies about 2 uA at 50 mV/us, and with an outside ramp the threshold follows that ramp's slope, as the unit's does.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
