@@ -88,31 +88,34 @@ The line is the hard part. Twelve units in a flat part of a scene trip within a 
 | Wrong flags, twelve pairs on the column's own ramp, every corner | 0 | 0 | tt, ss_cold, ff_hot, fs_hot |
 | Buffer phase margin, whole column as load, RAMP 0.15, 0.4 and 0.7 V | 60 degrees | 72.3 degrees (worst) | ss_cold; 76.6 tt, 79.7 ff_hot, 80.3 fs_hot |
 | Buffer gain margin, same loop | 10 dB | 32.0 dB (worst) | ss_cold; 32.6 tt, 33.2 ff_hot, 32.9 fs_hot |
-| Threshold, A above B (project row) | 57 to 63 mV | THRESHOLD_POS | |
-| Threshold, B above A (project row) | 57 to 63 mV | THRESHOLD_NEG | |
-| Pair error in a crowd, four crowds (project row) | 2 mV | CROWD_ERROR | |
+| Threshold, A above B (project row) | 57 to 63 mV | 59.06 to 62.47 mV | ss_cold to ff_hot; 60.49 mV tt, 61.63 mV fs_hot |
+| Threshold, B above A (project row) | 57 to 63 mV | 59.07 to 62.43 mV | ss_cold to ff_hot; 60.59 mV tt, 61.87 mV fs_hot |
+| Pair error in a crowd, four crowds (project row) | 2 mV | 0.43 mV (worst) | ff_hot; 0.38 tt, 0.30 ss_cold, 0.38 fs_hot |
 | Transitions of a comparator in one ramp, crowd cases (project row) | 1 | 1 | every corner |
-| Pair width change from a 20 mV VDD step in its pulse (project row) | 3 mV | SUPPLY_STEP | |
-| Wrong flags, twelve pairs, first conversion on an outside ramp, second on ramp_gen after PD_RAMP falls (project row) | 0 | OUTSIDE_FLAGS | tt, ss_cold, ff_hot, fs_hot |
-| Ramp loading, (0.23, 0.2) beside dark against bright units, column on an outside ramp (project row) | 2 mV | RAMP_LOAD | tt |
-| Column power during conversion, per unit (project row) | 45 uW | COLUMN_POWER | |
-| Ramp INL, 0.2 to 0.6 V (project row) | 0.3 % of 8 us | RAMP_INL | |
-| Latch margin, last trip to FLAG_LATCH (project row) | 0.5 us | LATCH_MARGIN | |
-| ramp_gen standby current, VDD and IBIAS_RAMP with PD_RAMP high (project row, edge_blocks) | 5 nA | STANDBY | |
+| Pair width change from a 20 mV VDD step in its pulse (project row) | 3 mV | 1.79 mV (worst) | ff_hot; 1.68 tt, 1.60 ss_cold, 1.74 fs_hot |
+| Wrong flags, twelve pairs, first conversion on an outside ramp, second on ramp_gen after PD_RAMP falls (project row) | 0 | 0 | tt, ss_cold, ff_hot, fs_hot |
+| Ramp loading, (0.23, 0.2) beside dark against bright units, column on an outside ramp (project row) | 2 mV | 0.50 mV | tt |
+| Column power during conversion, per unit (project row) | 45 uW | 22.61 uW | tt (19.99 uW ss_cold, 25.64 uW ff_hot, 21.18 uW fs_hot) |
+| Ramp INL, 0.2 to 0.6 V (project row) | 0.3 % of 8 us | 0.154 % (worst) | fs_hot; 0.040 % tt, 0.047 % ss_cold, 0.039 % ff_hot |
+| Latch margin, last trip to FLAG_LATCH (project row) | 0.5 us | 0.76 us (worst) | ss_cold; 1.85 us tt, 2.88 us ff_hot, 1.80 us fs_hot |
+| ramp_gen standby current, VDD and IBIAS_RAMP with PD_RAMP high (project row, edge_blocks) | 5 nA | 0.063 nA (worst) | ff_hot; 0.046 tt, 0.038 ss_cold, 0.047 fs_hot |
 
-COLUMN_RUN_SENTENCE Twelve units share one deck only where the shared line is what a bench checks: column_flags, column_crowd and ramp_load. column_threshold, supply_step and outside_ramp run ramp_gen with one unit and the rest of the line's load (eleven units' RAMP input capacitance, 1.65 pF, and 210 fF of wire), one run a step.
+Every figure of this table comes from the fresh-clone run of `.ci/run` on commit f7adb5a (units and ramp_gen both extracted; edge_column and edge_blocks signed off, with the column run read before its planted fault `line_cap_to_vdd` moved to edge_blocks, as the pending list says). Twelve units share one deck only where the shared line is what a bench checks: column_flags, column_crowd and ramp_load. column_threshold, supply_step and outside_ramp run ramp_gen with one unit and the rest of the line's load (eleven units' RAMP input capacitance, 1.65 pF, and 210 fF of wire), one run a step.
 
 - column_threshold steps each polarity's difference by 2.4 mV from 54 to 66 mV, over common modes of 0.225 to 0.564 V, and interpolates V_int against VREF between the last clear and the first flagged step.
-- supply_step steps VDD up by 20 mV in 10 ns just after the first trip of the pair (0.29, 0.2), in the middle of its pulse, and 100 ns before its second trip, and compares each run with the same pair without the step. SUPPLY_STEP_SENTENCE
-- column_crowd is four one-column decks, run two at a time and read together. The pair (0.43, 0.37) sits beside ten units at 0.37 V and beside ten at 0.425 V, the pair (0.432, 0.368) beside ten units at 0.37 V, and the pair (0.262, 0.198) beside ten units at 0.2 V, each against the same pair in a column of dark units. In every case each comparator switched once in its ramp. CROWD_SENTENCE
-- outside_ramp runs each of the twelve pairs of the flags bench on one unit and ramp_gen's line, with the bench ramp driven through 1 kohm into RAMP. EXT_RAMP is high in the first conversion, so PD_RAMP is high, and falls in its cycle 18, when the bench ramp lets go of the line. The second conversion then runs on ramp_gen after the five idle cycles. The bench draws IBIAS_RAMP with a wide-swing cascode mirror, whose devices keep SINK_MARGIN of V_DS beyond saturation.
+- supply_step steps VDD up by 20 mV in 10 ns just after the first trip of the pair (0.29, 0.2), in the middle of its pulse, and 100 ns before its second trip, and compares each run with the same pair without the step. Each step moves both held nodes up by 2.4 to 2.7 mV and leaves them there, which is the unit's own share of a supply step. The ramp steps up by about 1.1 mV and stays there, because the bench bias sink's 1 pF on IBIAS_RAMP draws charge through the bias diodes and the ramp source mirrors half of it onto C_r (ramp_gen alone, extracted). A step between the trips therefore widens the pair by about the difference, 1.1 to 1.8 mV at the four corners.
+- column_crowd is four one-column decks, run two at a time and read together. The pair (0.43, 0.37) sits beside ten units at 0.37 V and beside ten at 0.425 V, the pair (0.432, 0.368) beside ten units at 0.37 V, and the pair (0.262, 0.198) beside ten units at 0.2 V, each against the same pair in a column of dark units. In every case each comparator switched once in its ramp. The largest error belongs to the pair (0.43, 0.37) beside ten units at 0.425 V, whose A side crosses 100 ns after the crowd: 0.38 mV at tt and 0.43 mV at ff_hot, where the line dips by 1.0 mV at the crowd's trip (0.7 to 0.8 mV at tt, 3.3 mV with the earlier line). The bright crowd near 0.2 V dips the line by 0.45 to 0.78 mV and moves its pair by 0.17 mV at most (fs_hot).
+- outside_ramp runs each of the twelve pairs of the flags bench on one unit and ramp_gen's line, with the bench ramp driven through 1 kohm into RAMP. EXT_RAMP is high in the first conversion, so PD_RAMP is high, and falls in its cycle 18, when the bench ramp lets go of the line. The second conversion then runs on ramp_gen after the five idle cycles. The bench draws IBIAS_RAMP with a wide-swing cascode mirror, whose devices keep 0.13 V or more of V_DS beyond saturation.
 - ramp_load runs the column with EXT_RAMP high throughout, so the bench ramp drives a line that a crowd loads.
 
 The threshold at the four corners, both polarities, on the extraction:
 
 | Corner | Unit with the bench ramp (50 mV/us) | Column with its own ramp |
 |---|---|---|
-CORNER_ROWS
+| tt | 60.67 / 60.68 mV | 60.49 / 60.59 mV |
+| ss_cold | 65.72 / 65.71 mV | 59.06 / 59.07 mV |
+| ff_hot | 55.53 / 55.51 mV | 62.47 / 62.43 mV |
+| fs_hot | 61.40 / 62.03 mV | 61.63 / 61.87 mV |
 
 The unit's figures come from the model bench's search in `signoff run signoff/edge_unit.toml`, the column's from column_threshold. What remains of the corner spread on the column (about 3 mV) is the part of the unit's threshold that does not follow C: the integrator's pedestal, the edge comparator's offset and the comparators' delays.
 
