@@ -2,7 +2,7 @@
 
 rumpulse-edge is a pixel-pair edge-detection unit for a low-power vision sensor on SKY130 (1.8 V devices, 1.6 to 1.95 V, -20 to 85 C). Each pixel's held sense voltage is turned into a pulse by its own comparator against a shared ramp (0.15 to 0.65 V at 50 mV/us). An XOR gate leaves a pulse as long as the difference of the two, a gated 0.5 uA current source integrates it on about 1.5 pF (a MIM plate with the edge comparator's gate and the wiring), and an edge comparator against VREF (0.4 V) flags the pair when the two pixels differ by more than 60 mV. A latch keeps the answer on FLAG, and a SystemVerilog sequencer runs one conversion every 20 cycles of a 1 MHz clock.
 
-The column edge_column places twelve such units on shared lines with their own ramp generator ramp_gen, a replica of the integrator that charges C_r from the same unit current source. Its threshold is then VREF times a ratio of matched currents and matched capacitors, so it stays within 58.7 and 61.8 mV over the four corners, where the unit with the bench's ramp moves from 54.8 to 65.7 mV with the MIM capacitance.
+The column edge_column places twelve such units on shared lines with their own ramp generator ramp_gen, a replica of the integrator that charges C_r from the same unit current source. Its threshold is then VREF times a ratio of matched currents and matched capacitors, so it stays within 59.1 and 62.5 mV over the four corners, where the unit with the bench's ramp moves from 55.5 to 65.7 mV with the MIM capacitance. Its ramp line carries 36 pF of MIM capacitance to VSS, so a supply step hardly reaches it, and with PD_RAMP high the generator is powered down and the column runs from a ramp driven into its RAMP pin.
 
 The technique is the PWM computational pixel with XOR subtraction of Li (Design of computational CMOS image sensors, chapters 4.2 and 5), carried from 0.35 um at 3.3 V to 1.8 V devices. The original used minimum-size comparators with a 33 mV offset. Here the comparator pair is 26 um2 a device with a low-threshold NMOS load in weak inversion, and a shutter switch with an anti-blooming switch separates each photodiode from its held node during the ramp, so steady light cannot move a held level.
 
@@ -21,32 +21,33 @@ The technique is the PWM computational pixel with XOR subtraction of Li (Design 
 
 ## Results
 
-Every transistor figure below comes from the flat extraction of the drawn unit (Magic, wiring capacitance, no wire resistance), made by `signoff run` on each configuration with 8 cores, the same runs that `.ci/run` makes. The unit's rows, with the model, logic and flow rows, come from one local run of `signoff/edge_unit.toml` of this revision, which ends SIGNOFF PASS (KLU for every deck but ramp_load, which sets Sparse). The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -20 C, capacitors high), ff_hot (ff, 1.95 V, 85 C, capacitors low) and fs_hot (fs, 1.6 V, 85 C). The sequencer's buffers and the flag loads are kit cells extracted from the kit's layout, so every row of signoff's table is judged on extracted netlists.
+Every transistor figure below comes from the flat extraction of the drawn unit (Magic, wiring capacitance, no wire resistance), made by `signoff run` on each configuration in the fresh-clone run of `.ci/run` on commit f7adb5a, where `signoff/edge_unit.toml` ended SIGNOFF PASS. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -20 C, capacitors high), ff_hot (ff, 1.95 V, 85 C, capacitors low) and fs_hot (fs, 1.6 V, 85 C). The sequencer's buffers and the flag loads are kit cells extracted from the kit's layout, so every row of signoff's table is judged on extracted netlists. The flags bench simulates one unit a pair, twelve runs a corner, and the model bench's threshold search one unit a step (doc/one-unit-benches.md compares them with the earlier twelve-unit runs at tt).
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
 | Wrong flags, twelve pairs, typical | 0 | 0 | tt |
 | Wrong flags, twelve pairs, every corner | 0 | 0 | tt, ss_cold, ff_hot, fs_hot |
-| Pulse-width INL, 0.2 to 0.6 V, at 1.6 V | 1 % | 0.455 % (worst) | fs_hot; 0.071 % ss_cold, 0.095 % tt, 0.140 % ff_hot, all at 1.6 V |
-| Threshold sigma, A above B | 10 mV (stretch 6) | 5.42 mV | ss_cold, 40 samples |
-| Threshold sigma, B above A | 10 mV (stretch 6) | 4.92 mV | ss_cold, 40 samples |
+| Pulse-width INL, 0.2 to 0.6 V, at 1.6 V | 1 % | 0.441 % (worst) | fs_hot; 0.064 % ss_cold, 0.090 % tt, 0.125 % ff_hot, all at 1.6 V |
+| Threshold sigma, A above B | 10 mV (stretch 6) | 5.64 mV | ss_cold, 40 samples |
+| Threshold sigma, B above A | 10 mV (stretch 6) | 5.78 mV | ss_cold, 40 samples |
 | Instances deciding +-30 and +-90 mV | 38 of 40 | 40 of 40 | ss_cold, 40 samples |
-| Power during conversion | 45 uW | 21.92 uW | tt (19.18 uW ss_cold, 25.09 uW ff_hot, 20.56 uW fs_hot) |
-| Extracted threshold with the bench ramp, A above B and B above A (project rows) | 58 to 62 mV | 59.96 and 59.97 mV | tt |
-| Ramp loading, (0.23, 0.2) beside dark against bright units (project row) | 2 mV | 0.17 mV | tt |
+| Power during conversion | 45 uW | 21.97 uW | tt (19.19 uW ss_cold, 25.09 uW ff_hot, 20.59 uW fs_hot) |
+| Extracted threshold with the bench ramp, A above B and B above A (project rows) | 58 to 62 mV | 60.67 and 60.68 mV | tt |
 | FLAG before the first strobe (project row) | 0.1 of vdd | below 5e-8 of vdd | every corner |
-| Held-node movement before its trip, light on (project row, flags bench) | 3 mV | 1.02 mV (worst) | ff_hot; 0.94 tt, 0.82 ss_cold, 0.97 fs_hot; 1.07 mV printed by the inl run at ff_hot and 1.6 V |
+| Held-node movement before its trip, light on (project row, flags bench) | 3 mV | 1.06 mV (worst) | ff_hot; 0.94 tt, 0.82 ss_cold, 0.97 fs_hot |
 | Bias-line step in the 300 ns after a comparator trip (project row, one unit) | 0.5 mV | 0.34 mV (worst) | ff_hot; 0.31 tt, 0.27 ss_cold, 0.26 fs_hot |
-| Threshold from V_int of a 90 mV pair, scaled (project row) | 40 to 80 mV | 53.2 to 65.2 mV | ff_hot to ss_cold; 59.1 mV tt |
-| Model threshold against the extracted unit, worse polarity | 4 mV | 0.72 mV (worst) | ff_hot; 0.72 tt, 0.004 ss_cold, 0.003 fs_hot |
+| Threshold from V_int of a 90 mV pair, scaled (project row) | 40 to 80 mV | 53.2 to 65.3 mV | ff_hot to ss_cold; 59.1 mV tt |
+| Model threshold against the extracted unit, worse polarity | 4 mV | 0.71 mV (worst) | fs_hot; 0.005 tt, 0.004 ss_cold, 0.006 ff_hot |
 | Model edges right on a 64 by 64 synthetic image (stretch) | 98 % | 99.73 % (worst) | ff_hot; 99.75 % tt, 99.78 % ss_cold, 99.75 % fs_hot |
-| Sequencer bench around the model and reset test | 0 failures | 0 of 29,748 checks | Icarus |
-| Sequencer worst setup and hold slack, 5 % derate | 0 ns | 597.0 ns and 0.235 ns | OpenROAD, sky130hd, slow and fast corners |
+| Sequencer bench around the model and reset test | 0 failures | 0 of 52,254 checks | Icarus |
+| Sequencer worst setup and hold slack, 5 % derate | 0 ns | 596.9 ns and 0.156 ns | OpenROAD, sky130hd, slow and fast corners |
 | Sequencer detailed-route violations | 0 | 0 | OpenROAD, sky130hd |
 
-C_int is a 26.2 um square plate, which with the edge comparator's gate and the wiring makes 1.46 pF at vint, and it puts the extracted threshold at tt on 60 mV with the bench ramp. Over the 40 mismatch samples at ss_cold the threshold's mean is 65.7 mV (A above B) and 66.4 mV (B above A), from 54.3 to 79.2 mV, because the MIM capacitor is high there. The pair offset has a sigma of 4.66 mV, the edge comparator's offset 4.02 mV (near VREF, so 0.6 mV referred to the pixels), and the integrator's pedestal is -3.9 mV. The inl bench prints both headroom margins: at 1.6 V the held device keeps 0.202 V of V_SD at 0.2 V input at fs_hot (0.15 V needed), and the tail source keeps 0.290 V at 0.65 V input at ss_cold. The last comparator trips 1.91 us or more before FLAG_LATCH rises, and PIX_RST is at the rail 20 ns after its edge.
+The ramp-loading row, which loads an outside ramp with a crowd, is now a row of the column, since it runs on the column with ramp_gen powered down.
 
-The model's thresholds at the four corners (60.7, 65.7, 55.5 and 61.4 mV at tt, ss_cold, ff_hot and fs_hot) follow the extracted unit's (60.0, 65.7, 54.8 and 61.4 mV), found by columns of twelve units at stepped differences, and the model takes every parameter from a run of the extracted unit at the same corner. doc/datasheet.md gives the parameters at each corner, the minimum, typical and maximum of every figure with its run folder, and the plots.
+C_int is a 26.2 um square plate, which with the edge comparator's gate and the wiring makes 1.46 pF at vint, and it puts the extracted threshold at tt on 60 mV with the bench ramp. Over the 40 mismatch samples at ss_cold the threshold's mean is 64.9 mV (A above B) and 66.6 mV (B above A), from 49.9 to 83.0 mV, because the MIM capacitor is high there. The pair offset has a sigma of 5.41 mV, the edge comparator's offset 3.29 mV (near VREF, so 0.5 mV referred to the pixels), and the integrator's pedestal is -4.4 mV. The inl bench prints both headroom margins: at 1.6 V the held device keeps 0.205 V of V_SD at 0.2 V input at fs_hot (0.15 V needed), and the tail source keeps 0.290 V at 0.65 V input at ss_cold. The last comparator trips 1.90 us or more before FLAG_LATCH rises, and PIX_RST is at the rail 20 ns after its edge.
+
+The model's thresholds at the four corners (60.7, 65.7, 55.5 and 61.4 mV at tt, ss_cold, ff_hot and fs_hot) follow the extracted unit's (60.7, 65.7, 55.5 and 61.4 / 62.0 mV), found by one-unit runs at stepped differences, and the model takes every parameter from a run of the extracted unit at the same corner. doc/datasheet.md gives the parameters at each corner, the minimum, typical and maximum of every figure with its run folder, and the plots.
 
 The bias_kick bench also prints the drift of the bias line up to the moment V_int reaches VREF, which comes from the edge comparator's second stage leaving its rail as it nears its decision: under 0.12 mV at tt, ss_cold and ff_hot, and 2.3 mV at fs_hot. That drift is part of every threshold the benches measure.
 
@@ -170,7 +171,7 @@ The tests that CI runs, in a fresh clone:
 
     bash .ci/run
 
-`.ci/run` installs the Python packages, regenerates the netlists and checks them against the committed ones, builds the sequencer and the layout, runs `make test` (pytest on the measurement, model bench, logic bench and plot code), prints `signoff/pending`, runs `signoff run` on every configuration in `signoff/` with the time each took, and makes the datasheet plots again from the runs. The four configurations are `edge_blocks` (the five leaf blocks of the unit and ramp_gen: DRC, LVS, extraction and a row each), `edge_unit_drawn` (the whole unit: DRC, LVS, extraction, the bias_kick row and the layout fault), `edge_unit` (every row of the specification on the unit's extraction, the model bench, the sequencer's logic bench and flow, and three planted faults: the edge comparator's inputs swapped, C_int drawn at half its size, and FLAG_LATCH one cycle early) and `edge_column` (the column's rows on the extracted units and ramp_gen, and one planted fault: the buffer's Miller capacitor left out). They run one after the other. Their benches come to about 240 CPU-minutes at the four corners (the column's about 126, the unit's about 115), so CI takes longer on 8 cores than the 30 minutes aimed at; the attempts to shorten it are in doc/failures/column-cpu-time.md. A fresh-clone run of `.ci/run` on commit 862b52e (the same circuits and benches as this revision) passed in 3,211 s, about 54 minutes: edge_blocks 55 s, edge_column 1,608 s, edge_unit 1,487 s and edge_unit_drawn 35 s, each SIGNOFF PASS, with the same figures as the local runs.
+`.ci/run` installs the Python packages, regenerates the netlists and checks them against the committed ones, builds the sequencer and the layout, runs `make test` (pytest on the measurement, model bench, logic bench and plot code), prints `signoff/pending`, runs `signoff run` on every configuration in `signoff/` with the time each took, and makes the datasheet plots again from the runs. The four configurations are `edge_blocks` (the five leaf blocks of the unit and ramp_gen: DRC, LVS, extraction and a row each, with ramp_gen's ramp INL, standby current and supply rejection, and one planted fault: the line capacitance wired to VDD), `edge_unit_drawn` (the whole unit: DRC, LVS, extraction, the bias_kick row and the layout fault), `edge_unit` (every row of the specification on the unit's extraction, the model bench, the sequencer's logic bench and flow, and three planted faults: the edge comparator's inputs swapped, C_int drawn at half its size, and FLAG_LATCH one cycle early) and `edge_column` (the column's rows on the extracted units and ramp_gen, and two planted faults: the buffer's Miller capacitor left out, and the line capacitance wired to VDD, which supply_step_error does not catch and which stands on the pending list). The two drawn configurations run first, and then the unit and the column side by side, since most of their runs now simulate one unit and together they keep the eight cores busy to the end. CI_TIME_SENTENCE
 
 Other targets: `make sim-typ` prints the twelve pairs' levels, pulse widths and flags at tt, `make corners` runs the flags and inl benches at every corner, `make mc` runs the 40 mismatch samples, and `make crossings` runs each block's own bench at the corners and at the crossings of the specification's ranges (outside CI, schematic netlists). `make layout` runs the Magic scripts into `build/layout`, `make drc` and `make lvs` run those checks of both drawn configurations, and `make pex` extracts the unit and simulates one conversion of it (the bias_kick bench at tt). `make model` runs the model bench at every corner (parameters from the extracted unit, the model in Icarus, the threshold search on the extracted unit and the synthetic image), `make logic` runs the sequencer's logic bench and its OpenROAD flow (`make logic-bench` and `make flow` alone; the flow's own `make lvs` fails as installed and is left out), `make column` signs off the column, `make sim-column` runs its flags bench at tt and prints the table, and `make datasheet` makes the plots in doc/ from the last full runs of `signoff/edge_unit.toml` and `signoff/edge_column.toml`, running each first if there is none.
 

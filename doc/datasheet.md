@@ -32,96 +32,110 @@ PD_RAMP follows EXT_RAMP, but only at the edge that ends a conversion's cycle 19
 
 ## Results
 
-Every figure below was made by one local `signoff run signoff/edge_unit.toml` of this revision on 8 cores (verdict SIGNOFF PASS), and the last column gives its run folder under build/signoff/edge_unit. It solved every deck with KLU but ramp_load, which sets Sparse. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -20 C, capacitors high), ff_hot (ff, 1.95 V, 85 C, capacitors low) and fs_hot (fs, 1.6 V, 85 C). The mismatch rows use 40 samples at ss_cold. Minimum and maximum are taken over the corners that the row's bench ran, and the corner of each figure is given in parentheses.
+Every figure below was made by `signoff run signoff/edge_unit.toml` in the fresh-clone run of `.ci/run` on commit f7adb5a on 8 cores (verdict SIGNOFF PASS), and the last column gives its run folder under build/signoff/edge_unit. It solved every deck with KLU. The flags bench runs one unit a pair, so its folders are spec/flags/{corner}_pair_0 to 11. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -20 C, capacitors high), ff_hot (ff, 1.95 V, 85 C, capacitors low) and fs_hot (fs, 1.6 V, 85 C). The mismatch rows use 40 samples at ss_cold. Minimum and maximum are taken over the corners that the row's bench ran, and the corner of each figure is given in parentheses.
 
 | Row | Limit | Minimum | Typical | Maximum | Source | Run folder |
 |---|---|---|---|---|---|---|
-| Wrong flags, twelve pairs, 1.8 V, 27 C, typical (flags_typ) | at most 0 pairs | | 0 (tt) | | extracted layout | spec/flags/tt |
-| Wrong flags, twelve pairs, every corner (flags_corners) | at most 0 pairs | 0 | 0 (tt) | 0 | extracted layout | spec/flags/{tt, ss_cold, ff_hot, fs_hot} |
-| Pulse-width INL, 0.2 to 0.6 V, at 1.6 V (pulse_inl) | at most 1 % | 0.071 % (ss_cold) | 0.095 % (tt) | 0.455 % (fs_hot) | extracted layout | spec/inl/{corner}_vdd_1.6 |
-| Threshold sigma, A above B (threshold_sigma_pos) | at most 10 mV | | | 5.42 mV (ss_cold) | extracted layout | spec/mc/ss_cold_sample_1 to 40 |
-| Threshold sigma, B above A (threshold_sigma_neg) | at most 10 mV | | | 4.92 mV (ss_cold) | extracted layout | spec/mc/ss_cold_sample_1 to 40 |
+| Wrong flags, twelve pairs, 1.8 V, 27 C, typical (flags_typ) | at most 0 pairs | | 0 (tt) | | extracted layout | spec/flags/tt_pair_{0 to 11} |
+| Wrong flags, twelve pairs, every corner (flags_corners) | at most 0 pairs | 0 | 0 (tt) | 0 | extracted layout | spec/flags/{corner}_pair_{0 to 11} |
+| Pulse-width INL, 0.2 to 0.6 V, at 1.6 V (pulse_inl) | at most 1 % | 0.064 % (ss_cold) | 0.090 % (tt) | 0.441 % (fs_hot) | extracted layout | spec/inl/{corner}_vdd_1.6 |
+| Threshold sigma, A above B (threshold_sigma_pos) | at most 10 mV | | | 5.64 mV (ss_cold) | extracted layout | spec/mc/ss_cold_sample_1 to 40 |
+| Threshold sigma, B above A (threshold_sigma_neg) | at most 10 mV | | | 5.78 mV (ss_cold) | extracted layout | spec/mc/ss_cold_sample_1 to 40 |
 | Instances deciding +-30 and +-90 mV (decisions_mc) | at least 38 of 40 | 40 of 40 (ss_cold) | | | extracted layout | spec/mc/ss_cold_sample_1 to 40 |
-| Power during conversion (power), judged at tt | at most 45 uW | 19.18 uW (ss_cold) | 21.92 uW (tt) | 25.09 uW (ff_hot) | extracted layout | spec/power/{corner} |
-| Model threshold against the transistors, worse polarity (model_agreement) | at most 4 mV | 0.003 mV (fs_hot) | 0.72 mV (tt) | 0.72 mV (ff_hot) | model against extracted layout | spec/model/{corner} |
-| Sequencer bench and reset test (logic_bench) | at most 0 failures | | 0 of 29,748 checks | | model and RTL in Icarus | spec/logic/tt |
-| Sequencer setup slack, 5 % derate (flow_setup_slack) | at least 0 ns | 597.0 ns (slow) | | 598.8 ns (fast) | routed sequencer, OpenROAD | spec/flow/tt |
-| Sequencer hold slack, 5 % derate (flow_hold_slack) | at least 0 ns | 0.235 ns (fast) | | 0.830 ns (slow) | routed sequencer, OpenROAD | spec/flow/tt |
+| Power during conversion (power), judged at tt | at most 45 uW | 19.19 uW (ss_cold) | 21.97 uW (tt) | 25.09 uW (ff_hot) | extracted layout | spec/power/{corner} |
+| Model threshold against the transistors, worse polarity (model_agreement) | at most 4 mV | 0.004 mV (ss_cold) | 0.005 mV (tt) | 0.71 mV (fs_hot) | model against extracted layout | spec/model/{corner} |
+| Sequencer bench and reset test (logic_bench) | at most 0 failures | | 0 of 52,254 checks | | model and RTL in Icarus | spec/logic/tt |
+| Sequencer setup slack, 5 % derate (flow_setup_slack) | at least 0 ns | 596.9 ns (slow) | | 598.8 ns (fast) | routed sequencer, OpenROAD | spec/flow/tt |
+| Sequencer hold slack, 5 % derate (flow_hold_slack) | at least 0 ns | 0.156 ns (fast) | | 0.569 ns (slow) | routed sequencer, OpenROAD | spec/flow/tt |
 | Sequencer route violations (flow_route_violations) | at most 0 | | 0 | | routed sequencer, OpenROAD | spec/flow/tt |
-| Threshold sigma, A above B, stretch | at most 6 mV | | | 5.42 mV (ss_cold) | extracted layout | spec/mc/ss_cold_sample_1 to 40 |
-| Threshold sigma, B above A, stretch | at most 6 mV | | | 4.92 mV (ss_cold) | extracted layout | spec/mc/ss_cold_sample_1 to 40 |
+| Threshold sigma, A above B, stretch | at most 6 mV | | | 5.64 mV (ss_cold) | extracted layout | spec/mc/ss_cold_sample_1 to 40 |
+| Threshold sigma, B above A, stretch | at most 6 mV | | | 5.78 mV (ss_cold) | extracted layout | spec/mc/ss_cold_sample_1 to 40 |
 | Model edges right on a 64 by 64 image, stretch (image_accuracy) | at least 98 % | 99.73 % (ff_hot) | 99.75 % (tt) | 99.78 % (ss_cold) | model, parameters from the extracted layout | spec/model/{corner} |
-| Extracted threshold with the bench ramp, A above B (project row unit_centre_pos) | 58 to 62 mV | | 59.96 mV (tt) | | extracted layout | spec/model/tt |
-| Extracted threshold with the bench ramp, B above A (project row unit_centre_neg) | 58 to 62 mV | | 59.97 mV (tt) | | extracted layout | spec/model/tt |
-| Ramp loading, (0.23, 0.2) pair beside dark against bright units (project row ramp_load) | at most 2 mV | | 0.17 mV (tt) | | extracted layout | spec/ramp_load/tt |
+| Extracted threshold with the bench ramp, A above B (project row unit_centre_pos) | 58 to 62 mV | | 60.67 mV (tt) | | extracted layout | spec/model/tt |
+| Extracted threshold with the bench ramp, B above A (project row unit_centre_neg) | 58 to 62 mV | | 60.68 mV (tt) | | extracted layout | spec/model/tt |
 | FLAG before the first strobe (project row flag_reset) | within 0.1 of VDD | 1.9e-9 of VDD (ss_cold) | 2.6e-9 of VDD (tt) | 4.8e-8 of VDD (ff_hot) | extracted layout | spec/power/{corner} |
-| Held-node movement before its trip, light on, 24 pixels in two conversions (project row hold_move) | at most 3 mV | 0.82 mV (ss_cold) | 0.94 mV (tt) | 1.02 mV (ff_hot) | extracted layout | spec/flags/{corner} |
-| Threshold from V_int of a 90 mV pair, scaled (project row threshold_estimate) | 40 to 80 mV | 53.2 mV (ff_hot) | 59.1 mV (tt) | 65.2 mV (ss_cold) | extracted layout | spec/power/{corner} |
+| Held-node movement before its trip, light on, two pixels a run in two conversions (project row hold_move) | at most 3 mV | 0.82 mV (ss_cold) | 0.94 mV (tt) | 1.06 mV (ff_hot) | extracted layout | spec/flags/{corner}_pair_{0 to 11} |
+| Threshold from V_int of a 90 mV pair, scaled (project row threshold_estimate) | 40 to 80 mV | 53.2 mV (ff_hot) | 59.1 mV (tt) | 65.3 mV (ss_cold) | extracted layout | spec/power/{corner} |
 
-The same run caught the configuration's three planted faults: the edge comparator's inputs swapped (flag_reset, FLAG at the rail in reset), C_int drawn at half its size (threshold_estimate 34.1 mV at tt and 29.1 mV at ff_hot, under its 40 mV bound), and FLAG_LATCH one cycle early in the sequencer (logic_bench, 213 failures).
+The same run caught the configuration's three planted faults: the edge comparator's inputs swapped (flag_reset, FLAG at the rail in reset), C_int drawn at half its size (threshold_estimate 34.1 mV at tt and 29.1 mV at ff_hot, under its 40 mV bound), and FLAG_LATCH one cycle early in the sequencer (logic_bench, 363 failures).
 
 The run folders hold the extraction: each cells.spice holds the unit's flat Magic extraction, with wiring capacitance and no wire resistance, and the kit cells of the benches (the sequencer's buffers sky130_fd_sc_hd__buf_4 and the flag loads sky130_fd_sc_hd__buf_1) extracted from the kit's own layout. The netlist column of signoff's values.csv reads "configured" for every row. The drawn checks (DRC, LVS, the bias_step row and the layout fault) belong to `signoff run signoff/edge_unit_drawn.toml`, and the leaf blocks' own rows to `signoff run signoff/edge_blocks.toml`, which are not part of this table.
 
 ## Column
 
-The column edge_column places twelve units on shared lines with its own ramp generator ramp_gen, a replica of the integrator: the same unit PMOS source from an identical pair of bias diodes on IBIAS_RAMP charges C_r, seven cap_mim_m3_1 plates of 25.9 um square, and a two-stage buffer in unity gain copies vcr onto the RAMP line. The slope is I_r / C_r, so the threshold becomes VREF (I_r / I_int) (C_int / C_r), a ratio of matched currents and matched capacitors. The buffer drives about 33 pF of PMOS gate capacitance on the line, so that the charge a crowd of comparators takes at its trip moves the line by only a few millivolts, and its Miller capacitor (1.9 pF) and nulling resistor (a 170 um res_high_po_0p35) are sized for that load. The shared lines carry 210 fF each, twelve times Magic's 17.5 fF for a 0.4 um metal4 line between neighbours over one unit's 103.5 um.
+The column edge_column places twelve units on shared lines with its own ramp generator ramp_gen, a replica of the integrator: the same unit PMOS source from an identical pair of bias diodes on IBIAS_RAMP charges C_r, seven cap_mim_m3_1 plates of 25.9 um square, and a two-stage buffer in unity gain copies vcr onto the RAMP line. The slope is I_r / C_r, so the threshold becomes VREF (I_r / I_int) (C_int / C_r), a ratio of matched currents and matched capacitors. The line carries 36 pF of MIM capacitance to VSS, nine stacks of a cap_mim_m3_1 under a cap_mim_m3_2, so that the charge a crowd of comparators takes at its trip moves the line by about a millivolt, and a supply step reaches the line only through the buffer. The buffer's Miller capacitor (1.9 pF) and nulling resistor (a 260 um res_high_po_0p35) are sized for that load. The shared lines carry 210 fF each, twelve times Magic's 17.5 fF for a 0.4 um metal4 line between neighbours over one unit's 103.5 um.
+
+While PD_RAMP is high, ramp_gen opens an NMOS switch between IBIAS_RAMP and its bias diodes, pulls VBPR to VDD, holds its output device's gate at VSS and keeps its reset switch on, so vcr sits at VRAMP_LO, no gate floats and RAMP is left to the pin. edge_seq drives PD_RAMP from EXT_RAMP, changes it only between conversions, and waits five idle cycles after it falls.
 
 | Port | Direction | Level or range | Notes |
 |---|---|---|---|
 | VDD, VSS | supply | 1.6 to 1.95 V | |
-| IBIAS0 to IBIAS11, IBIAS_RAMP | input | 1 uA drawn out of each pin | sinks of 1 Gohm or more |
+| IBIAS0 to IBIAS11, IBIAS_RAMP | input | 1 uA drawn out of each pin | sinks of 1 Gohm or more; IBIAS_RAMP is opened in power-down |
 | VRST, VREF, VRAMP_LO | input | 0.6, 0.4 and 0.15 V | |
 | PIX_RST, SHUTTER, RAMP_START, INT_RST, FLAG_LATCH | input | CMOS, 0 to VDD | from edge_seq |
+| PD_RAMP | input | CMOS, 0 to VDD | from edge_seq; high powers ramp_gen down |
 | PD_A0 to PD_A11, PD_B0 to PD_B11 | analog | 0.15 to 0.6 V | photodiodes |
 | FLAG0 to FLAG11 | output | CMOS, 0 to VDD | |
-| RAMP | output | 0.15 to 0.85 V | driven by ramp_gen; not clamped, it rises until RAMP_START falls |
+| RAMP | output or input | 0.15 to 0.85 V | driven by ramp_gen, not clamped; from outside while PD_RAMP is high, about 36 pF |
 
-Every figure below was made by one `signoff run signoff/edge_column.toml` of this revision on 8 cores (verdict SIGNOFF PASS, and a fresh-clone CI run gave the same figures), with the twelve units and ramp_gen simulated from their flat extractions. Run folders are under build/signoff/edge_column.
+Every figure below was made by `signoff run signoff/edge_column.toml` in the fresh-clone run of `.ci/run` on commit f7adb5a on 8 cores, with the twelve units and ramp_gen simulated from their flat extractions, and the ramp_gen rows by `signoff run signoff/edge_blocks.toml` in the same run. Every row was met. That run's configuration still listed the line-capacitance fault against supply_step_error, which missed it (see the pending list), so its verdict was SIGNOFF FAIL on that fault alone. Run folders are under build/signoff/edge_column and build/signoff/edge_blocks.
 
 | Row | Limit | Minimum | Typical | Maximum | Source | Run folder |
 |---|---|---|---|---|---|---|
 | Wrong flags, twelve pairs, typical (column_flags_typ) | at most 0 pairs | | 0 (tt) | | extracted layout | spec/column_flags/tt |
 | Wrong flags, twelve pairs, every corner (column_flags_corners) | at most 0 pairs | 0 | 0 (tt) | 0 | extracted layout | spec/column_flags/{corner} |
-| Buffer phase margin, worst of RAMP 0.15, 0.4, 0.7 V (ramp_phase_margin) | at least 60 degrees | 80.5 (ff_hot) | 84.2 (tt) | 85.6 (fs_hot) | extracted layout | spec/ramp_loop/{corner} |
-| Buffer gain margin, same levels (ramp_gain_margin) | at least 10 dB | 31.1 (ss_cold) | 34.3 (tt) | 36.1 (ff_hot) | extracted layout | spec/ramp_loop/{corner} |
-| Threshold, A above B (project row threshold_centre_pos) | 57 to 63 mV | 58.69 mV (ss_cold) | 60.00 mV (tt) | 61.81 mV (ff_hot) | extracted layout | spec/column_threshold/{corner} |
-| Threshold, B above A (project row threshold_centre_neg) | 57 to 63 mV | 58.81 mV (ss_cold) | 60.07 mV (tt) | 61.78 mV (ff_hot) | extracted layout | spec/column_threshold/{corner} |
-| Pair error in a crowd (project row crowd_error) | at most 2 mV | 0.34 mV (ss_cold) | 0.40 mV (tt) | 0.52 mV (ff_hot) | extracted layout | spec/column_crowd/{corner} |
+| Buffer phase margin, worst of RAMP 0.15, 0.4, 0.7 V (ramp_phase_margin) | at least 60 degrees | 72.3 (ss_cold) | 76.6 (tt) | 80.3 (fs_hot) | extracted layout | spec/ramp_loop/{corner} |
+| Buffer gain margin, same levels (ramp_gain_margin) | at least 10 dB | 32.0 (ss_cold) | 32.6 (tt) | 33.2 (ff_hot) | extracted layout | spec/ramp_loop/{corner} |
+| Threshold, A above B (project row threshold_centre_pos) | 57 to 63 mV | 59.06 mV (ss_cold) | 60.49 mV (tt) | 62.47 mV (ff_hot) | extracted layout | spec/column_threshold/{corner} |
+| Threshold, B above A (project row threshold_centre_neg) | 57 to 63 mV | 59.07 mV (ss_cold) | 60.59 mV (tt) | 62.43 mV (ff_hot) | extracted layout | spec/column_threshold/{corner} |
+| Pair error in a crowd (project row crowd_error) | at most 2 mV | 0.30 mV (ss_cold) | 0.38 mV (tt) | 0.43 mV (ff_hot) | extracted layout | spec/column_crowd/{corner} |
 | Most transitions of a comparator in one ramp, crowd cases (project row crowd_transitions) | at most 1 | 1 | 1 (tt) | 1 | extracted layout | spec/column_crowd/{corner} |
-| Ramp INL, 0.2 to 0.6 V, of 8 us (project row ramp_inl) | at most 0.3 % | 0.034 % (ss_cold) | 0.039 % (tt) | 0.209 % (fs_hot) | extracted layout | spec/column_flags/{corner} |
+| Pair width change from a 20 mV VDD step (project row supply_step_error) | at most 3 mV | 1.60 mV (ss_cold) | 1.68 mV (tt) | 1.79 mV (ff_hot) | extracted layout | spec/supply_step/{corner} |
+| Wrong flags, twelve pairs, outside ramp then ramp_gen (project row outside_flags) | at most 0 pairs | 0 | 0 (tt) | 0 | extracted layout | spec/outside_ramp/{corner}_pair_{0 to 11} |
+| Ramp loading on an outside ramp, (0.23, 0.2) beside dark against bright units (project row ramp_load) | at most 2 mV | | 0.50 mV (tt) | | extracted layout | spec/ramp_load/tt |
+| Column power during conversion, per unit, judged at tt (project row column_power) | at most 45 uW | 19.99 uW (ss_cold) | 22.61 uW (tt) | 25.64 uW (ff_hot) | extracted layout | spec/column_flags/{corner} |
+| Ramp INL, 0.2 to 0.6 V, of 8 us (project row ramp_inl) | at most 0.3 % | 0.039 % (ff_hot) | 0.040 % (tt) | 0.154 % (fs_hot) | extracted layout | spec/column_flags/{corner} |
 | Last trip to FLAG_LATCH (project row latch_margin) | at least 0.5 us | 0.76 us (ss_cold) | 1.85 us (tt) | 2.88 us (ff_hot) | extracted layout | spec/column_flags/{corner} |
+| ramp_gen standby, VDD and IBIAS_RAMP, PD_RAMP high (project row ramp_gen_standby) | at most 5 nA | 0.038 nA (ss_cold) | 0.046 nA (tt) | 0.063 nA (ff_hot) | extracted layout | edge_blocks spec/ramp_gen_standby/{corner} |
+| ramp_gen ramp INL, alone on 1.7 pF (project row ramp_gen_inl) | at most 0.3 % | 0.021 % (ff_hot) | 0.052 % (tt) | 0.111 % (fs_hot) | extracted layout | edge_blocks spec/ramp_gen_ramp/{corner} |
 
-The ramp's slope in the pairs' windows lies between 49.7 and 50.4 mV/us at tt, 44.1 and 44.8 at ss_cold, 55.0 and 58.1 at ff_hot and 49.9 and 51.4 at fs_hot; the threshold does not follow it. column_threshold steps each polarity's difference by 2.4 mV from 54 to 66 mV over six units whose 24 comparator levels lie at least 13 mV apart, and interpolates V_int against VREF between the last clear and the first flagged unit. The same run caught the planted fault of the configuration, the buffer's Miller capacitor left out of schematic and layout (ramp_phase_margin, 5.3 to 6.5 degrees at the four corners).
+The supply-rejection row of ramp_gen (ramp_supply_rejection, the largest gain from VDD to RAMP over 1 kHz to 100 MHz, at most -20 dB) joined edge_blocks after that run. The ramp_gen_psrr bench on the extracted ramp_gen gives -32.8 dB at tt, -33.8 dB at ss_cold, -31.4 dB at ff_hot and -32.0 dB at fs_hot (`signoff sim signoff/edge_blocks.toml ramp_gen_psrr`, one corner at a time), where the earlier line of PMOS gate on VDD gave +1.0 dB at tt. ramp_gen's current is back within 0.1 % 6.1 to 6.6 us after PD_RAMP falls, inside the sequencer's 11 us.
+
+The ramp's slope in the pairs' windows lies between 49.2 and 50.2 mV/us at tt, 43.9 and 44.8 at ss_cold, 55.7 and 56.7 at ff_hot and 49.7 and 50.7 at fs_hot; the threshold does not follow it. column_threshold runs ramp_gen with one unit and the other eleven units' RAMP input capacitance (1.65 pF) and the line's wire (210 fF), one run a step. It steps each polarity's difference by 2.4 mV from 54 to 66 mV over common modes of 0.225 to 0.564 V, and interpolates V_int against VREF between the last clear and the first flagged step. The same run caught the planted fault of the buffer's Miller capacitor left out of schematic and layout (ramp_phase_margin, 6.9 to 7.8 degrees at the four corners).
 
 | Corner | Unit, bench ramp at 50 mV/us | Column, its own ramp |
 |---|---|---|
-| tt | 59.96 / 59.97 mV | 60.00 / 60.07 mV |
-| ss_cold | 65.74 / 65.72 mV | 58.69 / 58.81 mV |
-| ff_hot | 54.81 / 54.79 mV | 61.81 / 61.78 mV |
-| fs_hot | 61.36 / 61.28 mV | 60.99 / 61.42 mV |
+| tt | 60.67 / 60.68 mV | 60.49 / 60.59 mV |
+| ss_cold | 65.72 / 65.71 mV | 59.06 / 59.07 mV |
+| ff_hot | 55.53 / 55.51 mV | 62.47 / 62.43 mV |
+| fs_hot | 61.40 / 62.03 mV | 61.63 / 61.87 mV |
 
-The thresholds are A above B / B above A, on the extraction. The unit's come from the model bench's search (spec/model/{corner} of the unit's run) and the column's from column_threshold. The ratio removes the MIM corner (11 mV of spread on the unit), and what remains on the column (3.1 mV) is the part of the unit's threshold that does not follow C: the integrator's pedestal, the edge comparator's offset and the comparators' delays.
+The thresholds are A above B / B above A, on the extraction. The unit's come from the model bench's search (spec/model/{corner} of the unit's run) and the column's from column_threshold. The ratio removes the MIM corner (10 mV of spread on the unit), and what remains on the column (3.4 mV) is the part of the unit's threshold that does not follow C: the integrator's pedestal, the edge comparator's offset and the comparators' delays.
 
-column_crowd runs the pair (0.43, 0.37) beside ten units at 0.37 V and beside ten at 0.425 V, and the pair (0.432, 0.368) beside ten units at 0.37 V, each against the same pair beside ten dark units, in one deck of three columns that share the sequencer. In every case and at every corner each comparator switched once in its ramp. The pair's error is largest beside the units at 0.425 V, where its A side crosses 100 ns after the crowd, with 0.40 mV at tt, 0.34 mV at ss_cold, 0.52 mV at ff_hot and 0.43 mV at fs_hot. The line dips at the crowd's trip by 1.4 mV at tt, 0.9 mV at ss_cold, 3.3 mV at ff_hot and 1.0 mV at fs_hot against the dark column's line.
+column_crowd is four one-column decks, each on its own ramp_gen, read together. The pair (0.43, 0.37) sits beside ten units at 0.37 V and beside ten at 0.425 V, the pair (0.432, 0.368) beside ten units at 0.37 V, and the pair (0.262, 0.198) beside ten units at 0.2 V, each against the same pair in a column of dark units. In every case and at every corner each comparator switched once in its ramp. The pair's error is largest beside the units at 0.425 V, where its A side crosses 100 ns after the crowd, with 0.38 mV at tt, 0.30 mV at ss_cold, 0.43 mV at ff_hot and 0.38 mV at fs_hot. The line dips at the crowd's trip by 0.83, 0.66, 0.99 and 0.74 mV at tt, ss_cold, ff_hot and fs_hot against the dark column's line (0.70, 0.58, 0.78 and 0.45 mV for the bright crowd near 0.2 V).
+
+supply_step steps VDD up by 20 mV in 10 ns just after the first trip of the pair (0.29, 0.2), in the middle of its pulse and 100 ns before its second trip, each against the same pair without the step. Both held nodes rise by 2.4 to 2.7 mV and stay there, which is the unit's own share of the step, while the ramp rises by about 1.1 mV and stays there, through the bench bias sink's 1 pF on IBIAS_RAMP. The pair widens by 1.1 to 1.8 mV.
+
+outside_ramp runs each pair of the flags bench on one unit and ramp_gen's line, the bench ramp driving RAMP through 1 kohm in the first conversion with EXT_RAMP high. EXT_RAMP falls in that conversion's cycle 18, the bench ramp lets go of the line, PD_RAMP falls at the next boundary, and the second conversion runs on ramp_gen five cycles later. Both conversions decide every pair right at every corner. While ramp_gen wakes, RAMP rises to about 0.24 V 2.4 to 3.7 us after PD_RAMP falls, inside the idle cycles, and is within 2 mV of its start level by ramp start. IBIAS_RAMP is drawn by a wide-swing cascode mirror, whose devices keep 0.13 V or more of V_DS beyond saturation with ramp_gen running.
 
 ## Model
 
 The real-number model edge_unit_model follows the unit's equations. A comparator's output falls once the ramp has passed its held level plus its offset, after a delay that depends on the level; the XOR is high between the two trips with its own width error; V_int is the pedestal plus the gain times the XOR width, held at the source's compliance; the edge comparator decides V_int against VREF plus its offset; and the latch keeps the decision while FLAG_LATCH is low. A pixel below the ramp start has tripped before the ramp runs, so a difference is clipped there and never inverted.
 
-The model bench takes every parameter from one run of the extracted unit at the same corner (nine conversions, with both comparators and the integrator switching on the shared bias line). It then searches the threshold of each polarity in the model by bisection, and on the extracted unit with columns of twelve units at stepped differences about 0.4 V (a first run of 0.71 mV steps about the model's threshold, which brackets it whenever the model is within 1.8 mV; otherwise a coarse run of 5 mV steps and a fine run of 0.71 mV steps inside its bracket). The unit's threshold is the middle of its last clear and first flagged pair, within +-0.36 mV.
+The model bench takes every parameter from one run of the extracted unit at the same corner (nine conversions, with both comparators and the integrator switching on the shared bias line). It then searches the threshold of each polarity in the model by bisection, and on the extracted unit with one-unit runs at stepped differences about 0.4 V, two at a time (a first round of six 0.71 mV steps a polarity about the model's threshold, which brackets it whenever the model is within 1.8 mV; otherwise a coarse round of 5 mV steps and a fine round of 0.71 mV steps inside its bracket). The unit's threshold is the middle of its last clear and first flagged pair, within +-0.36 mV.
 
 | Parameter | tt | ss_cold | ff_hot | fs_hot |
 |---|---|---|---|---|
-| Comparator A delay at 0.2 / 0.4 / 0.6 V (ns) | 19.2 / 68.9 / 106.1 | 44.3 / 82.4 / 111.1 | -15.0 / 49.2 / 97.6 | -54.6 / 71.3 / 119.5 |
-| Comparator B delay at 0.2 / 0.4 / 0.6 V (ns) | 19.2 / 68.7 / 106.1 | 44.4 / 82.6 / 111.3 | -14.8 / 49.4 / 97.7 | -54.8 / 72.2 / 119.6 |
-| XOR width error (ns) | 0.73 | -2.43 | -1.74 | 0.82 |
-| Integrator gain (V/us) | 0.342 | 0.304 | 0.385 | 0.336 |
-| Integrator pedestal (mV) | -15.4 | -1.6 | -27.1 | -19.7 |
+| Comparator A delay at 0.2 / 0.4 / 0.6 V (ns) | 19.2 / 68.9 / 106.1 | 44.0 / 83.4 / 111.1 | -15.0 / 49.2 / 97.6 | -53.8 / 71.4 / 119.7 |
+| Comparator B delay at 0.2 / 0.4 / 0.6 V (ns) | 19.2 / 68.7 / 106.1 | 44.1 / 83.6 / 111.4 | -14.8 / 49.4 / 97.7 | -53.8 / 72.2 / 119.7 |
+| XOR width error (ns) | 0.71 | 0.63 | -1.76 | -0.29 |
+| Integrator gain (V/us) | 0.342 | 0.308 | 0.385 | 0.330 |
+| Integrator pedestal (mV) | -15.4 | -7.3 | -27.1 | -11.9 |
 | Integrator compliance (V) | 1.13 | 0.89 | 1.33 | 0.95 |
 | Edge comparator offset (mV) | 4.27 | 0.81 | 5.48 | 1.30 |
 | Reset pedestal of a dark pixel (mV) | 1.20 | 0.87 | 1.54 | 0.95 |
-| Model threshold, A above B / B above A (mV) | 60.68 / 60.69 | 65.74 / 65.73 | 55.53 / 55.52 | 61.37 / 61.29 |
-| Extracted unit threshold (mV) | 59.96 / 59.97 | 65.74 / 65.72 | 54.81 / 54.79 | 61.36 / 61.28 |
+| Model threshold, A above B / B above A (mV) | 60.68 / 60.69 | 65.72 / 65.71 | 55.53 / 55.52 | 61.40 / 61.32 |
+| Extracted unit threshold (mV) | 60.67 / 60.68 | 65.72 / 65.71 | 55.53 / 55.51 | 61.40 / 62.03 |
 
 A negative delay is a trip ahead of the ramp's crossing, because the comparator's systematic offset at the bottom of the window reaches a few millivolts at ff_hot and fs_hot. The model lowers its trip level by the ramp's travel in that time. The delays include that offset at 50 mV/us, and only their difference across a pair moves a threshold.
 
@@ -129,23 +143,23 @@ The synthetic image (model/synthetic_image.py, fixed seed) is a 64 by 64 scene w
 
 ## Plots
 
-The PNGs are generated by doc/plots.py (`make datasheet`) from the run folders of `signoff run signoff/edge_unit.toml` and `signoff run signoff/edge_column.toml`, and each comes from the extracted layout.
+The PNGs are generated by doc/plots.py (`make datasheet`) from the run folders of `signoff run signoff/edge_unit.toml`, `signoff run signoff/edge_column.toml` and `signoff run signoff/edge_blocks.toml`, and each comes from the extracted layout. The ones in this folder were made from the unit's and the column's folders of the fresh-clone CI run on commit f7adb5a and from a `signoff sim signoff/edge_blocks.toml ramp_gen_psrr --corner tt` of the same revision.
 
 ![Pulse width against held pixel voltage at 1.6 V](pulse_width_inl.png)
 
-The pulse width of the nine chains of the inl bench against their held voltages at each corner and 1.6 V, with the residual against each corner's best-fit line below. The worst INL is 0.455 % at fs_hot, where the held device has the least headroom at the bottom of the range. Run folders spec/inl/{corner}_vdd_1.6.
+The pulse width of the nine chains of the inl bench against their held voltages at each corner and 1.6 V, with the residual against each corner's best-fit line below. The worst INL is 0.441 % at fs_hot, where the held device has the least headroom at the bottom of the range. Run folders spec/inl/{corner}_vdd_1.6.
 
 ![Flag probability against pair difference](threshold_scurve.png)
 
-The share of the 40 mismatch samples at ss_cold whose threshold lies below each pair difference, for both polarities, with a Gaussian of each polarity's mean and sigma. The thresholds sit at 65.7 mV (A above B) and 66.4 mV (B above A) rather than at 60 mV, because C_int is high at ss_cold, and every sample decides the pairs at +-30 and +-90 mV. Run folders spec/mc/ss_cold_sample_1 to 40.
+The share of the 40 mismatch samples at ss_cold whose threshold lies below each pair difference, for both polarities, with a Gaussian of each polarity's mean and sigma. The thresholds sit at 64.9 mV (A above B) and 66.6 mV (B above A) rather than at 60 mV, because C_int is high at ss_cold, and every sample decides the pairs at +-30 and +-90 mV. Run folders spec/mc/ss_cold_sample_1 to 40.
 
 ![Histogram of the edge threshold](threshold_histogram.png)
 
-The same 40 thresholds of each polarity in 2 mV bins. They span 54.3 to 79.2 mV.
+The same 40 thresholds of each polarity in 2 mV bins. They span 49.9 to 83.0 mV.
 
 ![Supply current over one conversion at tt](supply_current.png)
 
-The current drawn from VDD over the second conversion at tt (21.5 to 41.5 us), with the sequencer's phases. It includes the 1 uA bias, while the sequencer's buffers and the flag load run from a separate bench supply. The mean is 12.18 uA, which gives the power row's 21.92 uW at 1.8 V. The bench pair is 0.49 and 0.40 V, so the comparators trip at 11.0 and 12.8 us, and the current falls from 13.1 uA before the first trip to 10.0 uA after the second. The last spike comes at the end of the latch phase (18.0 us). Run folder spec/power/tt.
+The current drawn from VDD over the second conversion at tt (21.5 to 41.5 us), with the sequencer's phases. It includes the 1 uA bias, while the sequencer's buffers and the flag load run from a separate bench supply. The mean is 12.21 uA, which gives the power row's 21.97 uW at 1.8 V. The bench pair is 0.49 and 0.40 V, so the comparators trip at 11.0 and 12.8 us, and the current falls from 13.1 uA before the first trip to 10.0 uA after the second. The last spike comes at the end of the latch phase (18.0 us). Run folder spec/power/tt.
 
 ![Threshold at the four corners](threshold_corners.png)
 
@@ -153,27 +167,31 @@ The threshold of each polarity at the four corners, for the unit with the bench'
 
 ![Crowd on the column's ramp](column_crowd.png)
 
-The RAMP line, one crowd comparator's output (a unit at 0.37 V) and the (0.432, 0.368) pair's pwm_b and X through the crowd's trip at ss_cold and ff_hot, from the column_crowd records of the column run (spec/column_crowd/ss_cold and ff_hot). RAMP is drawn as its departure from the straight line through its first 200 ns. The line dips as the crowd's outputs fall, by 0.9 mV at ss_cold and by 3.3 mV at ff_hot in a spike of about 10 ns, and is back within 0.5 mV after about 100 ns. It then settles 0.2 to 0.6 mV above its earlier line, because the twenty tripped comparators no longer load it and the buffer's lag shrinks. The pair's B side has fallen 40 ns before the crowd and stays low through the dip, and X rises once, so the comparator that trips with 2 mV of overdrive is not turned back.
+The RAMP line, one crowd comparator's output (a unit at 0.37 V) and the (0.432, 0.368) pair's pwm_b and X through the crowd's trip at ss_cold and ff_hot, from the column_crowd records of the column run (low.dat in spec/column_crowd/ss_cold and ff_hot). RAMP is drawn as its departure from the straight line through its first 200 ns. The line dips as the crowd's outputs fall, by 0.6 mV at ss_cold and 0.9 mV at ff_hot, and climbs back over about 200 ns. It then settles 0.2 to 0.5 mV above its earlier line, because the twenty tripped comparators no longer load it and the buffer's lag shrinks. The pair's B side has fallen 40 ns before the crowd and stays low through the dip, and X rises once, so the comparator that trips with 2 mV of overdrive is not turned back.
 
 ![Layout of the edge unit](edge_unit_layout.png)
 
 The drawn unit, 90.6 by 103.5 um, rendered from the GDS by layout/render_png.py (`make layout-png`).
 
+![Supply to RAMP](supply_rejection.png)
+
+Supply to RAMP of ramp_gen alone from 1 kHz to 100 MHz at tt, RAMP_START low and 1.7 pF of line beside it, from the ramp_gen_psrr bench on the extracted ramp_gen. The dashed curve is the earlier generator, whose line capacitance was 33 pF of PMOS gate on VDD (the same bench on commit 80834be, kept in doc/ramp_gen_psrr_before.dat): above the buffer's bandwidth the line followed VDD, at -5.7 dB at 1 MHz and up to +1.0 dB near 5 MHz. With the line capacitance on VSS the gain peaks at -32.8 dB near 1.3 MHz, where VBPR's decoupling lets the output source follow VDD less well, and falls above it.
+
 ![Layout of ramp_gen](ramp_gen_layout.png)
 
-ramp_gen, 89.2 by 115.7 um: the seven C_r plates and the Miller capacitor in three columns, with the line capacitance and the bias decoupling under the C_r plates, and below them the device row (bias diodes with the ramp source between them, the buffer's tail and output source), the common-centroid input pair with its dummies, the mirror, the output NMOS, the nulling resistor, and at the left the reset switch with the RAMP_START inverter.
+ramp_gen, 89.2 by 250.1 um: the seven C_r plates and the Miller capacitor in three columns, with the bias decoupling under the C_r plates, and above them the line array of nine stacked MIM pairs behind a VSS shield. Below the plates lie the device row (bias diodes with the ramp source between them, the buffer's tail and output source), the common-centroid input pair with its dummies, the mirror, the output NMOS, the nulling resistor, at the left the reset switch with its NAND, and at the right the power-down switches.
 
 ## Changes from the 0.35 um original
 
 The technique is the PWM pixel with XOR subtraction from Design of computational CMOS image sensors, chapter 5. That design ran at 3.3 V with minimum-size devices and reported a 33 mV comparator offset, over half of our 60 mV threshold on its own. We carried it to 1.8 V devices and sized it for matching within 1.6 V of supply. Figures of earlier cuts below come from the schematic runs kept in the Design review of the edge unit and in the failure notes, and figures of the present unit come from the extracted runs above unless marked.
 
-- **Headroom at 1.6 V.** The pixel window (0.2 to 0.6 V) must fit under a 1.6 V supply at both ends, and the two ends are worst at opposite corners. The input pair's n-well is tied to VDD, so body effect lifts the tail at the bottom of the range. With the well tied to the tail the held device kept only 0.023 V of V_SD at 0.2 V input at ff_hot. At 1.6 V the held device now keeps 0.202 V at fs_hot (0.15 V needed), and the tail source keeps 0.290 V at 0.65 V input at ss_cold (vsd_held_0p2 and vsd_tail_0p65 in spec/inl/fs_hot_vdd_1.6 and spec/inl/ss_cold_vdd_1.6).
+- **Headroom at 1.6 V.** The pixel window (0.2 to 0.6 V) must fit under a 1.6 V supply at both ends, and the two ends are worst at opposite corners. The input pair's n-well is tied to VDD, so body effect lifts the tail at the bottom of the range. With the well tied to the tail the held device kept only 0.023 V of V_SD at 0.2 V input at ff_hot. At 1.6 V the held device now keeps 0.205 V at fs_hot (0.15 V needed), and the tail source keeps 0.290 V at 0.65 V input at ss_cold (vsd_held_0p2 and vsd_tail_0p65 in spec/inl/fs_hot_vdd_1.6 and spec/inl/ss_cold_vdd_1.6).
 - **Input pair of pfet_01v8_lvt, 26 um2 a device.** The pair is W 26 um, L 1 um, which gives about 3.0 mV sigma for the pair from the kit's matching constants. A short pair of the same area (W 52 um, L 0.5 um) needed less V_SG, which lowered the tail and lost the bottom of the range.
 - **Low-threshold NMOS mirror load in weak inversion.** The load is nfet_01v8_lvt, 36/1.2 um (W/L 30). Its input-referred term is multiplied by gm_n / gm_p, which is above one (1.26 at tt, 1.38 at ss_cold), so the load needs area as well as the pair. The standard-threshold load left 0.099 V of headroom at fs_hot and an INL of 0.88 %. The common-source stage is also low-threshold (W/L 80), so the first stage sits at the mirror voltage when it trips, and without that the INL at fs_hot reached 3.6 %.
-- **Offset budget.** The comparator offset sigma is 3.40 to 3.49 mV over the four corners from the kit's constants (px_comp_offset bench, schematic). On the extracted unit the threshold sigma is 5.42 and 4.92 mV at ss_cold, within the 6 mV stretch row.
-- **Shutter and anti-blooming switches.** Without a shutter, steady light keeps discharging a pixel during the ramp and makes false edges. A shutter switch separates the photodiode from the held node from ramp start, and an anti-blooming switch holds the photodiode at VRST meanwhile. Every transistor bench keeps the light on through the ramp, and the held node moves by at most 1.02 mV before its trip in the flags bench (1.07 mV printed by the inl bench at ff_hot and 1.6 V).
+- **Offset budget.** The comparator offset sigma is 3.40 to 3.49 mV over the four corners from the kit's constants (px_comp_offset bench, schematic). On the extracted unit the threshold sigma is 5.64 and 5.78 mV at ss_cold, within the 6 mV stretch row.
+- **Shutter and anti-blooming switches.** Without a shutter, steady light keeps discharging a pixel during the ramp and makes false edges. A shutter switch separates the photodiode from the held node from ramp start, and an anti-blooming switch holds the photodiode at VRST meanwhile. Every transistor bench keeps the light on through the ramp, and the held node moves by at most 1.06 mV before its trip in the flags bench (1.07 mV printed by the inl bench at ff_hot and 1.6 V).
 - **MIM hold capacitor.** With only the comparator gate on the sense node, the shutter's charge step depended on the pixel level (15 mV dark against 29 mV near 0.25 V at tt), a gain error of about 4 % that moves the threshold by 2 to 3 mV. A 0.24 pF cap_mim_m3_2 on each sense node brings the step down to 2.6 and 5.4 mV at tt (schematic).
 - **Steered integrator current with a dump node.** The 0.5 uA source is steered by the XOR and its complement between C_int and a dump node held by a diode load, so little charge is shared at switching and no feedback amplifier is needed. C_int is a cap_mim_m3_1 plate of 26.2 um square, 1.46 pF in all at vint with the edge comparator's gate and the wiring, which puts the extracted threshold at tt on 60 mV with the bench ramp.
 - **Bias decoupling.** Every comparator trip kicked the shared bias line, and the integrator current fell by about 1.7 % for a microsecond, roughly 1 mV of threshold error. The pixel comparators' second-stage sources are now two 1/1 um devices in place of 64 um2 of gate on the line, and two 10/10 um PMOS gates decouple it to VDD. In the layout a ground track separates the bias track from comparator B's output. The step after a trip is 0.26 to 0.34 mV on the extraction at the four corners (bias_kick bench, row bias_step of `signoff run signoff/edge_unit_drawn.toml`).
 - **Drawn and extracted.** The unit is drawn in Magic Tcl (9,378 um2), and every row above simulates its flat extraction. DRC and LVS of the unit are checks of `signoff run signoff/edge_unit_drawn.toml`, which passes both.
-- **Own ramp generator.** The original shared an outside ramp. The column here carries a replica of the integrator that makes its own ramp, so the threshold is set by ratios and holds 58.7 to 61.8 mV over the four corners, where the unit with a fixed 50 mV/us ramp moves from 54.8 to 65.7 mV with the MIM capacitance.
+- **Own ramp generator.** The original shared an outside ramp. The column here carries a replica of the integrator that makes its own ramp, so the threshold is set by ratios and holds 59.1 to 62.5 mV over the four corners, where the unit with a fixed 50 mV/us ramp moves from 55.5 to 65.7 mV with the MIM capacitance.
