@@ -45,7 +45,7 @@ Every transistor figure below comes from the flat extraction of the drawn unit (
 
 The ramp-loading row, which loads an outside ramp with a crowd, is now a row of the column, since it runs on the column with ramp_gen powered down.
 
-C_int is a 26.2 um square plate, which with the edge comparator's gate and the wiring makes 1.46 pF at vint, and it puts the extracted threshold at tt on 60 mV with the bench ramp. Over the 40 mismatch samples at ss_cold the threshold's mean is 64.9 mV (A above B) and 66.6 mV (B above A), from 49.9 to 83.0 mV, because the MIM capacitor is high there. The pair offset has a sigma of 5.41 mV, the edge comparator's offset 3.29 mV (near VREF, so 0.5 mV referred to the pixels), and the integrator's pedestal is -4.4 mV. The inl bench prints both headroom margins: at 1.6 V the held device keeps 0.205 V of V_SD at 0.2 V input at fs_hot (0.15 V needed), and the tail source keeps 0.290 V at 0.65 V input at ss_cold. The last comparator trips 1.90 us or more before FLAG_LATCH rises, and PIX_RST is at the rail 20 ns after its edge.
+C_int is a 26.2 um square plate, which with the edge comparator's gate and the wiring makes 1.46 pF at vint, and it puts the extracted threshold at tt on 60 mV with the bench ramp. Over the 40 mismatch samples at ss_cold the threshold's mean is 64.9 mV (A above B) and 66.6 mV (B above A), from 49.9 to 83.0 mV, because the MIM capacitor is high there. The pair offset has a sigma of 5.41 mV, the edge comparator's offset 3.29 mV (near VREF, so 0.5 mV referred to the pixels), and the integrator's pedestal is -4.4 mV. These 40 samples are not those of the earlier revision (5.42 and 4.92 mV): every deck now carries the sequencer's PD_RAMP buffer, a kit cell placed ahead of the unit whose devices take mismatch draws of their own, so the fixed seeds give the unit other draws. A copy of the mc run without that buffer gave 5.42 and 4.93 mV. The inl bench prints both headroom margins: at 1.6 V the held device keeps 0.205 V of V_SD at 0.2 V input at fs_hot (0.15 V needed), and the tail source keeps 0.290 V at 0.65 V input at ss_cold. The last comparator trips 1.90 us or more before FLAG_LATCH rises, and PIX_RST is at the rail 20 ns after its edge.
 
 The model's thresholds at the four corners (60.7, 65.7, 55.5 and 61.4 mV at tt, ss_cold, ff_hot and fs_hot) follow the extracted unit's (60.7, 65.7, 55.5 and 61.4 / 62.0 mV), found by one-unit runs at stepped differences, and the model takes every parameter from a run of the extracted unit at the same corner. doc/datasheet.md gives the parameters at each corner, the minimum, typical and maximum of every figure with its run folder, and the plots.
 

@@ -188,7 +188,7 @@ The technique is the PWM pixel with XOR subtraction from Design of computational
 - **Headroom at 1.6 V.** The pixel window (0.2 to 0.6 V) must fit under a 1.6 V supply at both ends, and the two ends are worst at opposite corners. The input pair's n-well is tied to VDD, so body effect lifts the tail at the bottom of the range. With the well tied to the tail the held device kept only 0.023 V of V_SD at 0.2 V input at ff_hot. At 1.6 V the held device now keeps 0.205 V at fs_hot (0.15 V needed), and the tail source keeps 0.290 V at 0.65 V input at ss_cold (vsd_held_0p2 and vsd_tail_0p65 in spec/inl/fs_hot_vdd_1.6 and spec/inl/ss_cold_vdd_1.6).
 - **Input pair of pfet_01v8_lvt, 26 um2 a device.** The pair is W 26 um, L 1 um, which gives about 3.0 mV sigma for the pair from the kit's matching constants. A short pair of the same area (W 52 um, L 0.5 um) needed less V_SG, which lowered the tail and lost the bottom of the range.
 - **Low-threshold NMOS mirror load in weak inversion.** The load is nfet_01v8_lvt, 36/1.2 um (W/L 30). Its input-referred term is multiplied by gm_n / gm_p, which is above one (1.26 at tt, 1.38 at ss_cold), so the load needs area as well as the pair. The standard-threshold load left 0.099 V of headroom at fs_hot and an INL of 0.88 %. The common-source stage is also low-threshold (W/L 80), so the first stage sits at the mirror voltage when it trips, and without that the INL at fs_hot reached 3.6 %.
-- **Offset budget.** The comparator offset sigma is 3.40 to 3.49 mV over the four corners from the kit's constants (px_comp_offset bench, schematic). On the extracted unit the threshold sigma is 5.64 and 5.78 mV at ss_cold, within the 6 mV stretch row.
+- **Offset budget.** The comparator offset sigma is 3.40 to 3.49 mV over the four corners from the kit's constants (px_comp_offset bench, schematic). On the extracted unit the threshold sigma is 5.64 and 5.78 mV at ss_cold (5.42 and 4.93 mV for the 40 draws that the decks gave before they carried the sequencer's PD_RAMP buffer), within the 6 mV stretch row.
 - **Shutter and anti-blooming switches.** Without a shutter, steady light keeps discharging a pixel during the ramp and makes false edges. A shutter switch separates the photodiode from the held node from ramp start, and an anti-blooming switch holds the photodiode at VRST meanwhile. Every transistor bench keeps the light on through the ramp, and the held node moves by at most 1.06 mV before its trip in the flags bench (1.07 mV printed by the inl bench at ff_hot and 1.6 V).
 - **MIM hold capacitor.** With only the comparator gate on the sense node, the shutter's charge step depended on the pixel level (15 mV dark against 29 mV near 0.25 V at tt), a gain error of about 4 % that moves the threshold by 2 to 3 mV. A 0.24 pF cap_mim_m3_2 on each sense node brings the step down to 2.6 and 5.4 mV at tt (schematic).
 - **Steered integrator current with a dump node.** The 0.5 uA source is steered by the XOR and its complement between C_int and a dump node held by a diode load, so little charge is shared at switching and no feedback amplifier is needed. C_int is a cap_mim_m3_1 plate of 26.2 um square, 1.46 pF in all at vint with the edge comparator's gate and the wiring, which puts the extracted threshold at tt on 60 mV with the bench ramp.
