@@ -24,3 +24,4 @@ Running the unit and the column side by side in CI was tried and dropped. With s
    - column_crowd as one column with three conversions (neighbours dark, then at 0.37 V, then at 0.425 V) in place of three columns with one ramp each. It was slower: the three columns trip at nearly the same moments, so they share their time points, while the one column simulates 55 us where each column simulated 15.
 
    Each run of signoff already uses one thread (it sets `num_threads=1`). The work left is about 240 CPU-minutes at four corners, counted as minutes of a run while eight run at once. The column's runs took 126 in the CI run of commit 29d132c. The unit's are estimated at about 115 from that run's times, less the runs dropped and with ramp_load at Sparse's time. That is over 30 minutes on 8 cores, even packed without a gap, and CI stays over its aim with the configurations one after the other. A fresh-clone run of `.ci/run` on commit 862b52e passed in 54 minutes: edge_column 27 minutes and edge_unit 25.
+5. One unit a run where a bench checks one unit, and the unit and the column side by side. The flags bench runs one unit a pair (twelve runs of about 20 s a corner where the twelve-unit deck took 6 to 13 minutes), the model bench's search one unit a step, and column_threshold, supply_step and outside_ramp run ramp_gen with one unit and the rest of the line's load. column_crowd is four one-column decks read together (doc/failures/column_crowd-memory.md). Twelve units stay only in column_flags, column_crowd and ramp_load. With most runs short, the unit and the column keep eight cores busy when they run side by side, and the column's configuration lists its longest runs (ramp_load, column_flags, column_crowd) first. A fresh-clone run of `.ci/run` on commit f7adb5a took 18.5 minutes in all: edge_blocks 28 s, edge_unit_drawn 15 s, then edge_unit 929 s and edge_column 1,050 s side by side, 137 CPU-minutes. The longest single runs were column_flags at about 13 minutes a corner.
