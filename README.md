@@ -16,7 +16,7 @@ The technique is the PWM computational pixel with XOR subtraction of Li (Design 
         PIX_RST, SHUTTER                                                  INT_RST                 VREF (0.4 V)     FLAG_LATCH
  IBIAS (1 uA drawn out) -- bias diode and its decoupling in the unit -- VBP to every PMOS current source
 
- edge_seq (SystemVerilog, CLK 1 MHz): PIX_RST, SHUTTER, RAMP_START (to the ramp generator), INT_RST, FLAG_LATCH
+ edge_seq (SystemVerilog, CLK 1 MHz): PIX_RST, SHUTTER, RAMP_START (to the ramp generator), INT_RST, FLAG_LATCH, PD_RAMP (from EXT_RAMP)
 ```
 
 ## Results
