@@ -51,7 +51,7 @@ The model's thresholds at the four corners (60.7, 65.7, 55.5 and 61.4 mV at tt, 
 
 The bias_kick bench also prints the drift of the bias line up to the moment V_int reaches VREF, which comes from the edge comparator's second stage leaving its rail as it nears its decision: under 0.12 mV at tt, ss_cold and ff_hot, and 2.3 mV at fs_hot. That drift is part of every threshold the benches measure.
 
-The leaf blocks pass DRC, LVS and a row each on their own extraction at the four corners (`signoff/edge_blocks.toml`): the held device of px_comp keeps at least 0.211 V of V_SD at 0.2 V input (0.15 V needed), a held sense node droops by at most 0.050 mV in 12 us (1 mV allowed), the XOR's delays spread by at most 0.41 ns (5 ns allowed), the integrator current changes by at most 0.31 % from 0.1 to 0.6 V (1 % allowed), the edge comparator's offset is within 0.18 mV (2 mV allowed), and ramp_gen's ramp alone on 1.7 pF bends from its best-fit line by at most 0.173 % of full scale (0.3 % allowed). Block areas: px_comp 788 um2, px_sense 228 um2, XOR 272 um2, integrator 846 um2, edge comparator 736 um2, ramp_gen 10,320 um2.
+The leaf blocks pass DRC, LVS and a row each on their own extraction at the four corners (`signoff/edge_blocks.toml`): the held device of px_comp keeps at least 0.211 V of V_SD at 0.2 V input (0.15 V needed), a held sense node droops by at most 0.050 mV in 12 us (1 mV allowed), the XOR's delays spread by at most 0.41 ns (5 ns allowed), the integrator current changes by at most 0.31 % from 0.1 to 0.6 V (1 % allowed), the edge comparator's offset is within 0.18 mV (2 mV allowed), ramp_gen's ramp alone on 1.7 pF bends from its best-fit line by at most 0.111 % of full scale (0.3 % allowed), ramp_gen draws at most 0.063 nA in power-down (5 nA allowed), and its supply-to-RAMP gain stays at -31.4 dB or less from 1 kHz to 100 MHz (-20 dB allowed, a row added after the CI run that the other figures come from). Block areas: px_comp 788 um2, px_sense 228 um2, XOR 272 um2, integrator 846 um2, edge comparator 736 um2, ramp_gen 22,309 um2.
 
 ### Layout
 
