@@ -213,9 +213,11 @@ is now drawn, and the rows named in the last column run on its flat extraction.
        gates, so the output source follows VDD. Supply to RAMP is -32.9 dB at 1 MHz (tt, extracted),
        where it was -5.7 dB. What a step still moves comes from the held nodes, which take about
        2.5 mV of a 20 mV step through the unit itself.
-     - Project row ``supply_step_error`` (3 mV, every corner) on the ``supply_step`` bench; the
-       ``ramp_gen_psrr`` bench and the datasheet's supply-rejection plot; planted fault
-       ``line_cap_to_vdd``.
+     - Project row ``supply_step_error`` (3 mV, every corner) on the ``supply_step`` bench; project
+       row ``ramp_supply_rejection`` (-20 dB, every corner) on the ``ramp_gen_psrr`` bench and the
+       datasheet's supply-rejection plot. Planted fault ``line_cap_to_vdd`` is caught by
+       ``ramp_supply_rejection`` and missed by ``supply_step_error`` (2.60 to 2.89 mV), which stands
+       on the pending list.
    * - 24
      - A twelve-unit deck cost about thirty one-unit decks, and CI took 28.8 to 54 minutes.
      - moderate
