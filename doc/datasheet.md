@@ -32,7 +32,7 @@ PD_RAMP follows EXT_RAMP, but only at the edge that ends a conversion's cycle 19
 
 ## Results
 
-Every figure below was made by `signoff run signoff/edge_unit.toml` in the fresh-clone run of `.ci/run` on commit f7adb5a on 8 cores (verdict SIGNOFF PASS), and the last column gives its run folder under build/signoff/edge_unit. It solved every deck with KLU. The flags bench runs one unit a pair, so its folders are spec/flags/{corner}_pair_0 to 11. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -20 C, capacitors high), ff_hot (ff, 1.95 V, 85 C, capacitors low) and fs_hot (fs, 1.6 V, 85 C). The mismatch rows use 40 samples at ss_cold. Minimum and maximum are taken over the corners that the row's bench ran, and the corner of each figure is given in parentheses.
+Every figure below was made by `signoff run signoff/edge_unit.toml` in the fresh-clone run of `.ci/run` on commit d557d87 on 8 cores (verdict SIGNOFF PASS), and the last column gives its run folder under build/signoff/edge_unit. It solved every deck with KLU. The flags bench runs one unit a pair, so its folders are spec/flags/{corner}_pair_0 to 11. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -20 C, capacitors high), ff_hot (ff, 1.95 V, 85 C, capacitors low) and fs_hot (fs, 1.6 V, 85 C). The mismatch rows use 40 samples at ss_cold. Minimum and maximum are taken over the corners that the row's bench ran, and the corner of each figure is given in parentheses.
 
 | Row | Limit | Minimum | Typical | Maximum | Source | Run folder |
 |---|---|---|---|---|---|---|
@@ -78,7 +78,7 @@ While PD_RAMP is high, ramp_gen opens an NMOS switch between IBIAS_RAMP and its 
 | FLAG0 to FLAG11 | output | CMOS, 0 to VDD | |
 | RAMP | output or input | 0.15 to 0.85 V | driven by ramp_gen, not clamped; from outside while PD_RAMP is high, about 36 pF |
 
-Every figure below was made by `signoff run signoff/edge_column.toml` in the fresh-clone run of `.ci/run` on commit f7adb5a on 8 cores, with the twelve units and ramp_gen simulated from their flat extractions, and the ramp_gen rows by `signoff run signoff/edge_blocks.toml` in the same run. Every row was met. That run's configuration still listed the line-capacitance fault against supply_step_error, which missed it (see the pending list), so its verdict was SIGNOFF FAIL on that fault alone. Run folders are under build/signoff/edge_column and build/signoff/edge_blocks.
+Every figure below was made by `signoff run signoff/edge_column.toml` in the fresh-clone run of `.ci/run` on commit d557d87 on 8 cores, with the twelve units and ramp_gen simulated from their flat extractions, and the ramp_gen rows by `signoff run signoff/edge_blocks.toml` in the same run. Every row was met. The column's verdict was SIGNOFF OPEN, because its planted fault `line_cap_to_vdd` is not caught by supply_step_error (2.60 to 2.89 mV against the row's 3 mV) and stands on the pending list; edge_blocks, where the same fault fails ramp_supply_rejection, ended SIGNOFF PASS. Run folders are under build/signoff/edge_column and build/signoff/edge_blocks.
 
 | Row | Limit | Minimum | Typical | Maximum | Source | Run folder |
 |---|---|---|---|---|---|---|
@@ -98,8 +98,9 @@ Every figure below was made by `signoff run signoff/edge_column.toml` in the fre
 | Last trip to FLAG_LATCH (project row latch_margin) | at least 0.5 us | 0.76 us (ss_cold) | 1.85 us (tt) | 2.88 us (ff_hot) | extracted layout | spec/column_flags/{corner} |
 | ramp_gen standby, VDD and IBIAS_RAMP, PD_RAMP high (project row ramp_gen_standby) | at most 5 nA | 0.038 nA (ss_cold) | 0.046 nA (tt) | 0.063 nA (ff_hot) | extracted layout | edge_blocks spec/ramp_gen_standby/{corner} |
 | ramp_gen ramp INL, alone on 1.7 pF (project row ramp_gen_inl) | at most 0.3 % | 0.021 % (ff_hot) | 0.052 % (tt) | 0.111 % (fs_hot) | extracted layout | edge_blocks spec/ramp_gen_ramp/{corner} |
+| ramp_gen supply to RAMP, worst over 1 kHz to 100 MHz (project row ramp_supply_rejection) | at most -20 dB | -33.8 dB (ss_cold) | -32.8 dB (tt) | -31.4 dB (ff_hot) | extracted layout | edge_blocks spec/ramp_gen_psrr/{corner} |
 
-The supply-rejection row of ramp_gen (ramp_supply_rejection, the largest gain from VDD to RAMP over 1 kHz to 100 MHz, at most -20 dB) joined edge_blocks after that run. The ramp_gen_psrr bench on the extracted ramp_gen gives -32.8 dB at tt, -33.8 dB at ss_cold, -31.4 dB at ff_hot and -32.0 dB at fs_hot (`signoff sim signoff/edge_blocks.toml ramp_gen_psrr`, one corner at a time), where the earlier line of PMOS gate on VDD gave +1.0 dB at tt. ramp_gen's current is back within 0.1 % 6.1 to 6.6 us after PD_RAMP falls, inside the sequencer's 11 us.
+The earlier line of PMOS gate on VDD gave +1.0 dB at tt on the same bench. ramp_gen's current is back within 0.1 % 6.1 to 6.6 us after PD_RAMP falls, inside the sequencer's 11 us.
 
 The ramp's slope in the pairs' windows lies between 49.2 and 50.2 mV/us at tt, 43.9 and 44.8 at ss_cold, 55.7 and 56.7 at ff_hot and 49.7 and 50.7 at fs_hot; the threshold does not follow it. column_threshold runs ramp_gen with one unit and the other eleven units' RAMP input capacitance (1.65 pF) and the line's wire (210 fF), one run a step. It steps each polarity's difference by 2.4 mV from 54 to 66 mV over common modes of 0.225 to 0.564 V, and interpolates V_int against VREF between the last clear and the first flagged step. The same run caught the planted fault of the buffer's Miller capacitor left out of schematic and layout (ramp_phase_margin, 6.9 to 7.8 degrees at the four corners).
 
@@ -143,7 +144,7 @@ The synthetic image (model/synthetic_image.py, fixed seed) is a 64 by 64 scene w
 
 ## Plots
 
-The PNGs are generated by doc/plots.py (`make datasheet`) from the run folders of `signoff run signoff/edge_unit.toml`, `signoff run signoff/edge_column.toml` and `signoff run signoff/edge_blocks.toml`, and each comes from the extracted layout. The ones in this folder were made from the unit's and the column's folders of the fresh-clone CI run on commit f7adb5a and from a `signoff sim signoff/edge_blocks.toml ramp_gen_psrr --corner tt` of the same revision.
+The PNGs are generated by doc/plots.py (`make datasheet`) from the run folders of `signoff run signoff/edge_unit.toml`, `signoff run signoff/edge_column.toml` and `signoff run signoff/edge_blocks.toml`, and each comes from the extracted layout. The ones in this folder are those that the fresh-clone CI run on commit d557d87 wrote, byte for byte.
 
 ![Pulse width against held pixel voltage at 1.6 V](pulse_width_inl.png)
 
