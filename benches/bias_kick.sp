@@ -7,17 +7,18 @@ xramp ramp_start ramp ramp_generator
 
 * UNIT
 * B trips first, about 5 us into the ramp, and A 1.8 us later, so X is high for 1.8 us.
-xunit vdd 0 ibias vrst vref ramp pix_rst shutter int_rst flag_latch pd_a pd_b flag edge_unit
+xunit vdd 0 ibias vrst vref ramp pix_rst shutter int_rst flag_latch pd pd_a pd_b flag sign edge_unit
 xsink ibias bias_sink
 vlevel_a level_a 0 0.49
 vlevel_b level_b 0 0.40
 xlight_a pd_a pix_rst level_a photodiode
 xlight_b pd_b pix_rst level_b photodiode
 xflag_load flag 0 0 vdd_logic vdd_logic flag_out sky130_fd_sc_hd__buf_1
+xsign_load sign 0 0 vdd_logic vdd_logic sign_out sky130_fd_sc_hd__buf_1
 
 .control
 option interp
-save ibias vdd vref xunit.pwm_a xunit.pwm_b xunit.vint
+save xunit.vbp vdd vref xunit.pwm_a xunit.pwm_b xunit.vint
 tran 5n 21u
 let half = 0.5 * v(vdd)[0]
 
@@ -31,7 +32,7 @@ let pulse_us = 1e6 * (second_trip - first_trip)
 * the trip, by which time the decoupling has taken the kick. The drift is the level when V_int
 * reaches VREF: the edge comparator's second stage leaves its rail as V_int nears VREF and pulls
 * the line slowly, which the threshold includes.
-let bias_line = v(vdd) - v(ibias)
+let bias_line = v(vdd) - v(xunit.vbp)
 meas tran bias_before find bias_line at=first_trip-100n
 meas tran bias_low min bias_line from=first_trip to=first_trip+300n
 meas tran bias_high max bias_line from=first_trip to=first_trip+300n

@@ -7,11 +7,12 @@
 .include $ROOT/spice/edge_column.spice
 
 * COLUMN
-xcol vdd 0 ibias_ramp vramp_lo ramp_start pd_ramp vrst vref ramp pix_rst shutter int_rst flag_latch
+xcol vdd 0 ibias_ramp vramp_lo ramp_start pd_ramp vrst vref ramp pix_rst shutter int_rst flag_latch pd
 + ibias0 ibias1 ibias2 ibias3 ibias4 ibias5 ibias6 ibias7 ibias8 ibias9 ibias10 ibias11
 + pd_a0 pd_a1 pd_a2 pd_a3 pd_a4 pd_a5 pd_a6 pd_a7 pd_a8 pd_a9 pd_a10 pd_a11
 + pd_b0 pd_b1 pd_b2 pd_b3 pd_b4 pd_b5 pd_b6 pd_b7 pd_b8 pd_b9 pd_b10 pd_b11
 + flag0 flag1 flag2 flag3 flag4 flag5 flag6 flag7 flag8 flag9 flag10 flag11
++ sign0 sign1 sign2 sign3 sign4 sign5 sign6 sign7 sign8 sign9 sign10 sign11
 + edge_column
 xsink_ramp ibias_ramp bias_sink
 vramp_lo vramp_lo_source 0 0.15
@@ -81,17 +82,29 @@ xlight_b11 pd_b11 pix_rst level_b11 photodiode
 
 * FLAG LOADS
 xflag_load0 flag0 0 0 vdd_logic vdd_logic flag_out0 sky130_fd_sc_hd__buf_1
+xsign_load0 sign0 0 0 vdd_logic vdd_logic sign_out0 sky130_fd_sc_hd__buf_1
 xflag_load1 flag1 0 0 vdd_logic vdd_logic flag_out1 sky130_fd_sc_hd__buf_1
+xsign_load1 sign1 0 0 vdd_logic vdd_logic sign_out1 sky130_fd_sc_hd__buf_1
 xflag_load2 flag2 0 0 vdd_logic vdd_logic flag_out2 sky130_fd_sc_hd__buf_1
+xsign_load2 sign2 0 0 vdd_logic vdd_logic sign_out2 sky130_fd_sc_hd__buf_1
 xflag_load3 flag3 0 0 vdd_logic vdd_logic flag_out3 sky130_fd_sc_hd__buf_1
+xsign_load3 sign3 0 0 vdd_logic vdd_logic sign_out3 sky130_fd_sc_hd__buf_1
 xflag_load4 flag4 0 0 vdd_logic vdd_logic flag_out4 sky130_fd_sc_hd__buf_1
+xsign_load4 sign4 0 0 vdd_logic vdd_logic sign_out4 sky130_fd_sc_hd__buf_1
 xflag_load5 flag5 0 0 vdd_logic vdd_logic flag_out5 sky130_fd_sc_hd__buf_1
+xsign_load5 sign5 0 0 vdd_logic vdd_logic sign_out5 sky130_fd_sc_hd__buf_1
 xflag_load6 flag6 0 0 vdd_logic vdd_logic flag_out6 sky130_fd_sc_hd__buf_1
+xsign_load6 sign6 0 0 vdd_logic vdd_logic sign_out6 sky130_fd_sc_hd__buf_1
 xflag_load7 flag7 0 0 vdd_logic vdd_logic flag_out7 sky130_fd_sc_hd__buf_1
+xsign_load7 sign7 0 0 vdd_logic vdd_logic sign_out7 sky130_fd_sc_hd__buf_1
 xflag_load8 flag8 0 0 vdd_logic vdd_logic flag_out8 sky130_fd_sc_hd__buf_1
+xsign_load8 sign8 0 0 vdd_logic vdd_logic sign_out8 sky130_fd_sc_hd__buf_1
 xflag_load9 flag9 0 0 vdd_logic vdd_logic flag_out9 sky130_fd_sc_hd__buf_1
+xsign_load9 sign9 0 0 vdd_logic vdd_logic sign_out9 sky130_fd_sc_hd__buf_1
 xflag_load10 flag10 0 0 vdd_logic vdd_logic flag_out10 sky130_fd_sc_hd__buf_1
+xsign_load10 sign10 0 0 vdd_logic vdd_logic sign_out10 sky130_fd_sc_hd__buf_1
 xflag_load11 flag11 0 0 vdd_logic vdd_logic flag_out11 sky130_fd_sc_hd__buf_1
+xsign_load11 sign11 0 0 vdd_logic vdd_logic sign_out11 sky130_fd_sc_hd__buf_1
 
 .control
 set wr_singlescale

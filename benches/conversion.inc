@@ -22,20 +22,28 @@ rrstn rstn_source rstn 50
 bext_ramp ext_ramp_source 0 v = {vdd} * 0.5 * (1 - tanh((time - {ext_ramp_until}) / 1n))
 rext_ramp ext_ramp_source ext_ramp 50
 
+* SLEEP
+* SLEEP is high from sleep_from to sleep_until, so the default keeps it low throughout.
+.param sleep_from=-2u sleep_until=-1u
+bsleep sleep_source 0 v = {vdd} * 0.25 * (1 + tanh((time - {sleep_from}) / 1n)) * (1 - tanh((time - {sleep_until}) / 1n))
+rsleep sleep_source sleep 50
+
 * SEQUENCER
 * The deck gives the model seq_logic, since only the deck itself knows the project's root.
 .model seq_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 .model seq_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=500p t_fall=500p)
-aseq_in [clk rstn ext_ramp] [clk_d rstn_d ext_ramp_d] seq_in
-aseq [clk_d rstn_d ext_ramp_d] [pix_rst_d shutter_d ramp_start_d int_rst_d flag_latch_d pd_ramp_d] seq_logic
-aseq_out [pix_rst_d shutter_d ramp_start_d int_rst_d flag_latch_d pd_ramp_d]
-+ [pix_rst_a shutter_a ramp_start_a int_rst_a flag_latch_a pd_ramp_a] seq_out
+aseq_in [clk rstn ext_ramp sleep] [clk_d rstn_d ext_ramp_d sleep_d] seq_in
+aseq [clk_d rstn_d ext_ramp_d sleep_d]
++ [pix_rst_d shutter_d ramp_start_d int_rst_d flag_latch_d pd_ramp_d power_down_d] seq_logic
+aseq_out [pix_rst_d shutter_d ramp_start_d int_rst_d flag_latch_d pd_ramp_d power_down_d]
++ [pix_rst_a shutter_a ramp_start_a int_rst_a flag_latch_a pd_ramp_a power_down_a] seq_out
 xbuf_pix pix_rst_a 0 0 vdd_logic vdd_logic pix_rst sky130_fd_sc_hd__buf_4
 xbuf_shutter shutter_a 0 0 vdd_logic vdd_logic shutter sky130_fd_sc_hd__buf_4
 xbuf_ramp ramp_start_a 0 0 vdd_logic vdd_logic ramp_start sky130_fd_sc_hd__buf_4
 xbuf_int int_rst_a 0 0 vdd_logic vdd_logic int_rst sky130_fd_sc_hd__buf_4
 xbuf_flag flag_latch_a 0 0 vdd_logic vdd_logic flag_latch sky130_fd_sc_hd__buf_4
 xbuf_pd_ramp pd_ramp_a 0 0 vdd_logic vdd_logic pd_ramp sky130_fd_sc_hd__buf_4
+xbuf_pd power_down_a 0 0 vdd_logic vdd_logic pd sky130_fd_sc_hd__buf_4
 
 * REFERENCES
 vvrst vrst_source 0 0.6

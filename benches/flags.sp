@@ -7,7 +7,7 @@ xramp ramp_start ramp ramp_generator
 .csparam pair={pair}
 
 * UNIT
-xunit vdd 0 ibias vrst vref ramp pix_rst shutter int_rst flag_latch pd_a pd_b flag edge_unit
+xunit vdd 0 ibias vrst vref ramp pix_rst shutter int_rst flag_latch pd pd_a pd_b flag sign edge_unit
 vibias ibias ibias_sink 0
 xsink ibias_sink bias_sink
 
@@ -20,6 +20,7 @@ xlight_b pd_b pix_rst level_b photodiode
 
 * FLAG LOAD
 xflag_load flag 0 0 vdd_logic vdd_logic flag_out sky130_fd_sc_hd__buf_1
+xsign_load sign 0 0 vdd_logic vdd_logic sign_out sky130_fd_sc_hd__buf_1
 
 .control
 set wr_singlescale

@@ -8,17 +8,17 @@ xramp ramp_start ramp ramp_generator
 * UNITS
 * Nine levels from 0.2 to 0.6 V in 50 mV steps; the tenth pixel is dark and not used. A sixth unit
 * resets to 0.66 V and stays dark, so its comparators see 0.65 V on both inputs at the top of the ramp.
-xu0 vdd 0 ibias0 vrst vref ramp pix_rst shutter int_rst flag_latch pd_a0 pd_b0 flag0 edge_unit
-xu1 vdd 0 ibias1 vrst vref ramp pix_rst shutter int_rst flag_latch pd_a1 pd_b1 flag1 edge_unit
-xu2 vdd 0 ibias2 vrst vref ramp pix_rst shutter int_rst flag_latch pd_a2 pd_b2 flag2 edge_unit
-xu3 vdd 0 ibias3 vrst vref ramp pix_rst shutter int_rst flag_latch pd_a3 pd_b3 flag3 edge_unit
-xu4 vdd 0 ibias4 vrst vref ramp pix_rst shutter int_rst flag_latch pd_a4 pd_b4 flag4 edge_unit
+xu0 vdd 0 ibias0 vrst vref ramp pix_rst shutter int_rst flag_latch pd pd_a0 pd_b0 flag0 sign0 edge_unit
+xu1 vdd 0 ibias1 vrst vref ramp pix_rst shutter int_rst flag_latch pd pd_a1 pd_b1 flag1 sign1 edge_unit
+xu2 vdd 0 ibias2 vrst vref ramp pix_rst shutter int_rst flag_latch pd pd_a2 pd_b2 flag2 sign2 edge_unit
+xu3 vdd 0 ibias3 vrst vref ramp pix_rst shutter int_rst flag_latch pd pd_a3 pd_b3 flag3 sign3 edge_unit
+xu4 vdd 0 ibias4 vrst vref ramp pix_rst shutter int_rst flag_latch pd pd_a4 pd_b4 flag4 sign4 edge_unit
 xsink0 ibias0 bias_sink
 xsink1 ibias1 bias_sink
 xsink2 ibias2 bias_sink
 xsink3 ibias3 bias_sink
 xsink4 ibias4 bias_sink
-xu5 vdd 0 ibias5 vrst_high vref ramp pix_rst shutter int_rst flag_latch pd_a5 pd_b5 flag5 edge_unit
+xu5 vdd 0 ibias5 vrst_high vref ramp pix_rst shutter int_rst flag_latch pd pd_a5 pd_b5 flag5 sign5 edge_unit
 xsink5 ibias5 bias_sink
 vvrst_high vrst_high_source 0 0.66
 rvrst_high vrst_high_source vrst_high 1k
@@ -44,11 +44,17 @@ xlight_b3 pd_b3 pix_rst level_b3 photodiode
 xlight_a4 pd_a4 pix_rst level_a4 photodiode
 cpd_b4 pd_b4 0 10f
 xflag_load0 flag0 0 0 vdd_logic vdd_logic flag_out0 sky130_fd_sc_hd__buf_1
+xsign_load0 sign0 0 0 vdd_logic vdd_logic sign_out0 sky130_fd_sc_hd__buf_1
 xflag_load1 flag1 0 0 vdd_logic vdd_logic flag_out1 sky130_fd_sc_hd__buf_1
+xsign_load1 sign1 0 0 vdd_logic vdd_logic sign_out1 sky130_fd_sc_hd__buf_1
 xflag_load2 flag2 0 0 vdd_logic vdd_logic flag_out2 sky130_fd_sc_hd__buf_1
+xsign_load2 sign2 0 0 vdd_logic vdd_logic sign_out2 sky130_fd_sc_hd__buf_1
 xflag_load3 flag3 0 0 vdd_logic vdd_logic flag_out3 sky130_fd_sc_hd__buf_1
+xsign_load3 sign3 0 0 vdd_logic vdd_logic sign_out3 sky130_fd_sc_hd__buf_1
 xflag_load4 flag4 0 0 vdd_logic vdd_logic flag_out4 sky130_fd_sc_hd__buf_1
+xsign_load4 sign4 0 0 vdd_logic vdd_logic sign_out4 sky130_fd_sc_hd__buf_1
 xflag_load5 flag5 0 0 vdd_logic vdd_logic flag_out5 sky130_fd_sc_hd__buf_1
+xsign_load5 sign5 0 0 vdd_logic vdd_logic sign_out5 sky130_fd_sc_hd__buf_1
 
 .control
 set wr_singlescale

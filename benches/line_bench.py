@@ -88,11 +88,12 @@ def crowd_deck(name):
     pairs, crowd = CROWD_LEVELS[name]
     unit = "xcol.xarray.xu"
     lines = [head(f"Crowd column {name}: twelve units on ramp_gen, one ramp"),
-             "xcol vdd 0 ibias_ramp vramp_lo ramp_start pd_ramp vrst vref ramp pix_rst shutter int_rst flag_latch",
+             "xcol vdd 0 ibias_ramp vramp_lo ramp_start pd_ramp vrst vref ramp pix_rst shutter int_rst flag_latch pd",
              "+ " + " ".join(f"ibias{index}" for index in range(UNITS)),
              "+ " + " ".join(f"pd_a{index}" for index in range(UNITS)),
              "+ " + " ".join(f"pd_b{index}" for index in range(UNITS)),
              "+ " + " ".join(f"flag{index}" for index in range(UNITS)),
+             "+ " + " ".join(f"sign{index}" for index in range(UNITS)),
              "+ edge_column",
              "xsink_ramp ibias_ramp bias_sink",
              "vvramp_lo vramp_lo_source 0 0.15",
@@ -104,7 +105,8 @@ def crowd_deck(name):
                   f"vlevel_b{index} level_b{index} 0 {level_b}",
                   f"xlight_a{index} pd_a{index} pix_rst level_a{index} photodiode",
                   f"xlight_b{index} pd_b{index} pix_rst level_b{index} photodiode",
-                  f"xflag_load{index} flag{index} 0 0 vdd_logic vdd_logic flag_out{index} sky130_fd_sc_hd__buf_1"]
+                  f"xflag_load{index} flag{index} 0 0 vdd_logic vdd_logic flag_out{index} sky130_fd_sc_hd__buf_1",
+                  f"xsign_load{index} sign{index} 0 0 vdd_logic vdd_logic sign_out{index} sky130_fd_sc_hd__buf_1"]
     probes = ["ramp", "ramp_start"] + [f"{unit}{index}.pwm_{side}" for index in range(UNITS) for side in "ab"]
     probes += [f"{unit}{index}.{node}" for index in sorted(pairs) for node in ("x", "sense_a", "sense_b")]
     probes.append(f"{unit}3.sense_a")

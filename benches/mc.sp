@@ -6,11 +6,12 @@ xramp ramp_start ramp ramp_generator
 .include $ROOT/spice/edge_unit.spice
 
 * UNIT
-xunit vdd 0 ibias vrst vref_sweep ramp pix_rst shutter int_rst flag_latch pd_a pd_b flag edge_unit
+xunit vdd 0 ibias vrst vref_sweep ramp pix_rst shutter int_rst flag_latch pd pd_a pd_b flag sign edge_unit
 xsink ibias bias_sink
 xlight_a pd_a pix_rst level_a photodiode
 xlight_b pd_b pix_rst level_b photodiode
 xflag_load flag 0 0 vdd_logic vdd_logic flag_out sky130_fd_sc_hd__buf_1
+xsign_load sign 0 0 vdd_logic vdd_logic sign_out sky130_fd_sc_hd__buf_1
 
 * FOUR DECISIONS AND AN EDGE TRIP
 * +30, -30, +90 and -90 mV about 0.40 V; each level changes just before its conversion's reset.

@@ -42,13 +42,14 @@ def in_parallel(task, arguments, parallel):
 
 def unit_lines(level_a, level_b):
     """One edge unit on the shared lines, its bias sink, its two photodiodes and its flag load."""
-    return f"""xunit vdd 0 ibias vrst vref ramp pix_rst shutter int_rst flag_latch pd_a pd_b flag edge_unit
+    return f"""xunit vdd 0 ibias vrst vref ramp pix_rst shutter int_rst flag_latch pd pd_a pd_b flag sign edge_unit
 xsink ibias bias_sink
 vlevel_a level_a 0 {level_a:.6f}
 vlevel_b level_b 0 {level_b:.6f}
 xlight_a pd_a pix_rst level_a photodiode
 xlight_b pd_b pix_rst level_b photodiode
 xflag_load flag 0 0 vdd_logic vdd_logic flag_out sky130_fd_sc_hd__buf_1
+xsign_load sign 0 0 vdd_logic vdd_logic sign_out sky130_fd_sc_hd__buf_1
 """
 
 

@@ -82,11 +82,12 @@ def parameter_deck():
     probes = ("ramp ramp_start flag_latch flag vref_sweep xunit.sense_a xunit.sense_b xunit.pwm_a "
               "xunit.pwm_b xunit.x xunit.vint xunit.dec")
     return deck_head("Model parameters of one extracted unit") + f"""
-xunit vdd 0 ibias vrst vref_sweep ramp pix_rst shutter int_rst flag_latch pd_a pd_b flag edge_unit
+xunit vdd 0 ibias vrst vref_sweep ramp pix_rst shutter int_rst flag_latch pd pd_a pd_b flag sign edge_unit
 xsink ibias bias_sink
 xlight_a pd_a pix_rst level_a photodiode
 xlight_b pd_b pix_rst level_b photodiode
 xflag_load flag 0 0 vdd_logic vdd_logic flag_out sky130_fd_sc_hd__buf_1
+xsign_load sign 0 0 vdd_logic vdd_logic sign_out sky130_fd_sc_hd__buf_1
 vlevel_a level_a 0 {pwl_levels(levels_a)}
 vlevel_b level_b 0 {pwl_levels(levels_b)}
 vvref_sweep vref_sweep_source 0 {sweep}

@@ -5,12 +5,14 @@ module edge_seq (
     input  logic clk,
     input  logic rst_n,
     input  logic ext_ramp,    // column runs from an outside ramp
+    input  logic sleep,       // units and ramp generator down between conversions
     output logic pix_rst,     // sense nodes to VRST
     output logic shutter,     // photodiode on the sense node
     output logic ramp_start,  // ramp generator runs
     output logic int_rst,     // integrator shorted
     output logic flag_latch,  // edge latch transparent
-    output logic pd_ramp      // ramp generator down, RAMP left to the outside ramp
+    output logic pd_ramp,     // ramp generator down, RAMP left to the outside ramp
+    output logic pd           // units down, FLAG and SIGN held
 );
 
     localparam logic [4:0] LAST_CYCLE = 5'd19;
@@ -18,17 +20,19 @@ module edge_seq (
 
     logic [4:0] cycle, cycle_before;
     logic [2:0] idle_left;
-    logic boundary, ramp_wakes, hold;
-    logic pix_rst_q, shutter_q, ramp_start_q, int_rst_q, flag_latch_q, pd_ramp_q;
+    logic boundary, wakes, sleeping, hold;
+    logic pix_rst_q, shutter_q, ramp_start_q, int_rst_q, flag_latch_q, ext_ramp_q, asleep_q, started_q;
 
     // CONVERSION BOUNDARY
-    // EXT_RAMP is sampled only on an edge that would start cycle 0, so PD_RAMP never changes inside
-    // a conversion. When PD_RAMP falls, the counter stays on the last cycle for five more cycles: the
-    // generator's bias line needs 11 us to slew and settle before its ramp starts. The edge that ends
-    // those idle cycles would start cycle 0 too, so it samples EXT_RAMP as well.
+    // EXT_RAMP and SLEEP are sampled only on an edge that would start cycle 0, so PD and PD_RAMP never
+    // change inside a conversion. While SLEEP is high every edge is such an edge and no conversion
+    // starts. When a unit or the generator wakes, the counter stays on the last cycle for five more
+    // cycles: a bias line needs 11 us to slew and settle before the ramp starts. The edge that ends
+    // those idle cycles would start cycle 0 too, so it samples both inputs again.
     assign boundary     = cycle == LAST_CYCLE && idle_left == 3'd0;
-    assign ramp_wakes   = boundary && pd_ramp_q && !ext_ramp;
-    assign hold         = ramp_wakes || idle_left != 3'd0;
+    assign sleeping     = boundary && sleep;
+    assign wakes        = boundary && !sleep && (asleep_q || (ext_ramp_q && !ext_ramp));
+    assign hold         = wakes || sleeping || idle_left != 3'd0;
     assign cycle_before = hold ? LAST_CYCLE - 5'd1 : cycle;
 
     // CYCLE COUNTER AND OUTPUTS
@@ -45,10 +49,12 @@ module edge_seq (
             ramp_start_q <= 1'b0;
             int_rst_q    <= 1'b1;
             flag_latch_q <= 1'b1;
-            pd_ramp_q    <= 1'b0;
+            ext_ramp_q   <= 1'b0;
+            asleep_q     <= 1'b0;
+            started_q    <= 1'b0;
         end else begin
             cycle        <= hold ? LAST_CYCLE : (cycle == LAST_CYCLE) ? 5'd0 : cycle + 5'd1;
-            idle_left    <= ramp_wakes ? IDLE_CYCLES - 3'd1
+            idle_left    <= wakes ? IDLE_CYCLES - 3'd1
                           : (idle_left != 3'd0) ? idle_left - 3'd1 : 3'd0;
             pix_rst_q    <= cycle_before == LAST_CYCLE || cycle_before == 5'd0;
             shutter_q    <= cycle_before == LAST_CYCLE || cycle_before <= 5'd4;
@@ -56,23 +62,29 @@ module edge_seq (
             int_rst_q    <= cycle_before == LAST_CYCLE || cycle_before <= 5'd4
                             || cycle_before == 5'd17 || cycle_before == 5'd18;
             flag_latch_q <= cycle_before == 5'd16;
-            if (boundary)
-                pd_ramp_q <= ext_ramp;
+            started_q    <= 1'b1;
+            if (boundary) begin
+                ext_ramp_q <= ext_ramp;
+                asleep_q   <= sleep;
+            end
         end
     end
 
     // RESET OVERRIDE
     // A reset held low from power-up gives the flops no edge until the first clock, so the reset
     // levels are also forced past them. FLAG is then written 0 before the clock starts.
-    // PD_RAMP is held low in reset, so the generator runs as at power-up and the first edge after
-    // reset still starts cycle 0 with no idle cycles; an EXT_RAMP held high raises it on that edge.
-    // A reset of under five cycles from the outside ramp therefore gives the generator less than
-    // 11 us before its first ramp start.
+    // In reset, and up to the first edge after it, PD follows SLEEP, so a chip that powers up asleep
+    // stays down; its edge comparators then hold DEC at 0, so FLAG is still written 0. That first
+    // edge samples SLEEP, so PD does not move there while SLEEP is high. The first edge after a reset
+    // with SLEEP low starts cycle 0 with no idle cycles, and an EXT_RAMP held high raises PD_RAMP on
+    // it. A reset of under five cycles after a wake or from the outside ramp therefore gives the bias
+    // lines less than 11 us before the first ramp start.
     assign pix_rst    = pix_rst_q | ~rst_n;
     assign shutter    = shutter_q | ~rst_n;
     assign ramp_start = ramp_start_q & rst_n;
     assign int_rst    = int_rst_q | ~rst_n;
     assign flag_latch = flag_latch_q | ~rst_n;
-    assign pd_ramp    = pd_ramp_q & rst_n;
+    assign pd         = (rst_n && started_q) ? asleep_q : sleep;
+    assign pd_ramp    = pd | (ext_ramp_q & rst_n);
 
 endmodule
