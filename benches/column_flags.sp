@@ -6,6 +6,12 @@
 .include $ROOT/spice/ramp_gen.spice
 .include $ROOT/spice/edge_column.spice
 
+* SLEEP
+* SLEEP rises in the first conversion's ramp and takes effect at its end (21.5 us). It falls at 26 us, so
+* PD falls at 26.5 us and, after five idle cycles, the second conversion starts at 31.5 us as the first
+* conversion after a wake.
+.param sleep_from=10u sleep_until=26u
+
 * COLUMN
 xcol vdd 0 ibias_ramp vramp_lo ramp_start pd_ramp vrst vref ramp pix_rst shutter int_rst flag_latch pd
 + ibias0 ibias1 ibias2 ibias3 ibias4 ibias5 ibias6 ibias7 ibias8 ibias9 ibias10 ibias11
@@ -14,21 +20,35 @@ xcol vdd 0 ibias_ramp vramp_lo ramp_start pd_ramp vrst vref ramp pix_rst shutter
 + flag0 flag1 flag2 flag3 flag4 flag5 flag6 flag7 flag8 flag9 flag10 flag11
 + sign0 sign1 sign2 sign3 sign4 sign5 sign6 sign7 sign8 sign9 sign10 sign11
 + edge_column
-xsink_ramp ibias_ramp bias_sink
+* Every bias pin is opened in power-down, so each takes the wide-swing cascode sink.
+vibias_ramp ibias_ramp ibias_ramp_sink 0
+xsink_ramp ibias_ramp_sink sink_supply cascode_sink
 vramp_lo vramp_lo_source 0 0.15
 rramp_lo vramp_lo_source vramp_lo 1k
-xsink0 ibias0 bias_sink
-xsink1 ibias1 bias_sink
-xsink2 ibias2 bias_sink
-xsink3 ibias3 bias_sink
-xsink4 ibias4 bias_sink
-xsink5 ibias5 bias_sink
-xsink6 ibias6 bias_sink
-xsink7 ibias7 bias_sink
-xsink8 ibias8 bias_sink
-xsink9 ibias9 bias_sink
-xsink10 ibias10 bias_sink
-xsink11 ibias11 bias_sink
+vibias0 ibias0 ibias_sink0 0
+xsink0 ibias_sink0 sink_supply cascode_sink
+vibias1 ibias1 ibias_sink1 0
+xsink1 ibias_sink1 sink_supply cascode_sink
+vibias2 ibias2 ibias_sink2 0
+xsink2 ibias_sink2 sink_supply cascode_sink
+vibias3 ibias3 ibias_sink3 0
+xsink3 ibias_sink3 sink_supply cascode_sink
+vibias4 ibias4 ibias_sink4 0
+xsink4 ibias_sink4 sink_supply cascode_sink
+vibias5 ibias5 ibias_sink5 0
+xsink5 ibias_sink5 sink_supply cascode_sink
+vibias6 ibias6 ibias_sink6 0
+xsink6 ibias_sink6 sink_supply cascode_sink
+vibias7 ibias7 ibias_sink7 0
+xsink7 ibias_sink7 sink_supply cascode_sink
+vibias8 ibias8 ibias_sink8 0
+xsink8 ibias_sink8 sink_supply cascode_sink
+vibias9 ibias9 ibias_sink9 0
+xsink9 ibias_sink9 sink_supply cascode_sink
+vibias10 ibias10 ibias_sink10 0
+xsink10 ibias_sink10 sink_supply cascode_sink
+vibias11 ibias11 ibias_sink11 0
+xsink11 ibias_sink11 sink_supply cascode_sink
 
 * PAIR TABLE
 vlevel_a0 level_a0 0 0.2
@@ -110,19 +130,70 @@ xsign_load11 sign11 0 0 vdd_logic vdd_logic sign_out11 sky130_fd_sc_hd__buf_1
 set wr_singlescale
 set wr_vecnames
 option interp
-save vsupply#branch
-save ramp ramp_start flag_latch pix_rst flag0 flag1 flag2 flag3 flag4 flag5 flag6 flag7 flag8 flag9 flag10 flag11 xcol.xarray.xu0.sense_a xcol.xarray.xu0.sense_b xcol.xarray.xu1.sense_a xcol.xarray.xu1.sense_b xcol.xarray.xu2.sense_a xcol.xarray.xu2.sense_b xcol.xarray.xu3.sense_a xcol.xarray.xu3.sense_b xcol.xarray.xu4.sense_a xcol.xarray.xu4.sense_b xcol.xarray.xu5.sense_a xcol.xarray.xu5.sense_b xcol.xarray.xu6.sense_a xcol.xarray.xu6.sense_b xcol.xarray.xu7.sense_a xcol.xarray.xu7.sense_b xcol.xarray.xu8.sense_a xcol.xarray.xu8.sense_b xcol.xarray.xu9.sense_a xcol.xarray.xu9.sense_b xcol.xarray.xu10.sense_a xcol.xarray.xu10.sense_b xcol.xarray.xu11.sense_a xcol.xarray.xu11.sense_b xcol.xarray.xu0.pwm_a xcol.xarray.xu0.pwm_b xcol.xarray.xu0.x xcol.xarray.xu1.pwm_a xcol.xarray.xu1.pwm_b xcol.xarray.xu1.x xcol.xarray.xu2.pwm_a xcol.xarray.xu2.pwm_b xcol.xarray.xu2.x xcol.xarray.xu3.pwm_a xcol.xarray.xu3.pwm_b xcol.xarray.xu3.x xcol.xarray.xu4.pwm_a xcol.xarray.xu4.pwm_b xcol.xarray.xu4.x xcol.xarray.xu5.pwm_a xcol.xarray.xu5.pwm_b xcol.xarray.xu5.x xcol.xarray.xu6.pwm_a xcol.xarray.xu6.pwm_b xcol.xarray.xu6.x xcol.xarray.xu7.pwm_a xcol.xarray.xu7.pwm_b xcol.xarray.xu7.x xcol.xarray.xu8.pwm_a xcol.xarray.xu8.pwm_b xcol.xarray.xu8.x xcol.xarray.xu9.pwm_a xcol.xarray.xu9.pwm_b xcol.xarray.xu9.x xcol.xarray.xu10.pwm_a xcol.xarray.xu10.pwm_b xcol.xarray.xu10.x xcol.xarray.xu11.pwm_a xcol.xarray.xu11.pwm_b xcol.xarray.xu11.x
-tran 10n 41.6u 7u
-wrdata column_flags.dat ramp ramp_start flag_latch pix_rst flag0 flag1 flag2 flag3 flag4 flag5 flag6 flag7 flag8 flag9 flag10 flag11 xcol.xarray.xu0.sense_a xcol.xarray.xu0.sense_b xcol.xarray.xu1.sense_a xcol.xarray.xu1.sense_b xcol.xarray.xu2.sense_a xcol.xarray.xu2.sense_b xcol.xarray.xu3.sense_a xcol.xarray.xu3.sense_b xcol.xarray.xu4.sense_a xcol.xarray.xu4.sense_b xcol.xarray.xu5.sense_a xcol.xarray.xu5.sense_b xcol.xarray.xu6.sense_a xcol.xarray.xu6.sense_b xcol.xarray.xu7.sense_a xcol.xarray.xu7.sense_b xcol.xarray.xu8.sense_a xcol.xarray.xu8.sense_b xcol.xarray.xu9.sense_a xcol.xarray.xu9.sense_b xcol.xarray.xu10.sense_a xcol.xarray.xu10.sense_b xcol.xarray.xu11.sense_a xcol.xarray.xu11.sense_b xcol.xarray.xu0.pwm_a xcol.xarray.xu0.pwm_b xcol.xarray.xu0.x xcol.xarray.xu1.pwm_a xcol.xarray.xu1.pwm_b xcol.xarray.xu1.x xcol.xarray.xu2.pwm_a xcol.xarray.xu2.pwm_b xcol.xarray.xu2.x xcol.xarray.xu3.pwm_a xcol.xarray.xu3.pwm_b xcol.xarray.xu3.x xcol.xarray.xu4.pwm_a xcol.xarray.xu4.pwm_b xcol.xarray.xu4.x xcol.xarray.xu5.pwm_a xcol.xarray.xu5.pwm_b xcol.xarray.xu5.x xcol.xarray.xu6.pwm_a xcol.xarray.xu6.pwm_b xcol.xarray.xu6.x xcol.xarray.xu7.pwm_a xcol.xarray.xu7.pwm_b xcol.xarray.xu7.x xcol.xarray.xu8.pwm_a xcol.xarray.xu8.pwm_b xcol.xarray.xu8.x xcol.xarray.xu9.pwm_a xcol.xarray.xu9.pwm_b xcol.xarray.xu9.x xcol.xarray.xu10.pwm_a xcol.xarray.xu10.pwm_b xcol.xarray.xu10.x xcol.xarray.xu11.pwm_a xcol.xarray.xu11.pwm_b xcol.xarray.xu11.x
+save vsupply#branch vibias_ramp#branch vibias0#branch vibias1#branch vibias2#branch vibias3#branch vibias4#branch vibias5#branch vibias6#branch vibias7#branch vibias8#branch vibias9#branch vibias10#branch vibias11#branch
+save pd xcol.xarray.xu0.vbp xcol.xgen.vbpr xsink0.mid ibias_sink0 xsink_ramp.mid ibias_ramp_sink
+save @m.xsink0.xmmirror.msky130_fd_pr__nfet_01v8[vdsat] @m.xsink0.xmcas.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xsink_ramp.xmmirror.msky130_fd_pr__nfet_01v8[vdsat] @m.xsink_ramp.xmcas.msky130_fd_pr__nfet_01v8[vdsat]
+save ramp ramp_start flag_latch pix_rst pd xcol.xarray.xu0.vbp xcol.xgen.vbpr flag0 flag1 flag2 flag3 flag4 flag5 flag6 flag7 flag8 flag9 flag10 flag11 sign0 sign1 sign2 sign3 sign4 sign5 sign6 sign7 sign8 sign9 sign10 sign11 xcol.xarray.xu0.sense_a xcol.xarray.xu0.sense_b xcol.xarray.xu1.sense_a xcol.xarray.xu1.sense_b xcol.xarray.xu2.sense_a xcol.xarray.xu2.sense_b xcol.xarray.xu3.sense_a xcol.xarray.xu3.sense_b xcol.xarray.xu4.sense_a xcol.xarray.xu4.sense_b xcol.xarray.xu5.sense_a xcol.xarray.xu5.sense_b xcol.xarray.xu6.sense_a xcol.xarray.xu6.sense_b xcol.xarray.xu7.sense_a xcol.xarray.xu7.sense_b xcol.xarray.xu8.sense_a xcol.xarray.xu8.sense_b xcol.xarray.xu9.sense_a xcol.xarray.xu9.sense_b xcol.xarray.xu10.sense_a xcol.xarray.xu10.sense_b xcol.xarray.xu11.sense_a xcol.xarray.xu11.sense_b xcol.xarray.xu0.pwm_a xcol.xarray.xu0.pwm_b xcol.xarray.xu0.x xcol.xarray.xu1.pwm_a xcol.xarray.xu1.pwm_b xcol.xarray.xu1.x xcol.xarray.xu2.pwm_a xcol.xarray.xu2.pwm_b xcol.xarray.xu2.x xcol.xarray.xu3.pwm_a xcol.xarray.xu3.pwm_b xcol.xarray.xu3.x xcol.xarray.xu4.pwm_a xcol.xarray.xu4.pwm_b xcol.xarray.xu4.x xcol.xarray.xu5.pwm_a xcol.xarray.xu5.pwm_b xcol.xarray.xu5.x xcol.xarray.xu6.pwm_a xcol.xarray.xu6.pwm_b xcol.xarray.xu6.x xcol.xarray.xu7.pwm_a xcol.xarray.xu7.pwm_b xcol.xarray.xu7.x xcol.xarray.xu8.pwm_a xcol.xarray.xu8.pwm_b xcol.xarray.xu8.x xcol.xarray.xu9.pwm_a xcol.xarray.xu9.pwm_b xcol.xarray.xu9.x xcol.xarray.xu10.pwm_a xcol.xarray.xu10.pwm_b xcol.xarray.xu10.x xcol.xarray.xu11.pwm_a xcol.xarray.xu11.pwm_b xcol.xarray.xu11.x
+tran 10n 51.6u 7u
+wrdata column_flags.dat ramp ramp_start flag_latch pix_rst pd xcol.xarray.xu0.vbp xcol.xgen.vbpr flag0 flag1 flag2 flag3 flag4 flag5 flag6 flag7 flag8 flag9 flag10 flag11 sign0 sign1 sign2 sign3 sign4 sign5 sign6 sign7 sign8 sign9 sign10 sign11 xcol.xarray.xu0.sense_a xcol.xarray.xu0.sense_b xcol.xarray.xu1.sense_a xcol.xarray.xu1.sense_b xcol.xarray.xu2.sense_a xcol.xarray.xu2.sense_b xcol.xarray.xu3.sense_a xcol.xarray.xu3.sense_b xcol.xarray.xu4.sense_a xcol.xarray.xu4.sense_b xcol.xarray.xu5.sense_a xcol.xarray.xu5.sense_b xcol.xarray.xu6.sense_a xcol.xarray.xu6.sense_b xcol.xarray.xu7.sense_a xcol.xarray.xu7.sense_b xcol.xarray.xu8.sense_a xcol.xarray.xu8.sense_b xcol.xarray.xu9.sense_a xcol.xarray.xu9.sense_b xcol.xarray.xu10.sense_a xcol.xarray.xu10.sense_b xcol.xarray.xu11.sense_a xcol.xarray.xu11.sense_b xcol.xarray.xu0.pwm_a xcol.xarray.xu0.pwm_b xcol.xarray.xu0.x xcol.xarray.xu1.pwm_a xcol.xarray.xu1.pwm_b xcol.xarray.xu1.x xcol.xarray.xu2.pwm_a xcol.xarray.xu2.pwm_b xcol.xarray.xu2.x xcol.xarray.xu3.pwm_a xcol.xarray.xu3.pwm_b xcol.xarray.xu3.x xcol.xarray.xu4.pwm_a xcol.xarray.xu4.pwm_b xcol.xarray.xu4.x xcol.xarray.xu5.pwm_a xcol.xarray.xu5.pwm_b xcol.xarray.xu5.x xcol.xarray.xu6.pwm_a xcol.xarray.xu6.pwm_b xcol.xarray.xu6.x xcol.xarray.xu7.pwm_a xcol.xarray.xu7.pwm_b xcol.xarray.xu7.x xcol.xarray.xu8.pwm_a xcol.xarray.xu8.pwm_b xcol.xarray.xu8.x xcol.xarray.xu9.pwm_a xcol.xarray.xu9.pwm_b xcol.xarray.xu9.x xcol.xarray.xu10.pwm_a xcol.xarray.xu10.pwm_b xcol.xarray.xu10.x xcol.xarray.xu11.pwm_a xcol.xarray.xu11.pwm_b xcol.xarray.xu11.x
 
 * POWER
 * The column's mean supply current over the second whole conversion, shared by its twelve units; the
 * sequencer's buffers and the flag loads run from vdd_logic and do not count.
-meas tran column_supply_mean avg vsupply#branch from=21.5u to=41.5u
+meas tran column_supply_mean avg vsupply#branch from=31.5u to=51.5u
 let supply = @vsupply[dc]
 let column_power_uw = -column_supply_mean * supply * 1e6
 let power_per_unit_uw = column_power_uw / 12
 print column_power_uw power_per_unit_uw
+
+* STANDBY
+* Supply and every bias pin, summed, from 3 us after PD rises until SLEEP falls, shared by the twelve units.
+meas tran standby_supply avg vsupply#branch from=24.5u to=25.9u
+meas tran standby_ramp_pin avg vibias_ramp#branch from=24.5u to=25.9u
+let standby_sum = abs(standby_supply) + abs(standby_ramp_pin)
+meas tran standby_pin0 avg vibias0#branch from=24.5u to=25.9u
+let standby_sum = standby_sum + abs(standby_pin0)
+meas tran standby_pin1 avg vibias1#branch from=24.5u to=25.9u
+let standby_sum = standby_sum + abs(standby_pin1)
+meas tran standby_pin2 avg vibias2#branch from=24.5u to=25.9u
+let standby_sum = standby_sum + abs(standby_pin2)
+meas tran standby_pin3 avg vibias3#branch from=24.5u to=25.9u
+let standby_sum = standby_sum + abs(standby_pin3)
+meas tran standby_pin4 avg vibias4#branch from=24.5u to=25.9u
+let standby_sum = standby_sum + abs(standby_pin4)
+meas tran standby_pin5 avg vibias5#branch from=24.5u to=25.9u
+let standby_sum = standby_sum + abs(standby_pin5)
+meas tran standby_pin6 avg vibias6#branch from=24.5u to=25.9u
+let standby_sum = standby_sum + abs(standby_pin6)
+meas tran standby_pin7 avg vibias7#branch from=24.5u to=25.9u
+let standby_sum = standby_sum + abs(standby_pin7)
+meas tran standby_pin8 avg vibias8#branch from=24.5u to=25.9u
+let standby_sum = standby_sum + abs(standby_pin8)
+meas tran standby_pin9 avg vibias9#branch from=24.5u to=25.9u
+let standby_sum = standby_sum + abs(standby_pin9)
+meas tran standby_pin10 avg vibias10#branch from=24.5u to=25.9u
+let standby_sum = standby_sum + abs(standby_pin10)
+meas tran standby_pin11 avg vibias11#branch from=24.5u to=25.9u
+let standby_sum = standby_sum + abs(standby_pin11)
+let standby_column_na = 1e9 * standby_sum
+let standby_per_unit_na = standby_column_na / 12
+let standby_pins_na = 1e9 * (standby_sum - abs(standby_supply))
+print standby_column_na standby_per_unit_na standby_pins_na
+
+* SINK MARGIN
+* Unit 0's sink and ramp_gen's, in the second conversion's ramp, with both running.
+meas tran unit_mirror_vds find v(xsink0.mid) at=42u
+meas tran unit_mirror_vdsat find @m.xsink0.xmmirror.msky130_fd_pr__nfet_01v8[vdsat] at=42u
+meas tran unit_pin_v find v(ibias_sink0) at=42u
+meas tran unit_cascode_vdsat find @m.xsink0.xmcas.msky130_fd_pr__nfet_01v8[vdsat] at=42u
+meas tran ramp_mirror_vds find v(xsink_ramp.mid) at=42u
+meas tran ramp_mirror_vdsat find @m.xsink_ramp.xmmirror.msky130_fd_pr__nfet_01v8[vdsat] at=42u
+meas tran ramp_pin_v find v(ibias_ramp_sink) at=42u
+meas tran ramp_cascode_vdsat find @m.xsink_ramp.xmcas.msky130_fd_pr__nfet_01v8[vdsat] at=42u
+let unit_sink_margin_v = min(unit_mirror_vds - unit_mirror_vdsat, unit_pin_v - unit_mirror_vds - unit_cascode_vdsat)
+let ramp_sink_margin_v = min(ramp_mirror_vds - ramp_mirror_vdsat, ramp_pin_v - ramp_mirror_vds - ramp_cascode_vdsat)
+print unit_sink_margin_v ramp_sink_margin_v
 compose level_a values 0.2 0.4 0.6 0.23 0.57 0.29 0.6 0.2 0.51 0.4 0.4 0.6
 compose level_b values 0.2 0.4 0.6 0.2 0.6 0.2 0.51 0.29 0.6 0.2 0.6 0.4
 echo level_a $&level_a > targets.dat

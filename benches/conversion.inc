@@ -46,9 +46,11 @@ xbuf_pd_ramp pd_ramp_a 0 0 vdd_logic vdd_logic pd_ramp sky130_fd_sc_hd__buf_4
 xbuf_pd power_down_a 0 0 vdd_logic vdd_logic pd sky130_fd_sc_hd__buf_4
 
 * REFERENCES
+* A deck may set the threshold's reference by vref_level.
+.param vref_level=0.4
 vvrst vrst_source 0 0.6
 rvrst vrst_source vrst 1k
-vvref vref_source 0 0.4
+vvref vref_source 0 {vref_level}
 rvref vref_source vref 1k
 
 * BENCH RAMP GENERATOR

@@ -21,6 +21,17 @@ THRESHOLD_PAIRS = [(0.279, 0.225), (0.238, 0.2944), (0.3122, 0.251), (0.264, 0.3
                    (0.4128, 0.354), (0.367, 0.4282), (0.446, 0.38), (0.5154, 0.459), (0.472, 0.5308),
                    (0.5486, 0.485), (0.498, 0.564)]
 
+
+def scaled_pairs(factor):
+    """THRESHOLD_PAIRS with every difference scaled by factor about the same common modes."""
+    return [((a + b) / 2 + factor * (a - b) / 2, (a + b) / 2 - factor * (a - b) / 2) for a, b in THRESHOLD_PAIRS]
+
+
+# The threshold follows VREF, so each reference gets the search scaled to it. Figures at 0.4 V keep their
+# names; the others carry the reference (threshold_pos_mv_vref0p2).
+THRESHOLD_SETTINGS = [("", 0.4, THRESHOLD_PAIRS), ("_vref0p2", 0.2, scaled_pairs(0.5)),
+                      ("_vref0p6", 0.6, scaled_pairs(1.5))]
+
 # The supply step: a 90 mV pair at the bottom of the window, where the line's capacitance to VSS is
 # least if it is a MOS capacitor, stepped up by 20 mV just after its first trip, in the middle of its
 # pulse, and 100 ns before its second trip.
@@ -154,25 +165,38 @@ def threshold_row(waves, vdd, start, latch_rise, latch_fall, target_a, target_b)
 
 
 def column_threshold(vdd):
-    runs = [(f"step{index}", deck(f"step{index}", a, b, 20.2)) for index, (a, b) in enumerate(THRESHOLD_PAIRS)]
+    runs = []
+    for suffix, vref_level, pairs in THRESHOLD_SETTINGS:
+        extra = f"\n.param vref_level={vref_level}"
+        runs += [(f"step{index}{suffix}", deck(f"step{index}{suffix}", a, b, 20.2, extra))
+                 for index, (a, b) in enumerate(pairs)]
     simulate_all(runs)
+    printed = []
+    for suffix, _, pairs in THRESHOLD_SETTINGS:
+        printed += threshold_figures(vdd, suffix, pairs)
+    return printed
+
+
+def threshold_figures(vdd, suffix, pairs):
+    """Each polarity's threshold from the runs stepNsuffix of the pairs, against the VREF they had."""
     printed = []
     rows = {"pos": [], "neg": []}
     vrefs = []
-    for index, (target_a, target_b) in enumerate(THRESHOLD_PAIRS):
-        waves, start, latch_rise, latch_fall = conversion(f"step{index}", vdd)
+    for index, (target_a, target_b) in enumerate(pairs):
+        waves, start, latch_rise, latch_fall = conversion(f"step{index}{suffix}", vdd)
         polarity, difference, vint, flag = threshold_row(waves, vdd, start, latch_rise, latch_fall,
                                                          target_a, target_b)
         rows[polarity].append((difference, vint, flag))
         vrefs.append(value_at(vector(waves, "time"), vector(waves, "vref"), latch_rise))
-        printed += [(f"step{index}_difference_mv", 1e3 * difference), (f"step{index}_vint_mv", 1e3 * vint),
-                    (f"step{index}_flag", float(flag))]
+        printed += [(f"step{index}{suffix}_difference_mv", 1e3 * difference),
+                    (f"step{index}{suffix}_vint_mv", 1e3 * vint), (f"step{index}{suffix}_flag", float(flag))]
     vref = sum(vrefs) / len(vrefs)
-    printed.append(("vref_mv", 1e3 * vref))
+    printed.append((f"vref{suffix}_mv", 1e3 * vref))
     for polarity in ("pos", "neg"):
         low, high, threshold = measure.stepped_threshold(rows[polarity], vref, polarity)
-        printed += [(f"threshold_{polarity}_low_mv", 1e3 * low), (f"threshold_{polarity}_high_mv", 1e3 * high),
-                    (f"threshold_{polarity}_mv", 1e3 * threshold)]
+        printed += [(f"threshold_{polarity}_low_mv{suffix}", 1e3 * low),
+                    (f"threshold_{polarity}_high_mv{suffix}", 1e3 * high),
+                    (f"threshold_{polarity}_mv{suffix}", 1e3 * threshold)]
     return printed
 
 

@@ -94,8 +94,8 @@ def conversions(waves, vdd):
     """(ramp start, latch rise, latch fall) of every whole conversion in the record.
 
     The sequencer's outputs are held to its table: the ramp runs 12 cycles, the latch opens 11 cycles
-    after ramp start for one cycle, and conversions follow each other every 20 cycles, or 25 where the
-    sequencer waited five cycles after PD_RAMP fell.
+    after ramp start for one cycle, and conversions follow each other every 20 cycles, or after a whole
+    number of 25 or more where the sequencer slept or waited five cycles for a wake.
     """
     time = vector(waves, "time")
     ramp_start = vector(waves, "ramp_start")
@@ -112,8 +112,10 @@ def conversions(waves, vdd):
             if abs(span - cycles * CYCLE) > 0.05 * CYCLE:
                 raise MeasureError(f"{name} lasts {1e6 * span:.3f} us from {1e6 * start:.3f} us, "
                                    f"not {cycles} cycles: the sequence is broken")
-        if found and min(abs(start - found[-1][0] - cycles * CYCLE) for cycles in (20, 25)) > 0.05 * CYCLE:
-            raise MeasureError(f"conversions start {1e6 * (start - found[-1][0]):.3f} us apart, not 20 or 25 cycles")
+        if found:
+            gap = (start - found[-1][0]) / CYCLE
+            if abs(gap - round(gap)) > 0.05 or round(gap) != 20 and round(gap) < 25:
+                raise MeasureError(f"conversions start {gap:.3f} cycles apart, not 20 or a whole 25 or more")
         found.append((start, rise, fall))
     if not found:
         raise MeasureError("no whole conversion (RAMP_START rise, FLAG_LATCH pulse) in the record")
@@ -133,11 +135,14 @@ def best_fit_inl(levels, widths):
 
 def pair_figures(waves, vdd, unit, target_a, target_b, start, latch_rise, latch_fall, array="xcol."):
     return unit_figures(waves, vdd, f"{array}xu{unit}.", f"flag{unit}", target_a, target_b, start, latch_rise,
-                        latch_fall)
+                        latch_fall, f"sign{unit}")
 
 
-def unit_figures(waves, vdd, prefix, flag, target_a, target_b, start, latch_rise, latch_fall):
-    """One conversion of the unit whose nets start with prefix and whose latch drives the vector flag."""
+def unit_figures(waves, vdd, prefix, flag, target_a, target_b, start, latch_rise, latch_fall, sign=None):
+    """One conversion of the unit whose nets start with prefix and whose latches drive the vectors flag and sign.
+
+    SIGN is 1 where A's level is above B's, and is judged only where FLAG is 1 and the levels differ.
+    """
     time = vector(waves, "time")
     half = vdd / 2
     ramp = vector(waves, "ramp")
@@ -159,6 +164,10 @@ def unit_figures(waves, vdd, prefix, flag, target_a, target_b, start, latch_rise
             early, late = early - 0.5e-6, early + 0.5e-6
         figures["slope_mv_per_us"] = (value_at(time, ramp, late) - value_at(time, ramp, early)) / (late - early) / 1e3
     figures["expected"] = float(abs(target_a - target_b) > 0.060)
+    if sign is not None:
+        figures["sign"] = float(value_at(time, vector(waves, sign), latch_fall + 0.5e-6) > half)
+        figures["wrong_sign"] = float(figures["flag"] == 1 and target_a != target_b
+                                      and figures["sign"] != float(target_a > target_b))
     return figures, trips
 
 
@@ -184,11 +193,12 @@ def flags(directory, vdd):
     found = ran_conversions(waves, vdd, path)
     time = vector(waves, "time")
     printed = pix_rst_edge(waves, vdd, found[-1][0])
-    wrong = False
+    wrong = wrong_sign = False
     moves = []
     for number, (start, latch_rise, latch_fall) in enumerate(found, start=1):
         figures, trips = unit_figures(waves, vdd, "xunit.", "flag", target_a, target_b, start, latch_rise,
-                                      latch_fall)
+                                      latch_fall, "sign")
+        wrong_sign = wrong_sign or figures["wrong_sign"] == 1
         if None in trips:
             figures["missing_trips"] = float(trips.count(None))
         for side, trip in zip("ab", trips):
@@ -203,6 +213,7 @@ def flags(directory, vdd):
         raise MeasureError("neither comparator tripped in any conversion, so no hold movement was measured")
     printed.append(("hold_move_mv", 1e3 * max(abs(move) for move in moves)))
     printed.append(("wrong_flags", float(wrong)))
+    printed.append(("wrong_signs", float(wrong_sign)))
     return printed
 
 
@@ -413,6 +424,47 @@ def ramp_inl(time, ramp, start, stop):
     return deviation
 
 
+def wake_time(time, pd, bias, vdd, settled_at, tolerance=1e-3):
+    """Time from PD's last fall before settled_at until the bias line last leaves its level at settled_at by tolerance."""
+    falls = [moment for moment in crossings(time, pd, vdd / 2, -1) if moment < settled_at]
+    if not falls:
+        raise MeasureError(f"PD does not fall before {1e6 * settled_at:.3f} us, so the record has no wake")
+    fall = falls[-1]
+    deviation = np.abs(bias - value_at(time, bias, settled_at))
+    leaves = [moment for moment in crossings(time, deviation, tolerance, -1) if fall <= moment <= settled_at]
+    if leaves:
+        return leaves[-1] - fall, fall
+    if value_at(time, deviation, fall) > tolerance:
+        raise MeasureError("the bias line is away from its final level at the wake but never comes back")
+    return 0.0, fall
+
+
+def wake_figures(waves, vdd, lines, start):
+    """Wake of each named bias line before the ramp start start, in us, with the time from PD's fall to it."""
+    time = vector(waves, "time")
+    pd = vector(waves, "pd")
+    printed = []
+    for name, node in lines:
+        settle, fall = wake_time(time, pd, vector(waves, node), vdd, start - 10e-9)
+        printed.append((f"{name}_wake_us", 1e6 * settle))
+    printed.append(("wake_to_ramp_us", 1e6 * (start - fall)))
+    return printed
+
+
+def standby(directory, vdd):
+    """The one conversion after the wake of a unit that slept from power-up: its decision and its bias line's wake."""
+    path = os.path.join(directory, "targets.dat")
+    _, target_a, target_b = deck_pair(path)
+    waves = load(os.path.join(directory, "standby.dat"))
+    (start, latch_rise, latch_fall), = ran_conversions(waves, vdd, path)
+    figures, _ = unit_figures(waves, vdd, "xunit.", "flag", target_a, target_b, start, latch_rise, latch_fall, "sign")
+    printed = [(f"wake_{name}", value) for name, value in figures.items()]
+    printed += wake_figures(waves, vdd, [("unit", "xunit.vbp")], start)
+    wrong = figures["flag"] != figures["expected"] or figures["wrong_sign"] == 1
+    printed.append(("wake_wrong", float(wrong)))
+    return printed
+
+
 def column_flags(directory, vdd):
     waves = load(os.path.join(directory, "column_flags.dat"))
     path = os.path.join(directory, "targets.dat")
@@ -421,7 +473,7 @@ def column_flags(directory, vdd):
     time = vector(waves, "time")
     ramp = vector(waves, "ramp")
     printed = pix_rst_edge(waves, vdd, found[-1][0])
-    wrong = 0
+    wrong = wrong_signs = 0
     deviations, margins, slopes = [], [], []
     for number, (start, latch_rise, latch_fall) in enumerate(found, start=1):
         stop = ramp_stop(waves, vdd, start)
@@ -432,6 +484,7 @@ def column_flags(directory, vdd):
                 figures["missing_trips"] = float(trips.count(None))
             if figures["flag"] != figures["expected"]:
                 wrong += 1
+            wrong_signs += int(figures["wrong_sign"])
             if "slope_mv_per_us" in figures:
                 slopes.append(figures["slope_mv_per_us"])
             for name, value in figures.items():
@@ -447,7 +500,9 @@ def column_flags(directory, vdd):
         printed += [(f"conv{number}_ramp_inl_pct", deviations[-1]), (f"conv{number}_latch_margin_us", margins[-1])]
     if not slopes:
         raise MeasureError("no pair has both trips before the latch, so no ramp slope was measured")
-    printed += [("wrong_flags", float(wrong)), ("ramp_inl_pct", max(deviations)), ("latch_margin_us", min(margins)),
+    printed += wake_figures(waves, vdd, [("unit", COLUMN + "xu0.vbp"), ("ramp_gen", "xcol.xgen.vbpr")], found[-1][0])
+    printed += [("wrong_flags", float(wrong)), ("wrong_signs", float(wrong_signs)),
+                ("ramp_inl_pct", max(deviations)), ("latch_margin_us", min(margins)),
                 ("slope_min_mv_per_us", min(slopes)), ("slope_max_mv_per_us", max(slopes))]
     return printed
 
@@ -602,7 +657,8 @@ def main(argv):
 
 
 INL_CHAINS = [(f"xu{unit}", side) for unit in range(5) for side in ("a", "b")][:9]
-BENCHES = {"flags": flags, "inl": inl, "mc": mc, "ramp_load": ramp_load, "column_flags": column_flags}
+BENCHES = {"flags": flags, "inl": inl, "mc": mc, "ramp_load": ramp_load, "column_flags": column_flags,
+           "standby": standby}
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))

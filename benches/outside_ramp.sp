@@ -56,11 +56,11 @@ alter vlevel_a dc = level_a
 alter vlevel_b dc = level_b
 
 * CONVERSIONS
-save ramp ramp_start flag_latch pix_rst pd_ramp ext_ramp flag xunit.sense_a xunit.sense_b xunit.pwm_a xunit.pwm_b xunit.x
+save ramp ramp_start flag_latch pix_rst pd_ramp ext_ramp flag sign xunit.sense_a xunit.sense_b xunit.pwm_a xunit.pwm_b xunit.x
 save xsink_ramp.mid ibias_ramp
 save @m.xsink_ramp.xmmirror.msky130_fd_pr__nfet_01v8[vdsat] @m.xsink_ramp.xmcas.msky130_fd_pr__nfet_01v8[vdsat]
 tran 10n 45.6u
-wrdata flags.dat ramp ramp_start flag_latch pix_rst flag xunit.sense_a xunit.sense_b xunit.pwm_a xunit.pwm_b xunit.x
+wrdata flags.dat ramp ramp_start flag_latch pix_rst flag sign xunit.sense_a xunit.sense_b xunit.pwm_a xunit.pwm_b xunit.x
 
 * The sink's margin is read in the second conversion's ramp, with ramp_gen running.
 meas tran mirror_vds find v(xsink_ramp.mid) at=38u

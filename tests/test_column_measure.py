@@ -61,13 +61,31 @@ def figures(printed):
 PAIRS = [(0.2, 0.29), (0.4, 0.4), (0.6, 0.4)]
 
 
-def flags_record(directory, flags_seen, bows=(0.0, 0.0), extra=None, pairs=PAIRS):
-    """extra maps (conversion, unit, side) to a list of (fall, rise) moments after the trip, in s."""
+# PD is high from 19.6 to 20.5 us, between the conversions, and the bias lines settle from VDD after it with
+# these time constants, so each comes within 1 mV of its final level tau ln(1100) after PD falls.
+PD_FALL = 20.5e-6
+WAKE_TAUS = {"xcol.xarray.xu0.vbp": 0.5e-6, "xcol.xgen.vbpr": 0.25e-6}
+
+
+def bias_line(time, tau):
+    line = np.where(time < 19.6e-6, 0.7, VDD)
+    waking = time >= PD_FALL
+    line[waking] = 0.7 + (VDD - 0.7) * np.exp(-(time[waking] - PD_FALL) / tau)
+    return line
+
+
+def flags_record(directory, flags_seen, bows=(0.0, 0.0), extra=None, pairs=PAIRS, signs_seen=None):
+    """extra maps (conversion, unit, side) to a list of (fall, rise) moments after the trip, in s. SIGN is
+    right in every unit unless signs_seen gives each unit's level."""
     extra = extra or {}
     time, ramp_start, latch, pix_rst, starts = sequence(2)
     columns = {"time": time, "ramp": ramp_line(time, starts, bows), "ramp_start": ramp_start, "flag_latch": latch,
-               "pix_rst": pix_rst}
+               "pix_rst": pix_rst, "pd": window(time, 19.6e-6, PD_FALL)}
+    for node, tau in WAKE_TAUS.items():
+        columns[node] = bias_line(time, tau)
     for unit, (levels, seen) in enumerate(zip(pairs, flags_seen)):
+        sign = levels[0] > levels[1] if signs_seen is None else signs_seen[unit]
+        columns[f"sign{unit}"] = np.full_like(time, VDD if sign else 0.0)
         prefix = f"{ARRAY}xu{unit}."
         outputs = []
         for side, level in zip("ab", levels):
@@ -86,6 +104,33 @@ def flags_record(directory, flags_seen, bows=(0.0, 0.0), extra=None, pairs=PAIRS
         columns[f"flag{unit}"] = np.full_like(time, VDD if seen else 0.0)
     write(os.path.join(directory, "column_flags.dat"), columns)
     write_targets(os.path.join(directory, "targets.dat"), pairs, 2)
+
+
+def test_column_flags_times_the_wake(tmp_path):
+    flags_record(tmp_path, [True, False, True])
+    result = figures(measure.column_flags(str(tmp_path), VDD))
+    assert result["unit_wake_us"] == pytest.approx(0.5 * np.log(1100), abs=0.01)
+    assert result["ramp_gen_wake_us"] == pytest.approx(0.25 * np.log(1100), abs=0.01)
+    assert result["wake_to_ramp_us"] == pytest.approx(27.5 - 20.5, abs=0.01)
+
+
+def test_column_flags_fails_without_a_wake(tmp_path):
+    flags_record(tmp_path, [True, False, True])
+    waves = measure.load(str(tmp_path / "column_flags.dat"))
+    waves["pd"][:] = 0.0
+    write(tmp_path / "column_flags.dat", waves)
+    with pytest.raises(measure.MeasureError, match="no wake"):
+        measure.column_flags(str(tmp_path), VDD)
+
+
+@pytest.mark.parametrize("signs_seen, wrong", [([False, False, True], 0), ([True, False, True], 2),
+                                               ([False, True, True], 0), ([True, True, False], 4)])
+def test_column_flags_counts_wrong_signs_where_flagged(tmp_path, signs_seen, wrong):
+    # Units 0 and 2 are flagged: (0.2, 0.29) wants SIGN 0 and (0.6, 0.4) SIGN 1; unit 1 is equal and unflagged.
+    # A wrong SIGN counts once in each of the two conversions.
+    flags_record(tmp_path, [True, False, True], signs_seen=signs_seen)
+    result = figures(measure.column_flags(str(tmp_path), VDD))
+    assert result["wrong_signs"] == wrong
 
 
 def test_column_flags_counts_flags_and_slopes(tmp_path):
@@ -268,14 +313,14 @@ def spaced_sequence(gap_cycles):
     return {"time": time, "ramp_start": ramp_start, "flag_latch": latch}
 
 
-@pytest.mark.parametrize("gap_cycles", [20, 25])
-def test_conversions_follow_every_20_or_after_a_wait_25_cycles(gap_cycles):
+@pytest.mark.parametrize("gap_cycles", [20, 25, 26, 31])
+def test_conversions_follow_every_20_or_after_a_wait_25_cycles_or_more(gap_cycles):
     found = measure.conversions(spaced_sequence(gap_cycles), VDD)
     assert len(found) == 2
     assert found[1][0] - found[0][0] == pytest.approx(1e-6 * gap_cycles, abs=2 * STEP)
 
 
-@pytest.mark.parametrize("gap_cycles", [19, 23, 26])
+@pytest.mark.parametrize("gap_cycles", [19, 23, 24, 25.5])
 def test_conversions_at_another_spacing_fail(gap_cycles):
     with pytest.raises(measure.MeasureError, match="apart"):
         measure.conversions(spaced_sequence(gap_cycles), VDD)

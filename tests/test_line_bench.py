@@ -15,12 +15,12 @@ RAMP_START = 7.5e-6
 LATCH = RAMP_START + 11e-6
 
 
-def unit_record(name, level_a, level_b, vint=0.0, flag=False, trip_shift=(0.0, 0.0), steps=()):
+def unit_record(name, level_a, level_b, vint=0.0, flag=False, trip_shift=(0.0, 0.0), steps=(), vref=0.4):
     """One conversion of one unit; steps are (moment, volts) that every held node takes from then on."""
     time = np.arange(7e-6, 20.2e-6, STEP)
     ramp = np.where(time < RAMP_START, 0.15, 0.15 + SLOPE * (time - RAMP_START))
     columns = {"time": time, "ramp": ramp, "ramp_start": window(time, RAMP_START, RAMP_START + 12e-6),
-               "flag_latch": window(time, LATCH, LATCH + 1e-6), "vref": np.full_like(time, 0.4)}
+               "flag_latch": window(time, LATCH, LATCH + 1e-6), "vref": np.full_like(time, vref)}
     outputs = []
     for side, level, shift in zip("ab", (level_a, level_b), trip_shift):
         sense = np.full_like(time, level)
@@ -44,13 +44,19 @@ def figures(printed):
 # THRESHOLD
 
 def threshold_stand_in(threshold_pos, threshold_neg, flip=None):
-    """Records of the threshold steps: V_int at the latch is VREF d / threshold, flagged above threshold."""
+    """Records of the threshold steps at every VREF: the threshold given at 0.4 V scales with VREF, V_int at
+    the latch is VREF d / threshold, and a pair is flagged above the threshold."""
+    settings = {f"step{index}{suffix}": (vref, pair) for suffix, vref, pairs in line_bench.THRESHOLD_SETTINGS
+                for index, pair in enumerate(pairs)}
+
     def simulate_all(runs):
-        for (name, _), (level_a, level_b) in zip(runs, line_bench.THRESHOLD_PAIRS):
+        assert sorted(name for name, _ in runs) == sorted(settings)
+        for name, _ in runs:
+            vref, (level_a, level_b) = settings[name]
             difference = 1e3 * abs(level_a - level_b)
-            threshold = threshold_pos if level_a > level_b else threshold_neg
+            threshold = (threshold_pos if level_a > level_b else threshold_neg) * vref / 0.4
             flagged = (difference > threshold) != (name == flip)
-            unit_record(name, level_a, level_b, vint=0.4 * difference / threshold, flag=flagged)
+            unit_record(name, level_a, level_b, vint=vref * difference / threshold, flag=flagged, vref=vref)
     return simulate_all
 
 
@@ -66,6 +72,11 @@ def test_threshold_interpolates_each_polarity_within_its_bracket(tmp_path, monke
     low, high = (58.8, 61.2) if positive < 60 else (61.2, 63.6)
     assert result["threshold_pos_low_mv"] == pytest.approx(low, abs=0.01)
     assert result["threshold_pos_high_mv"] == pytest.approx(high, abs=0.01)
+    for suffix, scale in (("_vref0p2", 0.5), ("_vref0p6", 1.5)):
+        assert result[f"threshold_pos_mv{suffix}"] == pytest.approx(positive * scale, abs=0.02)
+        assert result[f"threshold_neg_mv{suffix}"] == pytest.approx(negative * scale, abs=0.02)
+        assert result[f"threshold_pos_low_mv{suffix}"] == pytest.approx(low * scale, abs=0.01)
+        assert result[f"vref{suffix}_mv"] == pytest.approx(400 * scale, abs=0.01)
 
 
 def test_threshold_above_the_steps_fails(tmp_path, monkeypatch):
@@ -80,6 +91,14 @@ def test_threshold_fails_on_flags_out_of_order(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     monkeypatch.setattr(line_bench, "deck", lambda *args, **kwargs: "")
     monkeypatch.setattr(line_bench, "simulate_all", threshold_stand_in(59.5, 59.5, flip="step7"))
+    with pytest.raises(line_bench.MeasureError, match="not monotonic"):
+        line_bench.column_threshold(VDD)
+
+
+def test_threshold_fails_on_flags_out_of_order_at_another_vref(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(line_bench, "deck", lambda *args, **kwargs: "")
+    monkeypatch.setattr(line_bench, "simulate_all", threshold_stand_in(59.5, 59.5, flip="step7_vref0p6"))
     with pytest.raises(line_bench.MeasureError, match="not monotonic"):
         line_bench.column_threshold(VDD)
 

@@ -70,12 +70,12 @@ def comparator(time, starts, level, offset=0.0):
     return pwm
 
 
-def flags_record(directory, pair, level_a, level_b, flags_seen, droops=None):
+def flags_record(directory, pair, level_a, level_b, flags_seen, droops=None, signs_seen=None):
     """One unit over two conversions. droops maps (conversion, side) to a rate (V/s) at which that
-    sense node falls from that conversion's ramp start."""
+    sense node falls from that conversion's ramp start. SIGN is right in both unless signs_seen says."""
     time, ramp, ramp_start, latch, starts = conversion_grid(2)
     columns = {"time": time, "ramp": ramp, "ramp_start": ramp_start, "flag_latch": latch,
-               "pix_rst": pix_rst_line(time, 2), "flag": np.zeros_like(time)}
+               "pix_rst": pix_rst_line(time, 2), "flag": np.zeros_like(time), "sign": np.zeros_like(time)}
     for side, level in zip("ab", (level_a, level_b)):
         sense = np.full_like(time, level)
         for number, start in enumerate(starts):
@@ -87,6 +87,8 @@ def flags_record(directory, pair, level_a, level_b, flags_seen, droops=None):
     columns["xunit.x"] = np.where((columns["xunit.pwm_a"] > VDD / 2) != (columns["xunit.pwm_b"] > VDD / 2), VDD, 0.0)
     for start, seen in zip(starts, flags_seen):
         columns["flag"][time >= start + 11e-6] = VDD if seen else 0.0
+    for start, sign in zip(starts, signs_seen or [level_a > level_b] * 2):
+        columns["sign"][time >= start + 11e-6] = VDD if sign else 0.0
     write(os.path.join(directory, "flags.dat"), columns)
     write_unit_targets(os.path.join(directory, "targets.dat"), pair, level_a, level_b)
 
@@ -162,6 +164,17 @@ def test_flags_counts_a_pair_with_any_wrong_flag_once(tmp_path, level_a, level_b
     result = figures(measure.flags(str(tmp_path), VDD))
     assert result["wrong_flags"] == wrong
     assert [result[f"conv{number}_pair3_flag"] for number in (1, 2)] == [float(seen) for seen in flags_seen]
+
+
+@pytest.mark.parametrize("level_a, level_b, flags_seen, signs_seen, wrong", [
+    (0.2, 0.29, [True, True], [False, False], 0), (0.29, 0.2, [True, True], [True, True], 0),
+    (0.2, 0.29, [True, True], [False, True], 1), (0.29, 0.2, [True, True], [False, True], 1),
+    (0.29, 0.2, [False, False], [False, False], 0), (0.4, 0.4, [True, True], [True, False], 0)])
+def test_flags_judges_sign_only_where_flagged(tmp_path, level_a, level_b, flags_seen, signs_seen, wrong):
+    flags_record(tmp_path, 5, level_a, level_b, flags_seen, signs_seen=signs_seen)
+    result = figures(measure.flags(str(tmp_path), VDD))
+    assert result["wrong_signs"] == wrong
+    assert [result[f"conv{number}_pair5_sign"] for number in (1, 2)] == [float(seen) for seen in signs_seen]
 
 
 # Trips of (0.4, 0.6): A 5 us and B 9 us after ramp start; a move is taken from 10 ns after ramp start to
@@ -373,3 +386,54 @@ def test_ramp_load_needs_two_conversions(tmp_path):
     write(tmp_path / "ramp_load.dat", columns)
     with pytest.raises(measure.MeasureError):
         measure.ramp_load(str(tmp_path), VDD)
+
+
+# STANDBY
+
+def standby_record(directory, flag_seen, sign_seen, tau=0.5e-6, pd_falls=True):
+    """A unit asleep from power-up, PD falling at 10.5 us and its bias line settling from VDD with tau,
+    then one conversion of the pair (0.29, 0.2) from 15.5 us."""
+    time = np.arange(0, 35.6e-6, STEP)
+    begin = 15.5e-6
+    start = begin + 6e-6
+    ramp = np.full_like(time, 0.15)
+    running = (time >= start) & (time < begin + 18e-6)
+    ramp[running] = np.minimum(0.15 + SLOPE * (time[running] - start), 0.65)
+    vbp = np.full_like(time, VDD)
+    if pd_falls:
+        waking = time >= 10.5e-6
+        vbp[waking] = 0.7 + (VDD - 0.7) * np.exp(-(time[waking] - 10.5e-6) / tau)
+    columns = {"time": time, "ramp": ramp, "ramp_start": window(time, start, begin + 18e-6),
+               "flag_latch": window(time, 0, 1.2e-6) + window(time, begin + 17e-6, begin + 18e-6),
+               "pix_rst": window(time, 0, begin + 2e-6), "pd": window(time, 0, 10.5e-6 if pd_falls else 40e-6),
+               "flag": np.where(time >= begin + 17e-6, VDD if flag_seen else 0.0, 0.0),
+               "sign": np.where(time >= begin + 17e-6, VDD if sign_seen else 0.0, 0.0), "xunit.vbp": vbp}
+    for side, level in zip("ab", (0.29, 0.2)):
+        columns[f"xunit.sense_{side}"] = np.full_like(time, level)
+        columns[f"xunit.pwm_{side}"] = comparator(time, [start], level)
+    columns["xunit.x"] = np.where((columns["xunit.pwm_a"] > VDD / 2) != (columns["xunit.pwm_b"] > VDD / 2), VDD, 0.0)
+    write(os.path.join(directory, "standby.dat"), columns)
+    write_unit_targets(os.path.join(directory, "targets.dat"), 5, 0.29, 0.2, conversions=1)
+
+
+@pytest.mark.parametrize("flag_seen, sign_seen, wrong", [(True, True, 0), (True, False, 1), (False, True, 1),
+                                                         (False, False, 1)])
+def test_standby_judges_the_conversion_after_the_wake(tmp_path, flag_seen, sign_seen, wrong):
+    standby_record(tmp_path, flag_seen, sign_seen)
+    result = figures(measure.standby(str(tmp_path), VDD))
+    assert result["wake_wrong"] == wrong
+    assert result["wake_width_us"] == pytest.approx(1.8, abs=0.01)
+
+
+@pytest.mark.parametrize("tau", [0.4e-6, 0.8e-6])
+def test_standby_times_the_wake(tmp_path, tau):
+    standby_record(tmp_path, True, True, tau=tau)
+    result = figures(measure.standby(str(tmp_path), VDD))
+    assert result["unit_wake_us"] == pytest.approx(1e6 * tau * np.log(1100), abs=0.01)
+    assert result["wake_to_ramp_us"] == pytest.approx(21.5 - 10.5, abs=0.01)
+
+
+def test_standby_fails_without_a_wake(tmp_path):
+    standby_record(tmp_path, True, True, pd_falls=False)
+    with pytest.raises(measure.MeasureError, match="no wake"):
+        measure.standby(str(tmp_path), VDD)
