@@ -147,6 +147,14 @@ let column_power_uw = -column_supply_mean * supply * 1e6
 let power_per_unit_uw = column_power_uw / 12
 print column_power_uw power_per_unit_uw
 
+* ENERGY
+* Per unit: the wake (PD falling to cycle 0 of the second conversion) and the conversion that follows.
+meas tran wake_supply_mean avg vsupply#branch from=26.5u to=31.5u
+let wake_energy_pj = -wake_supply_mean * supply * 5e-6 * 1e12 / 12
+let conversion_energy_pj = power_per_unit_uw * 20e-6 * 1e6
+let wake_conversion_energy_pj = wake_energy_pj + conversion_energy_pj
+print wake_energy_pj conversion_energy_pj wake_conversion_energy_pj
+
 * STANDBY
 * Supply and every bias pin, summed, from 3 us after PD rises until SLEEP falls, shared by the twelve units.
 meas tran standby_supply avg vsupply#branch from=24.5u to=25.9u

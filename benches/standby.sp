@@ -59,6 +59,14 @@ meas tran mirror_vdsat find @m.xsink.xmmirror.msky130_fd_pr__nfet_01v8[vdsat] at
 meas tran pin_v find v(ibias_sink) at=28u
 meas tran cascode_vdsat find @m.xsink.xmcas.msky130_fd_pr__nfet_01v8[vdsat] at=28u
 let sink_margin_v = min(mirror_vds - mirror_vdsat, pin_v - mirror_vds - cascode_vdsat)
+* ENERGY
+* The wake, from PD falling at 10.5 us to cycle 0 at 15.5 us, and the conversion after it.
+meas tran wake_supply_mean avg vsupply#branch from=10.5u to=15.5u
+meas tran conversion_supply_mean avg vsupply#branch from=15.5u to=35.5u
+let wake_energy_pj = -wake_supply_mean * supply_asleep * 5e-6 * 1e12
+let conversion_energy_pj = -conversion_supply_mean * supply_asleep * 20e-6 * 1e12
+let wake_conversion_energy_pj = wake_energy_pj + conversion_energy_pj
+print wake_energy_pj conversion_energy_pj wake_conversion_energy_pj
 print standby_na standby_supply_na standby_pin_na flag_asleep_share pd_asleep_share sink_margin_v
 echo pair 5 > targets.dat
 echo level_a 0.29 >> targets.dat
