@@ -30,7 +30,9 @@ module edge_unit_model #(
     input  logic shutter,
     input  logic int_rst,
     input  logic flag_latch,
+    input  logic pd,                 // power-down: DEC at 0, FLAG and SIGN held
     output logic flag,
+    output logic sign,               // pixel A held above B, defined where FLAG is 1
     output real  sense_a_v,
     output real  sense_b_v,
     output real  vint_v
@@ -69,6 +71,7 @@ module edge_unit_model #(
 
     logic pwm_a = 1'b1, pwm_b = 1'b1;
     logic above_a = 1'b0, above_b = 1'b0;
+    logic resting = 1'b0;  // powered down since the last evaluation
     real  ramp_last_v = 0.0;
     realtime ramp_last_t = 0;
 
@@ -84,21 +87,35 @@ module edge_unit_model #(
         return (delay < 0.0) ? delay * RAMP_SLOPE_MV_PER_US * 1e-6 : 0.0;
     endfunction
 
-    always @(ramp_v, sense_a_v, sense_b_v, comp_a_offset_mv, comp_b_offset_mv, settle) begin : compare
+    // In power-down both outputs rest high, as below the ramp, so the sign flop sees no edge.
+    always @(ramp_v, sense_a_v, sense_b_v, comp_a_offset_mv, comp_b_offset_mv, pd, settle) begin : compare
         real delay_a, delay_b, trip_a, trip_b, wait_a, wait_b;
-        delay_a = delay_ns(sense_a_v, COMP_A_DELAY_LOW_NS, COMP_A_DELAY_MID_NS, COMP_A_DELAY_HIGH_NS);
-        delay_b = delay_ns(sense_b_v, COMP_B_DELAY_LOW_NS, COMP_B_DELAY_MID_NS, COMP_B_DELAY_HIGH_NS);
-        trip_a = sense_a_v + comp_a_offset_mv / 1000.0 + early_v(delay_a);
-        trip_b = sense_b_v + comp_b_offset_mv / 1000.0 + early_v(delay_b);
-        if ((ramp_v >= trip_a) != above_a) begin
-            above_a = ramp_v >= trip_a;
-            wait_a = ((delay_a > 0.0) ? delay_a : 0.0) - lag_ns(trip_a);
-            pwm_a <= #((wait_a > 0.0) ? wait_a : 0.0) !above_a;
-        end
-        if ((ramp_v >= trip_b) != above_b) begin
-            above_b = ramp_v >= trip_b;
-            wait_b = ((delay_b > 0.0) ? delay_b : 0.0) - lag_ns(trip_b);
-            pwm_b <= #((wait_b > 0.0) ? wait_b : 0.0) !above_b;
+        if (pd !== 1'b0) begin
+            resting = 1'b1;
+            pwm_a <= (pd === 1'b1) ? 1'b1 : 1'bx;
+            pwm_b <= (pd === 1'b1) ? 1'b1 : 1'bx;
+        end else begin
+            delay_a = delay_ns(sense_a_v, COMP_A_DELAY_LOW_NS, COMP_A_DELAY_MID_NS, COMP_A_DELAY_HIGH_NS);
+            delay_b = delay_ns(sense_b_v, COMP_B_DELAY_LOW_NS, COMP_B_DELAY_MID_NS, COMP_B_DELAY_HIGH_NS);
+            trip_a = sense_a_v + comp_a_offset_mv / 1000.0 + early_v(delay_a);
+            trip_b = sense_b_v + comp_b_offset_mv / 1000.0 + early_v(delay_b);
+            if (resting) begin
+                resting = 1'b0;
+                above_a = ramp_v >= trip_a;
+                above_b = ramp_v >= trip_b;
+                pwm_a <= !above_a;
+                pwm_b <= !above_b;
+            end
+            if ((ramp_v >= trip_a) != above_a) begin
+                above_a = ramp_v >= trip_a;
+                wait_a = ((delay_a > 0.0) ? delay_a : 0.0) - lag_ns(trip_a);
+                pwm_a <= #((wait_a > 0.0) ? wait_a : 0.0) !above_a;
+            end
+            if ((ramp_v >= trip_b) != above_b) begin
+                above_b = ramp_v >= trip_b;
+                wait_b = ((delay_b > 0.0) ? delay_b : 0.0) - lag_ns(trip_b);
+                pwm_b <= #((wait_b > 0.0) ? wait_b : 0.0) !above_b;
+            end
         end
         ramp_last_v = ramp_v;
         ramp_last_t = $realtime;
@@ -125,26 +142,33 @@ module edge_unit_model #(
 
     initial vint_v = 0.0;
 
-    always @(int_rst, x, settle) begin
+    // The source is off in power-down.
+    logic steered;
+    assign steered = x && pd === 1'b0;
+
+    always @(int_rst, steered, settle) begin
         if (int_rst !== 1'b0) begin
             vint_v = 0.0;
             charging = 1'b0;
         end else begin
-            if (charging && !x)
+            if (charging && !steered)
                 vint_v = limited(vint_v + gain_v_per_ns * ($realtime - charge_since));
-            if (!charging && x)
+            if (!charging && steered)
                 charge_since = $realtime;
-            charging = x;
+            charging = steered;
         end
     end
 
     always @(negedge int_rst) vint_v = INT_PEDESTAL_MV / 1000.0;
 
     // EDGE COMPARATOR AND LATCH
-    // The comparator decides at once, since V_int settles long before the strobe.
+    // The comparator decides at once, since V_int settles long before the strobe. Power-down clamps
+    // DEC to 0, so a reset while asleep still writes FLAG 0.
     logic decision;
-    always @(vint_v, vref_v, edge_offset_mv, int_rst, settle) begin
-        if (int_rst === 1'bx || int_rst === 1'bz)
+    always @(vint_v, vref_v, edge_offset_mv, int_rst, pd, settle) begin
+        if (pd === 1'b1)
+            decision = 1'b0;
+        else if (pd !== 1'b0 || int_rst === 1'bx || int_rst === 1'bz)
             decision = 1'bx;
         else
             decision = vint_v > vref_v + (EDGE_OFFSET_MV + edge_offset_mv) / 1000.0;
@@ -155,6 +179,19 @@ module edge_unit_model #(
             flag = decision;
         else if (flag_latch !== 1'b0)
             flag = 1'bx;
+    end
+
+    // SIGN
+    // A flop clocked as pwm_b falls samples pwm_a, and a latch open with FLAG_LATCH passes it on. The
+    // flop has no reset, so SIGN is unknown until B first trips.
+    logic sign_sample;
+    always @(negedge pwm_b) sign_sample <= pwm_a;
+
+    always @(flag_latch, sign_sample, settle) begin
+        if (flag_latch === 1'b1)
+            sign = sign_sample;
+        else if (flag_latch !== 1'b0)
+            sign = 1'bx;
     end
 
 endmodule

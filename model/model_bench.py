@@ -15,6 +15,8 @@ from spice_run import BenchError, conversion_control, in_parallel, simulate, uni
 
 VREF = 0.4
 VRST = 0.6
+# The model's own threshold is also searched at these VREF (the bench's names) for the datasheet's plot.
+VREF_SWEEP = ("0p2", "0p4", "0p6")
 COMMON_MODE = 0.4
 THRESHOLD_SPEC = 0.060
 # The transistor search's steps, one unit a run. Fine steps split a coarse step into seven, so that the six
@@ -204,7 +206,10 @@ def run_model(figures, image_path=None):
 
 
 def read_model_output(text):
-    """Both thresholds (V) and the image decisions of a finished model bench log."""
+    """Both thresholds (V), the image decisions and the thresholds against VREF of a finished model bench log.
+
+    The last are keyed by figure name, pos_mv_vref0p2 for A above B at VREF 0.2 V.
+    """
     lines = text.splitlines()
     if "model bench done" not in lines:
         errors = [line for line in lines if line.startswith("error")]
@@ -220,9 +225,12 @@ def read_model_output(text):
             if len(fields) != 4 or fields[3] not in ("0", "1"):
                 raise BenchError(f"garbled or unknown decision: {line}")
             decisions[int(fields[1]), int(fields[2])] = fields[3] == "1"
-    if set(thresholds) != {"threshold_pos_mv", "threshold_neg_mv"}:
-        raise BenchError("the model bench printed no threshold of each polarity")
-    return thresholds["threshold_pos_mv"], thresholds["threshold_neg_mv"], decisions
+    swept = [f"{side}_mv_vref{vref}" for vref in VREF_SWEEP for side in ("pos", "neg")]
+    if set(thresholds) != {"threshold_pos_mv", "threshold_neg_mv"} | {f"threshold_{name}" for name in swept}:
+        raise BenchError(f"the model bench printed thresholds {sorted(thresholds)}, not one of each polarity "
+                         "at VREF_V and at each VREF of the sweep")
+    sweep = {name: thresholds[f"threshold_{name}"] for name in swept}
+    return thresholds["threshold_pos_mv"], thresholds["threshold_neg_mv"], decisions, sweep
 
 
 def image_score(decisions, differences, threshold=THRESHOLD_SPEC):
@@ -362,7 +370,7 @@ def main():
         simulate("parameters", parameter_deck())
         figures = parameters(vdd)
         differences = image_file("image_units.txt")
-        model_pos, model_neg, decisions = run_model(figures, "image_units.txt")
+        model_pos, model_neg, decisions, sweep = run_model(figures, "image_units.txt")
         correct_pct, near = image_score(decisions, differences)
         (unit_pos, step_pos), (unit_neg, step_neg) = search(model_pos, model_neg, vdd)
     except (BenchError, MeasureError, OSError) as error:
@@ -377,6 +385,7 @@ def main():
                ("threshold_error_mv", 1e3 * worse_error((model_pos, model_neg), (unit_pos, unit_neg))),
                ("image_pairs", float(len(differences))), ("image_correct_pct", correct_pct),
                ("image_near_threshold_pairs", float(near))]
+    printed += [(f"model_threshold_{name}", 1e3 * value) for name, value in sweep.items()]
     for name, value in printed:
         print(f"{name} = {value:.6g}")
     return 0

@@ -23,7 +23,11 @@ module model_bench #(
     parameter int  IMAGE_PAIRS          = 63
 );
 
-    localparam int UNITS = IMAGE_PAIRS + 2;  // two for the threshold search, then one image row
+    // The threshold is searched at VREF_V and again at each VREF of the sweep, a unit for each
+    // polarity. The search window scales with VREF, so it holds at VREF_V whatever the sweep.
+    localparam int SWEEP = 3;  // VREF 0.2, 0.4 and 0.6 V
+    localparam int SEARCH_UNITS = 2 * (SWEEP + 1);
+    localparam int UNITS = SEARCH_UNITS + IMAGE_PAIRS;  // one image row after the search units
     localparam real SEARCH_LOW_MV = 20.0;
     localparam real SEARCH_HIGH_MV = 120.0;
     localparam int SEARCH_STEPS = 16;
@@ -31,13 +35,15 @@ module model_bench #(
     // SEQUENCER AND RAMP
     logic clk = 1'b0, rst_n = 1'b0;
     logic ext_ramp = 1'b0;  // the model's ramp stands for ramp_gen and the bench ramp alike
-    logic pix_rst, shutter, ramp_start, int_rst, flag_latch, pd_ramp;
+    logic sleep = 1'b0;
+    logic pix_rst, shutter, ramp_start, int_rst, flag_latch, pd_ramp, pd;
     real ramp_v;
 
     always #500 clk = ~clk;
     initial #1200 rst_n = 1'b1;
 
-    edge_seq sequencer (.clk, .rst_n, .ext_ramp, .pix_rst, .shutter, .ramp_start, .int_rst, .flag_latch, .pd_ramp);
+    edge_seq sequencer (.clk, .rst_n, .ext_ramp, .sleep, .pix_rst, .shutter, .ramp_start, .int_rst, .flag_latch,
+                        .pd_ramp, .pd);
 
     ramp_model #(.START_V(RAMP_START_V), .STOP_V(RAMP_STOP_V), .SLOPE_MV_PER_US(RAMP_SLOPE_MV_PER_US))
         ramp (.ramp_start, .ramp_v);
@@ -49,8 +55,9 @@ module model_bench #(
     real offset_b_mv [UNITS];
     real gain_error_pct [UNITS];
     real edge_offset_mv [UNITS];
-    logic [UNITS-1:0] flag;
-    real vrst_v = VRST_V, vref_v = VREF_V;
+    real vref_v [UNITS];
+    logic [UNITS-1:0] flag, sign;
+    real vrst_v = VRST_V;
 
     for (genvar unit = 0; unit < UNITS; unit++) begin : units
         real sense_a_v, sense_b_v, vint_v;
@@ -66,12 +73,12 @@ module model_bench #(
             .EDGE_OFFSET_MV(EDGE_OFFSET_MV),
             .RAMP_SLOPE_MV_PER_US(RAMP_SLOPE_MV_PER_US)
         ) model (
-            .ramp_v, .vrst_v, .vref_v,
+            .ramp_v, .vrst_v, .vref_v(vref_v[unit]),
             .light_a_v(light_a[unit]), .light_b_v(light_b[unit]),
             .comp_a_offset_mv(offset_a_mv[unit]), .comp_b_offset_mv(offset_b_mv[unit]),
             .int_gain_error_pct(gain_error_pct[unit]), .edge_offset_mv(edge_offset_mv[unit]),
-            .pix_rst, .shutter, .int_rst, .flag_latch,
-            .flag(flag[unit]), .sense_a_v, .sense_b_v, .vint_v
+            .pix_rst, .shutter, .int_rst, .flag_latch, .pd,
+            .flag(flag[unit]), .sign(sign[unit]), .sense_a_v, .sense_b_v, .vint_v
         );
     end
 
@@ -89,21 +96,38 @@ module model_bench #(
         light_b[unit] = COMMON_MODE_V - difference_mv / 2000.0;
     endtask
 
+    // Search unit 2 n + side belongs to set n (VREF_V, then the sweep); side 0 has A above B, side 1
+    // B above A.
+    function automatic real set_vref_v(int set);
+        case (set)
+            1: return 0.2;
+            2: return 0.4;
+            3: return 0.6;
+            default: return VREF_V;
+        endcase
+    endfunction
+
+    function automatic real difference_at(int unit, real difference_mv);
+        return (unit % 2 == 0 ? 1.0 : -1.0) * difference_mv * set_vref_v(unit / 2) / VREF_V;
+    endfunction
+
     task automatic search_end(real difference_mv, logic expected);
-        set_pair(0, difference_mv);
-        set_pair(1, -difference_mv);
+        for (int unit = 0; unit < SEARCH_UNITS; unit++)
+            set_pair(unit, difference_at(unit, difference_mv));
         convert();
-        if (flag[0] !== expected || flag[1] !== expected) begin
-            $display("error: flags %b %b at %0.1f mV, expected %b", flag[0], flag[1], difference_mv, expected);
-            $finish;
-        end
+        for (int unit = 0; unit < SEARCH_UNITS; unit++)
+            if (flag[unit] !== expected) begin
+                $display("error: flag %b of search unit %0d at %0.1f mV, expected %b", flag[unit], unit,
+                         difference_at(unit, difference_mv), expected);
+                $finish;
+            end
     endtask
 
     // THRESHOLD SEARCH
-    // Unit 0 has A above B and unit 1 B above A; both bisect on their own flags.
-    real low_mv [2];
-    real high_mv [2];
-    real trial_mv [2];
+    // Every search unit bisects on its own flag.
+    real low_mv [SEARCH_UNITS];
+    real high_mv [SEARCH_UNITS];
+    real trial_mv [SEARCH_UNITS];
 
     initial begin : search
         int image;
@@ -118,35 +142,41 @@ module model_bench #(
             offset_b_mv[unit] = 0.0;
             gain_error_pct[unit] = 0.0;
             edge_offset_mv[unit] = 0.0;
+            vref_v[unit] = (unit < SEARCH_UNITS) ? set_vref_v(unit / 2) : VREF_V;
         end
 
         // The first conversions after reset check both ends of the search.
         search_end(SEARCH_LOW_MV, 1'b0);
         search_end(SEARCH_HIGH_MV, 1'b1);
 
-        for (int side = 0; side < 2; side++) begin
-            low_mv[side] = SEARCH_LOW_MV;
-            high_mv[side] = SEARCH_HIGH_MV;
+        for (int unit = 0; unit < SEARCH_UNITS; unit++) begin
+            low_mv[unit] = SEARCH_LOW_MV * set_vref_v(unit / 2) / VREF_V;
+            high_mv[unit] = SEARCH_HIGH_MV * set_vref_v(unit / 2) / VREF_V;
         end
         repeat (SEARCH_STEPS) begin
-            for (int side = 0; side < 2; side++) begin
-                trial_mv[side] = (low_mv[side] + high_mv[side]) / 2.0;
-                set_pair(side, side == 0 ? trial_mv[side] : -trial_mv[side]);
+            for (int unit = 0; unit < SEARCH_UNITS; unit++) begin
+                trial_mv[unit] = (low_mv[unit] + high_mv[unit]) / 2.0;
+                set_pair(unit, unit % 2 == 0 ? trial_mv[unit] : -trial_mv[unit]);
             end
             convert();
-            for (int side = 0; side < 2; side++) begin
-                if (flag[side] === 1'b1)
-                    high_mv[side] = trial_mv[side];
-                else if (flag[side] === 1'b0)
-                    low_mv[side] = trial_mv[side];
+            for (int unit = 0; unit < SEARCH_UNITS; unit++) begin
+                if (flag[unit] === 1'b1)
+                    high_mv[unit] = trial_mv[unit];
+                else if (flag[unit] === 1'b0)
+                    low_mv[unit] = trial_mv[unit];
                 else begin
-                    $display("error: flag of search unit %0d is %b", side, flag[side]);
+                    $display("error: flag of search unit %0d is %b", unit, flag[unit]);
                     $finish;
                 end
             end
         end
         $display("threshold_pos_mv = %.4f", (low_mv[0] + high_mv[0]) / 2.0);
         $display("threshold_neg_mv = %.4f", (low_mv[1] + high_mv[1]) / 2.0);
+        for (int set = 1; set <= SWEEP; set++) begin
+            $display("threshold_pos_mv_vref0p%0d = %.4f", 2 * set, (low_mv[2 * set] + high_mv[2 * set]) / 2.0);
+            $display("threshold_neg_mv_vref0p%0d = %.4f", 2 * set,
+                     (low_mv[2 * set + 1] + high_mv[2 * set + 1]) / 2.0);
+        end
 
         // IMAGE
         // Each line of the file is one unit: row, column, both light levels and its four mismatch
@@ -167,17 +197,17 @@ module model_bench #(
                                  path, row, fields);
                         $finish;
                     end
-                    light_a[read_unit + 2] = level_a;
-                    light_b[read_unit + 2] = level_b;
-                    offset_a_mv[read_unit + 2] = draw_a;
-                    offset_b_mv[read_unit + 2] = draw_b;
-                    gain_error_pct[read_unit + 2] = draw_gain;
-                    edge_offset_mv[read_unit + 2] = draw_edge;
+                    light_a[read_unit + SEARCH_UNITS] = level_a;
+                    light_b[read_unit + SEARCH_UNITS] = level_b;
+                    offset_a_mv[read_unit + SEARCH_UNITS] = draw_a;
+                    offset_b_mv[read_unit + SEARCH_UNITS] = draw_b;
+                    gain_error_pct[read_unit + SEARCH_UNITS] = draw_gain;
+                    edge_offset_mv[read_unit + SEARCH_UNITS] = draw_edge;
                     read_unit++;
                 end
                 convert();
                 for (int unit = 0; unit < IMAGE_PAIRS; unit++)
-                    $display("decision %0d %0d %b", row, unit, flag[unit + 2]);
+                    $display("decision %0d %0d %b", row, unit, flag[unit + SEARCH_UNITS]);
             end
             $fclose(image);
         end

@@ -21,7 +21,8 @@ module edge_seq (
     logic [4:0] cycle, cycle_before;
     logic [2:0] idle_left;
     logic boundary, wakes, sleeping, hold;
-    logic pix_rst_q, shutter_q, ramp_start_q, int_rst_q, flag_latch_q, ext_ramp_q, asleep_q, started_q;
+    logic pix_rst_q, shutter_q, ramp_start_q, int_rst_q, flag_latch_q, ext_ramp_q, asleep_q;
+    logic follow_q;  // PD still follows SLEEP, as in reset
 
     // CONVERSION BOUNDARY
     // EXT_RAMP and SLEEP are sampled only on an edge that would start cycle 0, so PD and PD_RAMP never
@@ -51,7 +52,7 @@ module edge_seq (
             flag_latch_q <= 1'b1;
             ext_ramp_q   <= 1'b0;
             asleep_q     <= 1'b0;
-            started_q    <= 1'b0;
+            follow_q     <= 1'b1;
         end else begin
             cycle        <= hold ? LAST_CYCLE : (cycle == LAST_CYCLE) ? 5'd0 : cycle + 5'd1;
             idle_left    <= wakes ? IDLE_CYCLES - 3'd1
@@ -62,7 +63,7 @@ module edge_seq (
             int_rst_q    <= cycle_before == LAST_CYCLE || cycle_before <= 5'd4
                             || cycle_before == 5'd17 || cycle_before == 5'd18;
             flag_latch_q <= cycle_before == 5'd16;
-            started_q    <= 1'b1;
+            follow_q     <= follow_q && sleep && !asleep_q;
             if (boundary) begin
                 ext_ramp_q <= ext_ramp;
                 asleep_q   <= sleep;
@@ -74,17 +75,18 @@ module edge_seq (
     // A reset held low from power-up gives the flops no edge until the first clock, so the reset
     // levels are also forced past them. FLAG is then written 0 before the clock starts.
     // In reset, and up to the first edge after it, PD follows SLEEP, so a chip that powers up asleep
-    // stays down; its edge comparators then hold DEC at 0, so FLAG is still written 0. That first
-    // edge samples SLEEP, so PD does not move there while SLEEP is high. The first edge after a reset
-    // with SLEEP low starts cycle 0 with no idle cycles, and an EXT_RAMP held high raises PD_RAMP on
-    // it. A reset of under five cycles after a wake or from the outside ramp therefore gives the bias
-    // lines less than 11 us before the first ramp start.
+    // stays down; its edge comparators then hold DEC at 0, so FLAG is still written 0. follow_q keeps
+    // PD on SLEEP for one edge more, until asleep_q holds it: a handover on the edge that loads asleep_q
+    // would hang PD on two flops switching together and could glitch it low.
+    // A SLEEP that falls inside a reset, or before the first edge after it, is followed at once, and
+    // that edge starts cycle 0 with no idle cycles, as it does after EXT_RAMP. Such a reset must last
+    // five cycles past the fall to give the bias lines 11 us before the first ramp start.
     assign pix_rst    = pix_rst_q | ~rst_n;
     assign shutter    = shutter_q | ~rst_n;
     assign ramp_start = ramp_start_q & rst_n;
     assign int_rst    = int_rst_q | ~rst_n;
     assign flag_latch = flag_latch_q | ~rst_n;
-    assign pd         = (rst_n && started_q) ? asleep_q : sleep;
+    assign pd         = rst_n ? asleep_q | (sleep & follow_q) : sleep;
     assign pd_ramp    = pd | (ext_ramp_q & rst_n);
 
 endmodule

@@ -27,6 +27,15 @@ def test_failures_are_counted_and_kept():
     assert failed[1] == "FAIL 19001ns flag[5] expected 0 got x"
 
 
+def test_power_down_and_sign_failures_are_kept():
+    text = ("FAIL 2301ns pd expected 1 got x\n"
+            "FAIL 412001ns sign[11] expected 0 got 1\n"
+            "checks = 100\nfailures = 2\n")
+    failed, failures, _ = read(text)
+    assert failures == 2
+    assert failed == ["FAIL 2301ns pd expected 1 got x", "FAIL 412001ns sign[11] expected 0 got 1"]
+
+
 @pytest.mark.parametrize("text", [
     "",
     FAILED,

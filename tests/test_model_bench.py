@@ -186,13 +186,20 @@ def test_image_score():
 
 # MODEL OUTPUT
 
-FINISHED = "threshold_pos_mv = 61.5000\nthreshold_neg_mv = 59.2500\ndecision 0 0 1\ndecision 0 1 0\nmodel bench done\n"
+SWEPT = ("threshold_pos_mv_vref0p2 = 31.0000\nthreshold_neg_mv_vref0p2 = 32.0000\n"
+         "threshold_pos_mv_vref0p4 = 61.5000\nthreshold_neg_mv_vref0p4 = 59.2500\n"
+         "threshold_pos_mv_vref0p6 = 91.0000\nthreshold_neg_mv_vref0p6 = 92.0000\n")
+FINISHED = ("threshold_pos_mv = 61.5000\nthreshold_neg_mv = 59.2500\n" + SWEPT
+            + "decision 0 0 1\ndecision 0 1 0\nmodel bench done\n")
 
 
 def test_model_output_read():
-    pos, neg, decisions = model_bench.read_model_output(FINISHED)
+    pos, neg, decisions, sweep = model_bench.read_model_output(FINISHED)
     assert (pos, neg) == (pytest.approx(0.0615), pytest.approx(0.05925))
     assert decisions == {(0, 0): True, (0, 1): False}
+    assert sweep == {"pos_mv_vref0p2": pytest.approx(0.031), "neg_mv_vref0p2": pytest.approx(0.032),
+                     "pos_mv_vref0p4": pytest.approx(0.0615), "neg_mv_vref0p4": pytest.approx(0.05925),
+                     "pos_mv_vref0p6": pytest.approx(0.091), "neg_mv_vref0p6": pytest.approx(0.092)}
 
 
 @pytest.mark.parametrize("text", [
@@ -200,6 +207,9 @@ def test_model_output_read():
     FINISHED.replace("threshold_neg_mv = 59.2500\n", ""),
     FINISHED.replace("decision 0 1 0", "decision 0 1 x"),
     FINISHED.replace("threshold_pos_mv = 61.5000", "threshold_pos_mv 61.5"),
+    FINISHED.replace("threshold_neg_mv_vref0p6 = 92.0000\n", ""),
+    FINISHED.replace("threshold_pos_mv_vref0p2 = 31.0000", "threshold_pos_mv_vref0p2 = "),
+    FINISHED.replace("vref0p6", "vref0p8"),
     "",
 ])
 def test_model_output_refuses_a_broken_log(text):
