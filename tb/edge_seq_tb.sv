@@ -161,7 +161,8 @@ module edge_seq_tb;
     end
 
     // The reset levels must appear at once and hold from release to the next edge; FLAG is checked
-    // with the rest at the next edge. PD must follow SLEEP at once in reset and never outside it.
+    // with the rest at the next edge. A change of SLEEP is checked 1 ns later as well, so PD must
+    // follow it at once in reset and wait for a boundary after it.
     always @(rst_n, sleep) begin
         #1;
         check_outputs();
