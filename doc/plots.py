@@ -161,6 +161,25 @@ def corner_thresholds(unit_spec, column_spec):
     return unit, column
 
 
+VREFS = [(0.2, "_vref0p2"), (0.4, ""), (0.6, "_vref0p6")]
+
+
+def vref_thresholds(unit_spec, column_spec):
+    """Thresholds (mV, A above B and B above A) at VREF 0.2, 0.4 and 0.6 V: the column's at every corner from
+    column_threshold, and the model's at tt from the model bench, with the extracted unit's parameters."""
+    column = {}
+    for corner in CORNERS:
+        path = os.path.join(column_spec, "column_threshold", corner, "command.log")
+        figures = read_post(path)
+        column[corner] = [(required(figures, f"threshold_pos_mv{suffix}", path),
+                           required(figures, f"threshold_neg_mv{suffix}", path)) for _, suffix in VREFS]
+    path = os.path.join(unit_spec, "model", "tt", "command.log")
+    figures = read_post(path)
+    model = [(required(figures, f"model_threshold_pos_mv_vref{name}", path),
+              required(figures, f"model_threshold_neg_mv_vref{name}", path)) for name in ("0p2", "0p4", "0p6")]
+    return column, model
+
+
 def crowd_window(path, vdd):
     """RAMP, a crowd comparator's output and the (0.432, 0.368) pair's pwm_b and X about the crowd's trip.
 
@@ -349,6 +368,29 @@ def plot_corner_thresholds(unit, column, path):
     save(figure, path)
 
 
+def plot_vref_thresholds(column, model, path):
+    figure, axis = new_figure()
+    vrefs = np.array([vref for vref, _ in VREFS])
+    colors = {"tt": "#1f77b4", "ss_cold": "#2ca02c", "ff_hot": "#d62728", "fs_hot": "#9467bd"}
+    for corner in CORNERS:
+        for side, marker in ((0, "o"), (1, "s")):
+            axis.plot(vrefs, [values[side] for values in column[corner]], marker + "-", color=colors[corner],
+                      markersize=5, linewidth=0.8, fillstyle="full" if side == 0 else "none",
+                      label=f"column, {corner}" if side == 0 else None)
+    axis.plot(vrefs, [values[0] for values in model], "--", color="#7f7f7f", linewidth=1,
+              label="model, unit with the bench ramp, tt")
+    for centre, tolerance in ((30, 3), (60, 3), (90, 4.5)):
+        axis.errorbar([centre / 150], [centre], yerr=[tolerance], color="black", capsize=6, linewidth=0,
+                      elinewidth=1)
+    axis.plot(vrefs, 150 * vrefs, ":", color="black", linewidth=0.8, label="0.15 VREF")
+    axis.set_xlabel("VREF (V)")
+    axis.set_ylabel("edge threshold (mV)")
+    axis.set_title("Edge threshold against VREF, extracted column (filled A above B, open B above A)")
+    axis.legend(loc="upper left", fontsize=8)
+    axis.grid(True, alpha=0.3)
+    save(figure, path)
+
+
 def plot_crowd(windows, path):
     import matplotlib.pyplot as plt
 
@@ -393,6 +435,7 @@ def main(argv):
         time, current = supply_window(os.path.join(spec, "power", "tt", "supply.dat"), *CONVERSION_US)
         column_spec = os.path.join(options.column, "spec")
         unit_thresholds, column_thresholds = corner_thresholds(spec, column_spec)
+        vref_column, vref_model = vref_thresholds(spec, column_spec)
         supplies = {corner["name"]: corner["vdd"] for corner in read_corners()}
         windows = {corner: crowd_window(os.path.join(column_spec, "column_crowd", corner, CROWD_RECORD),
                                         supplies[corner]) for corner in CROWD_CORNERS}
@@ -415,6 +458,7 @@ def main(argv):
     plot_supply(time, current, os.path.join(options.out, "supply_current.png"))
     plot_corner_thresholds(unit_thresholds, column_thresholds, os.path.join(options.out, "threshold_corners.png"))
     plot_crowd(windows, os.path.join(options.out, "column_crowd.png"))
+    plot_vref_thresholds(vref_column, vref_model, os.path.join(options.out, "threshold_vref.png"))
     plot_supply_rejection(*rejection, os.path.join(options.out, "supply_rejection.png"))
     return 0
 

@@ -169,6 +169,31 @@ def test_corner_thresholds_missing_or_incomplete(tmp_path):
         plots.corner_thresholds(tmp_path / "unit", tmp_path / "column")
 
 
+def write_vref_thresholds(tmp_path):
+    for number, corner in enumerate(plots.CORNERS):
+        write_post(os.path.join(tmp_path, "column", "column_threshold", corner, "command.log"),
+                   [f"threshold_pos_mv{suffix} = {150 * vref + number}" for vref, suffix in plots.VREFS]
+                   + [f"threshold_neg_mv{suffix} = {150 * vref - number}" for vref, suffix in plots.VREFS])
+    write_post(os.path.join(tmp_path, "unit", "model", "tt", "command.log"),
+               [f"model_threshold_{side}_mv_vref{name} = {value}" for side in ("pos", "neg")
+                for name, value in (("0p2", 31), ("0p4", 61), ("0p6", 91))])
+
+
+def test_vref_thresholds_by_corner_vref_and_polarity(tmp_path):
+    write_vref_thresholds(tmp_path)
+    column, model = plots.vref_thresholds(tmp_path / "unit", tmp_path / "column")
+    assert column["tt"] == [(30, 30), (60, 60), (90, 90)]
+    assert column["fs_hot"][0] == (33, 27) and column["ss_cold"][2] == (91, 89)
+    assert model == [(31, 31), (61, 61), (91, 91)]
+
+
+def test_vref_thresholds_missing_figure(tmp_path):
+    write_vref_thresholds(tmp_path)
+    write_post(os.path.join(tmp_path, "column", "column_threshold", "ff_hot", "command.log"), ["threshold_pos_mv = 60"])
+    with pytest.raises(plots.PlotError, match="no figure threshold_pos_mv_vref0p2"):
+        plots.vref_thresholds(tmp_path / "unit", tmp_path / "column")
+
+
 # CROWD RECORD
 
 CROWD_NAMES = ["ramp_start", plots.CROWD_RAMP, plots.CROWD_COMPARATOR, plots.CROWD_PAIR + "pwm_b",
