@@ -21,6 +21,14 @@ cbias vbp 0 1p
 vref_source vref_in 0 0.4
 rref vref_in vref 1k
 
+* POWER-DOWN
+* PD is low and PD_B high throughout the transients. The switch stands in for the unit's pull-up of VBP.
+vpd_source pd_in 0 0
+rpd pd_in pd 100
+vpd_b_source pd_b_in 0 {vdd}
+rpd_b pd_b_in pd_b 100
+spull vdd vbp pd 0 bench_switch
+
 * INPUT
 * The drive reaches VINT through 1 kohm and a bench switch. The switch opens for the kickback
 * step, so that VINT then floats on the integrator's 1.5 pF and is charged by a 0.5 uA pulse.
@@ -37,14 +45,14 @@ cint vint 0 1.5p
 iint 0 vint pulse(0 0.5u 301u 1n 1n 45n 1)
 
 * COMPARATOR, LATCH AND LOAD
-x1 vdd_comp 0 vbp vint vref dec edge_comp
+x1 vdd_comp 0 vbp pd pd_b vint vref dec edge_comp
 xlatch dec strobe 0 0 vdd vdd flag sky130_fd_sc_hd__dlxtp_1
 xload flag 0 0 vdd vdd flag_out sky130_fd_sc_hd__buf_1
 vstrobe strobe 0 dc 0 pwl(0 0 1u 0 1.001u {vdd} 2u {vdd} 2.001u 0 13u 0 13.001u {vdd} 14u {vdd} 14.001u 0)
 
 .control
 set num_threads=1
-save v(vint) v(vref) v(dec) v(flag) v(x1.tail) v(x1.diode) i(vcomp) i(vsupply)
+save v(vint) v(vref) v(dec) v(flag) v(x1.tail) v(x1.diode) v(x1.out1) v(x1.out2) i(vcomp) i(vsupply)
 tran 5n 304u
 let half = vddc / 2
 
@@ -108,5 +116,38 @@ let switch_after_hold_ns = (t_switch - 301.05u) * 1e9
 let hold_overdrive_mv = (v_held - $trip_saved) * 1e3
 let kick_mv = (v_later - v_held) * 1e3
 print hold_overdrive_mv switch_after_hold_ns kick_mv
+
+* PAIR HEADROOM AT THE TRIP
+* VINT is swept through VREF with the bench switch closed, and the pair's V_SD is read where DEC crosses
+* half supply. VREF 0.2 to 0.6 V is the programmable threshold's range.
+alter vref_source dc = 0.2
+dc vdrive 0.17 0.23 0.1m
+let half = vddc / 2
+let vsd_pair = v(x1.tail) - v(x1.diode)
+meas dc vsd_pair_0p2 find vsd_pair when v(dec)=half cross=1
+alter vref_source dc = 0.4
+dc vdrive 0.37 0.43 0.1m
+let half = vddc / 2
+let vsd_pair = v(x1.tail) - v(x1.diode)
+meas dc vsd_pair_0p4 find vsd_pair when v(dec)=half cross=1
+alter vref_source dc = 0.6
+dc vdrive 0.57 0.63 0.1m
+let half = vddc / 2
+let vsd_pair = v(x1.tail) - v(x1.diode)
+meas dc vsd_pair_0p6 find vsd_pair when v(dec)=half cross=1
+
+* POWER-DOWN LEVELS
+* VINT sits above VREF, where DEC would be high if the clamps let go. The bias sink is off, as in the unit.
+alter vref_source dc = 0.4
+alter vdrive dc = 0.43
+alter vpd_source dc = $&vddc
+alter vpd_b_source dc = 0
+alter ibias dc = 0
+op
+let dec_pd_mv = v(dec) * 1e3
+let out1_pd_mv = v(x1.out1) * 1e3
+let out2_pd_mv = (vddc - v(x1.out2)) * 1e3
+let supply_pd_na = i(vcomp) * 1e9
+print dec_pd_mv out1_pd_mv out2_pd_mv supply_pd_na
 .endc
 .end
