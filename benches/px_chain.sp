@@ -29,12 +29,12 @@ iphoto_lit pd_lit 0 {iphoto}
 
 * DARK CHAIN
 xsense_dark vdd 0 vrst pix_rst shutter pd_dark sense_dark px_sense
-xcomp_dark vdd 0 vbp sense_dark ramp pwm_dark px_comp
+xcomp_dark vdd 0 vbp 0 sense_dark ramp pwm_dark px_comp
 xload_dark pwm_dark 0 0 vdd vdd y_dark sky130_fd_sc_hd__inv_1
 
 * LIT CHAIN
 xsense_lit vdd 0 vrst pix_rst shutter pd_lit sense_lit px_sense
-xcomp_lit vdd 0 vbp sense_lit ramp pwm_lit px_comp
+xcomp_lit vdd 0 vbp 0 sense_lit ramp pwm_lit px_comp
 xload_lit pwm_lit 0 0 vdd vdd y_lit sky130_fd_sc_hd__inv_1
 
 .control

@@ -17,27 +17,27 @@ rramp ramp_src ramp 1k
 * FIVE COMPARATORS
 vsense2 s2_src 0 0.2
 rsense2 s2_src s2 1k
-x2 vdd 0 vbp s2 ramp pwm2 px_comp
+x2 vdd 0 vbp 0 s2 ramp pwm2 px_comp
 xload2 pwm2 0 0 vdd vdd y2 sky130_fd_sc_hd__inv_1
 
 vsense3 s3_src 0 0.3
 rsense3 s3_src s3 1k
-x3 vdd 0 vbp s3 ramp pwm3 px_comp
+x3 vdd 0 vbp 0 s3 ramp pwm3 px_comp
 xload3 pwm3 0 0 vdd vdd y3 sky130_fd_sc_hd__inv_1
 
 vsense4 s4_src 0 0.4
 rsense4 s4_src s4 1k
-x4 vdd 0 vbp s4 ramp pwm4 px_comp
+x4 vdd 0 vbp 0 s4 ramp pwm4 px_comp
 xload4 pwm4 0 0 vdd vdd y4 sky130_fd_sc_hd__inv_1
 
 vsense5 s5_src 0 0.5
 rsense5 s5_src s5 1k
-x5 vdd 0 vbp s5 ramp pwm5 px_comp
+x5 vdd 0 vbp 0 s5 ramp pwm5 px_comp
 xload5 pwm5 0 0 vdd vdd y5 sky130_fd_sc_hd__inv_1
 
 vsense6 s6_src 0 0.6
 rsense6 s6_src s6 1k
-x6 vdd 0 vbp s6 ramp pwm6 px_comp
+x6 vdd 0 vbp 0 s6 ramp pwm6 px_comp
 xload6 pwm6 0 0 vdd vdd y6 sky130_fd_sc_hd__inv_1
 
 .control

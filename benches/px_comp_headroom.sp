@@ -18,7 +18,7 @@ vramp ramp_src 0 0.2
 rramp ramp_src ramp 1k
 
 * DEVICE UNDER TEST
-x1 vdd 0 vbp sense ramp pwm px_comp
+x1 vdd 0 vbp 0 sense ramp pwm px_comp
 xload pwm 0 0 vdd vdd load_y sky130_fd_sc_hd__inv_1
 
 .control

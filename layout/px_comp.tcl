@@ -14,6 +14,8 @@ set load [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt w 9 l 1.2 
 set stage [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt w 6 l 0.3 nf 4 guard 1 topc 1 botc 0 viagl 100 viagr 100]
 set invp [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 0.84 l 0.15 nf 1 guard 1 topc 0 viagl 100 viagr 100]
 set invn [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 0.42 l 0.15 nf 1 guard 1 botc 0 viagl 100 viagr 100]
+set clamp_low [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 0.42 l 0.5 nf 1 guard 1 topc 1 botc 0 viagl 100 viagr 100]
+set clamp_high [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 0.42 l 0.5 nf 1 guard 1 topc 0 botc 1 viagl 100 viagr 100]
 
 load px_comp
 units microns
@@ -32,13 +34,15 @@ proc via1 {x y} {
 }
 
 # PLACEMENT
-# Cell origins (um): input pair, mirror load, tail source, second stage and its source, inverter.
+# Cell origins (um): input pair, mirror load, tail source, second stage and its source, inverter,
+# power-down clamps.
 set px 7.0;  set py 21.5
 set mx 7.0;  set my 7.3
 set tx 17.575; set ty 24.0
 set nx 16.0; set ny 7.0
 set sx [expr {$tx + 2.0}]; set sy 16.6
 set ix [expr {$sx + 1.07}]; set ipy 13.5; set iny 10.2
+set cx 22.6; set c1y 3.0; set c2y 5.6
 set right 24.1
 set top 32.7
 
@@ -51,6 +55,8 @@ getcell $stage child 0 0 parent ${nx}um ${ny}um
 getcell $stage_source child 0 0 parent ${sx}um ${sy}um
 getcell $invp child 0 0 parent ${ix}um ${ipy}um
 getcell $invn child 0 0 parent ${ix}um ${iny}um
+getcell $clamp_low child 0 0 parent ${cx}um ${c1y}um
+getcell $clamp_high child 0 0 parent ${cx}um ${c2y}um
 
 # INPUT PAIR WELL AND RING
 # The pair and its dummies share one n-well, merged with the tail source well on the right.
@@ -186,6 +192,29 @@ foreach y [list [expr {$ipy + 0.18}] [expr {$iny - 0.155}]] {
 }
 rect metal2 $pwm_x1 [expr {$iny - 0.305}] $right [expr {$ipy + 0.33}]
 
+# POWER-DOWN CLAMPS
+# Stacked with their gates facing each other (out1 below, out2 above), and PD between them. The
+# left ring sides land on the inverter's ground strap.
+rect metal1 [expr {$cx - 0.88}] [expr {$c1y - 0.3}] [expr {$cx - 0.28}] $c1y
+rect metal1 [expr {$cx - 0.88}] $c2y [expr {$cx - 0.28}] [expr {$c2y + 0.3}]
+rect metal1 [expr {$cx - 0.12}] [expr {$c1y + 0.215}] [expr {$cx + 0.12}] [expr {$c2y - 0.215}]
+set pd_y [expr {($c1y + $c2y) / 2.0}]
+via1 $cx $pd_y
+rect metal2 [expr {$cx - 0.3}] [expr {$pd_y - 0.3}] [expr {$cx + 0.3}] [expr {$pd_y + 0.3}]
+
+set drain_x [expr {$cx + 0.395}]
+set out1_x 18.3
+set clamp1_y [expr {$c1y - 0.155}]
+rect metal2 [expr {$nx + 0.18}] [expr {$out1_y - 0.15}] [expr {$out1_x + 0.15}] [expr {$out1_y + 0.15}]
+via1 $out1_x $out1_y
+rect metal1 [expr {$out1_x - 0.15}] [expr {$clamp1_y - 0.15}] [expr {$out1_x + 0.15}] [expr {$out1_y + 0.15}]
+via1 $out1_x $clamp1_y
+via1 $drain_x $clamp1_y
+rect metal2 [expr {$out1_x - 0.15}] [expr {$clamp1_y - 0.15}] [expr {$drain_x + 0.15}] [expr {$clamp1_y + 0.15}]
+set clamp2_y [expr {$c2y + 0.155}]
+via1 $drain_x $clamp2_y
+rect metal2 [expr {$drain_x - 0.15}] [expr {$clamp2_y - 0.15}] [expr {$drain_x + 0.15}] [expr {$out2_low + 0.15}]
+
 # SUPPLY RAILS
 # Ring sides carry the supplies up to the VDD rail and down to the VSS rail.
 set vdd_y1 [expr {$top - 1.4}]
@@ -223,6 +252,7 @@ proc pin {name x1 y1 x2 y2} {
 pin VDD 0 $vdd_y1 $right $top
 pin VSS 0 0 $right 1.4
 pin VBP [expr {$right - 0.7}] [expr {$vbp_y - 0.3}] $right [expr {$vbp_y + 0.3}]
+pin PD [expr {$cx - 0.3}] [expr {$pd_y - 0.3}] [expr {$cx + 0.3}] [expr {$pd_y + 0.3}]
 pin SENSE 0 [expr {$sense_y - 0.3}] 0.7 [expr {$sense_y + 0.3}]
 pin RAMP 0 [expr {$ramp_y - 0.3}] 0.7 [expr {$ramp_y + 0.3}]
 pin PWM $pwm_x1 [expr {$gate_y - 0.3}] $right [expr {$gate_y + 0.3}]
@@ -234,7 +264,7 @@ foreach {name x y} [list tail [expr {$px + 3.0}] $tail_y mirror [expr {$px + 1.0
     label $name c metal2
 }
 
-writeall force px_comp $pair $dummy $source $stage_source $load $stage $invp $invn
+writeall force px_comp $pair $dummy $source $stage_source $load $stage $invp $invn $clamp_low $clamp_high
 load px_comp
 gds write px_comp
 quit -noprompt

@@ -7,9 +7,10 @@ E {}
 C {devices/iopin.sym} -400 -300 0 0 {name=p_vdd lab=VDD}
 C {devices/iopin.sym} -400 -260 0 0 {name=p_vss lab=VSS}
 C {devices/ipin.sym} -400 -220 0 0 {name=p_vbp lab=VBP}
-C {devices/ipin.sym} -400 -180 0 0 {name=p_sense lab=SENSE}
-C {devices/ipin.sym} -400 -140 0 0 {name=p_ramp lab=RAMP}
-C {devices/opin.sym} -400 -100 0 0 {name=p_pwm lab=PWM}
+C {devices/ipin.sym} -400 -180 0 0 {name=p_pd lab=PD}
+C {devices/ipin.sym} -400 -140 0 0 {name=p_sense lab=SENSE}
+C {devices/ipin.sym} -400 -100 0 0 {name=p_ramp lab=RAMP}
+C {devices/opin.sym} -400 -60 0 0 {name=p_pwm lab=PWM}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=MT1 L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -127,3 +128,21 @@ C {devices/lab_pin.sym} 1080 0 0 0 {name=l58 lab=out2}
 C {devices/lab_pin.sym} 1120 30 0 1 {name=l59 lab=VSS}
 C {devices/lab_pin.sym} 1120 0 0 1 {name=l60 lab=VSS}
 T {drives one XOR input} 1160 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=MC1 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 320 170 0 1 {name=l61 lab=out1}
+C {devices/lab_pin.sym} 280 200 0 0 {name=l62 lab=PD}
+C {devices/lab_pin.sym} 320 230 0 1 {name=l63 lab=VSS}
+C {devices/lab_pin.sym} 320 200 0 1 {name=l64 lab=VSS}
+T {PD clamp to VSS; minimum W, L 0.5 for low leakage and little charge from PD} 360 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 200 0 0 {name=MC2 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 720 170 0 1 {name=l65 lab=out2}
+C {devices/lab_pin.sym} 680 200 0 0 {name=l66 lab=PD}
+C {devices/lab_pin.sym} 720 230 0 1 {name=l67 lab=VSS}
+C {devices/lab_pin.sym} 720 200 0 1 {name=l68 lab=VSS}
+T {PD clamp to VSS, so PWM sits high; sized as MC1} 760 180 0 0 0.2 0.2 {}
