@@ -7,6 +7,8 @@ load edge_unit -quiet
 # Made while units are internal; the kit's generators draw at the wrong scale under microns.
 set diode_cell [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 4 l 4 nf 2 guard 1 topc 1 botc 0 viagl 100 viagr 100]
 set decap_cell [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 10 l 10 nf 1 guard 1 topc 1 botc 0 viagl 100 viagr 100]
+set switch_cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 1 l 0.5 nf 1 guard 1 topc 1 botc 0 viagl 100 viagr 100]
+set pullup_cell [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 0.42 l 0.5 nf 1 guard 1 topc 1 botc 0 viagl 100 viagr 100]
 
 load edge_unit
 units microns
@@ -115,16 +117,24 @@ proc port_pad {name layer x1 y1 x2 y2} {
 }
 
 # FLOORPLAN
-# Rows from the bottom: a channel for the integrator's ports and the latch; the XOR with the bias
-# diode, the integrator and the edge comparator; a channel; the two pixel comparators with the bias
-# decoupling; a channel; the two sense nodes; and a channel for the lines that the sense nodes share.
+# Rows from the bottom: a channel for the integrator's ports and the latches; the XOR with the bias
+# diode and the sign flop, the integrator and the edge comparator; a channel; the two pixel
+# comparators with the bias decoupling and the bias switch; a channel; the two sense nodes; and a
+# channel for the lines that the sense nodes share.
 set row_low 7.5
+set row_low_top [expr {$row_low + 33.0}]
 place integrator xint 32.6 [expr {$row_low + 0.5}]
-place edge_comp xedge 65.1 $row_low
 place xor_pulse xxor 3.5 [expr {$row_low + 20.0}]
-set row_low_top 0
-foreach {instance y} [list xint [expr {$row_low + 0.5}] xedge $row_low xxor [expr {$row_low + 20.0}]] {
-    set row_low_top [expr {max($row_low_top, $y + [lindex $size($instance) 1])}]
+
+# The edge comparator hangs from the row's top edge, down into the latch channel, so the rows
+# above keep their height whatever its own.
+place edge_comp xedge 64.2 0
+set edge_y [expr {$row_low_top - [lindex $size(xedge) 1]}]
+select cell xedge
+move up ${edge_y}um
+lset offset(xedge) 1 [expr {[lindex $offset(xedge) 1] + $edge_y}]
+foreach {instance y} [list xint [expr {$row_low + 0.5}] xxor [expr {$row_low + 20.0}]] {
+    if {$y + [lindex $size($instance) 1] > $row_low_top} { error "$instance reaches above the low row" }
 }
 
 set row_comp [expr {$row_low_top + 8.0}]
@@ -166,6 +176,24 @@ identify xlatch
 getcell sky130_fd_sc_hd__tapvpwrvgnd_1 child 0 0 parent [expr {$latch_x + 5.52}]um ${latch_y}um
 identify xlatch_tap
 
+# SIGN latch left of the FLAG latch, sharing its rails, with a tap cell between them.
+set sign_latch_x [expr {$latch_x - 5.98}]
+getcell sky130_fd_sc_hd__dlxtp_1 child 0 0 parent ${sign_latch_x}um ${latch_y}um
+identify xsign_latch
+getcell sky130_fd_sc_hd__tapvpwrvgnd_1 child 0 0 parent [expr {$latch_x - 0.46}]um ${latch_y}um
+identify xsign_latch_tap
+
+# Sign flop and its clock inverter below the XOR, where pwm_a and pwm_b both pass.
+set flop_x 3.0
+set flop_y 20.5
+set sign_inv_x [expr {$flop_x + 7.36}]
+getcell sky130_fd_sc_hd__dfxtp_1 child 0 0 parent ${flop_x}um ${flop_y}um
+identify xsign_flop
+getcell sky130_fd_sc_hd__inv_1 child 0 0 parent ${sign_inv_x}um ${flop_y}um
+identify xsign_inv
+getcell sky130_fd_sc_hd__tapvpwrvgnd_1 child 0 0 parent [expr {$sign_inv_x + 1.38}]um ${flop_y}um
+identify xsign_tap
+
 # LANES AND TRACKS
 # Vertical lanes (x) and horizontal tracks (y) of the unit's own wiring, 0.9 um apart.
 set lane_vdd_left 0.5
@@ -182,6 +210,8 @@ set lane_xb_down 14.0
 set lane_vref 62.4
 set lane_vint 63.3
 set lane_bias_b 79.8
+set lane_pd 87.0
+set lane_pd_bar 87.9
 set lane_vdd_right 88.8
 set lane_vss_right 89.7
 set right 90.2
@@ -199,6 +229,23 @@ set track_pwm_b [expr {$track_bias + 2.7}]
 set track_ramp [expr {$track_bias + 3.6}]
 set track_vss [expr {[lindex [pin xcomp_a px_comp VSS] 1]}]
 set track_vdd [expr {[lindex [pin xcomp_a px_comp VDD] 1]}]
+set track_pd [expr {$track_bias + 5.195}]
+
+# Bias switch and pull-up right of the decoupling's lane, with the PD inverter above them.
+set switch_x 82.0
+set switch_y [expr {$track_bias + 2.4}]
+set pullup_x 84.9
+set pullup_y [expr {$switch_y + 0.025}]
+getcell $switch_cell child 0 0 parent ${switch_x}um ${switch_y}um
+identify xbias_switch
+getcell $pullup_cell child 0 0 parent ${pullup_x}um ${pullup_y}um
+identify xbias_pullup
+set pd_inv_x 81.06
+set pd_inv_y [expr {$track_pd - 1.195}]
+getcell sky130_fd_sc_hd__tapvpwrvgnd_1 child 0 0 parent [expr {$pd_inv_x - 0.46}]um ${pd_inv_y}um
+identify xpd_tap
+getcell sky130_fd_sc_hd__inv_1 child 0 0 parent ${pd_inv_x}um ${pd_inv_y}um
+identify xpd_inv
 
 # A kit cell's pin on local interconnect, brought up to metal3 with an mcon, metal1, via1,
 # metal2 and via2; metal1 covers the mcon by 0.03 um or more (m1.4).
@@ -208,6 +255,13 @@ proc li_up {x y drop} {
     rect metal1 [expr {$x - 0.145}] [expr {$y - $drop - 0.16}] [expr {$x + 0.145}] [expr {$y + 0.115}]
     via1 $x [expr {$y - $drop}]
     via2 $x [expr {$y - $drop}]
+}
+
+# A kit cell's pin brought up to metal2 only.
+proc li_m2 {x y} {
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect metal1 [expr {$x - 0.145}] [expr {$y - 0.16}] [expr {$x + 0.145}] [expr {$y + 0.16}]
+    via1 $x $y
 }
 
 # A metal1 point of the unit's own devices brought up to metal3.
@@ -274,8 +328,90 @@ foreach y $decap_y {
 lassign [pin xedge edge_comp VBP] x y
 path [list $x $y $x $track_bias] pad end
 via3 $x $track_bias
-path [list $lane_bias_low $track_bias $right $track_bias] end end
-port_pad IBIAS metal4 [expr {$right - 0.6}] [expr {$track_bias - 0.3}] $right [expr {$track_bias + 0.3}]
+net_label vbp metal4 [expr {$lane_bias_a + 2.0}] $track_bias
+
+# BIAS SWITCH AND PULL-UP
+# The pin reaches the bias line only through the switch: pin on the switch's left terminal, the line
+# on its right terminal and on the pull-up's left one. The line's end steps right, clear of the
+# pin's via stack just above it.
+set terminal_y [expr {$switch_y - 0.155}]
+set switch_vbp_x [expr {$switch_x + 0.395}]
+set switch_pin_x [expr {$switch_x - 0.395}]
+set track_ibias [expr {$track_bias + 0.8}]
+set line_end_x [expr {$switch_x + 1.2}]
+path [list $lane_bias_low $track_bias $line_end_x $track_bias] end end
+via1 $switch_vbp_x $terminal_y
+via1 [expr {$pullup_x - 0.395}] $terminal_y
+rect metal2 [expr {$switch_vbp_x - 0.15}] [expr {$track_bias - 0.15}] [expr {$switch_vbp_x + 0.15}] [expr {$terminal_y + 0.15}]
+rect metal2 [expr {$switch_vbp_x - 0.15}] [expr {$terminal_y - 0.15}] [expr {$pullup_x - 0.245}] [expr {$terminal_y + 0.15}]
+rect metal2 [expr {$switch_vbp_x - 0.15}] [expr {$track_bias - 0.15}] $line_end_x [expr {$track_bias + 0.15}]
+stack23 $line_end_x $track_bias
+via1 $switch_pin_x $terminal_y
+rect metal2 [expr {$switch_pin_x - 0.15}] [expr {$track_ibias - 0.15}] [expr {$switch_pin_x + 0.15}] [expr {$terminal_y + 0.15}]
+path [list $switch_pin_x $track_ibias $right $track_ibias] pad end
+port_pad IBIAS metal4 [expr {$right - 0.8}] [expr {$track_ibias - 0.2}] $right [expr {$track_ibias + 0.2}]
+
+# Switch ring and the PD inverter's ground rail to the ground lane, each by its own via stack.
+set ring_vss_y [expr {$switch_y - 0.9}]
+m1_up [expr {$switch_x + 0.965}] $ring_vss_y
+rect metal3 [expr {$switch_x + 0.665}] [expr {$ring_vss_y - 0.3}] [expr {$switch_x + 1.265}] [expr {$ring_vss_y + 0.3}]
+via3 [expr {$switch_x + 0.965}] $ring_vss_y
+path [list [expr {$switch_x + 0.965}] $ring_vss_y $lane_vss_right $ring_vss_y] end end
+via3 $lane_vss_right $ring_vss_y
+set pd_tie_x [expr {$pd_inv_x - 0.31}]
+m1_up $pd_tie_x $pd_inv_y
+path [list $pd_tie_x $pd_inv_y $pd_tie_x $ring_vss_y [expr {$switch_x + 0.965}] $ring_vss_y] end end
+
+# Pull-up: right terminal to its ring, ring to the supply lane.
+rect metal1 [expr {$pullup_x + 0.28}] [expr {$pullup_y - 0.33}] [expr {$pullup_x + 0.88}] [expr {$pullup_y - 0.03}]
+set ring_vdd_y [expr {$pullup_y + 0.4}]
+m1_up [expr {$pullup_x + 0.965}] $ring_vdd_y
+rect metal3 [expr {$pullup_x + 0.665}] [expr {$ring_vdd_y - 0.3}] [expr {$pullup_x + 1.265}] [expr {$ring_vdd_y + 0.3}]
+via3 [expr {$pullup_x + 0.965}] $ring_vdd_y
+path [list [expr {$pullup_x + 0.965}] $ring_vdd_y $lane_vdd_right $ring_vdd_y] end end
+via3 $lane_vdd_right $ring_vdd_y
+
+# PD INVERTER
+# pd_bar leaves on metal1 right of the cell and drops on metal2 to a bar over both gates.
+set pd_x [expr {$pd_inv_x + 0.485}]
+set pd_bar_y [expr {$pd_inv_y + 1.9}]
+set pd_bar_x [expr {$pd_inv_x + 1.74}]
+li_up $pd_x $track_pd 0
+rect mcon [expr {$pd_inv_x + 0.8}] [expr {$pd_bar_y - 0.085}] [expr {$pd_inv_x + 0.97}] [expr {$pd_bar_y + 0.085}]
+rect metal1 [expr {$pd_inv_x + 0.74}] [expr {$pd_bar_y - 0.15}] [expr {$pd_bar_x + 0.15}] [expr {$pd_bar_y + 0.15}]
+via1 $pd_bar_x $pd_bar_y
+set gate_y [expr {$switch_y + 0.62}]
+via1 $switch_x $gate_y
+via1 $pullup_x [expr {$pullup_y + 0.35}]
+rect metal2 [expr {$switch_x - 0.15}] [expr {$pullup_y + 0.2}] [expr {$pullup_x + 0.15}] [expr {$gate_y + 0.15}]
+rect metal2 [expr {$pd_bar_x - 0.15}] [expr {$gate_y - 0.15}] [expr {$pd_bar_x + 0.15}] [expr {$pd_bar_y + 0.15}]
+net_label pd_bar metal2 $pd_bar_x [expr {$pd_bar_y - 1.0}]
+set pd_vpwr [expr {$pd_inv_y + 2.72}]
+via1 [expr {$pd_inv_x - 0.23}] $pd_vpwr
+rect metal2 [expr {$pd_inv_x - 0.38}] [expr {$pd_vpwr - 0.15}] $lane_vdd_right [expr {$pd_vpwr + 0.15}]
+via2 $lane_vdd_right $pd_vpwr
+
+# PD and pd_bar to the edge comparator's clamps, whose pads face the latches. Both come down
+# lanes right of the edge comparator and turn under it.
+set track_edge_pd [expr {$latch_y + 4.4}]
+set track_edge_pd_bar [expr {$latch_y + 3.6}]
+lassign [pin xedge edge_comp PD] x y
+path [list $x $y $x $track_edge_pd $lane_pd $track_edge_pd $lane_pd $track_pd] pad end
+via3 $lane_pd $track_pd
+set pd_bar_turn [expr {$pd_inv_y - 0.4}]
+lassign [pin xedge edge_comp PD_B] x y
+path [list $x $y $x $track_edge_pd_bar $lane_pd_bar $track_edge_pd_bar $lane_pd_bar $pd_bar_turn $pd_bar_x $pd_bar_turn] pad pad
+
+# PD to both comparators and the inverter, on a track under the comparators.
+foreach side {a b} {
+    lassign [pin xcomp_$side px_comp PD] x y
+    path [list $x $y $x $track_pd] pad end
+    via3 $x $track_pd
+}
+lassign [pin xcomp_a px_comp PD] x
+path [list $x $track_pd $pd_x $track_pd] end pad
+path [list $pd_x $track_pd $right $track_pd] end end
+port_pad PD metal4 [expr {$right - 0.6}] [expr {$track_pd - 0.3}] $right [expr {$track_pd + 0.3}]
 
 # COMPARATOR OUTPUTS TO THE XOR
 lassign [pin xcomp_a px_comp PWM] x y
@@ -322,15 +458,70 @@ li_up [expr {$latch_x + 0.235}] [expr {$latch_y + 1.19}] 0.34
 li_up {*}$latch_q 0
 lassign [pin xedge edge_comp DEC] x y
 lassign $latch_d d_x d_y
-set dec_turn [expr {$latch_y + 4.2}]
+set dec_turn [expr {$latch_y + 3.6}]
 path [list $x $y $x $dec_turn $d_x $dec_turn $d_x $d_y] pad pad
 net_label dec metal3 $x [expr {$dec_turn + 0.8}]
 lassign $latch_gate x y
 path [list $x $y $x 0] pad end
 port_pad FLAG_LATCH metal3 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] 0.6
+set strobe_y 1.2
+li_up [expr {$sign_latch_x + 0.235}] [expr {$latch_y + 1.19}] 0.34
+path [list [expr {$sign_latch_x + 0.235}] [expr {$latch_y + 0.85}] [expr {$sign_latch_x + 0.235}] $strobe_y $x $strobe_y] pad end
+via3 $x $strobe_y
 lassign $latch_q x y
 path [list $x $y $x 0] pad end
 port_pad FLAG metal3 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] 0.6
+
+# SIGN
+# The flop's clock is pwm_b inverted, and its Q crosses the bottom channel to the SIGN latch beside
+# the FLAG latch. The inverter's input leaves on a metal2 stub past the tap, clear of its output.
+set clock [list [expr {$flop_x + 0.265}] [expr {$flop_y + 1.19}]]
+set flop_d [list [expr {$flop_x + 1.51}] [expr {$flop_y + 0.9}]]
+set flop_q [list [expr {$flop_x + 7.05}] [expr {$flop_y + 2.0}]]
+set inv_a [list [expr {$sign_inv_x + 0.485}] [expr {$flop_y + 1.195}]]
+set inv_y [list [expr {$sign_inv_x + 0.885}] [expr {$flop_y + 1.9}]]
+foreach point [list $clock $flop_d $flop_q $inv_y] { li_up {*}$point 0 }
+li_m2 {*}$inv_a
+
+lassign [pin xxor xor_pulse A] - xor_y
+lassign $flop_d x y
+path [list $lane_pwm_a $xor_y $lane_pwm_a $y $x $y] end pad
+
+lassign $inv_a x y
+set stub_x [expr {$sign_inv_x + 2.22}]
+rect metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$stub_x + 0.15}] [expr {$y + 0.15}]
+set track_pwm_b_low [expr {$flop_y + 5.5}]
+lassign [pin xxor xor_pulse B] - xor_y
+path [list $stub_x $y $stub_x $track_pwm_b_low $lane_pwm_b $track_pwm_b_low $lane_pwm_b $xor_y] pad end
+
+set track_clock [expr {$flop_y + 3.7}]
+lassign $inv_y x y
+path [list $x $y $x $track_clock [lindex $clock 0] $track_clock {*}$clock] pad pad
+net_label pwm_b_n metal4 [expr {$x - 2.0}] $track_clock
+
+set track_sign 2.2
+set sign_d [list [expr {$sign_latch_x + 1.635}] [expr {$latch_y + 0.85}]]
+set sign_q [list [expr {$sign_latch_x + 5.315}] [expr {$latch_y + 1.87}]]
+li_up [lindex $sign_d 0] [expr {$latch_y + 1.19}] 0.34
+li_up {*}$sign_q 0
+lassign $flop_q x y
+path [list $x $y $x $track_sign [lindex $sign_d 0] $track_sign {*}$sign_d] pad pad
+net_label sign_sample metal4 [expr {$x + 2.0}] $track_sign
+lassign $sign_q x y
+path [list $x $y $x 0] pad end
+port_pad SIGN metal3 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] 0.6
+
+# Flop row supplies: VPWR to the left supply lane, VGND to the XOR's ground lane carried down.
+set flop_tie_x [expr {$flop_x + 4.0}]
+set flop_vpwr [expr {$flop_y + 2.72}]
+foreach y [list $flop_y $flop_vpwr] {
+    m1_up $flop_tie_x $y
+    rect metal3 [expr {$flop_tie_x - 0.3}] [expr {$y - 0.3}] [expr {$flop_tie_x + 0.3}] [expr {$y + 0.3}]
+    via3 $flop_tie_x $y
+}
+path [list $lane_vdd_left $flop_vpwr $flop_tie_x $flop_vpwr] end end
+via3 $lane_vdd_left $flop_vpwr
+path [list $lane_xor_vss $xb_turn $lane_xor_vss $flop_y $flop_tie_x $flop_y] end end
 
 # SENSE NODES' SHARED LINES
 # Each line drops from its pad to a track under the sense node, runs right to a lane beside it
@@ -470,7 +661,7 @@ inner_label xcomp_a px_comp mirror
 
 # PORTS
 set index 0
-foreach name {VDD VSS IBIAS VRST VREF RAMP PIX_RST SHUTTER INT_RST FLAG_LATCH PD_A PD_B FLAG} {
+foreach name {VDD VSS IBIAS VRST VREF RAMP PIX_RST SHUTTER INT_RST FLAG_LATCH PD PD_A PD_B FLAG SIGN} {
     lassign $port_pads($name) layer x1 y1 x2 y2
     box values $x1 $y1 $x2 $y2
     label $name c $layer
@@ -481,7 +672,7 @@ select top cell
 lassign [box values] x1 y1 x2 y2
 puts [format "edge_unit: %.1f x %.1f um, %.0f um2" [expr {$x2 - $x1}] [expr {$y2 - $y1}] [expr {($x2 - $x1) * ($y2 - $y1)}]]
 
-writeall force edge_unit $diode_cell $decap_cell
+writeall force edge_unit $diode_cell $decap_cell $switch_cell $pullup_cell
 load edge_unit
 gds write edge_unit
 quit -noprompt

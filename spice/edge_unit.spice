@@ -3,10 +3,11 @@
 * POWER-DOWN
 * PD opens the bias pin's switch and pulls the bias line to VDD, so every current source is off and the
 * outside sink draws nothing. The switch is an NMOS because the pin sits as low as 0.44 V (ss_cold),
-* where a PMOS would not pass; 1 uA through it drops about 2 mV.
-xpd_inv PD VSS VSS VDD VDD pd_b sky130_fd_sc_hd__inv_1
-xbias_switch IBIAS pd_b vbp VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
-xbias_pullup vbp pd_b VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+* where a PMOS would not pass; 1 uA through it drops about 2 mV. The complement is pd_bar, since SPICE
+* names ignore case and pd_b would be the photodiode pin PD_B.
+xpd_inv PD VSS VSS VDD VDD pd_bar sky130_fd_sc_hd__inv_1
+xbias_switch IBIAS pd_bar vbp VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+xbias_pullup vbp pd_bar VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
 
 * BIAS DIODE
 * Two unit devices carry the 1 uA drawn out of IBIAS; every current source is one such device per 0.5 uA.
@@ -27,7 +28,7 @@ xcomp_b VDD VSS vbp PD sense_b RAMP pwm_b px_comp
 * DIFFERENCE AND INTEGRATION
 xxor VDD VSS pwm_a pwm_b x xb xor_pulse
 xint VDD VSS vbp x xb INT_RST vint integrator
-xedge VDD VSS vbp PD pd_b vint VREF dec edge_comp
+xedge VDD VSS vbp PD pd_bar vint VREF dec edge_comp
 xlatch dec FLAG_LATCH VSS VSS VDD VDD FLAG sky130_fd_sc_hd__dlxtp_1
 
 * SIGN
