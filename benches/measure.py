@@ -459,7 +459,9 @@ def standby(directory, vdd):
     (start, latch_rise, latch_fall), = ran_conversions(waves, vdd, path)
     figures, _ = unit_figures(waves, vdd, "xunit.", "flag", target_a, target_b, start, latch_rise, latch_fall, "sign")
     printed = [(f"wake_{name}", value) for name, value in figures.items()]
-    printed += wake_figures(waves, vdd, [("unit", "xunit.vbp")], start)
+    # The pin is read, not the unit's own bias line: it follows the line through the closed switch, and a
+    # fault that leaves the switch out also leaves no inner line to probe.
+    printed += wake_figures(waves, vdd, [("unit", "ibias")], start)
     wrong = figures["flag"] != figures["expected"] or figures["wrong_sign"] == 1
     printed.append(("wake_wrong", float(wrong)))
     return printed

@@ -30,11 +30,11 @@ xsign_load sign 0 0 vdd_logic vdd_logic sign_out sky130_fd_sc_hd__buf_1
 set wr_singlescale
 set wr_vecnames
 option interp
-save vsupply#branch vibias#branch vdd ramp ramp_start flag_latch pix_rst pd flag sign xunit.vbp
+save vsupply#branch vibias#branch vdd ramp ramp_start flag_latch pix_rst pd flag sign ibias
 save xunit.sense_a xunit.sense_b xunit.pwm_a xunit.pwm_b xunit.x xsink.mid ibias_sink
 save @m.xsink.xmmirror.msky130_fd_pr__nfet_01v8[vdsat] @m.xsink.xmcas.msky130_fd_pr__nfet_01v8[vdsat]
 tran 10n 35.6u
-wrdata standby.dat ramp ramp_start flag_latch pix_rst pd flag sign xunit.vbp xunit.sense_a xunit.sense_b xunit.pwm_a xunit.pwm_b xunit.x
+wrdata standby.dat ramp ramp_start flag_latch pix_rst pd flag sign ibias xunit.sense_a xunit.sense_b xunit.pwm_a xunit.pwm_b xunit.x
 
 * STANDBY
 * Supply and bias pin, summed, over the last 4 us of the sleep.

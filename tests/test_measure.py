@@ -407,7 +407,7 @@ def standby_record(directory, flag_seen, sign_seen, tau=0.5e-6, pd_falls=True):
                "flag_latch": window(time, 0, 1.2e-6) + window(time, begin + 17e-6, begin + 18e-6),
                "pix_rst": window(time, 0, begin + 2e-6), "pd": window(time, 0, 10.5e-6 if pd_falls else 40e-6),
                "flag": np.where(time >= begin + 17e-6, VDD if flag_seen else 0.0, 0.0),
-               "sign": np.where(time >= begin + 17e-6, VDD if sign_seen else 0.0, 0.0), "xunit.vbp": vbp}
+               "sign": np.where(time >= begin + 17e-6, VDD if sign_seen else 0.0, 0.0), "ibias": vbp}
     for side, level in zip("ab", (0.29, 0.2)):
         columns[f"xunit.sense_{side}"] = np.full_like(time, level)
         columns[f"xunit.pwm_{side}"] = comparator(time, [start], level)
