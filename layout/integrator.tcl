@@ -9,7 +9,7 @@ set pmos_cell [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 4 l 4 n
 set switch_cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 0.5 l 0.5 nf 1 guard 1 topc 0 viagb 100]
 set dump_cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt w 10 l 1 nf 1 guard 1 topc 0 viagr 100]
 set reset_cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 0.42 l 0.5 nf 1 guard 1 topc 0 viagr 100]
-set cap_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 26.2 l 26.2]
+set cap_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 26.55 l 26.55]
 
 load integrator
 units microns
@@ -51,7 +51,7 @@ place $dump_cell 8.0 9.2         ;# MDUMP
 place $switch_cell 11.0 5.345    ;# MSWD
 place $switch_cell 13.6 5.345    ;# MSWI
 place $reset_cell 16.4 5.345     ;# MRST
-place $cap_cell 15.03 15.9       ;# XCINT, over the devices, right and bottom edges fixed
+place $cap_cell 14.855 16.075     ;# XCINT, over the devices, right and bottom edges fixed
 
 # VDD
 rect metal1 0.15 5.3 0.95 5.7

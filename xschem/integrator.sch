@@ -65,7 +65,7 @@ C {devices/lab_pin.sym} 20 170 0 1 {name=l22 lab=VINT}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l24 lab=VSS}
 T {min W, L=0.5, small injection} 70 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -300 250 0 0 {name=CINT W=26.2 L=26.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -300 250 0 0 {name=CINT W=26.55 L=26.55 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} -300 220 0 1 {name=l25 lab=VINT}
 C {devices/lab_pin.sym} -300 280 0 1 {name=l26 lab=VSS}
-T {26.2 um square: 1.5 pF in all at VINT} -230 230 0 0 0.2 0.2 {}
+T {26.55 um square: 1.5 pF in all at VINT} -230 230 0 0 0.2 0.2 {}
