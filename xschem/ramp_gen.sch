@@ -114,7 +114,7 @@ T {unit source 0.5 uA, replica of the integrator} 1250 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -600 0 0 {name=CR1 W=25.9 L=25.9 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 -630 0 1 {name=l45 lab=vcr}
 C {devices/lab_pin.sym} 1500 -570 0 1 {name=l46 lab=VSS}
-T {C_r plate, C_int's less 0.3 um: 60 mV at tt} 1550 -620 0 0 0.2 0.2 {}
+T {C_r plate, C_int's less 0.65 um: 60 mV at tt} 1550 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1650 -600 0 0 {name=CR2 W=25.9 L=25.9 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1650 -630 0 1 {name=l47 lab=vcr}
 C {devices/lab_pin.sym} 1650 -570 0 1 {name=l48 lab=VSS}
