@@ -15,11 +15,11 @@ KIT_CELLS = ("sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__buf_1")
 # eight ngspice on eight cores.
 PARALLEL = 2
 
-# Pairs of the threshold search (A, B in V): differences of 54 to 66 mV in steps of 2.4 mV, each once a
-# polarity, with common modes spread over the window.
-THRESHOLD_PAIRS = [(0.279, 0.225), (0.238, 0.2944), (0.3122, 0.251), (0.264, 0.3276), (0.341, 0.395),
-                   (0.4128, 0.354), (0.367, 0.4282), (0.446, 0.38), (0.5154, 0.459), (0.472, 0.5308),
-                   (0.5486, 0.485), (0.498, 0.564)]
+# Pairs of the threshold search at VREF 0.4 V (A, B in V): differences of 54, 61.2 and 66 mV, each once a
+# polarity, with common modes spread over 0.25 to 0.53 V. The flags bracket the threshold and V_int between
+# the bracketing pairs places it, so three steps a polarity cover 54 to 66 mV.
+THRESHOLD_PAIRS = [(0.279, 0.225), (0.3122, 0.251), (0.446, 0.38), (0.341, 0.395), (0.367, 0.4282),
+                   (0.498, 0.564)]
 
 
 def scaled_pairs(factor):

@@ -20,6 +20,8 @@ vstart start_source 0 0
 rstart start_source ramp_start 100
 vpd pd_source 0 0
 rpd pd_source pd_ramp 100
+vunits_pd units_pd_source 0 0
+runits_pd units_pd_source pd 100
 lbreak ramp ramp_sense 1g
 cinject inject ramp_sense 1
 vinject inject 0 dc 0 ac 1
@@ -27,11 +29,12 @@ vinject inject 0 dc 0 ac 1
 * COLUMN
 * Every pixel is held in reset at VRST (0.6 V), so the comparators are short of their trip at
 * 0.15 and 0.4 V and past it at 0.7 V. Each photodiode pin is tied to VRST through its anti-blooming switch.
-xarray vdd 0 vrst vref ramp pix_rst shutter int_rst flag_latch
+xarray vdd 0 vrst vref ramp pix_rst shutter int_rst flag_latch pd
 + ibias0 ibias1 ibias2 ibias3 ibias4 ibias5 ibias6 ibias7 ibias8 ibias9 ibias10 ibias11
 + pd_a0 pd_a1 pd_a2 pd_a3 pd_a4 pd_a5 pd_a6 pd_a7 pd_a8 pd_a9 pd_a10 pd_a11
 + pd_b0 pd_b1 pd_b2 pd_b3 pd_b4 pd_b5 pd_b6 pd_b7 pd_b8 pd_b9 pd_b10 pd_b11
 + flag0 flag1 flag2 flag3 flag4 flag5 flag6 flag7 flag8 flag9 flag10 flag11
++ sign0 sign1 sign2 sign3 sign4 sign5 sign6 sign7 sign8 sign9 sign10 sign11
 + edge_array
 xsink0 ibias0 bias_sink
 xsink1 ibias1 bias_sink

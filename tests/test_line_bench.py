@@ -69,7 +69,7 @@ def test_threshold_interpolates_each_polarity_within_its_bracket(tmp_path, monke
     assert result["threshold_pos_mv"] == pytest.approx(positive, abs=0.02)
     assert result["threshold_neg_mv"] == pytest.approx(negative, abs=0.02)
     assert result["vref_mv"] == pytest.approx(400, abs=0.01)
-    low, high = (58.8, 61.2) if positive < 60 else (61.2, 63.6)
+    low, high = (54.0, 61.2) if positive < 60 else (61.2, 66.0)
     assert result["threshold_pos_low_mv"] == pytest.approx(low, abs=0.01)
     assert result["threshold_pos_high_mv"] == pytest.approx(high, abs=0.01)
     for suffix, scale in (("_vref0p2", 0.5), ("_vref0p6", 1.5)):
@@ -90,7 +90,7 @@ def test_threshold_above_the_steps_fails(tmp_path, monkeypatch):
 def test_threshold_fails_on_flags_out_of_order(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     monkeypatch.setattr(line_bench, "deck", lambda *args, **kwargs: "")
-    monkeypatch.setattr(line_bench, "simulate_all", threshold_stand_in(59.5, 59.5, flip="step7"))
+    monkeypatch.setattr(line_bench, "simulate_all", threshold_stand_in(59.5, 59.5, flip="step2"))
     with pytest.raises(line_bench.MeasureError, match="not monotonic"):
         line_bench.column_threshold(VDD)
 
@@ -98,7 +98,7 @@ def test_threshold_fails_on_flags_out_of_order(tmp_path, monkeypatch):
 def test_threshold_fails_on_flags_out_of_order_at_another_vref(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     monkeypatch.setattr(line_bench, "deck", lambda *args, **kwargs: "")
-    monkeypatch.setattr(line_bench, "simulate_all", threshold_stand_in(59.5, 59.5, flip="step7_vref0p6"))
+    monkeypatch.setattr(line_bench, "simulate_all", threshold_stand_in(59.5, 59.5, flip="step2_vref0p6"))
     with pytest.raises(line_bench.MeasureError, match="not monotonic"):
         line_bench.column_threshold(VDD)
 

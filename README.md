@@ -139,9 +139,11 @@ ramp_gen measures 89.2 by 250.1 um, 22,309 um2, where the generator with its lin
 | VRAMP_LO | input | 0.15 V | the ramp's start level |
 | PIX_RST, SHUTTER, INT_RST, FLAG_LATCH | input | CMOS, 0 to VDD | from edge_seq |
 | RAMP_START | input | CMOS, 0 to VDD | from edge_seq, to ramp_gen |
+| PD | input | CMOS, 0 to VDD | from edge_seq; high powers the twelve units down |
 | PD_RAMP | input | CMOS, 0 to VDD | from edge_seq; high powers ramp_gen down and leaves RAMP to the pin |
 | PD_A0 to PD_A11, PD_B0 to PD_B11 | analog | 0.15 to 0.6 V | photodiodes |
 | FLAG0 to FLAG11 | output | CMOS, 0 to VDD | |
+| SIGN0 to SIGN11 | output | CMOS, 0 to VDD | each unit's SIGN |
 | RAMP | output or input | 0.15 to 0.85 V | driven by ramp_gen, or from outside while PD_RAMP is high (about 36 pF) |
 
 ramp_gen's own ports are VDD, VSS, IBIAS_RAMP, VRAMP_LO, RAMP_START, PD_RAMP, RAMP and RAMP_SENSE, in that order. The ramp is not clamped. It rises until RAMP_START falls (to about 0.70 V at ss_cold and 0.85 V at ff_hot) and returns to VRAMP_LO while INT_RST is high. The other modes (signed edge, the unit's power-down with sleep and wake, programmable threshold) are not built yet and stand on the pending list.
@@ -151,13 +153,15 @@ ramp_gen's own ports are VDD, VSS, IBIAS_RAMP, VRAMP_LO, RAMP_START, PD_RAMP, RA
 | Port | Direction | Level or range | Notes |
 |---|---|---|---|
 | VDD, VSS | supply | 1.6 to 1.95 V | metal4 pads on the comparator rails |
-| IBIAS | input | 1 uA drawn out of the pin, about VDD - 1.1 V | the sink needs 1 Gohm or more of its own impedance |
+| IBIAS | input | 1 uA drawn out of the pin, about VDD - 1.1 V | the sink needs 1 Gohm or more of its own impedance; the pin is opened in power-down |
 | VRST | input | 0.6 V | sense-node reset level |
 | VREF | input | 0.4 V | edge comparator reference |
 | RAMP | input | 0.15 to 0.65 V at 50 mV/us | shared by a column |
 | PIX_RST, SHUTTER, INT_RST, FLAG_LATCH | input | CMOS, 0 to VDD | from the sequencer edge_seq |
+| PD | input | CMOS, 0 to VDD | power-down, active high, from edge_seq; FLAG and SIGN hold |
 | PD_A, PD_B | analog | 0.15 to 0.6 V | photodiodes, about 10 fF each |
 | FLAG | output | CMOS, 0 to VDD | the kit latch's Q |
+| SIGN | output | CMOS, 0 to VDD | 1 where A's held level is above B's (B is the brighter pixel); defined where FLAG is 1 |
 
 ## Use
 
