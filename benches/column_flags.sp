@@ -7,10 +7,10 @@
 .include $ROOT/spice/edge_column.spice
 
 * SLEEP
-* SLEEP rises in the first conversion's ramp and takes effect at its end (21.5 us). It falls at 26 us, so
-* PD falls at 26.5 us and, after five idle cycles, the second conversion starts at 31.5 us as the first
+* SLEEP rises in the first conversion's ramp and takes effect at its end (21.5 us). It falls at 24 us, so
+* PD falls at 24.5 us and, after five idle cycles, the second conversion starts at 29.5 us as the first
 * conversion after a wake.
-.param sleep_from=10u sleep_until=26u
+.param sleep_from=10u sleep_until=24u
 
 * COLUMN
 xcol vdd 0 ibias_ramp vramp_lo ramp_start pd_ramp vrst vref ramp pix_rst shutter int_rst flag_latch pd
@@ -135,13 +135,13 @@ save pd xcol.xarray.xu0.vbp xcol.xgen.vbpr xsink0.mid ibias_sink0 xsink_ramp.mid
 save @m.xsink0.xmmirror.msky130_fd_pr__nfet_01v8[vdsat] @m.xsink0.xmcas.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xsink_ramp.xmmirror.msky130_fd_pr__nfet_01v8[vdsat] @m.xsink_ramp.xmcas.msky130_fd_pr__nfet_01v8[vdsat]
 save ramp ramp_start flag_latch pix_rst pd xcol.xarray.xu0.vbp xcol.xgen.vbpr flag0 flag1 flag2 flag3 flag4 flag5 flag6 flag7 flag8 flag9 flag10 flag11 sign0 sign1 sign2 sign3 sign4 sign5 sign6 sign7 sign8 sign9 sign10 sign11 xcol.xarray.xu0.sense_a xcol.xarray.xu0.sense_b xcol.xarray.xu1.sense_a xcol.xarray.xu1.sense_b xcol.xarray.xu2.sense_a xcol.xarray.xu2.sense_b xcol.xarray.xu3.sense_a xcol.xarray.xu3.sense_b xcol.xarray.xu4.sense_a xcol.xarray.xu4.sense_b xcol.xarray.xu5.sense_a xcol.xarray.xu5.sense_b xcol.xarray.xu6.sense_a xcol.xarray.xu6.sense_b xcol.xarray.xu7.sense_a xcol.xarray.xu7.sense_b xcol.xarray.xu8.sense_a xcol.xarray.xu8.sense_b xcol.xarray.xu9.sense_a xcol.xarray.xu9.sense_b xcol.xarray.xu10.sense_a xcol.xarray.xu10.sense_b xcol.xarray.xu11.sense_a xcol.xarray.xu11.sense_b xcol.xarray.xu0.pwm_a xcol.xarray.xu0.pwm_b xcol.xarray.xu0.x xcol.xarray.xu1.pwm_a xcol.xarray.xu1.pwm_b xcol.xarray.xu1.x xcol.xarray.xu2.pwm_a xcol.xarray.xu2.pwm_b xcol.xarray.xu2.x xcol.xarray.xu3.pwm_a xcol.xarray.xu3.pwm_b xcol.xarray.xu3.x xcol.xarray.xu4.pwm_a xcol.xarray.xu4.pwm_b xcol.xarray.xu4.x xcol.xarray.xu5.pwm_a xcol.xarray.xu5.pwm_b xcol.xarray.xu5.x xcol.xarray.xu6.pwm_a xcol.xarray.xu6.pwm_b xcol.xarray.xu6.x xcol.xarray.xu7.pwm_a xcol.xarray.xu7.pwm_b xcol.xarray.xu7.x xcol.xarray.xu8.pwm_a xcol.xarray.xu8.pwm_b xcol.xarray.xu8.x xcol.xarray.xu9.pwm_a xcol.xarray.xu9.pwm_b xcol.xarray.xu9.x xcol.xarray.xu10.pwm_a xcol.xarray.xu10.pwm_b xcol.xarray.xu10.x xcol.xarray.xu11.pwm_a xcol.xarray.xu11.pwm_b xcol.xarray.xu11.x
-tran 10n 51.6u 7u
+tran 10n 49.6u 7u
 wrdata column_flags.dat ramp ramp_start flag_latch pix_rst pd xcol.xarray.xu0.vbp xcol.xgen.vbpr flag0 flag1 flag2 flag3 flag4 flag5 flag6 flag7 flag8 flag9 flag10 flag11 sign0 sign1 sign2 sign3 sign4 sign5 sign6 sign7 sign8 sign9 sign10 sign11 xcol.xarray.xu0.sense_a xcol.xarray.xu0.sense_b xcol.xarray.xu1.sense_a xcol.xarray.xu1.sense_b xcol.xarray.xu2.sense_a xcol.xarray.xu2.sense_b xcol.xarray.xu3.sense_a xcol.xarray.xu3.sense_b xcol.xarray.xu4.sense_a xcol.xarray.xu4.sense_b xcol.xarray.xu5.sense_a xcol.xarray.xu5.sense_b xcol.xarray.xu6.sense_a xcol.xarray.xu6.sense_b xcol.xarray.xu7.sense_a xcol.xarray.xu7.sense_b xcol.xarray.xu8.sense_a xcol.xarray.xu8.sense_b xcol.xarray.xu9.sense_a xcol.xarray.xu9.sense_b xcol.xarray.xu10.sense_a xcol.xarray.xu10.sense_b xcol.xarray.xu11.sense_a xcol.xarray.xu11.sense_b xcol.xarray.xu0.pwm_a xcol.xarray.xu0.pwm_b xcol.xarray.xu0.x xcol.xarray.xu1.pwm_a xcol.xarray.xu1.pwm_b xcol.xarray.xu1.x xcol.xarray.xu2.pwm_a xcol.xarray.xu2.pwm_b xcol.xarray.xu2.x xcol.xarray.xu3.pwm_a xcol.xarray.xu3.pwm_b xcol.xarray.xu3.x xcol.xarray.xu4.pwm_a xcol.xarray.xu4.pwm_b xcol.xarray.xu4.x xcol.xarray.xu5.pwm_a xcol.xarray.xu5.pwm_b xcol.xarray.xu5.x xcol.xarray.xu6.pwm_a xcol.xarray.xu6.pwm_b xcol.xarray.xu6.x xcol.xarray.xu7.pwm_a xcol.xarray.xu7.pwm_b xcol.xarray.xu7.x xcol.xarray.xu8.pwm_a xcol.xarray.xu8.pwm_b xcol.xarray.xu8.x xcol.xarray.xu9.pwm_a xcol.xarray.xu9.pwm_b xcol.xarray.xu9.x xcol.xarray.xu10.pwm_a xcol.xarray.xu10.pwm_b xcol.xarray.xu10.x xcol.xarray.xu11.pwm_a xcol.xarray.xu11.pwm_b xcol.xarray.xu11.x
 
 * POWER
 * The column's mean supply current over the second whole conversion, shared by its twelve units; the
 * sequencer's buffers and the flag loads run from vdd_logic and do not count.
-meas tran column_supply_mean avg vsupply#branch from=31.5u to=51.5u
+meas tran column_supply_mean avg vsupply#branch from=29.5u to=49.5u
 let supply = @vsupply[dc]
 let column_power_uw = -column_supply_mean * supply * 1e6
 let power_per_unit_uw = column_power_uw / 12
@@ -149,40 +149,40 @@ print column_power_uw power_per_unit_uw
 
 * ENERGY
 * Per unit: the wake (PD falling to cycle 0 of the second conversion) and the conversion that follows.
-meas tran wake_supply_mean avg vsupply#branch from=26.5u to=31.5u
+meas tran wake_supply_mean avg vsupply#branch from=24.5u to=29.5u
 let wake_energy_pj = -wake_supply_mean * supply * 5e-6 * 1e12 / 12
 let conversion_energy_pj = power_per_unit_uw * 20e-6 * 1e6
 let wake_conversion_energy_pj = wake_energy_pj + conversion_energy_pj
 print wake_energy_pj conversion_energy_pj wake_conversion_energy_pj
 
 * STANDBY
-* Supply and every bias pin, summed, from 3 us after PD rises until SLEEP falls, shared by the twelve units.
-meas tran standby_supply avg vsupply#branch from=24.5u to=25.9u
-meas tran standby_ramp_pin avg vibias_ramp#branch from=24.5u to=25.9u
+* Supply and every bias pin, summed, from 2 us after PD rises until PD falls, shared by the twelve units.
+meas tran standby_supply avg vsupply#branch from=23.5u to=24.4u
+meas tran standby_ramp_pin avg vibias_ramp#branch from=23.5u to=24.4u
 let standby_sum = abs(standby_supply) + abs(standby_ramp_pin)
-meas tran standby_pin0 avg vibias0#branch from=24.5u to=25.9u
+meas tran standby_pin0 avg vibias0#branch from=23.5u to=24.4u
 let standby_sum = standby_sum + abs(standby_pin0)
-meas tran standby_pin1 avg vibias1#branch from=24.5u to=25.9u
+meas tran standby_pin1 avg vibias1#branch from=23.5u to=24.4u
 let standby_sum = standby_sum + abs(standby_pin1)
-meas tran standby_pin2 avg vibias2#branch from=24.5u to=25.9u
+meas tran standby_pin2 avg vibias2#branch from=23.5u to=24.4u
 let standby_sum = standby_sum + abs(standby_pin2)
-meas tran standby_pin3 avg vibias3#branch from=24.5u to=25.9u
+meas tran standby_pin3 avg vibias3#branch from=23.5u to=24.4u
 let standby_sum = standby_sum + abs(standby_pin3)
-meas tran standby_pin4 avg vibias4#branch from=24.5u to=25.9u
+meas tran standby_pin4 avg vibias4#branch from=23.5u to=24.4u
 let standby_sum = standby_sum + abs(standby_pin4)
-meas tran standby_pin5 avg vibias5#branch from=24.5u to=25.9u
+meas tran standby_pin5 avg vibias5#branch from=23.5u to=24.4u
 let standby_sum = standby_sum + abs(standby_pin5)
-meas tran standby_pin6 avg vibias6#branch from=24.5u to=25.9u
+meas tran standby_pin6 avg vibias6#branch from=23.5u to=24.4u
 let standby_sum = standby_sum + abs(standby_pin6)
-meas tran standby_pin7 avg vibias7#branch from=24.5u to=25.9u
+meas tran standby_pin7 avg vibias7#branch from=23.5u to=24.4u
 let standby_sum = standby_sum + abs(standby_pin7)
-meas tran standby_pin8 avg vibias8#branch from=24.5u to=25.9u
+meas tran standby_pin8 avg vibias8#branch from=23.5u to=24.4u
 let standby_sum = standby_sum + abs(standby_pin8)
-meas tran standby_pin9 avg vibias9#branch from=24.5u to=25.9u
+meas tran standby_pin9 avg vibias9#branch from=23.5u to=24.4u
 let standby_sum = standby_sum + abs(standby_pin9)
-meas tran standby_pin10 avg vibias10#branch from=24.5u to=25.9u
+meas tran standby_pin10 avg vibias10#branch from=23.5u to=24.4u
 let standby_sum = standby_sum + abs(standby_pin10)
-meas tran standby_pin11 avg vibias11#branch from=24.5u to=25.9u
+meas tran standby_pin11 avg vibias11#branch from=23.5u to=24.4u
 let standby_sum = standby_sum + abs(standby_pin11)
 let standby_column_na = 1e9 * standby_sum
 let standby_per_unit_na = standby_column_na / 12
@@ -191,14 +191,14 @@ print standby_column_na standby_per_unit_na standby_pins_na
 
 * SINK MARGIN
 * Unit 0's sink and ramp_gen's, in the second conversion's ramp, with both running.
-meas tran unit_mirror_vds find v(xsink0.mid) at=42u
-meas tran unit_mirror_vdsat find @m.xsink0.xmmirror.msky130_fd_pr__nfet_01v8[vdsat] at=42u
-meas tran unit_pin_v find v(ibias_sink0) at=42u
-meas tran unit_cascode_vdsat find @m.xsink0.xmcas.msky130_fd_pr__nfet_01v8[vdsat] at=42u
-meas tran ramp_mirror_vds find v(xsink_ramp.mid) at=42u
-meas tran ramp_mirror_vdsat find @m.xsink_ramp.xmmirror.msky130_fd_pr__nfet_01v8[vdsat] at=42u
-meas tran ramp_pin_v find v(ibias_ramp_sink) at=42u
-meas tran ramp_cascode_vdsat find @m.xsink_ramp.xmcas.msky130_fd_pr__nfet_01v8[vdsat] at=42u
+meas tran unit_mirror_vds find v(xsink0.mid) at=40u
+meas tran unit_mirror_vdsat find @m.xsink0.xmmirror.msky130_fd_pr__nfet_01v8[vdsat] at=40u
+meas tran unit_pin_v find v(ibias_sink0) at=40u
+meas tran unit_cascode_vdsat find @m.xsink0.xmcas.msky130_fd_pr__nfet_01v8[vdsat] at=40u
+meas tran ramp_mirror_vds find v(xsink_ramp.mid) at=40u
+meas tran ramp_mirror_vdsat find @m.xsink_ramp.xmmirror.msky130_fd_pr__nfet_01v8[vdsat] at=40u
+meas tran ramp_pin_v find v(ibias_ramp_sink) at=40u
+meas tran ramp_cascode_vdsat find @m.xsink_ramp.xmcas.msky130_fd_pr__nfet_01v8[vdsat] at=40u
 let unit_sink_margin_v = min(unit_mirror_vds - unit_mirror_vdsat, unit_pin_v - unit_mirror_vds - unit_cascode_vdsat)
 let ramp_sink_margin_v = min(ramp_mirror_vds - ramp_mirror_vdsat, ramp_pin_v - ramp_mirror_vds - ramp_cascode_vdsat)
 print unit_sink_margin_v ramp_sink_margin_v

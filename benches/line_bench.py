@@ -7,6 +7,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import measure  # noqa: E402
 from measure import MeasureError, time_above, value_at, vector  # noqa: E402
 from spice_run import BenchError, conversion_control, in_parallel, simulate, unit_lines  # noqa: E402
+import spice_run  # noqa: E402
 
 # The kit cells of the decks come extracted from the kit's layout, with the cells of the command's bench.
 KIT_CELLS = ("sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__buf_1")
@@ -277,6 +278,7 @@ def main(argv):
     except (BenchError, MeasureError, OSError) as error:
         print(f"line_bench.py: {error}", file=sys.stderr)
         return 1
+    printed.append(("stalled_runs", float(len(spice_run.stalled_runs))))
     for name, value in printed:
         print(f"{name} = {value:.6g}")
     return 0

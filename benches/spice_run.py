@@ -1,4 +1,6 @@
+import os
 import subprocess
+import time
 from concurrent.futures import ThreadPoolExecutor
 
 
@@ -7,18 +9,61 @@ class BenchError(Exception):
 
 
 # RUNS
+# ngspice's Icarus bridge (ivlng) can deadlock as a run starts: ngspice and the Verilog thread then both
+# wait on a condition variable for good and use no CPU. A run whose ngspice uses no CPU at all for
+# STALL_SECONDS is taken as stalled, stopped, and run once more; a run that stalls ATTEMPTS times fails.
+# A simulation that is computing always uses CPU, so this limits no run's length.
+STALL_SECONDS = 120
+POLL_SECONDS = 5
+ATTEMPTS = 2
+stalled_runs = []
+
+
+def cpu_seconds(pid):
+    """User and system CPU time of a live process, or None once it has gone."""
+    try:
+        with open(f"/proc/{pid}/stat") as handle:
+            fields = handle.read().rsplit(")", 1)[1].split()
+    except (OSError, IndexError):
+        return None
+    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+
+def run_watched(command, log):
+    """Runs command with its output in log; its return code, or None if it used no CPU for STALL_SECONDS."""
+    process = subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT)
+    used, idle_since = -1.0, time.monotonic()
+    while True:
+        try:
+            return process.wait(timeout=POLL_SECONDS)
+        except subprocess.TimeoutExpired:
+            pass
+        now = cpu_seconds(process.pid)
+        if now is not None and now > used:
+            used, idle_since = now, time.monotonic()
+        elif time.monotonic() - idle_since > STALL_SECONDS:
+            process.kill()
+            process.wait()
+            return None
+
 
 def simulate(name, deck):
     """Writes NAME.sp, runs ngspice on it into NAME.log, and fails on any error the run reports."""
     path = f"{name}.sp"
     with open(path, "w") as handle:
         handle.write(deck)
-    with open(f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", path], stdout=log, stderr=subprocess.STDOUT)
+    for _ in range(ATTEMPTS):
+        with open(f"{name}.log", "w") as log:
+            code = run_watched(["ngspice", "-b", path], log)
+        if code is not None:
+            break
+        stalled_runs.append(name)
+    else:
+        raise BenchError(f"ngspice used no CPU for {STALL_SECONDS} s on {path} in each of {ATTEMPTS} attempts")
     with open(f"{name}.log") as log:
         text = log.read()
-    if result.returncode != 0:
-        raise BenchError(f"ngspice stopped with status {result.returncode} on {path} (see {name}.log)")
+    if code != 0:
+        raise BenchError(f"ngspice stopped with status {code} on {path} (see {name}.log)")
     for line in text.splitlines():
         lowered = line.lower()
         if lowered.startswith("error") or "simulation(s) aborted" in lowered or "timestep too small" in lowered:

@@ -169,15 +169,20 @@ is now drawn, and the rows named in the last column run on its flat extraction.
    * - 18
      - Power-down would leave every bias sink drawing 1 uA from VDD.
      - serious
-     - ramp_gen has its own power-down: PD_RAMP opens an NMOS switch between IBIAS_RAMP and its
-       diodes (case 27). The unit's PD is not built yet and comes with the modes.
-     - ``ramp_gen_standby`` (row ``ramp_gen_standby``) for ramp_gen; the unit's standby with the modes
-       (``signoff/pending``).
+     - PD opens an NMOS switch between the IBIAS pin and the unit's bias line and pulls the line to
+       VDD; clamps hold every comparator node that drives a gate at a rail. ramp_gen does the same
+       with PD_RAMP (case 27). Standby is 2.97 nA a unit at tt, 3.40 nA a unit on the column with
+       ramp_gen, and the bias pins carry under 0.07 nA at every corner. The planted fault with the
+       switch left out draws the sink's 1 uA again.
+     - ``standby`` (row ``standby``, and the fault ``bias_switch_missing``), ``column_flags`` (row
+       ``column_standby``), ``ramp_gen_standby``; every corner printed.
    * - 19
      - SIGN sampled on X would have no setup time when A is brighter.
      - serious
-     - Not built yet: the signed edge comes with the modes.
-     - The modes (``signoff/pending``).
+     - A kit flop clocked through a kit inverter as pwm_b falls samples pwm_a, and a kit latch holds
+       it with FLAG_LATCH. Wherever FLAG is 1, pwm_a is steady for 1.2 us or more at that edge.
+     - ``flags``, ``column_flags`` and ``outside_ramp`` print SIGN of every pair (rows
+       ``flag_signs``, ``column_signs``, ``outside_signs``: no wrong sign at any corner).
    * - 20
      - Without centring, the column's ramp would have to run at 46.5 mV/us and the last pixel would
        trip as FLAG_LATCH rises.
@@ -199,10 +204,11 @@ is now drawn, and the rows named in the last column run on its flat extraction.
    * - 22
      - The modes change the unit, and the column had no pins for them.
      - moderate
-     - ramp_gen has PD_RAMP, edge_seq drives it from EXT_RAMP, and the column's RAMP pin takes an
-       outside ramp (case 27). PD, SLEEP and SIGN come with the modes, which revise the drawn unit,
-       and every row then runs again on the new extraction.
-     - ``outside_ramp`` and ``ramp_load`` for PD_RAMP; the rest with the modes (``signoff/pending``).
+     - The drawn unit takes the power-down switches, the clamps, the SIGN flop, inverter and latch
+       and the new edge comparator in its 9,378 um2, at the same height, so the column's line loads
+       stay. The column has PD, PD_RAMP and SIGN0 to SIGN11, edge_seq takes SLEEP and EXT_RAMP and
+       drives PD and PD_RAMP, and RAMP works both ways. Every row ran again on the new extraction.
+     - Every row of the four configurations.
    * - 23
      - The ramp line followed VDD above the buffer's bandwidth: its 33 pF of PMOS gate had source,
        drain and well on VDD. Supply to RAMP was -5.7 dB at 1 MHz, and a 20 mV supply step between
@@ -238,8 +244,12 @@ is now drawn, and the rows named in the last column run on its flat extraction.
    * - 26
      - At VREF 0.2 V the edge comparator's input pair is in triode at ff_hot and fs_hot.
      - moderate
-     - Not built yet: the edge comparator's load comes with the programmable threshold.
-     - The modes (``signoff/pending``).
+     - The load is a low-threshold NMOS mirror of W/L 35 (28/0.8 um) with its second stage to match.
+       The pair keeps 0.116 V of V_SD at its trip at VREF 0.2 V at fs_hot and 0.214 V at ff_hot. The
+       pair then adds less gate capacitance to vint, so C_int grew from 26.2 to 26.55 um square to
+       keep the threshold on 60 mV.
+     - ``ecomp_dc`` (row ``edge_pair_headroom``); ``column_threshold`` at VREF 0.2, 0.4 and 0.6 V
+       at every corner (rows ``threshold_low_*``, ``threshold_centre_*``, ``threshold_high_*``).
    * - 27
      - PD_RAMP as first planned floated vcr, and a generator released 2 us before ramp start would
        start its ramp late.
@@ -256,14 +266,15 @@ is now drawn, and the rows named in the last column run on its flat extraction.
    * - 28
      - A reset while asleep would write FLAG from a powered-down edge comparator.
      - moderate
-     - Not built yet: SLEEP and the unit's PD come with the modes.
-     - The modes (``signoff/pending``).
+     - PD's clamps hold DEC at 0, and PD follows SLEEP while RST_N is low, so a chip that powers up
+       asleep stays down and its reset writes FLAG 0.
+     - The logic bench's reset from time 0 with SLEEP high; ``standby`` (row ``flag_asleep``, FLAG
+       under 5e-8 of VDD at every corner).
    * - 29
      - A plain cascode bias sink has no headroom at the bias pins, and a PMOS series switch cannot
        pass 0.44 V.
      - moderate
-     - ramp_gen's series switch is an NMOS. Every bench that powers ramp_gen down draws IBIAS_RAMP
-       with a wide-swing cascode mirror, which keeps 1.000 uA down to about 0.3 V and prints its
-       V_DS margin. The unit's bias pin follows with its PD.
-     - ``outside_ramp``, ``ramp_load`` and ``ramp_gen_standby`` print the sink's margins; the unit's
-       part with the modes (``signoff/pending``).
+     - Both series switches are NMOS. Every bench that powers a unit or ramp_gen down draws its bias
+       pins with a wide-swing cascode mirror, which keeps 1.000 uA down to about 0.3 V and prints its
+       V_DS margin: 0.129 V or more at every corner.
+     - ``standby``, ``column_flags``, ``outside_ramp`` and ``ramp_load`` print the sinks' margins.

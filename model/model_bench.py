@@ -12,6 +12,7 @@ import measure  # noqa: E402
 import synthetic_image  # noqa: E402
 from measure import MeasureError, first_crossing, required_trip, time_above, value_at, vector  # noqa: E402
 from spice_run import BenchError, conversion_control, in_parallel, simulate, unit_lines  # noqa: E402
+import spice_run  # noqa: E402
 
 VREF = 0.4
 VRST = 0.6
@@ -386,6 +387,7 @@ def main():
                ("image_pairs", float(len(differences))), ("image_correct_pct", correct_pct),
                ("image_near_threshold_pairs", float(near))]
     printed += [(f"model_threshold_{name}", 1e3 * value) for name, value in sweep.items()]
+    printed.append(("stalled_runs", float(len(spice_run.stalled_runs))))
     for name, value in printed:
         print(f"{name} = {value:.6g}")
     return 0

@@ -197,3 +197,31 @@ def test_a_netlist_without_the_kit_cells_fails(tmp_path, monkeypatch):
     with open(netlist, "a") as handle:
         handle.write(".SUBCKT sky130_fd_sc_hd__buf_1 A X\n.ends\n")
     assert ".include" in line_bench.head("title")
+
+
+# STALLED RUNS
+
+def test_a_process_without_cpu_is_stopped_as_stalled(monkeypatch, tmp_path):
+    spice_run = line_bench.spice_run
+    monkeypatch.setattr(spice_run, "STALL_SECONDS", 1.0)
+    monkeypatch.setattr(spice_run, "POLL_SECONDS", 0.2)
+    with open(tmp_path / "log", "w") as log:
+        assert spice_run.run_watched(["sleep", "30"], log) is None
+    with open(tmp_path / "log", "w") as log:
+        busy = "import time\nend = time.time() + 2.5\nwhile time.time() < end: pass\n"
+        assert spice_run.run_watched(["python3", "-c", busy], log) == 0
+
+
+@pytest.mark.parametrize("codes, fails", [([None, 0], False), ([None, None], True), ([0], False)])
+def test_a_stalled_run_is_run_once_more(monkeypatch, tmp_path, codes, fails):
+    spice_run = line_bench.spice_run
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(spice_run, "stalled_runs", [])
+    results = iter(codes)
+    monkeypatch.setattr(spice_run, "run_watched", lambda command, log: next(results))
+    if fails:
+        with pytest.raises(spice_run.BenchError, match="each of 2 attempts"):
+            spice_run.simulate("deck", "* deck\n.end\n")
+    else:
+        assert spice_run.simulate("deck", "* deck\n.end\n") == "deck"
+    assert spice_run.stalled_runs == ["deck"] * codes.count(None)

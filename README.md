@@ -57,7 +57,7 @@ The leaf blocks pass DRC, LVS and a row each on their own extraction at the four
 
 ![Layout of the edge unit](doc/edge_unit_layout.png)
 
-The unit measures 90.6 by 103.5 um, 9,378 um2, which is over the 8,000 um2 aimed at. The blocks fill about 4,300 um2 of it, and the rest is wiring channels and the free space beside the two sense nodes and below the XOR. Rows run from the bottom: the latch and the integrator's port channel; the XOR with the bias diode, the integrator with C_int and the edge comparator; the two pixel comparators (the same cell in the same orientation) with the bias decoupling; the two sense nodes, each over its comparator, with equal vertical sense routes; and the channel where the sense nodes' shared lines join. The pixel comparator's pair is common-centroid with a dummy at each end, and its mirror is interdigitated; the edge comparator's pair is common-centroid with dummies; the integrator's two sources face the bias diode. RAMP reaches both comparators by branches of one shape. No line of the sequencer, nor pwm_a, pwm_b, x, xb or dec, crosses or runs beside sense_a, sense_b or vint, and a ground track separates the bias track from comparator B's output track. The picture is rendered from the GDS by `layout/render_png.py` (`make layout-png`).
+The unit measures 90.6 by 103.5 um, 9,378 um2, which is over the 8,000 um2 aimed at, and kept its size and height when it took the modes. The blocks fill about 4,400 um2 of it, and the rest is wiring channels and the free space beside the two sense nodes. Rows run from the bottom: the FLAG and SIGN latches and the integrator's port channel; the XOR with the bias diode, the integrator with C_int and the edge comparator; the two pixel comparators (the same cell in the same orientation) with the bias decoupling; the two sense nodes, each over its comparator, with equal vertical sense routes; and the channel where the sense nodes' shared lines join. The SIGN flop and its inverter sit below the XOR, and the power-down inverter, the bias switch and the bias pull-up at the right edge beside the IBIAS pad. The edge comparator hangs from the top of the lower row, 2 um taller than before, so that PD and its complement reach its clamps from below. The pixel comparator's pair is common-centroid with a dummy at each end, and its mirror is interdigitated; the edge comparator's pair is common-centroid with dummies, and its mirror load is one eight-finger device in A B B A A B B A order; the integrator's two sources face the bias diode. RAMP reaches both comparators by branches of one shape. No line of the sequencer (PD and its complement included), nor pwm_a, pwm_b, x, xb, dec or the SIGN nets, crosses or runs beside sense_a, sense_b or vint (sign_sample comes closest to vint, 3.8 um away, with 0.19 fF), and a ground track separates the bias track from comparator B's output track. The picture is rendered from the GDS by `layout/render_png.py` (`make layout-png`).
 
 ## The column
 
@@ -146,7 +146,7 @@ ramp_gen measures 89.2 by 250.1 um, 22,309 um2, where the generator with its lin
 | SIGN0 to SIGN11 | output | CMOS, 0 to VDD | each unit's SIGN |
 | RAMP | output or input | 0.15 to 0.85 V | driven by ramp_gen, or from outside while PD_RAMP is high (about 36 pF) |
 
-ramp_gen's own ports are VDD, VSS, IBIAS_RAMP, VRAMP_LO, RAMP_START, PD_RAMP, RAMP and RAMP_SENSE, in that order. The ramp is not clamped. It rises until RAMP_START falls (to about 0.70 V at ss_cold and 0.85 V at ff_hot) and returns to VRAMP_LO while INT_RST is high. The other modes (signed edge, the unit's power-down with sleep and wake, programmable threshold) are not built yet and stand on the pending list.
+ramp_gen's own ports are VDD, VSS, IBIAS_RAMP, VRAMP_LO, RAMP_START, PD_RAMP, RAMP and RAMP_SENSE, in that order. The ramp is not clamped. It rises until RAMP_START falls (to about 0.70 V at ss_cold and 0.85 V at ff_hot) and returns to VRAMP_LO while INT_RST is high.
 
 ## Ports of edge_unit
 

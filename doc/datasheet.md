@@ -7,15 +7,17 @@ rumpulse-edge flags an edge between two neighbouring pixels on SKY130 (1.8 V dev
 | Port | Direction | Level or range | Notes |
 |---|---|---|---|
 | VDD, VSS | supply | 1.6 to 1.95 V | |
-| IBIAS | input | 1 uA drawn out of the pin, about VDD - 1.1 V | the sink must have 1 Gohm or more of its own impedance |
+| IBIAS | input | 1 uA drawn out of the pin, about VDD - 1.1 V | the sink must have 1 Gohm or more of its own impedance; the pin is opened in power-down |
 | VRST | input | 0.6 V | sense-node reset level |
 | VREF | input | 0.4 V | edge comparator reference |
 | RAMP | input | 0.15 to 0.65 V at 50 mV/us | shared by a column |
 | PIX_RST, SHUTTER, INT_RST, FLAG_LATCH | input | CMOS, 0 to VDD | from edge_seq |
+| PD | input | CMOS, 0 to VDD | power-down, active high, from edge_seq |
 | PD_A, PD_B | analog | 0.15 to 0.6 V | photodiodes, about 10 fF each |
 | FLAG | output | CMOS, 0 to VDD | Q of the kit latch |
+| SIGN | output | CMOS, 0 to VDD | 1 where A's held level is above B's; defined where FLAG is 1 |
 
-The sequencer edge_seq has CLK (1 MHz), an active-low asynchronous RST_N and EXT_RAMP, and drives PIX_RST, SHUTTER, RAMP_START (to the ramp generator), INT_RST, FLAG_LATCH and PD_RAMP (the ramp generator's power-down).
+The subcircuit's port order is VDD, VSS, IBIAS, VRST, VREF, RAMP, PIX_RST, SHUTTER, INT_RST, FLAG_LATCH, PD, PD_A, PD_B, FLAG, SIGN. The sequencer edge_seq has CLK (1 MHz), an active-low asynchronous RST_N, EXT_RAMP and SLEEP, and drives PIX_RST, SHUTTER, RAMP_START (to the ramp generator), INT_RST, FLAG_LATCH, PD_RAMP (the ramp generator's power-down) and PD (the units' power-down).
 
 | Cycles | PIX_RST | SHUTTER | RAMP_START | INT_RST | FLAG_LATCH |
 |---|---|---|---|---|---|
@@ -24,11 +26,14 @@ The sequencer edge_seq has CLK (1 MHz), an active-low asynchronous RST_N and EXT
 | 6 to 16 | 0 | 0 | 1 | 0 | 0 |
 | 17 | 0 | 0 | 1 | 0 | 1 |
 | 18 to 19 | 0 | 0 | 0 | 1 | 0 |
+| asleep, and the idle cycles after a wake | 0 | 0 | 0 | 1 | 0 |
 | RST_N low | 1 | 1 | 0 | 1 | 1 |
 
 The reset levels are forced at once while RST_N is low, with or without a clock, so FLAG is written 0 before the first conversion. RST_N must stay low over one rising clock edge so that the counter starts from a known state, and the first rising edge after its release starts cycle 0.
 
-PD_RAMP follows EXT_RAMP, but only at the edge that ends a conversion's cycle 19, so it never changes inside a conversion. Where PD_RAMP falls, the sequencer adds five idle cycles with the levels of cycle 19 before the next cycle 0, so the ramp generator has 11 us to wake before its ramp starts. PD_RAMP is low while RST_N is low, and an EXT_RAMP held high raises it at the first edge after reset. EXT_RAMP must be synchronous to CLK. A reset of under five cycles that ends the outside ramp gives the generator less than 11 us before its first ramp start, so RST_N is then held low for five cycles or more.
+SLEEP and EXT_RAMP are sampled only at the edge that ends a conversion's cycle 19, so PD and PD_RAMP never change inside a conversion. While SLEEP is high, PD and PD_RAMP are high, every edge is such an edge, and the sequencer holds the levels of cycle 19 (INT_RST high, the others low), so no conversion starts. PD_RAMP is also high while the sampled EXT_RAMP is. Where PD falls after SLEEP, or PD_RAMP after EXT_RAMP, the sequencer adds five idle cycles with the levels of cycle 19 before the next cycle 0, so the bias lines have 11 us to settle before the ramp starts. A SLEEP that rises inside a conversion takes effect after it. EXT_RAMP and SLEEP must be synchronous to CLK.
+
+While RST_N is low, PD follows SLEEP and PD_RAMP follows PD, so a chip that powers up asleep stays in standby, and the edge comparators' clamps hold DEC at 0, so the reset still writes FLAG 0. The first edge after the reset samples SLEEP. With SLEEP low, that edge starts cycle 0 with no idle cycles, and an EXT_RAMP held high raises PD_RAMP on it. A SLEEP that falls inside a reset, or an outside ramp that ends in one, is followed at once, so RST_N is then held low for five cycles or more after the fall to give the bias lines 11 us.
 
 ## Results
 
@@ -118,6 +123,60 @@ column_crowd is four one-column decks, each on its own ramp_gen, read together. 
 supply_step steps VDD up by 20 mV in 10 ns just after the first trip of the pair (0.29, 0.2), in the middle of its pulse and 100 ns before its second trip, each against the same pair without the step. Both held nodes rise by 2.4 to 2.7 mV and stay there, which is the unit's own share of the step, while the ramp rises by about 1.1 mV and stays there, through the bench bias sink's 1 pF on IBIAS_RAMP. The pair widens by 1.1 to 1.8 mV.
 
 outside_ramp runs each pair of the flags bench on one unit and ramp_gen's line, the bench ramp driving RAMP through 1 kohm in the first conversion with EXT_RAMP high. EXT_RAMP falls in that conversion's cycle 18, the bench ramp lets go of the line, PD_RAMP falls at the next boundary, and the second conversion runs on ramp_gen five cycles later. Both conversions decide every pair right at every corner. While ramp_gen wakes, RAMP rises to about 0.24 V 2.4 to 3.7 us after PD_RAMP falls, inside the idle cycles, and is within 2 mV of its start level by ramp start. IBIAS_RAMP is drawn by a wide-swing cascode mirror, whose devices keep 0.13 V or more of V_DS beyond saturation with ramp_gen running.
+
+## Modes
+
+### Power-down and wake
+
+While PD is high, an NMOS switch (1/0.5 um) opens between the IBIAS pin and the unit's bias line vbp, and a PMOS (0.42/0.5 um) pulls vbp to VDD, so every PMOS current source of the unit is off and the outside sink draws nothing through the pin. The switch is an NMOS because the pin sits as low as 0.39 V at ss_cold. Clamps hold every node that drives a gate at a rail: in each pixel comparator an NMOS pulls the first and second stages' outputs to VSS, so PWM is high and X is low, and in the edge comparator an NMOS pulls out1 to VSS and a PMOS pulls out2 to VDD, so DEC is 0. The integrator is held by INT_RST, which the sequencer keeps high while asleep. FLAG_LATCH stays low, so FLAG and SIGN hold their values. ramp_gen's PD_RAMP works the same way on IBIAS_RAMP (Column).
+
+The standby bench runs one unit asleep from power-up, through a reset, and then wakes it for one conversion of the pair (0.29, 0.2). column_flags puts the whole column to sleep between its two conversions. Both draw every bias pin with a wide-swing cascode mirror, since an ideal sink would drive an open pin far below VSS. Standby is the current from VDD and from every bias pin, summed, 3 us or more after PD rises.
+
+| Corner | Unit (standby bench) | Column per unit, ramp_gen included (column_flags) | ramp_gen alone (ramp_gen_standby) |
+|---|---|---|---|
+| tt | 2.97 nA | 3.40 nA | 0.046 nA |
+| ss_cold | 0.46 nA | 0.90 nA | 0.038 nA |
+| ff_hot | 530 nA | 531 nA | 0.063 nA |
+| fs_hot | 125 nA | 125 nA | 0.047 nA |
+
+The rows standby and column_standby hold 10 nA at tt. At 85 C the leakage of minimum-length devices takes over: with both PWM high, the XOR's input inverters hold their two 2.5/0.15 um PMOS devices a side off against VDD, and at ff_hot they leak about 110 nA each, most of the 530 nA (device currents of a copy of the standby deck at 8 us). Clamping PWM low in place of high would put the inverters' 0.42 um NMOS devices in their place. The bias pins carry under 0.07 nA in all at every corner.
+
+After PD falls, the bias line is back within 1 mV of its level at ramp start after 2.03 us at tt, 2.33 us at ss_cold, 1.74 us at ff_hot and 2.04 us at fs_hot (the unit's pin in the standby bench, and the same within 0.02 us on unit 0 of column_flags). ramp_gen's VBPR takes 4.56 to 5.20 us. The ramp starts 11 us after PD falls. The first conversion after a wake decides the standby bench's pair and column_flags' twelve pairs right, FLAG and SIGN, at every corner. The cascode sinks keep 0.129 V or more of V_DS beyond saturation at every corner.
+
+The energy of one conversion with its wake, per unit on the column (column_flags, supply current from PD's fall to cycle 0 and over the conversion that follows):
+
+| Corner | Wake (5 us) | Conversion (20 us) | Both |
+|---|---|---|---|
+| tt | 106 pJ | 452 pJ | 558 pJ |
+| ss_cold | 81 pJ | 400 pJ | 481 pJ |
+| ff_hot | 138 pJ | 512 pJ | 649 pJ |
+| fs_hot | 98 pJ | 413 pJ | 511 pJ |
+
+A 64 by 64 array with a unit for each horizontal pair (4,032 units) at 30 frames a second then draws about 68 uW for its conversions and 25 uW asleep at tt, 93 uW in all, where the same units always on would draw 91 mW.
+
+### Signed edge
+
+SIGN tells which pixel is brighter. A kit flop (sky130_fd_sc_hd__dfxtp_1), clocked through a kit inverter, samples pwm_a as pwm_b falls, which is B's trip or B falling below the ramp's start level during exposure. A kit latch passes the flop's output to SIGN while FLAG_LATCH is high and holds it after, as FLAG is held. SIGN is 1 where A's held level is above B's, which makes B the brighter pixel, since light discharges a sense node. Wherever FLAG is 1 the two trips are 1.2 us or more apart, so pwm_a is steady at B's trip whichever pixel trips first, and a pixel clipped during exposure still gives the right sign. SIGN is defined only where FLAG is 1. The flop has no reset, so SIGN after reset is whatever it held until the first conversion.
+
+The flags, column_flags and outside_ramp benches print SIGN for every pair, and the rows flag_signs, column_signs and outside_signs count the flagged pairs whose SIGN is wrong: none at any corner.
+
+### Programmable threshold
+
+On the column the threshold is 0.15 VREF, so VREF from 0.2 to 0.6 V sets 30 to 90 mV. The edge comparator's input pair must then decide with V_int near 0.2 V, where its tail and drains sit low. Its load is a low-threshold NMOS mirror (nfet_01v8_lvt, 28/0.8 um, W/L 35, four fingers a side in A B B A order) with a second stage of twice its width, so the pair keeps its V_SD at every setting.
+
+THRESHOLD_TABLE
+
+column_threshold runs ramp_gen with one unit and the rest of the line's load at each VREF, three steps a polarity about 0.15 VREF (at 0.9, 1.02 and 1.1 times it), over common modes of 0.25 to 0.53 V, and interpolates V_int against VREF between the last clear and the first flagged step. The model's own threshold against VREF, with the extracted unit's parameters and the bench ramp, is MODEL_VREF at tt.
+
+| VREF | Pair V_SD at the trip, tt | ss_cold | ff_hot | fs_hot |
+|---|---|---|---|---|
+| 0.2 V | 0.322 V | 0.424 V | 0.214 V | 0.116 V |
+| 0.4 V | 0.520 V | 0.622 V | 0.410 V | 0.300 V |
+| 0.6 V | 0.718 V | 0.820 V | 0.608 V | 0.497 V |
+
+The pair's V_SD comes from ecomp_dc on the extracted edge comparator (row edge_pair_headroom, at least 0.1 V at VREF 0.2 V). With the earlier load (nfet_01v8, 2/4 um) it was 72, 169, 34 and 22 mV at VREF 0.2 V.
+
+![Threshold against VREF](threshold_vref.png)
 
 ## Model
 
