@@ -27,31 +27,35 @@ Every transistor figure below comes from the flat extraction of the drawn unit (
 |---|---|---|---|
 | Wrong flags, twelve pairs, typical | 0 | 0 | tt |
 | Wrong flags, twelve pairs, every corner | 0 | 0 | tt, ss_cold, ff_hot, fs_hot |
-| Pulse-width INL, 0.2 to 0.6 V, at 1.6 V | 1 % | 0.441 % (worst) | fs_hot; 0.064 % ss_cold, 0.090 % tt, 0.125 % ff_hot, all at 1.6 V |
-| Threshold sigma, A above B | 10 mV (stretch 6) | 5.64 mV | ss_cold, 40 samples |
-| Threshold sigma, B above A | 10 mV (stretch 6) | 5.78 mV | ss_cold, 40 samples |
+| Pulse-width INL, 0.2 to 0.6 V, at 1.6 V | 1 % | 0.434 % (worst) | fs_hot; 0.076 % ss_cold, 0.085 % tt, 0.140 % ff_hot, all at 1.6 V |
+| Threshold sigma, A above B | 10 mV (stretch 6) | 6.30 mV, stretch row missed | ss_cold, 40 samples |
+| Threshold sigma, B above A | 10 mV (stretch 6) | 5.37 mV | ss_cold, 40 samples |
 | Instances deciding +-30 and +-90 mV | 38 of 40 | 40 of 40 | ss_cold, 40 samples |
-| Power during conversion | 45 uW | 21.97 uW | tt (19.19 uW ss_cold, 25.09 uW ff_hot, 20.59 uW fs_hot) |
-| Extracted threshold with the bench ramp, A above B and B above A (project rows) | 58 to 62 mV | 60.67 and 60.68 mV | tt |
+| Power during conversion | 45 uW | 21.96 uW | tt (19.20 uW ss_cold, 25.30 uW ff_hot, 20.11 uW fs_hot) |
+| Extracted threshold with the bench ramp, A above B and B above A (project rows) | 58 to 62 mV | 59.93 and 59.90 mV | tt |
 | FLAG before the first strobe (project row) | 0.1 of vdd | below 5e-8 of vdd | every corner |
-| Held-node movement before its trip, light on (project row, flags bench) | 3 mV | 1.06 mV (worst) | ff_hot; 0.94 tt, 0.82 ss_cold, 0.97 fs_hot |
-| Bias-line step in the 300 ns after a comparator trip (project row, one unit) | 0.5 mV | 0.34 mV (worst) | ff_hot; 0.31 tt, 0.27 ss_cold, 0.26 fs_hot |
-| Threshold from V_int of a 90 mV pair, scaled (project row) | 40 to 80 mV | 53.2 to 65.3 mV | ff_hot to ss_cold; 59.1 mV tt |
-| Model threshold against the extracted unit, worse polarity | 4 mV | 0.71 mV (worst) | fs_hot; 0.005 tt, 0.004 ss_cold, 0.006 ff_hot |
-| Model edges right on a 64 by 64 synthetic image (stretch) | 98 % | 99.73 % (worst) | ff_hot; 99.75 % tt, 99.78 % ss_cold, 99.75 % fs_hot |
-| Sequencer bench around the model and reset test | 0 failures | 0 of 52,254 checks | Icarus |
-| Sequencer worst setup and hold slack, 5 % derate | 0 ns | 596.9 ns and 0.156 ns | OpenROAD, sky130hd, slow and fast corners |
+| Held-node movement before its trip, light on (project row, flags bench) | 3 mV | 1.07 mV (worst) | ff_hot; 0.95 tt, 0.83 ss_cold, 1.02 fs_hot |
+| Bias-line step in the 300 ns after a comparator trip (project row, one unit) | 0.5 mV | 0.40 mV (worst) | ff_hot; 0.36 tt, 0.31 ss_cold, 0.34 fs_hot |
+| Threshold from V_int of a 90 mV pair, scaled (project row) | 40 to 80 mV | 52.8 to 66.5 mV | ff_hot to ss_cold; 59.4 mV tt |
+| Model threshold against the extracted unit, worse polarity | 4 mV | 1.43 mV (worst) | ss_cold; 1.43 tt, 1.42 ff_hot, 0.71 fs_hot |
+| Model edges right on a 64 by 64 synthetic image (stretch) | 98 % | 99.68 % (worst) | ff_hot; 99.73 % tt, 99.78 % ss_cold, 99.75 % fs_hot |
+| Sequencer bench around the model and reset test | 0 failures | 0 of 121,672 checks | Icarus |
+| Sequencer worst setup and hold slack, 5 % derate | 0 ns | 596.23 ns and 0.142 ns | OpenROAD, sky130hd, slow and fast corners |
 | Sequencer detailed-route violations | 0 | 0 | OpenROAD, sky130hd |
+| SIGN wrong where FLAG is 1, twelve pairs, both conversions (project row) | 0 | 0 | every corner |
+| Standby, VDD and IBIAS with PD high (project row) | 10 nA | 2.97 nA | tt (0.46 nA ss_cold, 530 nA ff_hot, 125 nA fs_hot, printed) |
+| FLAG after a reset that starts asleep (project row) | 0.1 of vdd | below 5e-8 of vdd | every corner |
+| Wrong FLAG or SIGN in the first conversion after a wake (project row) | 0 | 0 | every corner |
 
 The ramp-loading row, which loads an outside ramp with a crowd, is now a row of the column, since it runs on the column with ramp_gen powered down.
 
-C_int is a 26.2 um square plate, which with the edge comparator's gate and the wiring makes 1.46 pF at vint, and it puts the extracted threshold at tt on 60 mV with the bench ramp. Over the 40 mismatch samples at ss_cold the threshold's mean is 64.9 mV (A above B) and 66.6 mV (B above A), from 49.9 to 83.0 mV, because the MIM capacitor is high there. The pair offset has a sigma of 5.41 mV, the edge comparator's offset 3.29 mV (near VREF, so 0.5 mV referred to the pixels), and the integrator's pedestal is -4.4 mV. These 40 samples are not those of the earlier revision (5.42 and 4.92 mV): every deck now carries the sequencer's PD_RAMP buffer, a kit cell placed ahead of the unit whose devices take mismatch draws of their own, so the fixed seeds give the unit other draws. A copy of the mc run without that buffer gave 5.42 and 4.93 mV. The inl bench prints both headroom margins: at 1.6 V the held device keeps 0.205 V of V_SD at 0.2 V input at fs_hot (0.15 V needed), and the tail source keeps 0.290 V at 0.65 V input at ss_cold. The last comparator trips 1.90 us or more before FLAG_LATCH rises, and PIX_RST is at the rail 20 ns after its edge.
+C_int is a 26.55 um square plate, which with the edge comparator's gate and the wiring makes about 1.5 pF at vint, and it puts the extracted threshold at tt on 60 mV with the bench ramp. Over the 40 mismatch samples at ss_cold the threshold's mean is 66.6 mV (A above B) and 63.8 mV (B above A), from 52.4 to 81.6 mV, because the MIM capacitor is high there. The pair offset has a sigma of 5.48 mV, the edge comparator's offset 5.11 mV about a mean of -8.2 mV (near VREF, so under 1 mV referred to the pixels), and the integrator's pedestal 1.53 mV. The edge comparator's offset spread from 3.29 mV with its earlier load, and with it the threshold sigma of A above B went from 5.64 to 6.30 mV, over the 6 mV of its stretch row; the fixed seeds also give the unit other draws now that it carries more devices, so the two figures are not a pair comparison. The inl bench prints both headroom margins: at 1.6 V the held device keeps 0.205 V of V_SD at 0.2 V input at fs_hot (0.15 V needed), and the tail source keeps 0.290 V at 0.65 V input at ss_cold. The last comparator trips 1.89 us or more before FLAG_LATCH rises, and PIX_RST is at the rail 20 ns after its edge.
 
-The model's thresholds at the four corners (60.7, 65.7, 55.5 and 61.4 mV at tt, ss_cold, ff_hot and fs_hot) follow the extracted unit's (60.7, 65.7, 55.5 and 61.4 / 62.0 mV), found by one-unit runs at stepped differences, and the model takes every parameter from a run of the extracted unit at the same corner. doc/datasheet.md gives the parameters at each corner, the minimum, typical and maximum of every figure with its run folder, and the plots.
+The model's thresholds at the four corners (58.5, 65.2, 52.5 and 60.3 mV at tt, ss_cold, ff_hot and fs_hot) follow the extracted unit's (59.9, 66.7, 53.9 and 61.0 / 60.9 mV), found by one-unit runs at stepped differences, and the model takes every parameter from a run of the extracted unit at the same corner. The model sits 1.4 mV low at three corners, where it sat within 0.01 mV before the modes; the cause was not isolated. doc/datasheet.md gives the parameters at each corner, the minimum, typical and maximum of every figure with its run folder, and the plots.
 
-The bias_kick bench also prints the drift of the bias line up to the moment V_int reaches VREF, which comes from the edge comparator's second stage leaving its rail as it nears its decision: under 0.12 mV at tt, ss_cold and ff_hot, and 2.3 mV at fs_hot. That drift is part of every threshold the benches measure.
+The bias_kick bench also prints the drift of the bias line up to the moment V_int reaches VREF, which comes from the edge comparator's second stage leaving its rail as it nears its decision: 0.10 to 0.14 mV at the four corners (2.3 mV at fs_hot with the earlier load). That drift is part of every threshold the benches measure.
 
-The leaf blocks pass DRC, LVS and a row each on their own extraction at the four corners (`signoff/edge_blocks.toml`): the held device of px_comp keeps at least 0.211 V of V_SD at 0.2 V input (0.15 V needed), a held sense node droops by at most 0.050 mV in 12 us (1 mV allowed), the XOR's delays spread by at most 0.41 ns (5 ns allowed), the integrator current changes by at most 0.31 % from 0.1 to 0.6 V (1 % allowed), the edge comparator's offset is within 0.18 mV (2 mV allowed), ramp_gen's ramp alone on 1.7 pF bends from its best-fit line by at most 0.111 % of full scale (0.3 % allowed), ramp_gen draws at most 0.063 nA in power-down (5 nA allowed), and its supply-to-RAMP gain stays at -31.4 dB or less from 1 kHz to 100 MHz (-20 dB allowed). Block areas: px_comp 788 um2, px_sense 228 um2, XOR 272 um2, integrator 846 um2, edge comparator 736 um2, ramp_gen 22,309 um2.
+The leaf blocks pass DRC, LVS and a row each on their own extraction at the four corners (`signoff/edge_blocks.toml`): the held device of px_comp keeps at least 0.211 V of V_SD at 0.2 V input (0.15 V needed), a held sense node droops by at most 0.050 mV in 12 us (1 mV allowed), the XOR's delays spread by at most 0.41 ns (5 ns allowed), the integrator current changes by at most 0.31 % from 0.1 to 0.6 V (1 % allowed), the edge comparator's offset is within 0.23 mV (2 mV allowed) and its input pair keeps at least 0.116 V of V_SD at its trip at VREF 0.2 V (0.1 V needed), ramp_gen's ramp alone on 1.7 pF bends from its best-fit line by at most 0.111 % of full scale (0.3 % allowed), ramp_gen draws at most 0.063 nA in power-down (5 nA allowed), and its supply-to-RAMP gain stays at -31.4 dB or less from 1 kHz to 100 MHz (-20 dB allowed). Block areas: px_comp 788 um2, px_sense 228 um2, XOR 272 um2, integrator 856 um2, edge comparator 784 um2, ramp_gen 22,309 um2.
 
 ### Layout
 
@@ -127,6 +131,20 @@ The unit's figures come from the model bench's search in `signoff run signoff/ed
 ![Layout of ramp_gen](doc/ramp_gen_layout.png)
 
 ramp_gen measures 89.2 by 250.1 um, 22,309 um2, where the generator with its line capacitance on VDD measured 89.2 by 115.7 um. The seven C_r plates and the Miller capacitor fill the lower array, in three columns, with the bias decoupling under the C_r plates. The line capacitance is a second array of nine stacked MIM pairs above it, behind a VSS shield on metal4 and metal5 that keeps 1.6 um from the vcr bus, so vcr sees no more wiring than before. Below the arrays one row holds the bias diodes with the ramp source between them (the same 4/4 cell in the same orientation), the buffer's tail and its 6 uA output source. The input pair is common-centroid (A B B A) with a dummy at each end, and the mirror load is drawn in the same order. The reset switch, its NAND and the RAMP_START inputs sit at the left, away from vcr, and the power-down switches fill the bottom right corner.
+
+## Modes
+
+The unit and the column have three modes beside plain conversion, each driven by edge_seq.
+
+- **Power-down.** PD opens an NMOS switch between the IBIAS pin and the unit's bias line, pulls the line to VDD and clamps every comparator node that drives a gate to a rail, so the outside sink draws nothing, DEC is 0, and FLAG and SIGN hold. ramp_gen does the same with PD_RAMP. edge_seq raises PD and PD_RAMP while its SLEEP input is high, samples SLEEP only between conversions, and after SLEEP falls waits five idle cycles before the next conversion's reset, so the bias lines settle for 11 us before the ramp starts. In reset PD follows SLEEP, so a chip that powers up asleep stays down and its reset still writes FLAG 0.
+- **Signed edge.** A kit flop clocked through a kit inverter as pwm_b falls samples pwm_a, and a second kit latch passes it to SIGN with FLAG_LATCH. SIGN is 1 where A's held level is above B's (B is the brighter pixel) and is defined where FLAG is 1.
+- **Programmable threshold.** On the column the threshold is 0.15 VREF, so VREF from 0.2 to 0.6 V sets 30 to 90 mV. The edge comparator's load is a low-threshold NMOS mirror of W/L 35, so its input pair keeps its V_SD with V_int near 0.2 V.
+
+MODES_TABLE
+
+doc/datasheet.md has the timing of each mode, the standby current and the energy of a conversion with its wake at every corner, and the threshold against VREF.
+
+![Threshold against VREF](doc/threshold_vref.png)
 
 ## Ports of edge_column
 

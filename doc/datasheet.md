@@ -43,26 +43,30 @@ Every figure below was made by `signoff run signoff/edge_unit.toml` in the fresh
 |---|---|---|---|---|---|---|
 | Wrong flags, twelve pairs, 1.8 V, 27 C, typical (flags_typ) | at most 0 pairs | | 0 (tt) | | extracted layout | spec/flags/tt_pair_{0 to 11} |
 | Wrong flags, twelve pairs, every corner (flags_corners) | at most 0 pairs | 0 | 0 (tt) | 0 | extracted layout | spec/flags/{corner}_pair_{0 to 11} |
-| Pulse-width INL, 0.2 to 0.6 V, at 1.6 V (pulse_inl) | at most 1 % | 0.064 % (ss_cold) | 0.090 % (tt) | 0.441 % (fs_hot) | extracted layout | spec/inl/{corner}_vdd_1.6 |
-| Threshold sigma, A above B (threshold_sigma_pos) | at most 10 mV | | | 5.64 mV (ss_cold) | extracted layout | spec/mc/ss_cold_sample_1 to 40 |
-| Threshold sigma, B above A (threshold_sigma_neg) | at most 10 mV | | | 5.78 mV (ss_cold) | extracted layout | spec/mc/ss_cold_sample_1 to 40 |
+| Pulse-width INL, 0.2 to 0.6 V, at 1.6 V (pulse_inl) | at most 1 % | 0.076 % (ss_cold) | 0.085 % (tt) | 0.434 % (fs_hot) | extracted layout | spec/inl/{corner}_vdd_1.6 |
+| Threshold sigma, A above B (threshold_sigma_pos) | at most 10 mV | | | 6.30 mV (ss_cold) | extracted layout | spec/mc/ss_cold_sample_1 to 40 |
+| Threshold sigma, B above A (threshold_sigma_neg) | at most 10 mV | | | 5.37 mV (ss_cold) | extracted layout | spec/mc/ss_cold_sample_1 to 40 |
 | Instances deciding +-30 and +-90 mV (decisions_mc) | at least 38 of 40 | 40 of 40 (ss_cold) | | | extracted layout | spec/mc/ss_cold_sample_1 to 40 |
-| Power during conversion (power), judged at tt | at most 45 uW | 19.19 uW (ss_cold) | 21.97 uW (tt) | 25.09 uW (ff_hot) | extracted layout | spec/power/{corner} |
-| Model threshold against the transistors, worse polarity (model_agreement) | at most 4 mV | 0.004 mV (ss_cold) | 0.005 mV (tt) | 0.71 mV (fs_hot) | model against extracted layout | spec/model/{corner} |
-| Sequencer bench and reset test (logic_bench) | at most 0 failures | | 0 of 52,254 checks | | model and RTL in Icarus | spec/logic/tt |
-| Sequencer setup slack, 5 % derate (flow_setup_slack) | at least 0 ns | 596.9 ns (slow) | | 598.8 ns (fast) | routed sequencer, OpenROAD | spec/flow/tt |
-| Sequencer hold slack, 5 % derate (flow_hold_slack) | at least 0 ns | 0.156 ns (fast) | | 0.569 ns (slow) | routed sequencer, OpenROAD | spec/flow/tt |
+| Power during conversion (power), judged at tt | at most 45 uW | 19.20 uW (ss_cold) | 21.96 uW (tt) | 25.30 uW (ff_hot) | extracted layout | spec/power/{corner} |
+| Model threshold against the transistors, worse polarity (model_agreement) | at most 4 mV | 0.71 mV (fs_hot) | 1.43 mV (tt) | 1.43 mV (ss_cold) | model against extracted layout | spec/model/{corner} |
+| Sequencer bench and reset test (logic_bench) | at most 0 failures | | 0 of 121,672 checks | | model and RTL in Icarus | spec/logic/tt |
+| Sequencer setup slack, 5 % derate (flow_setup_slack) | at least 0 ns | 596.23 ns (slow) | | 598.62 ns (fast) | routed sequencer, OpenROAD | spec/flow/tt |
+| Sequencer hold slack, 5 % derate (flow_hold_slack) | at least 0 ns | 0.142 ns (fast) | | 0.531 ns (slow) | routed sequencer, OpenROAD | spec/flow/tt |
 | Sequencer route violations (flow_route_violations) | at most 0 | | 0 | | routed sequencer, OpenROAD | spec/flow/tt |
-| Threshold sigma, A above B, stretch | at most 6 mV | | | 5.64 mV (ss_cold) | extracted layout | spec/mc/ss_cold_sample_1 to 40 |
-| Threshold sigma, B above A, stretch | at most 6 mV | | | 5.78 mV (ss_cold) | extracted layout | spec/mc/ss_cold_sample_1 to 40 |
-| Model edges right on a 64 by 64 image, stretch (image_accuracy) | at least 98 % | 99.73 % (ff_hot) | 99.75 % (tt) | 99.78 % (ss_cold) | model, parameters from the extracted layout | spec/model/{corner} |
-| Extracted threshold with the bench ramp, A above B (project row unit_centre_pos) | 58 to 62 mV | | 60.67 mV (tt) | | extracted layout | spec/model/tt |
-| Extracted threshold with the bench ramp, B above A (project row unit_centre_neg) | 58 to 62 mV | | 60.68 mV (tt) | | extracted layout | spec/model/tt |
+| Threshold sigma, A above B, stretch | at most 6 mV | | | 6.30 mV (ss_cold), missed | extracted layout | spec/mc/ss_cold_sample_1 to 40 |
+| Threshold sigma, B above A, stretch | at most 6 mV | | | 5.37 mV (ss_cold) | extracted layout | spec/mc/ss_cold_sample_1 to 40 |
+| Model edges right on a 64 by 64 image, stretch (image_accuracy) | at least 98 % | 99.68 % (ff_hot) | 99.73 % (tt) | 99.78 % (ss_cold) | model, parameters from the extracted layout | spec/model/{corner} |
+| Extracted threshold with the bench ramp, A above B (project row unit_centre_pos) | 58 to 62 mV | | 59.93 mV (tt) | | extracted layout | spec/model/tt |
+| Extracted threshold with the bench ramp, B above A (project row unit_centre_neg) | 58 to 62 mV | | 59.90 mV (tt) | | extracted layout | spec/model/tt |
 | FLAG before the first strobe (project row flag_reset) | within 0.1 of VDD | 1.9e-9 of VDD (ss_cold) | 2.6e-9 of VDD (tt) | 4.8e-8 of VDD (ff_hot) | extracted layout | spec/power/{corner} |
-| Held-node movement before its trip, light on, two pixels a run in two conversions (project row hold_move) | at most 3 mV | 0.82 mV (ss_cold) | 0.94 mV (tt) | 1.06 mV (ff_hot) | extracted layout | spec/flags/{corner}_pair_{0 to 11} |
-| Threshold from V_int of a 90 mV pair, scaled (project row threshold_estimate) | 40 to 80 mV | 53.2 mV (ff_hot) | 59.1 mV (tt) | 65.3 mV (ss_cold) | extracted layout | spec/power/{corner} |
+| Held-node movement before its trip, light on, two pixels a run in two conversions (project row hold_move) | at most 3 mV | 0.83 mV (ss_cold) | 0.95 mV (tt) | 1.07 mV (ff_hot) | extracted layout | spec/flags/{corner}_pair_{0 to 11} |
+| Threshold from V_int of a 90 mV pair, scaled (project row threshold_estimate) | 40 to 80 mV | 52.8 mV (ff_hot) | 59.4 mV (tt) | 66.5 mV (ss_cold) | extracted layout | spec/power/{corner} |
+| SIGN wrong where FLAG is 1, one unit a pair, two conversions (project row flag_signs) | at most 0 pairs | 0 | 0 (tt) | 0 | extracted layout | spec/flags/{corner}_pair_{0 to 11} |
+| Standby, VDD and IBIAS with PD high, judged at tt (project row standby) | at most 10 nA | 0.46 nA (ss_cold) | 2.97 nA (tt) | 530 nA (ff_hot) | extracted layout | spec/standby/{corner} |
+| FLAG after a reset that starts with SLEEP high (project row flag_asleep) | within 0.1 of VDD | 1.9e-9 of VDD (ss_cold) | 2.6e-9 of VDD (tt) | 4.8e-8 of VDD (ff_hot) | extracted layout | spec/standby/{corner} |
+| Wrong FLAG or SIGN in the first conversion after a wake (project row wake_decision) | at most 0 pairs | 0 | 0 (tt) | 0 | extracted layout | spec/standby/{corner} |
 
-The same run caught the configuration's three planted faults: the edge comparator's inputs swapped (flag_reset, FLAG at the rail in reset), C_int drawn at half its size (threshold_estimate 34.1 mV at tt and 29.1 mV at ff_hot, under its 40 mV bound), and FLAG_LATCH one cycle early in the sequencer (logic_bench, 363 failures).
+The same run caught the configuration's four planted faults: the edge comparator's inputs swapped (flag_reset), C_int drawn at half its size (threshold_estimate), the bias pin's series switch left out (standby), and FLAG_LATCH one cycle early in the sequencer (logic_bench). Under the faults FLAG sat at the rail in reset (1.0 of VDD), threshold_estimate fell to 34.2 mV at tt and 29.0 mV at ff_hot (under its 40 mV bound), standby rose to 2,004 nA at tt, 1,001 nA of it through the bias pin, and the logic bench counted 613 failures.
 
 The run folders hold the extraction: each cells.spice holds the unit's flat Magic extraction, with wiring capacitance and no wire resistance, and the kit cells of the benches (the sequencer's buffers sky130_fd_sc_hd__buf_4 and the flag loads sky130_fd_sc_hd__buf_1) extracted from the kit's own layout. The netlist column of signoff's values.csv reads "configured" for every row. The drawn checks (DRC, LVS, the bias_step row and the layout fault) belong to `signoff run signoff/edge_unit_drawn.toml`, and the leaf blocks' own rows to `signoff run signoff/edge_blocks.toml`, which are not part of this table.
 
