@@ -246,8 +246,8 @@ is now drawn, and the rows named in the last column run on its flat extraction.
      - moderate
      - The load is a low-threshold NMOS mirror of W/L 35 (28/0.8 um) with its second stage to match.
        The pair keeps 0.116 V of V_SD at its trip at VREF 0.2 V at fs_hot and 0.214 V at ff_hot. The
-       pair then adds less gate capacitance to vint, so C_int grew from 26.2 to 26.55 um square to
-       keep the threshold on 60 mV.
+       threshold then fell by about 1.9 mV (the comparator's offset in the unit and the pair's gate
+       capacitance both moved), so C_int grew from 26.2 to 26.55 um square to keep it on 60 mV.
      - ``ecomp_dc`` (row ``edge_pair_headroom``); ``column_threshold`` at VREF 0.2, 0.4 and 0.6 V
        at every corner (rows ``threshold_low_*``, ``threshold_centre_*``, ``threshold_high_*``).
    * - 27
