@@ -14,9 +14,10 @@ The technique is the PWM computational pixel with XOR subtraction of Li (Design 
  PD_B --[px_sense B]-- sense_b --[px_comp B]-- pwm_b --+--[xor_pulse]-- x, xb --[integrator]-- vint --[edge_comp]-- dec --[latch]-- FLAG
                 |                                                            |     C_int 1.5 pF      |                  |
         PIX_RST, SHUTTER                                                  INT_RST                 VREF (0.4 V)     FLAG_LATCH
- IBIAS (1 uA drawn out) -- bias diode and its decoupling in the unit -- VBP to every PMOS current source
+ pwm_b --[kit inverter]-- clock of a kit flop sampling pwm_a --[kit latch, FLAG_LATCH]-- SIGN
+ IBIAS (1 uA drawn out) --[NMOS switch, open while PD is high]-- bias diode and its decoupling -- VBP to every PMOS current source
 
- edge_seq (SystemVerilog, CLK 1 MHz): PIX_RST, SHUTTER, RAMP_START (to the ramp generator), INT_RST, FLAG_LATCH, PD_RAMP (from EXT_RAMP)
+ edge_seq (SystemVerilog, CLK 1 MHz): PIX_RST, SHUTTER, RAMP_START (to the ramp generator), INT_RST, FLAG_LATCH, PD (from SLEEP), PD_RAMP (from SLEEP and EXT_RAMP)
 ```
 
 ## Results
@@ -193,7 +194,7 @@ The tests that CI runs, in a fresh clone:
 
     bash .ci/run
 
-`.ci/run` installs the Python packages, regenerates the netlists and checks them against the committed ones, builds the sequencer and the layout, runs `make test` (pytest on the measurement, model bench, logic bench and plot code), prints `signoff/pending`, runs `signoff run` on every configuration in `signoff/` with the time each took, and makes the datasheet plots again from the runs. The four configurations are `edge_blocks` (the five leaf blocks of the unit and ramp_gen: DRC, LVS, extraction and a row each, with ramp_gen's ramp INL, standby current and supply rejection, and one planted fault: the line capacitance wired to VDD), `edge_unit_drawn` (the whole unit: DRC, LVS, extraction, the bias_kick row and the layout fault), `edge_unit` (every row of the specification on the unit's extraction, the model bench, the sequencer's logic bench and flow, and three planted faults: the edge comparator's inputs swapped, C_int drawn at half its size, and FLAG_LATCH one cycle early) and `edge_column` (the column's rows on the extracted units and ramp_gen, and two planted faults: the buffer's Miller capacitor left out, and the line capacitance wired to VDD, which supply_step_error does not catch and which stands on the pending list). The two drawn configurations run first, and then the unit and the column side by side, since most of their runs now simulate one unit and together they keep the eight cores busy to the end. A fresh-clone run of `.ci/run` on commit d557d87 took 19.9 minutes on 8 cores: edge_blocks 32 s, edge_unit_drawn 16 s, then edge_unit 990 s and edge_column 1,123 s side by side. doc/failures/column-cpu-time.md keeps the attempts that led there.
+`.ci/run` installs the Python packages, regenerates the netlists and checks them against the committed ones, builds the sequencer and the layout, runs `make test` (pytest on the measurement, command bench, model bench, logic bench and plot code), prints `signoff/pending`, runs `signoff run` on every configuration in `signoff/` with the time each took, and makes the datasheet plots again from the runs. The four configurations are `edge_blocks` (the five leaf blocks of the unit and ramp_gen: DRC, LVS, extraction and a row each, with the edge comparator's pair headroom at VREF 0.2 V, ramp_gen's ramp INL, standby current and supply rejection, and one planted fault: the line capacitance wired to VDD), `edge_unit_drawn` (the whole unit: DRC, LVS, extraction, the bias_kick row and the layout fault), `edge_unit` (every row of the specification on the unit's extraction, SIGN, standby and the wake, the model bench, the sequencer's logic bench and flow, and four planted faults: the edge comparator's inputs swapped, C_int drawn at half its size, the bias pin's series switch left out, and FLAG_LATCH one cycle early) and `edge_column` (the column's rows on the extracted units and ramp_gen, and two planted faults: the buffer's Miller capacitor left out, and the line capacitance wired to VDD, which supply_step_error does not catch and which stands on the pending list). The two drawn configurations run first, and then the unit (on four cores at a time) and the column side by side, since most of their runs simulate one unit and together they keep the eight cores busy to the end. CI_TIMES doc/failures/column-cpu-time.md keeps the attempts that led there.
 
 Other targets: `make sim-typ` runs the twelve pairs at tt side by side, one unit a pair, and prints their levels, pulse widths and flags, `make corners` runs the flags and inl benches at every corner, `make mc` runs the 40 mismatch samples, and `make crossings` runs each block's own bench at the corners and at the crossings of the specification's ranges (outside CI, schematic netlists). `make layout` runs the Magic scripts into `build/layout`, `make drc` and `make lvs` run those checks of both drawn configurations, and `make pex` extracts the unit and simulates one conversion of it (the bias_kick bench at tt). `make model` runs the model bench at every corner (parameters from the extracted unit, the model in Icarus, the threshold search on the extracted unit and the synthetic image), `make logic` runs the sequencer's logic bench and its OpenROAD flow (`make logic-bench` and `make flow` alone; the flow's own `make lvs` fails as installed and is left out), `make column` signs off the column, `make sim-column` runs its flags bench at tt and prints the table, and `make datasheet` makes the plots in doc/ from the last full runs of `signoff/edge_unit.toml` and `signoff/edge_column.toml`, running each first if there is none.
 
