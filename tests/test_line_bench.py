@@ -87,18 +87,11 @@ def test_threshold_above_the_steps_fails(tmp_path, monkeypatch):
         line_bench.column_threshold(VDD)
 
 
-def test_threshold_fails_on_flags_out_of_order(tmp_path, monkeypatch):
+@pytest.mark.parametrize("flip", ["step2", "step2_vref0p6"])
+def test_threshold_fails_on_flags_out_of_order(tmp_path, monkeypatch, flip):
     monkeypatch.chdir(tmp_path)
     monkeypatch.setattr(line_bench, "deck", lambda *args, **kwargs: "")
-    monkeypatch.setattr(line_bench, "simulate_all", threshold_stand_in(59.5, 59.5, flip="step2"))
-    with pytest.raises(line_bench.MeasureError, match="not monotonic"):
-        line_bench.column_threshold(VDD)
-
-
-def test_threshold_fails_on_flags_out_of_order_at_another_vref(tmp_path, monkeypatch):
-    monkeypatch.chdir(tmp_path)
-    monkeypatch.setattr(line_bench, "deck", lambda *args, **kwargs: "")
-    monkeypatch.setattr(line_bench, "simulate_all", threshold_stand_in(59.5, 59.5, flip="step2_vref0p6"))
+    monkeypatch.setattr(line_bench, "simulate_all", threshold_stand_in(59.5, 59.5, flip=flip))
     with pytest.raises(line_bench.MeasureError, match="not monotonic"):
         line_bench.column_threshold(VDD)
 
