@@ -6,8 +6,8 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import measure  # noqa: E402
 from measure import MeasureError, time_above, value_at, vector  # noqa: E402
-from spice_run import BenchError, conversion_control, in_parallel, simulate, unit_lines  # noqa: E402
-import spice_run  # noqa: E402
+from spice_run import (SEQUENCER_MODEL, BenchError, conversion_control, in_parallel, link_sequencer,  # noqa: E402
+                       simulate, unit_lines)
 
 # The kit cells of the decks come extracted from the kit's layout, with the cells of the command's bench.
 KIT_CELLS = ("sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__buf_1")
@@ -90,7 +90,7 @@ def head(title):
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
 .include {ROOT}/benches/conversion.inc
-.model seq_logic d_cosim simulation="ivlng" sim_args=["{ROOT}/build/rtl/edge_seq.vvp"]
+{SEQUENCER_MODEL}
 .include {ROOT}/spice/edge_column.spice
 """
 
@@ -274,11 +274,11 @@ def main(argv):
         print(f"line_bench.py: SIGNOFF_VDD and SIGNOFF_DIR must be set: {error}", file=sys.stderr)
         return 2
     try:
+        link_sequencer(ROOT)
         printed = benches[argv[1]](vdd)
     except (BenchError, MeasureError, OSError) as error:
         print(f"line_bench.py: {error}", file=sys.stderr)
         return 1
-    printed.append(("stalled_runs", float(len(spice_run.stalled_runs))))
     for name, value in printed:
         print(f"{name} = {value:.6g}")
     return 0

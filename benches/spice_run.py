@@ -9,14 +9,25 @@ class BenchError(Exception):
 
 
 # RUNS
-# ngspice's Icarus bridge (ivlng) can deadlock as a run starts: ngspice and the Verilog thread then both
-# wait on a condition variable for good and use no CPU. A run whose ngspice uses no CPU at all for
-# STALL_SECONDS is taken as stalled, stopped, and run once more; a run that stalls ATTEMPTS times fails.
-# A simulation that is computing always uses CPU, so this limits no run's length.
+# ngspice lowercases the path that d_cosim hands to Icarus, so a project under a folder with capitals in
+# its name would give Icarus a file that is not there. Each run folder therefore gets a lowercase link to
+# the sequencer. Where Icarus cannot start, ngspice waits for it for good and uses no CPU: a run whose
+# ngspice uses no CPU at all for STALL_SECONDS is stopped and fails. A simulation that is computing
+# always uses CPU, so this limits no run's length.
+SEQUENCER_LINK = "sequencer.vvp"
+SEQUENCER_MODEL = f'.model seq_logic d_cosim simulation="ivlng" sim_args=["./{SEQUENCER_LINK}"]'
 STALL_SECONDS = 120
 POLL_SECONDS = 5
-ATTEMPTS = 2
-stalled_runs = []
+
+
+def link_sequencer(root):
+    """Links the compiled sequencer into the working folder under SEQUENCER_LINK."""
+    target = os.path.join(root, "build", "rtl", "edge_seq.vvp")
+    if not os.path.isfile(target):
+        raise BenchError(f"{target}: no such file (make rtl)")
+    if os.path.lexists(SEQUENCER_LINK):
+        os.remove(SEQUENCER_LINK)
+    os.symlink(target, SEQUENCER_LINK)
 
 
 def cpu_seconds(pid):
@@ -52,21 +63,18 @@ def simulate(name, deck):
     path = f"{name}.sp"
     with open(path, "w") as handle:
         handle.write(deck)
-    for _ in range(ATTEMPTS):
-        with open(f"{name}.log", "w") as log:
-            code = run_watched(["ngspice", "-b", path], log)
-        if code is not None:
-            break
-        stalled_runs.append(name)
-    else:
-        raise BenchError(f"ngspice used no CPU for {STALL_SECONDS} s on {path} in each of {ATTEMPTS} attempts")
+    with open(f"{name}.log", "w") as log:
+        code = run_watched(["ngspice", "-b", path], log)
+    if code is None:
+        raise BenchError(f"ngspice used no CPU for {STALL_SECONDS} s on {path} and was stopped (see {name}.log)")
     with open(f"{name}.log") as log:
         text = log.read()
     if code != 0:
         raise BenchError(f"ngspice stopped with status {code} on {path} (see {name}.log)")
     for line in text.splitlines():
         lowered = line.lower()
-        if lowered.startswith("error") or "simulation(s) aborted" in lowered or "timestep too small" in lowered:
+        if (lowered.startswith("error") or "simulation(s) aborted" in lowered or "timestep too small" in lowered
+                or "unable to open input file" in lowered):
             raise BenchError(f"{path}: {line.strip()}")
     return name
 

@@ -11,8 +11,8 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 import measure  # noqa: E402
 import synthetic_image  # noqa: E402
 from measure import MeasureError, first_crossing, required_trip, time_above, value_at, vector  # noqa: E402
-from spice_run import BenchError, conversion_control, in_parallel, simulate, unit_lines  # noqa: E402
-import spice_run  # noqa: E402
+from spice_run import (SEQUENCER_MODEL, BenchError, conversion_control, in_parallel, link_sequencer,  # noqa: E402
+                       simulate, unit_lines)
 
 VREF = 0.4
 VRST = 0.6
@@ -62,7 +62,7 @@ def deck_head(title):
 .include {KIT_CELLS}
 .include {ROOT}/benches/conversion.inc
 xramp ramp_start ramp ramp_generator
-.model seq_logic d_cosim simulation="ivlng" sim_args=["{ROOT}/build/rtl/edge_seq.vvp"]
+{SEQUENCER_MODEL}
 """
 
 
@@ -368,6 +368,7 @@ def main():
         print(f"model_bench.py: SIGNOFF_VDD and SIGNOFF_DIR must be set: {error}", file=sys.stderr)
         return 2
     try:
+        link_sequencer(ROOT)
         simulate("parameters", parameter_deck())
         figures = parameters(vdd)
         differences = image_file("image_units.txt")
@@ -387,7 +388,6 @@ def main():
                ("image_pairs", float(len(differences))), ("image_correct_pct", correct_pct),
                ("image_near_threshold_pairs", float(near))]
     printed += [(f"model_threshold_{name}", 1e3 * value) for name, value in sweep.items()]
-    printed.append(("stalled_runs", float(len(spice_run.stalled_runs))))
     for name, value in printed:
         print(f"{name} = {value:.6g}")
     return 0

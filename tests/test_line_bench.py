@@ -10,6 +10,7 @@ RUNNER = os.path.join(os.path.dirname(__file__), "..", "benches", "line_bench.py
 spec = importlib.util.spec_from_file_location("line_bench", RUNNER)
 line_bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(line_bench)
+spice_run = importlib.import_module("spice_run")
 
 RAMP_START = 7.5e-6
 LATCH = RAMP_START + 11e-6
@@ -195,7 +196,6 @@ def test_a_netlist_without_the_kit_cells_fails(tmp_path, monkeypatch):
 # STALLED RUNS
 
 def test_a_process_without_cpu_is_stopped_as_stalled(monkeypatch, tmp_path):
-    spice_run = line_bench.spice_run
     monkeypatch.setattr(spice_run, "STALL_SECONDS", 1.0)
     monkeypatch.setattr(spice_run, "POLL_SECONDS", 0.2)
     with open(tmp_path / "log", "w") as log:
@@ -205,16 +205,22 @@ def test_a_process_without_cpu_is_stopped_as_stalled(monkeypatch, tmp_path):
         assert spice_run.run_watched(["python3", "-c", busy], log) == 0
 
 
-@pytest.mark.parametrize("codes, fails", [([None, 0], False), ([None, None], True), ([0], False)])
-def test_a_stalled_run_is_run_once_more(monkeypatch, tmp_path, codes, fails):
-    spice_run = line_bench.spice_run
+def test_a_stalled_run_fails(monkeypatch, tmp_path):
     monkeypatch.chdir(tmp_path)
-    monkeypatch.setattr(spice_run, "stalled_runs", [])
-    results = iter(codes)
-    monkeypatch.setattr(spice_run, "run_watched", lambda command, log: next(results))
-    if fails:
-        with pytest.raises(spice_run.BenchError, match="each of 2 attempts"):
-            spice_run.simulate("deck", "* deck\n.end\n")
-    else:
-        assert spice_run.simulate("deck", "* deck\n.end\n") == "deck"
-    assert spice_run.stalled_runs == ["deck"] * codes.count(None)
+    monkeypatch.setattr(spice_run, "run_watched", lambda command, log: None)
+    with pytest.raises(spice_run.BenchError, match="no CPU"):
+        spice_run.simulate("deck", "* deck\n.end\n")
+
+
+def test_the_sequencer_link_is_lowercase_and_needs_the_build(monkeypatch, tmp_path):
+    root = tmp_path / "Project"
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(spice_run.BenchError, match="no such file"):
+        spice_run.link_sequencer(str(root))
+    (root / "build" / "rtl").mkdir(parents=True)
+    (root / "build" / "rtl" / "edge_seq.vvp").write_text("vvp")
+    spice_run.link_sequencer(str(root))
+    spice_run.link_sequencer(str(root))
+    assert spice_run.SEQUENCER_LINK == spice_run.SEQUENCER_LINK.lower()
+    assert os.path.realpath(spice_run.SEQUENCER_LINK) == str(root / "build" / "rtl" / "edge_seq.vvp")
+    assert f'"./{spice_run.SEQUENCER_LINK}"' in spice_run.SEQUENCER_MODEL

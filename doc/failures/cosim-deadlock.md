@@ -1,23 +1,18 @@
-# ngspice and Icarus deadlock in the command benches
+# Command benches hang in a clone whose path has capitals
 
-In a fresh-clone CI run with the unit's configuration at a lower priority (nice 10), eleven ngspice
-runs stopped using CPU and never finished: column_threshold steps at three corners, two crowd columns
-and the model bench's parameter run at two corners. Each had been waiting for up to 27 minutes.
+Two fresh-clone CI runs, in folders named ciA and ciB, hung in the command benches: column_threshold
+steps, crowd columns and the model bench's parameter run stopped using CPU and never finished, while
+every deck bench passed. A stack trace of one of them (gdb) showed ngspice waiting in
+cr_yield_to_sim of the Icarus bridge (ivlng.so) and the Verilog thread in run_vvp, each for the other.
 
-A stack trace of one of them (gdb) showed both of its threads in pthread_cond_wait on the same mutex,
-ngspice's in cr_yield_to_sim of the Icarus bridge (ivlng.so) and the Verilog thread's in run_vvp. Each
-waits for the other, so the wakeup that one of them sent was lost. Most of the hung runs had used
-no CPU at all, so the handshake fails as the Verilog thread starts, which a loaded machine makes more
-likely. The same decks had finished in a full local run without the lower priority, and the bridge
-is the kit's, not the project's.
+The run logs gave the cause: "/tmp/cib/main/build/rtl/edge_seq.vvp: Unable to open input file".
+ngspice lowercases the path that d_cosim hands to Icarus, so under /tmp/ciB it named a folder that is
+not there. Icarus then never starts, and the bridge waits for it for good, or lets the transient run
+with a sequencer that never moves. The command benches wrote the sequencer's full path into their
+decks; signoff gives each deck bench a lowercase link of its own, so the decks were never hit. Earlier
+CI folders had lowercase names only.
 
-Fix, in two parts:
-- CI runs the unit at its normal priority again, and gives it four cores with `-j 4` in place of
-  lowering its priority.
-- The command benches (column_threshold, supply_step, column_crowd and the model bench) watch each
-  ngspice they start. A run that uses no CPU at all for 120 s is stopped and run once more, and a
-  second stall fails the bench. Each such bench prints stalled_runs, the count of runs that were run
-  again. A run that computes always uses CPU, so this bounds no run's length.
-
-The deck benches are started by signoff, so a deadlock there still ends only at the bench's time limit
-and fails the configuration.
+Fix: each command bench links build/rtl/edge_seq.vvp into its run folder as sequencer.vvp and names
+that link in its decks. An ngspice run that prints "Unable to open input file" fails the bench, and
+so does a run that uses no CPU at all for 120 s, in place of waiting until signoff's time limit. A
+simulation that is computing always uses CPU, so this limits no run's length.
