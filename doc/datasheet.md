@@ -82,10 +82,14 @@ While PD_RAMP is high, ramp_gen opens an NMOS switch between IBIAS_RAMP and its 
 | IBIAS0 to IBIAS11, IBIAS_RAMP | input | 1 uA drawn out of each pin | sinks of 1 Gohm or more; IBIAS_RAMP is opened in power-down |
 | VRST, VREF, VRAMP_LO | input | 0.6, 0.4 and 0.15 V | |
 | PIX_RST, SHUTTER, RAMP_START, INT_RST, FLAG_LATCH | input | CMOS, 0 to VDD | from edge_seq |
+| PD | input | CMOS, 0 to VDD | from edge_seq; high powers the twelve units down |
 | PD_RAMP | input | CMOS, 0 to VDD | from edge_seq; high powers ramp_gen down |
 | PD_A0 to PD_A11, PD_B0 to PD_B11 | analog | 0.15 to 0.6 V | photodiodes |
 | FLAG0 to FLAG11 | output | CMOS, 0 to VDD | |
+| SIGN0 to SIGN11 | output | CMOS, 0 to VDD | each unit's SIGN |
 | RAMP | output or input | 0.15 to 0.85 V | driven by ramp_gen, not clamped; from outside while PD_RAMP is high, about 36 pF |
+
+The subcircuit's port order is VDD, VSS, IBIAS_RAMP, VRAMP_LO, RAMP_START, PD_RAMP, VRST, VREF, RAMP, PIX_RST, SHUTTER, INT_RST, FLAG_LATCH, PD, then IBIAS0 to IBIAS11, PD_A0 to PD_A11, PD_B0 to PD_B11, FLAG0 to FLAG11 and SIGN0 to SIGN11.
 
 Every figure below was made by `signoff run signoff/edge_column.toml` in the fresh-clone run of `.ci/run` on commit d557d87 on 8 cores, with the twelve units and ramp_gen simulated from their flat extractions, and the ramp_gen rows by `signoff run signoff/edge_blocks.toml` in the same run. Every row was met. The column's verdict was SIGNOFF OPEN, because its planted fault `line_cap_to_vdd` is not caught by supply_step_error (2.60 to 2.89 mV against the row's 3 mV) and stands on the pending list; edge_blocks, where the same fault fails ramp_supply_rejection, ended SIGNOFF PASS. Run folders are under build/signoff/edge_column and build/signoff/edge_blocks.
 
