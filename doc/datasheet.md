@@ -149,7 +149,7 @@ The standby bench runs one unit asleep from power-up, through a reset, and then 
 
 The rows standby and column_standby hold 10 nA at tt. At 85 C the leakage of minimum-length devices takes over: with both PWM high, the XOR's input inverters hold their two 2.5/0.15 um PMOS devices a side off against VDD, and at ff_hot they leak about 110 nA each, most of the 530 nA (device currents of a copy of the standby deck at 8 us). Clamping PWM low in place of high would put the inverters' 0.42 um NMOS devices in their place. The bias pins carry under 0.07 nA in all at every corner.
 
-After PD falls, the bias line is back within 1 mV of its level at ramp start after 2.03 us at tt, 2.33 us at ss_cold, 1.74 us at ff_hot and 2.04 us at fs_hot (the unit's pin in the standby bench, and the same within 0.02 us on unit 0 of column_flags). ramp_gen's VBPR takes 4.56 to 5.20 us. The ramp starts 11 us after PD falls. The first conversion after a wake decides the standby bench's pair and column_flags' twelve pairs right, FLAG and SIGN, at every corner. The cascode sinks keep 0.129 V or more of V_DS beyond saturation at every corner.
+After PD falls, the bias line is back within 1 mV of its level at ramp start after 2.03 us at tt, 2.33 us at ss_cold, 1.74 us at ff_hot and 2.04 us at fs_hot (the unit's pin in the standby bench, and the same within 0.02 us on unit 0 of column_flags). ramp_gen's VBPR takes 4.56 to 5.20 us. The ramp starts 11 us after PD falls. As a unit wakes, both comparator outputs fall together for 70 to 260 ns, 60 to 670 ns after PD falls, while their stages find their bias again (standby bench, four corners). INT_RST holds the integrator and FLAG_LATCH is low, so no flag changes, but the SIGN flop may take a new value then, and SIGN is only read where FLAG is 1. The first conversion after a wake decides the standby bench's pair and column_flags' twelve pairs right, FLAG and SIGN, at every corner. The cascode sinks keep 0.129 V or more of V_DS beyond saturation at every corner.
 
 The energy of one conversion with its wake, per unit on the column (column_flags, supply current from PD's fall to cycle 0 and over the conversion that follows):
 
