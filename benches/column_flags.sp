@@ -135,7 +135,7 @@ save pd xcol.xarray.xu0.vbp xcol.xgen.vbpr xsink0.mid ibias_sink0 xsink_ramp.mid
 save @m.xsink0.xmmirror.msky130_fd_pr__nfet_01v8[vdsat] @m.xsink0.xmcas.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xsink_ramp.xmmirror.msky130_fd_pr__nfet_01v8[vdsat] @m.xsink_ramp.xmcas.msky130_fd_pr__nfet_01v8[vdsat]
 save ramp ramp_start flag_latch pix_rst pd xcol.xarray.xu0.vbp xcol.xgen.vbpr flag0 flag1 flag2 flag3 flag4 flag5 flag6 flag7 flag8 flag9 flag10 flag11 sign0 sign1 sign2 sign3 sign4 sign5 sign6 sign7 sign8 sign9 sign10 sign11 xcol.xarray.xu0.sense_a xcol.xarray.xu0.sense_b xcol.xarray.xu1.sense_a xcol.xarray.xu1.sense_b xcol.xarray.xu2.sense_a xcol.xarray.xu2.sense_b xcol.xarray.xu3.sense_a xcol.xarray.xu3.sense_b xcol.xarray.xu4.sense_a xcol.xarray.xu4.sense_b xcol.xarray.xu5.sense_a xcol.xarray.xu5.sense_b xcol.xarray.xu6.sense_a xcol.xarray.xu6.sense_b xcol.xarray.xu7.sense_a xcol.xarray.xu7.sense_b xcol.xarray.xu8.sense_a xcol.xarray.xu8.sense_b xcol.xarray.xu9.sense_a xcol.xarray.xu9.sense_b xcol.xarray.xu10.sense_a xcol.xarray.xu10.sense_b xcol.xarray.xu11.sense_a xcol.xarray.xu11.sense_b xcol.xarray.xu0.pwm_a xcol.xarray.xu0.pwm_b xcol.xarray.xu0.x xcol.xarray.xu1.pwm_a xcol.xarray.xu1.pwm_b xcol.xarray.xu1.x xcol.xarray.xu2.pwm_a xcol.xarray.xu2.pwm_b xcol.xarray.xu2.x xcol.xarray.xu3.pwm_a xcol.xarray.xu3.pwm_b xcol.xarray.xu3.x xcol.xarray.xu4.pwm_a xcol.xarray.xu4.pwm_b xcol.xarray.xu4.x xcol.xarray.xu5.pwm_a xcol.xarray.xu5.pwm_b xcol.xarray.xu5.x xcol.xarray.xu6.pwm_a xcol.xarray.xu6.pwm_b xcol.xarray.xu6.x xcol.xarray.xu7.pwm_a xcol.xarray.xu7.pwm_b xcol.xarray.xu7.x xcol.xarray.xu8.pwm_a xcol.xarray.xu8.pwm_b xcol.xarray.xu8.x xcol.xarray.xu9.pwm_a xcol.xarray.xu9.pwm_b xcol.xarray.xu9.x xcol.xarray.xu10.pwm_a xcol.xarray.xu10.pwm_b xcol.xarray.xu10.x xcol.xarray.xu11.pwm_a xcol.xarray.xu11.pwm_b xcol.xarray.xu11.x
-tran 10n 49.6u 7u 50n
+tran 10n 49.6u 7u
 wrdata column_flags.dat ramp ramp_start flag_latch pix_rst pd xcol.xarray.xu0.vbp xcol.xgen.vbpr flag0 flag1 flag2 flag3 flag4 flag5 flag6 flag7 flag8 flag9 flag10 flag11 sign0 sign1 sign2 sign3 sign4 sign5 sign6 sign7 sign8 sign9 sign10 sign11 xcol.xarray.xu0.sense_a xcol.xarray.xu0.sense_b xcol.xarray.xu1.sense_a xcol.xarray.xu1.sense_b xcol.xarray.xu2.sense_a xcol.xarray.xu2.sense_b xcol.xarray.xu3.sense_a xcol.xarray.xu3.sense_b xcol.xarray.xu4.sense_a xcol.xarray.xu4.sense_b xcol.xarray.xu5.sense_a xcol.xarray.xu5.sense_b xcol.xarray.xu6.sense_a xcol.xarray.xu6.sense_b xcol.xarray.xu7.sense_a xcol.xarray.xu7.sense_b xcol.xarray.xu8.sense_a xcol.xarray.xu8.sense_b xcol.xarray.xu9.sense_a xcol.xarray.xu9.sense_b xcol.xarray.xu10.sense_a xcol.xarray.xu10.sense_b xcol.xarray.xu11.sense_a xcol.xarray.xu11.sense_b xcol.xarray.xu0.pwm_a xcol.xarray.xu0.pwm_b xcol.xarray.xu0.x xcol.xarray.xu1.pwm_a xcol.xarray.xu1.pwm_b xcol.xarray.xu1.x xcol.xarray.xu2.pwm_a xcol.xarray.xu2.pwm_b xcol.xarray.xu2.x xcol.xarray.xu3.pwm_a xcol.xarray.xu3.pwm_b xcol.xarray.xu3.x xcol.xarray.xu4.pwm_a xcol.xarray.xu4.pwm_b xcol.xarray.xu4.x xcol.xarray.xu5.pwm_a xcol.xarray.xu5.pwm_b xcol.xarray.xu5.x xcol.xarray.xu6.pwm_a xcol.xarray.xu6.pwm_b xcol.xarray.xu6.x xcol.xarray.xu7.pwm_a xcol.xarray.xu7.pwm_b xcol.xarray.xu7.x xcol.xarray.xu8.pwm_a xcol.xarray.xu8.pwm_b xcol.xarray.xu8.x xcol.xarray.xu9.pwm_a xcol.xarray.xu9.pwm_b xcol.xarray.xu9.x xcol.xarray.xu10.pwm_a xcol.xarray.xu10.pwm_b xcol.xarray.xu10.x xcol.xarray.xu11.pwm_a xcol.xarray.xu11.pwm_b xcol.xarray.xu11.x
 
 * POWER

@@ -42,7 +42,7 @@ alter vlevel_b dc = level_b
 
 * CONVERSIONS
 save ramp ramp_start flag_latch pix_rst flag sign xunit.sense_a xunit.sense_b xunit.pwm_a xunit.pwm_b xunit.x vibias#branch
-tran 10n 41.6u 0 50n
+tran 10n 41.6u
 wrdata flags.dat ramp ramp_start flag_latch pix_rst flag sign xunit.sense_a xunit.sense_b xunit.pwm_a xunit.pwm_b xunit.x
 meas tran ibias_mean avg vibias#branch from=21.5u to=41.5u
 let ibias_ua = ibias_mean * 1e6

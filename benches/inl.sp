@@ -61,7 +61,7 @@ set wr_singlescale
 set wr_vecnames
 option interp
 save ramp ramp_start flag_latch xu0.sense_a xu0.sense_b xu1.sense_a xu1.sense_b xu2.sense_a xu2.sense_b xu3.sense_a xu3.sense_b xu4.sense_a xu0.pwm_a xu0.pwm_b xu1.pwm_a xu1.pwm_b xu2.pwm_a xu2.pwm_b xu3.pwm_a xu3.pwm_b xu4.pwm_a xu0.xcomp_a_tail xu0.xcomp_a_mirror xu5.xcomp_a_tail xu5.sense_a
-tran 10n 21.6u 0 50n
+tran 10n 21.6u
 echo conversions 1 > targets.dat
 wrdata inl.dat ramp ramp_start flag_latch xu0.sense_a xu0.sense_b xu1.sense_a xu1.sense_b xu2.sense_a xu2.sense_b xu3.sense_a xu3.sense_b xu4.sense_a xu0.pwm_a xu0.pwm_b xu1.pwm_a xu1.pwm_b xu2.pwm_a xu2.pwm_b xu3.pwm_a xu3.pwm_b xu4.pwm_a xu0.xcomp_a_tail xu0.xcomp_a_mirror xu5.xcomp_a_tail xu5.sense_a
 .endc

@@ -29,7 +29,7 @@ set wr_singlescale
 set wr_vecnames
 option interp
 save ramp ramp_start flag_latch flag vref_sweep xunit.sense_a xunit.sense_b xunit.pwm_a xunit.pwm_b xunit.x xunit.vint xunit.dec
-tran 10n 101.6u 0 50n
+tran 10n 101.6u
 wrdata decisions.dat ramp ramp_start flag_latch flag vref_sweep xunit.sense_a xunit.sense_b xunit.pwm_a xunit.pwm_b xunit.x xunit.vint xunit.dec
 compose level_a values 0.43 0.40 0.49 0.40 0.46
 compose level_b values 0.40 0.43 0.40 0.49 0.40

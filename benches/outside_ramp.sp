@@ -59,7 +59,7 @@ alter vlevel_b dc = level_b
 save ramp ramp_start flag_latch pix_rst pd_ramp ext_ramp flag sign xunit.sense_a xunit.sense_b xunit.pwm_a xunit.pwm_b xunit.x
 save xsink_ramp.mid ibias_ramp
 save @m.xsink_ramp.xmmirror.msky130_fd_pr__nfet_01v8[vdsat] @m.xsink_ramp.xmcas.msky130_fd_pr__nfet_01v8[vdsat]
-tran 10n 45.6u 0 50n
+tran 10n 45.6u
 wrdata flags.dat ramp ramp_start flag_latch pix_rst flag sign xunit.sense_a xunit.sense_b xunit.pwm_a xunit.pwm_b xunit.x
 
 * The sink's margin is read in the second conversion's ramp, with ramp_gen running.

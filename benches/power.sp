@@ -22,7 +22,7 @@ option interp
 
 * The second whole conversion (21.5 to 41.5 us) is averaged, so no start-up state counts.
 save vsupply#branch vibias#branch flag xunit.sense_a xunit.sense_b xunit.vint
-tran 10n 41.6u 0 50n
+tran 10n 41.6u
 meas tran supply_mean avg vsupply#branch from=21.5u to=41.5u
 meas tran reset_mean avg vsupply#branch from=21.5u to=23.5u
 meas tran exposure_mean avg vsupply#branch from=23.5u to=27.5u

@@ -118,7 +118,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 {interp}save {probes}
-tran 10n {stop_us}u 0 50n
+tran 10n {stop_us}u
 wrdata {name}.dat {probes}
 echo level_a {level_a:.6f} > {name}_targets.dat
 echo level_b {level_b:.6f} >> {name}_targets.dat

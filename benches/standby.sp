@@ -33,7 +33,7 @@ option interp
 save vsupply#branch vibias#branch vdd ramp ramp_start flag_latch pix_rst pd flag sign ibias
 save xunit.sense_a xunit.sense_b xunit.pwm_a xunit.pwm_b xunit.x xsink.mid ibias_sink
 save @m.xsink.xmmirror.msky130_fd_pr__nfet_01v8[vdsat] @m.xsink.xmcas.msky130_fd_pr__nfet_01v8[vdsat]
-tran 10n 35.6u 0 50n
+tran 10n 35.6u
 wrdata standby.dat ramp ramp_start flag_latch pix_rst pd flag sign ibias xunit.sense_a xunit.sense_b xunit.pwm_a xunit.pwm_b xunit.x
 
 * STANDBY

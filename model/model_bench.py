@@ -102,7 +102,7 @@ set wr_singlescale
 set wr_vecnames
 option interp
 save {probes}
-tran 10n {last + 20.1}u 0 50n
+tran 10n {last + 20.1}u
 wrdata parameters.dat {probes}
 echo level_a {' '.join(map(str, levels_a))} > parameters_targets.dat
 echo level_b {' '.join(map(str, levels_b))} >> parameters_targets.dat

@@ -105,7 +105,7 @@ option interp
 save ramp ramp_start flag_latch pd_ramp xcol.xarray.xu0.x xcol.xarray.xu0.sense_a xcol.xarray.xu0.sense_b xcol.xarray.xu1.sense_a
 save xsink_ramp.mid ibias_ramp
 save @m.xsink_ramp.xmmirror.msky130_fd_pr__nfet_01v8[vdsat] @m.xsink_ramp.xmcas.msky130_fd_pr__nfet_01v8[vdsat]
-tran 10n 41.6u 0 50n
+tran 10n 41.6u
 wrdata ramp_load.dat ramp ramp_start flag_latch xcol.xarray.xu0.x xcol.xarray.xu0.sense_a xcol.xarray.xu0.sense_b xcol.xarray.xu1.sense_a
 
 * The sink's margin is read before the first boundary, the last moment at which ramp_gen runs.
