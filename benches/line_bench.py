@@ -16,11 +16,10 @@ KIT_CELLS = ("sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__buf_1")
 # eight ngspice on eight cores.
 PARALLEL = 2
 
-# Pairs of the threshold search at VREF 0.4 V (A, B in V): differences of 54, 61.2 and 66 mV, each once a
-# polarity, with common modes spread over 0.25 to 0.53 V. The flags bracket the threshold and V_int between
-# the bracketing pairs places it, so three steps a polarity cover 54 to 66 mV.
-THRESHOLD_PAIRS = [(0.279, 0.225), (0.3122, 0.251), (0.446, 0.38), (0.341, 0.395), (0.367, 0.4282),
-                   (0.498, 0.564)]
+# Pairs of the threshold search at VREF 0.4 V (A, B in V): differences of 54 and 66 mV, 10 % either side of
+# the threshold, each once a polarity, with common modes spread over 0.25 to 0.53 V. The flags bracket the
+# threshold and V_int of the two pairs, interpolated to VREF, places it within the bracket.
+THRESHOLD_PAIRS = [(0.279, 0.225), (0.446, 0.38), (0.341, 0.395), (0.498, 0.564)]
 
 
 def scaled_pairs(factor):

@@ -70,7 +70,7 @@ def test_threshold_interpolates_each_polarity_within_its_bracket(tmp_path, monke
     assert result["threshold_pos_mv"] == pytest.approx(positive, abs=0.02)
     assert result["threshold_neg_mv"] == pytest.approx(negative, abs=0.02)
     assert result["vref_mv"] == pytest.approx(400, abs=0.01)
-    low, high = (54.0, 61.2) if positive < 60 else (61.2, 66.0)
+    low, high = 54.0, 66.0
     assert result["threshold_pos_low_mv"] == pytest.approx(low, abs=0.01)
     assert result["threshold_pos_high_mv"] == pytest.approx(high, abs=0.01)
     for suffix, scale in (("_vref0p2", 0.5), ("_vref0p6", 1.5)):
@@ -88,13 +88,20 @@ def test_threshold_above_the_steps_fails(tmp_path, monkeypatch):
         line_bench.column_threshold(VDD)
 
 
-@pytest.mark.parametrize("flip", ["step2", "step2_vref0p6"])
-def test_threshold_fails_on_flags_out_of_order(tmp_path, monkeypatch, flip):
+@pytest.mark.parametrize("flip", ["step0", "step0_vref0p6"])
+def test_threshold_below_the_steps_fails(tmp_path, monkeypatch, flip):
+    # The lower step of A above B flagged as well as the upper one leaves no bracket.
     monkeypatch.chdir(tmp_path)
     monkeypatch.setattr(line_bench, "deck", lambda *args, **kwargs: "")
     monkeypatch.setattr(line_bench, "simulate_all", threshold_stand_in(59.5, 59.5, flip=flip))
-    with pytest.raises(line_bench.MeasureError, match="not monotonic"):
+    with pytest.raises(line_bench.MeasureError, match="below the stepped range"):
         line_bench.column_threshold(VDD)
+
+
+def test_threshold_with_flags_out_of_order_fails():
+    rows = [(0.054, 0.45, True), (0.066, 0.44, False)]
+    with pytest.raises(line_bench.MeasureError, match="not monotonic"):
+        line_bench.measure.stepped_threshold(rows, 0.4, "pos")
 
 
 def test_threshold_fails_on_a_missing_record(tmp_path, monkeypatch):
@@ -104,7 +111,7 @@ def test_threshold_fails_on_a_missing_record(tmp_path, monkeypatch):
 
     def one_short(runs):
         stand_in(runs)
-        os.remove("step4.dat")
+        os.remove("step3.dat")
     monkeypatch.setattr(line_bench, "simulate_all", one_short)
     with pytest.raises(line_bench.MeasureError, match="no such file"):
         line_bench.column_threshold(VDD)
