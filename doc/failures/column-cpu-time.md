@@ -25,3 +25,8 @@ Running the unit and the column side by side in CI was tried and dropped. With s
 
    Each run of signoff already uses one thread (it sets `num_threads=1`). The work left is about 240 CPU-minutes at four corners, counted as minutes of a run while eight run at once. The column's runs took 126 in the CI run of commit 29d132c. The unit's are estimated at about 115 from that run's times, less the runs dropped and with ramp_load at Sparse's time. That is over 30 minutes on 8 cores, even packed without a gap, and CI stays over its aim with the configurations one after the other. A fresh-clone run of `.ci/run` on commit 862b52e passed in 54 minutes: edge_column 27 minutes and edge_unit 25.
 5. One unit a run where a bench checks one unit, and the unit and the column side by side. The flags bench runs one unit a pair (twelve runs of about 20 s a corner where the twelve-unit deck took 6 to 13 minutes), the model bench's search one unit a step, and column_threshold, supply_step and outside_ramp run ramp_gen with one unit and the rest of the line's load. column_crowd is four one-column decks read together (doc/failures/column_crowd-memory.md). Twelve units stay only in column_flags, column_crowd and ramp_load. With most runs short, the unit and the column keep eight cores busy when they run side by side, and the column's configuration lists its longest runs (ramp_load, column_flags, column_crowd) first. A fresh-clone run of `.ci/run` on commit f7adb5a took 18.5 minutes in all: edge_blocks 28 s, edge_unit_drawn 15 s, then edge_unit 929 s and edge_column 1,050 s side by side, 137 CPU-minutes. The longest single runs were column_flags at about 13 minutes a corner.
+6. The modes. The unit gained its power-down switches, clamps and the SIGN flop, latch and inverters (215 devices in its extraction against 149), so a one-unit flags run takes 17.4 s where it took 13.5 s (tt, one thread, the machine otherwise idle). column_threshold runs at three references and column_flags sleeps between its conversions. A full local run took 1,848 s of sign-off with the unit and the column side by side, and a fresh-clone run 35.5 minutes with the unit held to four cores (`-j 4`), which then finished last; its processes used 260 CPU-minutes.
+   - column_threshold was cut from twelve steps a reference to six and then to four (two a polarity, 10 % either side of the threshold), since the flags only bracket the threshold and V_int between the two bracketing pairs places it.
+   - column_flags sleeps three cycles, not five.
+   - A largest time step of 50 ns in the one-unit decks made a flags run 1.85 times faster with the same widths (within 0.06 ns), but broke the sequencer's co-simulation elsewhere: in the standby and model decks RAMP_START rose for 34 ns only. It was dropped, and every deck keeps 10 ns.
+   - CI starts the unit and the column first and runs the unit, the tests and the drawn configurations at a lower priority (nice 10), so that column_flags, the longest run, keeps a core from the start (14 minutes a corner in place of 27).
