@@ -2,7 +2,7 @@
 
 rumpulse-edge is a pixel-pair edge-detection unit for a low-power vision sensor on SKY130 (1.8 V devices, 1.6 to 1.95 V, -20 to 85 C). Each pixel's held sense voltage is turned into a pulse by its own comparator against a shared ramp (0.15 to 0.65 V at 50 mV/us). An XOR gate leaves a pulse as long as the difference of the two, a gated 0.5 uA current source integrates it on about 1.5 pF (a MIM plate with the edge comparator's gate and the wiring), and an edge comparator against VREF (0.4 V) flags the pair when the two pixels differ by more than 60 mV. A latch keeps the answer on FLAG, and a SystemVerilog sequencer runs one conversion every 20 cycles of a 1 MHz clock.
 
-The column edge_column places twelve such units on shared lines with their own ramp generator ramp_gen, a replica of the integrator that charges C_r from the same unit current source. Its threshold is then VREF times a ratio of matched currents and matched capacitors, so it stays within 59.1 and 62.5 mV over the four corners, where the unit with the bench's ramp moves from 55.5 to 65.7 mV with the MIM capacitance. Its ramp line carries 36 pF of MIM capacitance to VSS, so a supply step hardly reaches it, and with PD_RAMP high the generator is powered down and the column runs from a ramp driven into its RAMP pin.
+The column edge_column places twelve such units on shared lines with their own ramp generator ramp_gen, a replica of the integrator that charges C_r from the same unit current source. Its threshold is then VREF times a ratio of matched currents and matched capacitors, so it stays within 59.8 and 61.3 mV over the four corners, where the unit with the bench's ramp moves from 53.9 to 66.7 mV with the MIM capacitance. Its ramp line carries 36 pF of MIM capacitance to VSS, so a supply step hardly reaches it, and with PD_RAMP high the generator is powered down and the column runs from a ramp driven into its RAMP pin.
 
 The technique is the PWM computational pixel with XOR subtraction of Li (Design of computational CMOS image sensors, chapters 4.2 and 5), carried from 0.35 um at 3.3 V to 1.8 V devices. The original used minimum-size comparators with a 33 mV offset. Here the comparator pair is 26 um2 a device with a low-threshold NMOS load in weak inversion, and a shutter switch with an anti-blooming switch separates each photodiode from its held node during the ramp, so steady light cannot move a held level.
 
@@ -94,36 +94,36 @@ The line is the hard part. Twelve units in a flat part of a scene trip within a 
 | Wrong flags, twelve pairs on the column's own ramp, every corner | 0 | 0 | tt, ss_cold, ff_hot, fs_hot |
 | Buffer phase margin, whole column as load, RAMP 0.15, 0.4 and 0.7 V | 60 degrees | 72.3 degrees (worst) | ss_cold; 76.6 tt, 79.7 ff_hot, 80.3 fs_hot |
 | Buffer gain margin, same loop | 10 dB | 32.0 dB (worst) | ss_cold; 32.6 tt, 33.2 ff_hot, 32.9 fs_hot |
-| Threshold, A above B (project row) | 57 to 63 mV | 59.06 to 62.47 mV | ss_cold to ff_hot; 60.49 mV tt, 61.63 mV fs_hot |
-| Threshold, B above A (project row) | 57 to 63 mV | 59.07 to 62.43 mV | ss_cold to ff_hot; 60.59 mV tt, 61.87 mV fs_hot |
-| Pair error in a crowd, four crowds (project row) | 2 mV | 0.43 mV (worst) | ff_hot; 0.38 tt, 0.30 ss_cold, 0.38 fs_hot |
+| Threshold, A above B (project row) | 57 to 63 mV | 59.78 to 60.82 mV | ss_cold to fs_hot; 59.96 mV tt, 60.51 mV ff_hot |
+| Threshold, B above A (project row) | 57 to 63 mV | 59.93 to 61.25 mV | ss_cold to fs_hot; 60.12 mV tt, 60.66 mV ff_hot |
+| Pair error in a crowd, four crowds (project row) | 2 mV | 0.44 mV (worst) | ff_hot; 0.35 tt, 0.29 ss_cold, 0.37 fs_hot |
 | Transitions of a comparator in one ramp, crowd cases (project row) | 1 | 1 | every corner |
-| Pair width change from a 20 mV VDD step in its pulse (project row) | 3 mV | 1.79 mV (worst) | ff_hot; 1.68 tt, 1.60 ss_cold, 1.74 fs_hot |
+| Pair width change from a 20 mV VDD step in its pulse (project row) | 3 mV | 1.79 mV (worst) | ff_hot; 1.68 tt, 1.61 ss_cold, 1.75 fs_hot |
 | Wrong flags, twelve pairs, first conversion on an outside ramp, second on ramp_gen after PD_RAMP falls (project row) | 0 | 0 | tt, ss_cold, ff_hot, fs_hot |
-| Ramp loading, (0.23, 0.2) beside dark against bright units, column on an outside ramp (project row) | 2 mV | 0.50 mV | tt |
-| Column power during conversion, per unit (project row) | 45 uW | 22.61 uW | tt (19.99 uW ss_cold, 25.64 uW ff_hot, 21.18 uW fs_hot) |
-| Ramp INL, 0.2 to 0.6 V (project row) | 0.3 % of 8 us | 0.154 % (worst) | fs_hot; 0.040 % tt, 0.047 % ss_cold, 0.039 % ff_hot |
-| Latch margin, last trip to FLAG_LATCH (project row) | 0.5 us | 0.76 us (worst) | ss_cold; 1.85 us tt, 2.88 us ff_hot, 1.80 us fs_hot |
+| Ramp loading, (0.23, 0.2) beside dark against bright units, column on an outside ramp (project row) | 2 mV | 0.41 mV | tt |
+| Column power during conversion, per unit (project row) | 45 uW | 22.62 uW | tt (20.00 uW ss_cold, 25.58 uW ff_hot, 20.64 uW fs_hot) |
+| Ramp INL, 0.2 to 0.6 V (project row) | 0.3 % of 8 us | 0.155 % (worst) | fs_hot; 0.041 % tt, 0.045 % ss_cold, 0.039 % ff_hot |
+| Latch margin, last trip to FLAG_LATCH (project row) | 0.5 us | 0.75 us (worst) | ss_cold; 1.84 us tt, 2.88 us ff_hot, 1.79 us fs_hot |
 | ramp_gen standby current, VDD and IBIAS_RAMP with PD_RAMP high (project row, edge_blocks) | 5 nA | 0.063 nA (worst) | ff_hot; 0.046 tt, 0.038 ss_cold, 0.047 fs_hot |
 
 Every figure of this table comes from the fresh-clone run of `.ci/run` on commit d557d87 (units and ramp_gen both extracted). edge_blocks ended SIGNOFF PASS and edge_column SIGNOFF OPEN, with every row met and only its planted fault `line_cap_to_vdd` on the pending list, since supply_step_error does not catch it. Twelve units share one deck only where the shared line is what a bench checks: column_flags, column_crowd and ramp_load. column_threshold, supply_step and outside_ramp run ramp_gen with one unit and the rest of the line's load (eleven units' RAMP input capacitance, 1.65 pF, and 210 fF of wire), one run a step.
 
-- column_threshold steps each polarity's difference by 2.4 mV from 54 to 66 mV, over common modes of 0.225 to 0.564 V, and interpolates V_int against VREF between the last clear and the first flagged step.
+- column_threshold runs each polarity at differences of 0.9 and 1.1 times 0.15 VREF (54 and 66 mV at VREF 0.4 V), at VREF 0.2, 0.4 and 0.6 V, over common modes of 0.25 to 0.53 V. The flags bracket the threshold, and V_int of the two runs, interpolated to VREF, places it.
 - supply_step steps VDD up by 20 mV in 10 ns just after the first trip of the pair (0.29, 0.2), in the middle of its pulse, and 100 ns before its second trip, and compares each run with the same pair without the step. Each step moves both held nodes up by 2.4 to 2.7 mV and leaves them there, which is the unit's own share of a supply step. The ramp steps up by about 1.1 mV and stays there, because the bench bias sink's 1 pF on IBIAS_RAMP draws charge through the bias diodes and the ramp source mirrors half of it onto C_r (ramp_gen alone, extracted). A step between the trips therefore widens the pair by about the difference, 1.1 to 1.8 mV at the four corners.
-- column_crowd is four one-column decks, run two at a time and read together. The pair (0.43, 0.37) sits beside ten units at 0.37 V and beside ten at 0.425 V, the pair (0.432, 0.368) beside ten units at 0.37 V, and the pair (0.262, 0.198) beside ten units at 0.2 V, each against the same pair in a column of dark units. In every case each comparator switched once in its ramp. The largest error belongs to the pair (0.43, 0.37) beside ten units at 0.425 V, whose A side crosses 100 ns after the crowd: 0.38 mV at tt and 0.43 mV at ff_hot, where the line dips by 1.0 mV at the crowd's trip (0.7 to 0.8 mV at tt, 3.3 mV with the earlier line). The bright crowd near 0.2 V dips the line by 0.45 to 0.78 mV and moves its pair by 0.17 mV at most (fs_hot).
-- outside_ramp runs each of the twelve pairs of the flags bench on one unit and ramp_gen's line, with the bench ramp driven through 1 kohm into RAMP. EXT_RAMP is high in the first conversion, so PD_RAMP is high, and falls in its cycle 18, when the bench ramp lets go of the line. The second conversion then runs on ramp_gen after the five idle cycles. The bench draws IBIAS_RAMP with a wide-swing cascode mirror, whose devices keep 0.13 V or more of V_DS beyond saturation.
+- column_crowd is four one-column decks, run two at a time and read together. The pair (0.43, 0.37) sits beside ten units at 0.37 V and beside ten at 0.425 V, the pair (0.432, 0.368) beside ten units at 0.37 V, and the pair (0.262, 0.198) beside ten units at 0.2 V, each against the same pair in a column of dark units. In every case each comparator switched once in its ramp. The largest error belongs to the pair (0.43, 0.37) beside ten units at 0.425 V, whose A side crosses 100 ns after the crowd: 0.35 mV at tt and 0.44 mV at ff_hot, where the line dips by 1.0 mV at the crowd's trip (0.8 mV at tt, 3.3 mV with the line of PMOS gate on VDD). The bright crowd near 0.2 V dips the line by 0.45 to 0.78 mV and moves its pair by 0.17 mV at most (fs_hot).
+- outside_ramp runs each of the twelve pairs of the flags bench on one unit and ramp_gen's line, with the bench ramp driven through 1 kohm into RAMP. EXT_RAMP is high in the first conversion, so PD_RAMP is high, and falls in its cycle 18, when the bench ramp lets go of the line. The second conversion then runs on ramp_gen after the five idle cycles. The bench draws IBIAS_RAMP with a wide-swing cascode mirror, whose devices keep 0.13 V or more of V_DS beyond saturation. The unit's own bias sink is the ideal one here, since the unit is not powered down.
 - ramp_load runs the column with EXT_RAMP high throughout, so the bench ramp drives a line that a crowd loads.
 
 The threshold at the four corners, both polarities, on the extraction:
 
 | Corner | Unit with the bench ramp (50 mV/us) | Column with its own ramp |
 |---|---|---|
-| tt | 60.67 / 60.68 mV | 60.49 / 60.59 mV |
-| ss_cold | 65.72 / 65.71 mV | 59.06 / 59.07 mV |
-| ff_hot | 55.53 / 55.51 mV | 62.47 / 62.43 mV |
-| fs_hot | 61.40 / 62.03 mV | 61.63 / 61.87 mV |
+| tt | 59.93 / 59.90 mV | 59.96 / 60.12 mV |
+| ss_cold | 66.67 / 66.64 mV | 59.78 / 59.93 mV |
+| ff_hot | 53.93 / 53.92 mV | 60.51 / 60.66 mV |
+| fs_hot | 60.99 / 60.89 mV | 60.82 / 61.25 mV |
 
-The unit's figures come from the model bench's search in `signoff run signoff/edge_unit.toml`, the column's from column_threshold. What remains of the corner spread on the column (about 3 mV) is the part of the unit's threshold that does not follow C: the integrator's pedestal, the edge comparator's offset and the comparators' delays.
+The unit's figures come from the model bench's search in `signoff run signoff/edge_unit.toml`, the column's from column_threshold. What remains of the corner spread on the column (about 1.5 mV) is the part of the unit's threshold that does not follow C: the integrator's pedestal, the edge comparator's offset and the comparators' delays.
 
 ![Threshold at the corners](doc/threshold_corners.png)
 
@@ -141,7 +141,21 @@ The unit and the column have three modes beside plain conversion, each driven by
 - **Signed edge.** A kit flop clocked through a kit inverter as pwm_b falls samples pwm_a, and a second kit latch passes it to SIGN with FLAG_LATCH. SIGN is 1 where A's held level is above B's (B is the brighter pixel) and is defined where FLAG is 1.
 - **Programmable threshold.** On the column the threshold is 0.15 VREF, so VREF from 0.2 to 0.6 V sets 30 to 90 mV. The edge comparator's load is a low-threshold NMOS mirror of W/L 35, so its input pair keeps its V_SD with V_int near 0.2 V.
 
-MODES_TABLE
+| Row | Limit | Result | Where |
+|---|---|---|---|
+| Standby of one unit, VDD and IBIAS with PD high (project row standby) | 10 nA | 2.97 nA | tt (0.46 nA ss_cold, 530 nA ff_hot, 125 nA fs_hot, printed) |
+| Standby of the column per unit, ramp_gen included (project row column_standby) | 10 nA | 3.86 nA | tt (1.41 nA ss_cold, 531 nA ff_hot, 126 nA fs_hot, printed) |
+| FLAG after a reset that starts with SLEEP high (project row flag_asleep) | 0.1 of vdd | below 5e-8 of vdd | every corner |
+| Wrong FLAG or SIGN in the first conversion after a wake, one unit (project row wake_decision) | 0 | 0 | every corner |
+| Wrong flags of the column's second conversion, the first after a wake (column_flags_corners) | 0 | 0 | every corner |
+| Flagged pairs with a wrong SIGN: unit, column and outside ramp (project rows flag_signs, column_signs, outside_signs) | 0 | 0 | every corner |
+| Threshold at VREF 0.2 V, A above B and B above A (project rows threshold_low_pos and _neg) | 27 to 33 mV | 29.91 to 31.06 mV | ss_cold to fs_hot; 30.09 / 30.17 mV tt |
+| Threshold at VREF 0.6 V, A above B and B above A (project rows threshold_high_pos and _neg) | 85.5 to 94.5 mV | 89.49 to 91.14 mV | ss_cold to fs_hot; 89.66 / 89.95 mV tt |
+| Edge comparator's pair V_SD at its trip, VREF 0.2 V (project row edge_pair_headroom, edge_blocks) | 0.1 V | 0.116 V (worst) | fs_hot; 0.322 tt, 0.424 ss_cold, 0.214 ff_hot |
+| Bias line within 1 mV of its level after PD falls (printed) | | 1.75 to 2.33 us, ramp_gen 4.56 to 5.20 us | four corners; the ramp starts 11 us after PD falls |
+| Energy of a conversion with its wake, per unit on the column (printed) | | 558 pJ | tt (481 pJ ss_cold, 649 pJ ff_hot, 511 pJ fs_hot) |
+
+The unit's rows come from `signoff run signoff/edge_unit.toml`, the column's from `signoff run signoff/edge_column.toml` and the edge comparator's from `signoff run signoff/edge_blocks.toml`, all in the fresh-clone CI run named under Results, on the extracted unit, ramp_gen and edge comparator. Standby is 2.97 nA a unit at tt, but at 85 C the minimum-length PMOS devices of the XOR's input inverters, held off with both PWM high, leak about 110 nA each, so a unit draws 125 nA at fs_hot and 530 nA at ff_hot; the datasheet gives the device currents.
 
 doc/datasheet.md has the timing of each mode, the standby current and the energy of a conversion with its wake at every corner, and the threshold against VREF.
 
@@ -194,7 +208,7 @@ The tests that CI runs, in a fresh clone:
 
     bash .ci/run
 
-`.ci/run` installs the Python packages, regenerates the netlists and checks them against the committed ones, builds the sequencer and the layout, runs `make test` (pytest on the measurement, command bench, model bench, logic bench and plot code), prints `signoff/pending`, runs `signoff run` on every configuration in `signoff/` with the time each took, and makes the datasheet plots again from the runs. The four configurations are `edge_blocks` (the five leaf blocks of the unit and ramp_gen: DRC, LVS, extraction and a row each, with the edge comparator's pair headroom at VREF 0.2 V, ramp_gen's ramp INL, standby current and supply rejection, and one planted fault: the line capacitance wired to VDD), `edge_unit_drawn` (the whole unit: DRC, LVS, extraction, the bias_kick row and the layout fault), `edge_unit` (every row of the specification on the unit's extraction, SIGN, standby and the wake, the model bench, the sequencer's logic bench and flow, and four planted faults: the edge comparator's inputs swapped, C_int drawn at half its size, the bias pin's series switch left out, and FLAG_LATCH one cycle early) and `edge_column` (the column's rows on the extracted units and ramp_gen, and two planted faults: the buffer's Miller capacitor left out, and the line capacitance wired to VDD, which supply_step_error does not catch and which stands on the pending list). The two drawn configurations run first, and then the unit (on four cores at a time) and the column side by side, since most of their runs simulate one unit and together they keep the eight cores busy to the end. CI_TIMES doc/failures/column-cpu-time.md keeps the attempts that led there.
+`.ci/run` installs the Python packages, regenerates the netlists and checks them against the committed ones, builds the sequencer and the layout, prints `signoff/pending`, runs `signoff run` on every configuration in `signoff/` with the time each took and `make test` (pytest on the measurement, command bench, model bench, logic bench and plot code) beside them, and makes the datasheet plots again from the runs. The four configurations are `edge_blocks` (the five leaf blocks of the unit and ramp_gen: DRC, LVS, extraction and a row each, with the edge comparator's pair headroom at VREF 0.2 V, ramp_gen's ramp INL, standby current and supply rejection, and one planted fault: the line capacitance wired to VDD), `edge_unit_drawn` (the whole unit: DRC, LVS, extraction, the bias_kick row and the layout fault), `edge_unit` (every row of the specification on the unit's extraction, SIGN, standby and the wake, the model bench, the sequencer's logic bench and flow, and four planted faults: the edge comparator's inputs swapped, C_int drawn at half its size, the bias pin's series switch left out, and FLAG_LATCH one cycle early) and `edge_column` (the column's rows on the extracted units and ramp_gen, and two planted faults: the buffer's Miller capacitor left out, and the line capacitance wired to VDD, which supply_step_error does not catch and which stands on the pending list). The unit and the column start first, side by side, since most of their runs simulate one unit and together they keep the eight cores busy to the end. The unit, the tests and the two drawn configurations run at a lower priority (nice 10), so that the column's twelve-unit runs, the longest of all, keep a core each from the start. CI_TIMES doc/failures/column-cpu-time.md keeps the attempts that led there.
 
 Other targets: `make sim-typ` runs the twelve pairs at tt side by side, one unit a pair, and prints their levels, pulse widths and flags, `make corners` runs the flags and inl benches at every corner, `make mc` runs the 40 mismatch samples, and `make crossings` runs each block's own bench at the corners and at the crossings of the specification's ranges (outside CI, schematic netlists). `make layout` runs the Magic scripts into `build/layout`, `make drc` and `make lvs` run those checks of both drawn configurations, and `make pex` extracts the unit and simulates one conversion of it (the bias_kick bench at tt). `make model` runs the model bench at every corner (parameters from the extracted unit, the model in Icarus, the threshold search on the extracted unit and the synthetic image), `make logic` runs the sequencer's logic bench and its OpenROAD flow (`make logic-bench` and `make flow` alone; the flow's own `make lvs` fails as installed and is left out), `make column` signs off the column, `make sim-column` runs its flags bench at tt and prints the table, and `make datasheet` makes the plots in doc/ from the last full runs of `signoff/edge_unit.toml` and `signoff/edge_column.toml`, running each first if there is none.
 

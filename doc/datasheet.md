@@ -96,37 +96,42 @@ Every figure below was made by `signoff run signoff/edge_column.toml` in the fre
 | Row | Limit | Minimum | Typical | Maximum | Source | Run folder |
 |---|---|---|---|---|---|---|
 | Wrong flags, twelve pairs, typical (column_flags_typ) | at most 0 pairs | | 0 (tt) | | extracted layout | spec/column_flags/tt |
-| Wrong flags, twelve pairs, every corner (column_flags_corners) | at most 0 pairs | 0 | 0 (tt) | 0 | extracted layout | spec/column_flags/{corner} |
+| Wrong flags, twelve pairs, every corner, the second conversion after a wake (column_flags_corners) | at most 0 pairs | 0 | 0 (tt) | 0 | extracted layout | spec/column_flags/{corner} |
 | Buffer phase margin, worst of RAMP 0.15, 0.4, 0.7 V (ramp_phase_margin) | at least 60 degrees | 72.3 (ss_cold) | 76.6 (tt) | 80.3 (fs_hot) | extracted layout | spec/ramp_loop/{corner} |
 | Buffer gain margin, same levels (ramp_gain_margin) | at least 10 dB | 32.0 (ss_cold) | 32.6 (tt) | 33.2 (ff_hot) | extracted layout | spec/ramp_loop/{corner} |
-| Threshold, A above B (project row threshold_centre_pos) | 57 to 63 mV | 59.06 mV (ss_cold) | 60.49 mV (tt) | 62.47 mV (ff_hot) | extracted layout | spec/column_threshold/{corner} |
-| Threshold, B above A (project row threshold_centre_neg) | 57 to 63 mV | 59.07 mV (ss_cold) | 60.59 mV (tt) | 62.43 mV (ff_hot) | extracted layout | spec/column_threshold/{corner} |
-| Pair error in a crowd (project row crowd_error) | at most 2 mV | 0.30 mV (ss_cold) | 0.38 mV (tt) | 0.43 mV (ff_hot) | extracted layout | spec/column_crowd/{corner} |
+| Threshold, A above B (project row threshold_centre_pos) | 57 to 63 mV | 59.78 mV (ss_cold) | 59.96 mV (tt) | 60.82 mV (fs_hot) | extracted layout | spec/column_threshold/{corner} |
+| Threshold, B above A (project row threshold_centre_neg) | 57 to 63 mV | 59.93 mV (ss_cold) | 60.12 mV (tt) | 61.25 mV (fs_hot) | extracted layout | spec/column_threshold/{corner} |
+| Threshold at VREF 0.2 V, A above B / B above A (project rows threshold_low_pos, _neg) | 27 to 33 mV | 29.91 mV (ss_cold) | 30.09 / 30.17 mV (tt) | 31.06 mV (fs_hot) | extracted layout | spec/column_threshold/{corner} |
+| Threshold at VREF 0.6 V, A above B / B above A (project rows threshold_high_pos, _neg) | 85.5 to 94.5 mV | 89.49 mV (ss_cold) | 89.66 / 89.95 mV (tt) | 91.14 mV (fs_hot) | extracted layout | spec/column_threshold/{corner} |
+| Pair error in a crowd (project row crowd_error) | at most 2 mV | 0.29 mV (ss_cold) | 0.35 mV (tt) | 0.44 mV (ff_hot) | extracted layout | spec/column_crowd/{corner} |
 | Most transitions of a comparator in one ramp, crowd cases (project row crowd_transitions) | at most 1 | 1 | 1 (tt) | 1 | extracted layout | spec/column_crowd/{corner} |
-| Pair width change from a 20 mV VDD step (project row supply_step_error) | at most 3 mV | 1.60 mV (ss_cold) | 1.68 mV (tt) | 1.79 mV (ff_hot) | extracted layout | spec/supply_step/{corner} |
+| Pair width change from a 20 mV VDD step (project row supply_step_error) | at most 3 mV | 1.61 mV (ss_cold) | 1.68 mV (tt) | 1.79 mV (ff_hot) | extracted layout | spec/supply_step/{corner} |
 | Wrong flags, twelve pairs, outside ramp then ramp_gen (project row outside_flags) | at most 0 pairs | 0 | 0 (tt) | 0 | extracted layout | spec/outside_ramp/{corner}_pair_{0 to 11} |
-| Ramp loading on an outside ramp, (0.23, 0.2) beside dark against bright units (project row ramp_load) | at most 2 mV | | 0.50 mV (tt) | | extracted layout | spec/ramp_load/tt |
-| Column power during conversion, per unit, judged at tt (project row column_power) | at most 45 uW | 19.99 uW (ss_cold) | 22.61 uW (tt) | 25.64 uW (ff_hot) | extracted layout | spec/column_flags/{corner} |
-| Ramp INL, 0.2 to 0.6 V, of 8 us (project row ramp_inl) | at most 0.3 % | 0.039 % (ff_hot) | 0.040 % (tt) | 0.154 % (fs_hot) | extracted layout | spec/column_flags/{corner} |
-| Last trip to FLAG_LATCH (project row latch_margin) | at least 0.5 us | 0.76 us (ss_cold) | 1.85 us (tt) | 2.88 us (ff_hot) | extracted layout | spec/column_flags/{corner} |
+| SIGN wrong where FLAG is 1, column (project row column_signs) | at most 0 pairs | 0 | 0 (tt) | 0 | extracted layout | spec/column_flags/{corner} |
+| SIGN wrong where FLAG is 1, outside ramp then ramp_gen (project row outside_signs) | at most 0 pairs | 0 | 0 (tt) | 0 | extracted layout | spec/outside_ramp/{corner}_pair_{0 to 11} |
+| Column standby per unit, judged at tt (project row column_standby) | at most 10 nA | 1.41 nA (ss_cold) | 3.86 nA (tt) | 531 nA (ff_hot) | extracted layout | spec/column_flags/{corner} |
+| Ramp loading on an outside ramp, (0.23, 0.2) beside dark against bright units (project row ramp_load) | at most 2 mV | | 0.41 mV (tt) | | extracted layout | spec/ramp_load/tt |
+| Column power during conversion, per unit, judged at tt (project row column_power) | at most 45 uW | 20.00 uW (ss_cold) | 22.62 uW (tt) | 25.58 uW (ff_hot) | extracted layout | spec/column_flags/{corner} |
+| Ramp INL, 0.2 to 0.6 V, of 8 us (project row ramp_inl) | at most 0.3 % | 0.039 % (ff_hot) | 0.041 % (tt) | 0.155 % (fs_hot) | extracted layout | spec/column_flags/{corner} |
+| Last trip to FLAG_LATCH (project row latch_margin) | at least 0.5 us | 0.75 us (ss_cold) | 1.84 us (tt) | 2.88 us (ff_hot) | extracted layout | spec/column_flags/{corner} |
 | ramp_gen standby, VDD and IBIAS_RAMP, PD_RAMP high (project row ramp_gen_standby) | at most 5 nA | 0.038 nA (ss_cold) | 0.046 nA (tt) | 0.063 nA (ff_hot) | extracted layout | edge_blocks spec/ramp_gen_standby/{corner} |
 | ramp_gen ramp INL, alone on 1.7 pF (project row ramp_gen_inl) | at most 0.3 % | 0.021 % (ff_hot) | 0.052 % (tt) | 0.111 % (fs_hot) | extracted layout | edge_blocks spec/ramp_gen_ramp/{corner} |
 | ramp_gen supply to RAMP, worst over 1 kHz to 100 MHz (project row ramp_supply_rejection) | at most -20 dB | -33.8 dB (ss_cold) | -32.8 dB (tt) | -31.4 dB (ff_hot) | extracted layout | edge_blocks spec/ramp_gen_psrr/{corner} |
 
 The earlier line of PMOS gate on VDD gave +1.0 dB at tt on the same bench. ramp_gen's current is back within 0.1 % 6.1 to 6.6 us after PD_RAMP falls, inside the sequencer's 11 us.
 
-The ramp's slope in the pairs' windows lies between 49.2 and 50.2 mV/us at tt, 43.9 and 44.8 at ss_cold, 55.7 and 56.7 at ff_hot and 49.7 and 50.7 at fs_hot; the threshold does not follow it. column_threshold runs ramp_gen with one unit and the other eleven units' RAMP input capacitance (1.65 pF) and the line's wire (210 fF), one run a step. It steps each polarity's difference by 2.4 mV from 54 to 66 mV over common modes of 0.225 to 0.564 V, and interpolates V_int against VREF between the last clear and the first flagged step. The same run caught the planted fault of the buffer's Miller capacitor left out of schematic and layout (ramp_phase_margin, 6.9 to 7.8 degrees at the four corners).
+The ramp's slope in the pairs' windows lies between 49.2 and 50.2 mV/us at tt, 43.8 and 44.8 at ss_cold, 55.6 and 56.7 at ff_hot and 49.7 and 50.7 at fs_hot; the threshold does not follow it. column_threshold runs ramp_gen with one unit and the other eleven units' RAMP input capacitance (1.65 pF) and the line's wire (210 fF), one run a step, at 0.9 and 1.1 times 0.15 VREF for each polarity (Modes). The same run caught the planted fault of the buffer's Miller capacitor left out of schematic and layout (ramp_phase_margin, 6.9 to 7.8 degrees at the four corners).
 
 | Corner | Unit, bench ramp at 50 mV/us | Column, its own ramp |
 |---|---|---|
-| tt | 60.67 / 60.68 mV | 60.49 / 60.59 mV |
-| ss_cold | 65.72 / 65.71 mV | 59.06 / 59.07 mV |
-| ff_hot | 55.53 / 55.51 mV | 62.47 / 62.43 mV |
-| fs_hot | 61.40 / 62.03 mV | 61.63 / 61.87 mV |
+| tt | 59.93 / 59.90 mV | 59.96 / 60.12 mV |
+| ss_cold | 66.67 / 66.64 mV | 59.78 / 59.93 mV |
+| ff_hot | 53.93 / 53.92 mV | 60.51 / 60.66 mV |
+| fs_hot | 60.99 / 60.89 mV | 60.82 / 61.25 mV |
 
-The thresholds are A above B / B above A, on the extraction. The unit's come from the model bench's search (spec/model/{corner} of the unit's run) and the column's from column_threshold. The ratio removes the MIM corner (10 mV of spread on the unit), and what remains on the column (3.4 mV) is the part of the unit's threshold that does not follow C: the integrator's pedestal, the edge comparator's offset and the comparators' delays.
+The thresholds are A above B / B above A, on the extraction. The unit's come from the model bench's search (spec/model/{corner} of the unit's run) and the column's from column_threshold. The ratio removes the MIM corner (12.7 mV of spread on the unit), and what remains on the column (1.5 mV) is the part of the unit's threshold that does not follow C: the integrator's pedestal, the edge comparator's offset and the comparators' delays.
 
-column_crowd is four one-column decks, each on its own ramp_gen, read together. The pair (0.43, 0.37) sits beside ten units at 0.37 V and beside ten at 0.425 V, the pair (0.432, 0.368) beside ten units at 0.37 V, and the pair (0.262, 0.198) beside ten units at 0.2 V, each against the same pair in a column of dark units. In every case and at every corner each comparator switched once in its ramp. The pair's error is largest beside the units at 0.425 V, where its A side crosses 100 ns after the crowd, with 0.38 mV at tt, 0.30 mV at ss_cold, 0.43 mV at ff_hot and 0.38 mV at fs_hot. The line dips at the crowd's trip by 0.83, 0.66, 0.99 and 0.74 mV at tt, ss_cold, ff_hot and fs_hot against the dark column's line (0.70, 0.58, 0.78 and 0.45 mV for the bright crowd near 0.2 V).
+column_crowd is four one-column decks, each on its own ramp_gen, read together. The pair (0.43, 0.37) sits beside ten units at 0.37 V and beside ten at 0.425 V, the pair (0.432, 0.368) beside ten units at 0.37 V, and the pair (0.262, 0.198) beside ten units at 0.2 V, each against the same pair in a column of dark units. In every case and at every corner each comparator switched once in its ramp. The pair's error is largest beside the units at 0.425 V, where its A side crosses 100 ns after the crowd, with 0.35 mV at tt, 0.29 mV at ss_cold, 0.44 mV at ff_hot and 0.37 mV at fs_hot. The line dips at the crowd's trip by 0.83, 0.67, 0.99 and 0.73 mV at tt, ss_cold, ff_hot and fs_hot against the dark column's line (0.70, 0.57, 0.77 and 0.45 mV for the bright crowd near 0.2 V).
 
 supply_step steps VDD up by 20 mV in 10 ns just after the first trip of the pair (0.29, 0.2), in the middle of its pulse and 100 ns before its second trip, each against the same pair without the step. Both held nodes rise by 2.4 to 2.7 mV and stay there, which is the unit's own share of the step, while the ramp rises by about 1.1 mV and stays there, through the bench bias sink's 1 pF on IBIAS_RAMP. The pair widens by 1.1 to 1.8 mV.
 
@@ -138,14 +143,14 @@ outside_ramp runs each pair of the flags bench on one unit and ramp_gen's line, 
 
 While PD is high, an NMOS switch (1/0.5 um) opens between the IBIAS pin and the unit's bias line vbp, and a PMOS (0.42/0.5 um) pulls vbp to VDD, so every PMOS current source of the unit is off and the outside sink draws nothing through the pin. The switch is an NMOS because the pin sits as low as 0.39 V at ss_cold. Clamps hold every node that drives a gate at a rail: in each pixel comparator an NMOS pulls the first and second stages' outputs to VSS, so PWM is high and X is low, and in the edge comparator an NMOS pulls out1 to VSS and a PMOS pulls out2 to VDD, so DEC is 0. The integrator is held by INT_RST, which the sequencer keeps high while asleep. FLAG_LATCH stays low, so FLAG and SIGN hold their values. ramp_gen's PD_RAMP works the same way on IBIAS_RAMP (Column).
 
-The standby bench runs one unit asleep from power-up, through a reset, and then wakes it for one conversion of the pair (0.29, 0.2). column_flags puts the whole column to sleep between its two conversions. Both draw every bias pin with a wide-swing cascode mirror, since an ideal sink would drive an open pin far below VSS. Standby is the current from VDD and from every bias pin, summed, 3 us or more after PD rises.
+The standby bench runs one unit asleep from power-up, through a reset, and then wakes it for one conversion of the pair (0.29, 0.2). column_flags puts the whole column to sleep between its two conversions. Both draw every bias pin with a wide-swing cascode mirror, since an ideal sink would drive an open pin far below VSS. Standby is the current from VDD and from every bias pin, summed, from 6 us after PD rises in the standby bench and from 2 us after it in column_flags, where it still includes some settling.
 
 | Corner | Unit (standby bench) | Column per unit, ramp_gen included (column_flags) | ramp_gen alone (ramp_gen_standby) |
 |---|---|---|---|
-| tt | 2.97 nA | 3.40 nA | 0.046 nA |
-| ss_cold | 0.46 nA | 0.90 nA | 0.038 nA |
+| tt | 2.97 nA | 3.86 nA | 0.046 nA |
+| ss_cold | 0.46 nA | 1.41 nA | 0.038 nA |
 | ff_hot | 530 nA | 531 nA | 0.063 nA |
-| fs_hot | 125 nA | 125 nA | 0.047 nA |
+| fs_hot | 125 nA | 126 nA | 0.047 nA |
 
 The rows standby and column_standby hold 10 nA at tt. At 85 C the leakage of minimum-length devices takes over: with both PWM high, the XOR's input inverters hold their two 2.5/0.15 um PMOS devices a side off against VDD, and at ff_hot they leak about 110 nA each, most of the 530 nA (device currents of a copy of the standby deck at 8 us). Clamping PWM low in place of high would put the inverters' 0.42 um NMOS devices in their place. The bias pins carry under 0.07 nA in all at every corner.
 
@@ -160,7 +165,7 @@ The energy of one conversion with its wake, per unit on the column (column_flags
 | ff_hot | 138 pJ | 512 pJ | 649 pJ |
 | fs_hot | 98 pJ | 413 pJ | 511 pJ |
 
-A 64 by 64 array with a unit for each horizontal pair (4,032 units) at 30 frames a second then draws about 68 uW for its conversions and 25 uW asleep at tt, 93 uW in all, where the same units always on would draw 91 mW.
+A 64 by 64 array with a unit for each horizontal pair (4,032 units) at 30 frames a second then draws about 68 uW for its conversions and 28 uW asleep at tt, 96 uW in all, where the same units always on would draw 91 mW.
 
 ### Signed edge
 
@@ -172,9 +177,16 @@ The flags, column_flags and outside_ramp benches print SIGN for every pair, and 
 
 On the column the threshold is 0.15 VREF, so VREF from 0.2 to 0.6 V sets 30 to 90 mV. The edge comparator's input pair must then decide with V_int near 0.2 V, where its tail and drains sit low. Its load is a low-threshold NMOS mirror (nfet_01v8_lvt, 28/0.8 um, W/L 35, four fingers a side in A B B A order) with a second stage of twice its width, so the pair keeps its V_SD at every setting.
 
-THRESHOLD_TABLE
+| Corner | VREF 0.2 V | VREF 0.4 V | VREF 0.6 V |
+|---|---|---|---|
+| tt | 30.09 / 30.17 mV | 59.96 / 60.12 mV | 89.66 / 89.95 mV |
+| ss_cold | 29.91 / 29.97 mV | 59.78 / 59.93 mV | 89.49 / 89.76 mV |
+| ff_hot | 30.58 / 30.67 mV | 60.51 / 60.66 mV | 90.25 / 90.50 mV |
+| fs_hot | 30.87 / 31.06 mV | 60.82 / 61.25 mV | 90.38 / 91.14 mV |
 
-column_threshold runs ramp_gen with one unit and the rest of the line's load at each VREF, three steps a polarity about 0.15 VREF (at 0.9, 1.02 and 1.1 times it), over common modes of 0.25 to 0.53 V, and interpolates V_int against VREF between the last clear and the first flagged step. The model's own threshold against VREF, with the extracted unit's parameters and the bench ramp, is MODEL_VREF at tt.
+The thresholds are A above B / B above A, on the extracted column with its own ramp (column_threshold, spec/column_threshold/{corner} of the column's run). The rows hold 30 +- 3 mV, 60 +- 3 mV and 90 +- 4.5 mV for each polarity at every corner.
+
+column_threshold runs ramp_gen with one unit and the rest of the line's load at each VREF, at differences of 0.9 and 1.1 times 0.15 VREF for each polarity, over common modes of 0.25 to 0.53 V. The flags bracket the threshold, and V_int of the two runs, interpolated to VREF, places it. The model's own threshold, with the extracted unit's parameters and the bench ramp at 50 mV/us, is 29.14, 58.51 and 87.87 mV at VREF 0.2, 0.4 and 0.6 V at tt (A above B), in proportion to VREF within 0.2 mV, where the extracted unit gives 59.93 mV at 0.4 V.
 
 | VREF | Pair V_SD at the trip, tt | ss_cold | ff_hot | fs_hot |
 |---|---|---|---|---|
@@ -262,5 +274,5 @@ The technique is the PWM pixel with XOR subtraction from Design of computational
 - **Steered integrator current with a dump node.** The 0.5 uA source is steered by the XOR and its complement between C_int and a dump node held by a diode load, so little charge is shared at switching and no feedback amplifier is needed. C_int is a cap_mim_m3_1 plate of 26.2 um square, 1.46 pF in all at vint with the edge comparator's gate and the wiring, which puts the extracted threshold at tt on 60 mV with the bench ramp.
 - **Bias decoupling.** Every comparator trip kicked the shared bias line, and the integrator current fell by about 1.7 % for a microsecond, roughly 1 mV of threshold error. The pixel comparators' second-stage sources are now two 1/1 um devices in place of 64 um2 of gate on the line, and two 10/10 um PMOS gates decouple it to VDD. In the layout a ground track separates the bias track from comparator B's output. The step after a trip is 0.31 to 0.40 mV on the extraction at the four corners, read on the bias line itself behind the power-down switch (bias_kick bench, row bias_step of `signoff run signoff/edge_unit_drawn.toml`).
 - **Drawn and extracted.** The unit is drawn in Magic Tcl (9,378 um2, with its power-down switches, clamps and SIGN flop and latch), and every row above simulates its flat extraction. DRC and LVS of the unit are checks of `signoff run signoff/edge_unit_drawn.toml`, which passes both.
-- **Own ramp generator.** The original shared an outside ramp. The column here carries a replica of the integrator that makes its own ramp, so the threshold is set by ratios and holds COLUMN_RANGE over the four corners, where the unit with a fixed 50 mV/us ramp moves from 53.9 to 66.7 mV with the MIM capacitance.
+- **Own ramp generator.** The original shared an outside ramp. The column here carries a replica of the integrator that makes its own ramp, so the threshold is set by ratios and holds 59.8 to 61.3 mV over the four corners, where the unit with a fixed 50 mV/us ramp moves from 53.9 to 66.7 mV with the MIM capacitance.
 - **Modes.** The original had none. The unit here powers down to a few nanoamps at tt, tells which pixel is brighter, and takes its threshold from VREF (Modes).
