@@ -1,7 +1,6 @@
 import os
 import sys
 import threading
-from time import sleep
 
 import numpy as np
 import pytest
@@ -306,18 +305,23 @@ def deck_files(monkeypatch, tmp_path):
 
 
 def fake_ngspice(monkeypatch, fail=None):
-    """Records the decks it is given and the most runs it saw at once."""
+    """Records the decks it is given and the most runs it saw at once.
+
+    Each run waits, up to a second, for a second run to start beside it, so that two workers always
+    overlap however loaded the machine is, and one worker is seen as one.
+    """
     seen = {"names": [], "decks": {}, "running": 0, "most": 0}
-    lock = threading.Lock()
+    turn = threading.Condition()
 
     def simulate(name, deck):
-        with lock:
+        with turn:
             seen["names"].append(name)
             seen["decks"][name] = deck
             seen["running"] += 1
             seen["most"] = max(seen["most"], seen["running"])
-        sleep(0.05)
-        with lock:
+            turn.notify_all()
+            turn.wait_for(lambda: seen["running"] >= 2, timeout=1.0)
+        with turn:
             seen["running"] -= 1
         if name == fail:
             raise BenchError(f"ngspice stopped on {name}.sp")

@@ -22,7 +22,7 @@ The technique is the PWM computational pixel with XOR subtraction of Li (Design 
 
 ## Results
 
-Every transistor figure below comes from the flat extraction of the drawn unit (Magic, wiring capacitance, no wire resistance), made by `signoff run` on each configuration in the fresh-clone run of `.ci/run` on commit d557d87, where `signoff/edge_unit.toml` ended SIGNOFF PASS. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -20 C, capacitors high), ff_hot (ff, 1.95 V, 85 C, capacitors low) and fs_hot (fs, 1.6 V, 85 C). The sequencer's buffers and the flag loads are kit cells extracted from the kit's layout, so every row of signoff's table is judged on extracted netlists. The flags bench simulates one unit a pair, twelve runs a corner, and the model bench's threshold search one unit a step (doc/one-unit-benches.md compares them with the earlier twelve-unit runs at tt).
+Every transistor figure below comes from the flat extraction of the drawn unit (Magic, wiring capacitance, no wire resistance), made by `signoff run` on each configuration in the fresh-clone run of `.ci/run` on commit 1af5566, where `signoff/edge_unit.toml` ended SIGNOFF PASS. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -20 C, capacitors high), ff_hot (ff, 1.95 V, 85 C, capacitors low) and fs_hot (fs, 1.6 V, 85 C). The sequencer's buffers and the flag loads are kit cells extracted from the kit's layout, so every row of signoff's table is judged on extracted netlists. The flags bench simulates one unit a pair, twelve runs a corner, and the model bench's threshold search one unit a step (doc/one-unit-benches.md compares them with the earlier twelve-unit runs at tt).
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
@@ -106,7 +106,7 @@ The line is the hard part. Twelve units in a flat part of a scene trip within a 
 | Latch margin, last trip to FLAG_LATCH (project row) | 0.5 us | 0.75 us (worst) | ss_cold; 1.84 us tt, 2.88 us ff_hot, 1.79 us fs_hot |
 | ramp_gen standby current, VDD and IBIAS_RAMP with PD_RAMP high (project row, edge_blocks) | 5 nA | 0.063 nA (worst) | ff_hot; 0.046 tt, 0.038 ss_cold, 0.047 fs_hot |
 
-Every figure of this table comes from the fresh-clone run of `.ci/run` on commit d557d87 (units and ramp_gen both extracted). edge_blocks ended SIGNOFF PASS and edge_column SIGNOFF OPEN, with every row met and only its planted fault `line_cap_to_vdd` on the pending list, since supply_step_error does not catch it. Twelve units share one deck only where the shared line is what a bench checks: column_flags, column_crowd and ramp_load. column_threshold, supply_step and outside_ramp run ramp_gen with one unit and the rest of the line's load (eleven units' RAMP input capacitance, 1.65 pF, and 210 fF of wire), one run a step.
+Every figure of this table comes from the fresh-clone run of `.ci/run` on commit 1af5566 (units and ramp_gen both extracted). edge_blocks ended SIGNOFF PASS and edge_column SIGNOFF OPEN, with every row met and only its planted fault `line_cap_to_vdd` on the pending list, since supply_step_error does not catch it. Twelve units share one deck only where the shared line is what a bench checks: column_flags, column_crowd and ramp_load. column_threshold, supply_step and outside_ramp run ramp_gen with one unit and the rest of the line's load (eleven units' RAMP input capacitance, 1.65 pF, and 210 fF of wire), one run a step.
 
 - column_threshold runs each polarity at differences of 0.9 and 1.1 times 0.15 VREF (54 and 66 mV at VREF 0.4 V), at VREF 0.2, 0.4 and 0.6 V, over common modes of 0.25 to 0.53 V. The flags bracket the threshold, and V_int of the two runs, interpolated to VREF, places it.
 - supply_step steps VDD up by 20 mV in 10 ns just after the first trip of the pair (0.29, 0.2), in the middle of its pulse, and 100 ns before its second trip, and compares each run with the same pair without the step. Each step moves both held nodes up by 2.4 to 2.7 mV and leaves them there, which is the unit's own share of a supply step. The ramp steps up by about 1.1 mV and stays there, because the bench bias sink's 1 pF on IBIAS_RAMP draws charge through the bias diodes and the ramp source mirrors half of it onto C_r (ramp_gen alone, extracted). A step between the trips therefore widens the pair by about the difference, 1.1 to 1.8 mV at the four corners.
