@@ -22,7 +22,7 @@ The technique is the PWM computational pixel with XOR subtraction of Li (Design 
 
 ## Results
 
-Every transistor figure below comes from the flat extraction of the drawn unit (Magic, wiring capacitance, no wire resistance), made by `signoff run` on each configuration in the fresh-clone run of `.ci/run` on commit 6f7ef48, where `signoff/edge_unit.toml` ended SIGNOFF PASS. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -20 C, capacitors high), ff_hot (ff, 1.95 V, 85 C, capacitors low) and fs_hot (fs, 1.6 V, 85 C). The sequencer's buffers and the flag loads are kit cells extracted from the kit's layout, so every row of signoff's table is judged on extracted netlists. The flags bench simulates one unit a pair, twelve runs a corner, and the model bench's threshold search one unit a step (doc/one-unit-benches.md compares them with the earlier twelve-unit runs at tt).
+Every transistor figure below comes from the flat extraction of the drawn unit (Magic, wiring capacitance, no wire resistance), made by `signoff run` on each configuration in the fresh-clone run of `.ci/run` on commit 1af5566, where `signoff/edge_unit.toml` ended SIGNOFF PASS. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -20 C, capacitors high), ff_hot (ff, 1.95 V, 85 C, capacitors low) and fs_hot (fs, 1.6 V, 85 C). The sequencer's buffers and the flag loads are kit cells extracted from the kit's layout, so every row of signoff's table is judged on extracted netlists. The flags bench simulates one unit a pair, twelve runs a corner, and the model bench's threshold search one unit a step (doc/one-unit-benches.md compares them with the earlier twelve-unit runs at tt).
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
@@ -106,7 +106,7 @@ The line is the hard part. Twelve units in a flat part of a scene trip within a 
 | Latch margin, last trip to FLAG_LATCH (project row) | 0.5 us | 0.75 us (worst) | ss_cold; 1.84 us tt, 2.88 us ff_hot, 1.79 us fs_hot |
 | ramp_gen standby current, VDD and IBIAS_RAMP with PD_RAMP high (project row, edge_blocks) | 5 nA | 0.063 nA (worst) | ff_hot; 0.046 tt, 0.038 ss_cold, 0.047 fs_hot |
 
-Every figure of this table comes from the fresh-clone run of `.ci/run` on commit 6f7ef48 (units and ramp_gen both extracted). edge_blocks ended SIGNOFF PASS and edge_column SIGNOFF OPEN, with every row met and only its planted fault `line_cap_to_vdd` on the pending list, since supply_step_error does not catch it. Twelve units share one deck only where the shared line is what a bench checks: column_flags, column_crowd and ramp_load. column_threshold, supply_step and outside_ramp run ramp_gen with one unit and the rest of the line's load (eleven units' RAMP input capacitance, 1.65 pF, and 210 fF of wire), one run a step.
+Every figure of this table comes from the fresh-clone run of `.ci/run` on commit 1af5566 (units and ramp_gen both extracted). edge_blocks ended SIGNOFF PASS and edge_column SIGNOFF OPEN, with every row met and only its planted fault `line_cap_to_vdd` on the pending list, since supply_step_error does not catch it. Twelve units share one deck only where the shared line is what a bench checks: column_flags, column_crowd and ramp_load. column_threshold, supply_step and outside_ramp run ramp_gen with one unit and the rest of the line's load (eleven units' RAMP input capacitance, 1.65 pF, and 210 fF of wire), one run a step.
 
 - column_threshold runs each polarity at differences of 0.9 and 1.1 times 0.15 VREF (54 and 66 mV at VREF 0.4 V), at VREF 0.2, 0.4 and 0.6 V, over common modes of 0.25 to 0.53 V. The flags bracket the threshold, and V_int of the two runs, interpolated to VREF, places it.
 - supply_step steps VDD up by 20 mV in 10 ns just after the first trip of the pair (0.29, 0.2), in the middle of its pulse, and 100 ns before its second trip, and compares each run with the same pair without the step. Each step moves both held nodes up by 2.4 to 2.7 mV and leaves them there, which is the unit's own share of a supply step. The ramp steps up by about 1.1 mV and stays there, because the bench bias sink's 1 pF on IBIAS_RAMP draws charge through the bias diodes and the ramp source mirrors half of it onto C_r (ramp_gen alone, extracted). A step between the trips therefore widens the pair by about the difference, 1.1 to 1.8 mV at the four corners.
@@ -208,7 +208,7 @@ The tests that CI runs, in a fresh clone:
 
     bash .ci/run
 
-`.ci/run` installs the Python packages, regenerates the netlists and checks them against the committed ones, builds the sequencer and the layout, runs `make test` (pytest on the measurement, command bench, model bench, logic bench and plot code), prints `signoff/pending`, runs `signoff run` on every configuration in `signoff/` with the time each took, and makes the datasheet plots again from the runs. The four configurations are `edge_blocks` (the five leaf blocks of the unit and ramp_gen: DRC, LVS, extraction and a row each, with the edge comparator's pair headroom at VREF 0.2 V, ramp_gen's ramp INL, standby current and supply rejection, and one planted fault: the line capacitance wired to VDD), `edge_unit_drawn` (the whole unit: DRC, LVS, extraction, the bias_kick row and the layout fault), `edge_unit` (every row of the specification on the unit's extraction, SIGN, standby and the wake, the model bench, the sequencer's logic bench and flow, and four planted faults: the edge comparator's inputs swapped, C_int drawn at half its size, the bias pin's series switch left out, and FLAG_LATCH one cycle early) and `edge_column` (the column's rows on the extracted units and ramp_gen, and two planted faults: the buffer's Miller capacitor left out, and the line capacitance wired to VDD, which supply_step_error does not catch and which stands on the pending list). The two drawn configurations run first, and then the unit and the column side by side, since most of their runs simulate one unit and together they keep the eight cores busy to the end. CI_TIMES doc/failures/column-cpu-time.md keeps the attempts that led there.
+`.ci/run` installs the Python packages, regenerates the netlists and checks them against the committed ones, builds the sequencer and the layout, prints `signoff/pending`, runs `signoff run` on every configuration in `signoff/` with the time each took and `make test` (pytest on the measurement, command bench, model bench, logic bench and plot code) beside them, and makes the datasheet plots again from the runs. The four configurations are `edge_blocks` (the five leaf blocks of the unit and ramp_gen: DRC, LVS, extraction and a row each, with the edge comparator's pair headroom at VREF 0.2 V, ramp_gen's ramp INL, standby current and supply rejection, and one planted fault: the line capacitance wired to VDD), `edge_unit_drawn` (the whole unit: DRC, LVS, extraction, the bias_kick row and the layout fault), `edge_unit` (every row of the specification on the unit's extraction, SIGN, standby and the wake, the model bench, the sequencer's logic bench and flow, and four planted faults: the edge comparator's inputs swapped, C_int drawn at half its size, the bias pin's series switch left out, and FLAG_LATCH one cycle early) and `edge_column` (the column's rows on the extracted units and ramp_gen, and two planted faults: the buffer's Miller capacitor left out, and the line capacitance wired to VDD, which supply_step_error does not catch and which stands on the pending list). The unit and the column start first, side by side, since most of their runs simulate one unit and together they keep the eight cores busy to the end. The unit, the tests and the two drawn configurations run at a lower priority (nice 10), so that the column's twelve-unit runs, the longest of all, keep a core each from the start; at one priority column_flags and ramp_load ran past their 30-minute limit. A fresh-clone run of `.ci/run` in this arrangement (commit 1af5566) took 33.5 minutes on 8 cores, over the 30 minutes aimed at (signoff/pending, ci_time): edge_column 1,418 s and edge_unit 1,998 s side by side, with the drawn configurations and the tests beside them. Its simulation figures are those given here, and its only failure was a test that relied on a 50 ms sleep on the loaded machine, mended since. doc/failures/column-cpu-time.md keeps the attempts that led there.
 
 Other targets: `make sim-typ` runs the twelve pairs at tt side by side, one unit a pair, and prints their levels, pulse widths and flags, `make corners` runs the flags and inl benches at every corner, `make mc` runs the 40 mismatch samples, and `make crossings` runs each block's own bench at the corners and at the crossings of the specification's ranges (outside CI, schematic netlists). `make layout` runs the Magic scripts into `build/layout`, `make drc` and `make lvs` run those checks of both drawn configurations, and `make pex` extracts the unit and simulates one conversion of it (the bias_kick bench at tt). `make model` runs the model bench at every corner (parameters from the extracted unit, the model in Icarus, the threshold search on the extracted unit and the synthetic image), `make logic` runs the sequencer's logic bench and its OpenROAD flow (`make logic-bench` and `make flow` alone; the flow's own `make lvs` fails as installed and is left out), `make column` signs off the column, `make sim-column` runs its flags bench at tt and prints the table, and `make datasheet` makes the plots in doc/ from the last full runs of `signoff/edge_unit.toml` and `signoff/edge_column.toml`, running each first if there is none.
 

@@ -29,4 +29,4 @@ Running the unit and the column side by side in CI was tried and dropped. With s
    - column_threshold was cut from twelve steps a reference to six and then to four (two a polarity, 10 % either side of the threshold), since the flags only bracket the threshold and V_int between the two bracketing pairs places it.
    - column_flags sleeps three cycles, not five.
    - A largest time step of 50 ns in the one-unit decks made a flags run 1.85 times faster with the same widths (within 0.06 ns), but broke the sequencer's co-simulation elsewhere: in the standby and model decks RAMP_START rose for 34 ns only. It was dropped, and every deck keeps 10 ns.
-   - CI started the unit and the column first and ran the unit, the tests and the drawn configurations at a lower priority (nice 10), so that column_flags kept a core from the start (14 minutes a corner in place of 27). The fresh-clone run took 33.5 minutes, with 258 CPU-minutes, and the tests, loaded, failed on a timing assumption of their own (since mended). CI went back to the drawn configurations first and then the unit and the column side by side at one priority.
+   - CI started the unit and the column first and ran the unit, the tests and the drawn configurations at a lower priority (nice 10), so that column_flags kept a core from the start (14 minutes a corner in place of 27). The fresh-clone run took 33.5 minutes, with 258 CPU-minutes, and the tests, loaded, failed on a timing assumption of their own (since mended). CI then went back to the drawn configurations first and the unit and the column side by side at one priority: in that fresh-clone run (commit 6f7ef48, 36.6 minutes, 278 CPU-minutes) column_flags at tt and ramp_load passed their 30-minute limit and the column failed, so CI runs at two priorities again.
