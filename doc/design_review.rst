@@ -278,3 +278,8 @@ is now drawn, and the rows named in the last column run on its flat extraction.
        pins with a wide-swing cascode mirror, which keeps 1.000 uA down to about 0.3 V and prints its
        V_DS margin: 0.129 V or more at every corner.
      - ``standby``, ``column_flags``, ``outside_ramp`` and ``ramp_load`` print the sinks' margins.
+   * - 30
+     - Right after a fast power-up, a one-edge reset latches FLAG 1 before the bias line settles.
+     - minor
+     - Datasheet: hold RST_N low until the bias line settles, as after a wake.
+     - Documents only; ``power`` starts with VDD up.

@@ -34,7 +34,7 @@ Every transistor figure below comes from the flat extraction of the drawn unit (
 | Instances deciding +-30 and +-90 mV | 38 of 40 | 40 of 40 | ss_cold, 40 samples |
 | Power during conversion | 45 uW | 21.96 uW | tt (19.20 uW ss_cold, 25.30 uW ff_hot, 20.11 uW fs_hot) |
 | Extracted threshold with the bench ramp, A above B and B above A (project rows) | 58 to 62 mV | 59.93 and 59.90 mV | tt |
-| FLAG before the first strobe (project row) | 0.1 of vdd | below 5e-8 of vdd | every corner |
+| FLAG before the first strobe (project row) | 0.1 of vdd | below 5e-8 of vdd | every corner, VDD up before the reset |
 | Held-node movement before its trip, light on (project row, flags bench) | 3 mV | 1.07 mV (worst) | ff_hot; 0.95 tt, 0.83 ss_cold, 1.02 fs_hot |
 | Bias-line step in the 300 ns after a comparator trip (project row, one unit) | 0.5 mV | 0.40 mV (worst) | ff_hot; 0.36 tt, 0.31 ss_cold, 0.34 fs_hot |
 | Threshold from V_int of a 90 mV pair, scaled (project row) | 40 to 80 mV | 52.8 to 66.5 mV | ff_hot to ss_cold; 59.4 mV tt |

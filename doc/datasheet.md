@@ -29,7 +29,7 @@ The subcircuit's port order is VDD, VSS, IBIAS, VRST, VREF, RAMP, PIX_RST, SHUTT
 | asleep, and the idle cycles after a wake | 0 | 0 | 0 | 1 | 0 |
 | RST_N low | 1 | 1 | 0 | 1 | 1 |
 
-The reset levels are forced at once while RST_N is low, with or without a clock, so FLAG is written 0 before the first conversion. RST_N must stay low over one rising clock edge so that the counter starts from a known state, and the first rising edge after its release starts cycle 0.
+The reset levels are forced at once while RST_N is low, with or without a clock, so, once the bias line has settled, FLAG is written 0 before the first conversion. After power-up the bias line settles as after a wake (Modes, Power-down and wake), so RST_N is held low that long after VDD is up: a reset over a single clock edge right after a fast supply ramp leaves FLAG at 1 until the first conversion's strobe. RST_N must stay low over one rising clock edge so that the counter starts from a known state, and the first rising edge after its release starts cycle 0.
 
 SLEEP and EXT_RAMP are sampled only at the edge that ends a conversion's cycle 19, so PD and PD_RAMP never change inside a conversion. While SLEEP is high, PD and PD_RAMP are high, every edge is such an edge, and the sequencer holds the levels of cycle 19 (INT_RST high, the others low), so no conversion starts. PD_RAMP is also high while the sampled EXT_RAMP is. Where PD falls after SLEEP, or PD_RAMP after EXT_RAMP, the sequencer adds five idle cycles with the levels of cycle 19 before the next cycle 0, so the bias lines have 11 us to settle before the ramp starts. A SLEEP that rises inside a conversion takes effect after it. EXT_RAMP and SLEEP must be synchronous to CLK.
 
@@ -58,7 +58,7 @@ Every figure below was made by `signoff run signoff/edge_unit.toml` in the fresh
 | Model edges right on a 64 by 64 image, stretch (image_accuracy) | at least 98 % | 99.68 % (ff_hot) | 99.73 % (tt) | 99.78 % (ss_cold) | model, parameters from the extracted layout | spec/model/{corner} |
 | Extracted threshold with the bench ramp, A above B (project row unit_centre_pos) | 58 to 62 mV | | 59.93 mV (tt) | | extracted layout | spec/model/tt |
 | Extracted threshold with the bench ramp, B above A (project row unit_centre_neg) | 58 to 62 mV | | 59.90 mV (tt) | | extracted layout | spec/model/tt |
-| FLAG before the first strobe (project row flag_reset) | within 0.1 of VDD | 1.9e-9 of VDD (ss_cold) | 2.6e-9 of VDD (tt) | 4.8e-8 of VDD (ff_hot) | extracted layout | spec/power/{corner} |
+| FLAG before the first strobe, VDD up before the reset (project row flag_reset) | within 0.1 of VDD | 1.9e-9 of VDD (ss_cold) | 2.6e-9 of VDD (tt) | 4.8e-8 of VDD (ff_hot) | extracted layout | spec/power/{corner} |
 | Held-node movement before its trip, light on, two pixels a run in two conversions (project row hold_move) | at most 3 mV | 0.83 mV (ss_cold) | 0.95 mV (tt) | 1.07 mV (ff_hot) | extracted layout | spec/flags/{corner}_pair_{0 to 11} |
 | Threshold from V_int of a 90 mV pair, scaled (project row threshold_estimate) | 40 to 80 mV | 52.8 mV (ff_hot) | 59.4 mV (tt) | 66.5 mV (ss_cold) | extracted layout | spec/power/{corner} |
 | SIGN wrong where FLAG is 1, one unit a pair, two conversions (project row flag_signs) | at most 0 pairs | 0 | 0 (tt) | 0 | extracted layout | spec/flags/{corner}_pair_{0 to 11} |
