@@ -208,7 +208,7 @@ The tests that CI runs, in a fresh clone:
 
     bash .ci/run
 
-`.ci/run` installs the Python packages, regenerates the netlists and checks them against the committed ones, builds the sequencer and the layout, prints `signoff/pending`, runs `signoff run` on every configuration in `signoff/` with the time each took and `make test` (pytest on the measurement, command bench, model bench, logic bench and plot code) beside them, and makes the datasheet plots again from the runs. The four configurations are `edge_blocks` (the five leaf blocks of the unit and ramp_gen: DRC, LVS, extraction and a row each, with the edge comparator's pair headroom at VREF 0.2 V, ramp_gen's ramp INL, standby current and supply rejection, and one planted fault: the line capacitance wired to VDD), `edge_unit_drawn` (the whole unit: DRC, LVS, extraction, the bias_kick row and the layout fault), `edge_unit` (every row of the specification on the unit's extraction, SIGN, standby and the wake, the model bench, the sequencer's logic bench and flow, and four planted faults: the edge comparator's inputs swapped, C_int drawn at half its size, the bias pin's series switch left out, and FLAG_LATCH one cycle early) and `edge_column` (the column's rows on the extracted units and ramp_gen, and two planted faults: the buffer's Miller capacitor left out, and the line capacitance wired to VDD, which supply_step_error does not catch and which stands on the pending list). The unit and the column start first, side by side, since most of their runs simulate one unit and together they keep the eight cores busy to the end. The unit, the tests and the two drawn configurations run at a lower priority (nice 10), so that the column's twelve-unit runs, the longest of all, keep a core each from the start; at one priority column_flags and ramp_load ran past their 30-minute limit. A fresh-clone run of `.ci/run` in this arrangement (commit 1af5566) took 33.5 minutes on 8 cores, over the 30 minutes aimed at (signoff/pending, ci_time): edge_column 1,418 s and edge_unit 1,998 s side by side, with the drawn configurations and the tests beside them. Its simulation figures are those given here, and its only failure was a test that relied on a 50 ms sleep on the loaded machine, mended since. doc/failures/column-cpu-time.md keeps the attempts that led there.
+`.ci/run` installs the Python packages, regenerates the netlists and checks them against the committed ones, builds the sequencer and the layout, prints `signoff/pending`, runs `signoff run` on every configuration in `signoff/` with the time each took and `make test` (pytest on the measurement, command bench, model bench, logic bench and plot code) beside them, and makes the datasheet plots again from the runs. The four configurations are `edge_blocks` (the five leaf blocks of the unit and ramp_gen: DRC, LVS, extraction and a row each, with the edge comparator's pair headroom at VREF 0.2 V, ramp_gen's ramp INL, standby current and supply rejection, and one planted fault: the line capacitance wired to VDD), `edge_unit_drawn` (the whole unit: DRC, LVS, extraction, the bias_kick row and the layout fault), `edge_unit` (every row of the specification on the unit's extraction, SIGN, standby and the wake, the model bench, the sequencer's logic bench and flow, and four planted faults: the edge comparator's inputs swapped, C_int drawn at half its size, the bias pin's series switch left out, and FLAG_LATCH one cycle early) and `edge_column` (the column's rows on the extracted units and ramp_gen, and two planted faults: the buffer's Miller capacitor left out, and the line capacitance wired to VDD, which supply_step_error does not catch and which stands on the pending list). The unit and the column start first, side by side, since most of their runs simulate one unit and together they keep the eight cores busy to the end. The unit, the tests and the two drawn configurations run at a lower priority (nice 10), so that the column's twelve-unit runs, the longest of all, keep a core each from the start; at one priority column_flags and ramp_load ran past their 30-minute limit. Every configuration doubles its time-outs (`patience = 2`), since on a machine with 2.0 GHz cores those runs take 23 and 21 minutes of a core alone at tt and ran past 30 minutes in CI. A fresh-clone run of `.ci/run` in this arrangement (commit 1af5566) took 33.5 minutes on 8 cores, over the 30 minutes aimed at (signoff/pending, ci_time): edge_column 1,418 s and edge_unit 1,998 s side by side, with the drawn configurations and the tests beside them. Its simulation figures are those given here, and its only failure was a test that relied on a 50 ms sleep on the loaded machine, mended since. On a machine of 8 cores at 2.0 GHz a fresh-clone run of commit 1029dce passed in 57.8 minutes (edge_column 2,370 s and edge_unit 3,448 s side by side) with the same figures. doc/failures/column-cpu-time.md keeps the attempts that led there.
 
 Other targets: `make sim-typ` runs the twelve pairs at tt side by side, one unit a pair, and prints their levels, pulse widths and flags, `make corners` runs the flags and inl benches at every corner, `make mc` runs the 40 mismatch samples, and `make crossings` runs each block's own bench at the corners and at the crossings of the specification's ranges (outside CI, schematic netlists). `make layout` runs the Magic scripts into `build/layout`, `make drc` and `make lvs` run those checks of both drawn configurations, and `make pex` extracts the unit and simulates one conversion of it (the bias_kick bench at tt). `make model` runs the model bench at every corner (parameters from the extracted unit, the model in Icarus, the threshold search on the extracted unit and the synthetic image), `make logic` runs the sequencer's logic bench and its OpenROAD flow (`make logic-bench` and `make flow` alone; the flow's own `make lvs` fails as installed and is left out), `make column` signs off the column, `make sim-column` runs its flags bench at tt and prints the table, and `make datasheet` makes the plots in doc/ from the last full runs of `signoff/edge_unit.toml` and `signoff/edge_column.toml`, running each first if there is none.
 

@@ -30,4 +30,4 @@ Running the unit and the column side by side in CI was tried and dropped. With s
    - column_flags sleeps three cycles, not five.
    - A largest time step of 50 ns in the one-unit decks made a flags run 1.85 times faster with the same widths (within 0.06 ns), but broke the sequencer's co-simulation elsewhere: in the standby and model decks RAMP_START rose for 34 ns only. It was dropped, and every deck keeps 10 ns.
    - CI started the unit and the column first and ran the unit, the tests and the drawn configurations at a lower priority (nice 10), so that column_flags kept a core from the start (14 minutes a corner in place of 27). The fresh-clone run took 33.5 minutes, with 258 CPU-minutes, and the tests, loaded, failed on a timing assumption of their own (since mended). CI then went back to the drawn configurations first and the unit and the column side by side at one priority: in that fresh-clone run (commit 6f7ef48, 36.6 minutes, 278 CPU-minutes) column_flags at tt and ramp_load passed their 30-minute limit and the column failed, so CI runs at two priorities again.
-7. A slower machine. A fresh-clone run of `.ci/run` on commit 219e4c8, on a machine of 8 cores at 2.0 GHz, took 61.5 minutes and failed: column_flags at every corner and ramp_load had not finished after their 30 minutes, so the column's rows gave no value, while edge_blocks, edge_unit_drawn and edge_unit signed off (edge_unit took 3,657 s). Run alone at tt on that machine (`signoff sim`, one thread), column_flags took 22.8 minutes and ramp_load 20.5, where the earlier machine had given column_flags about 14 minutes a corner in CI and ramp_load 8.7 minutes alone. In CI the column's runs also share the eight cores with the crowd benches' second decks (each corner's command runs two at a time), and the runs at nice 10 wait: one-unit flags runs took up to 14 minutes and ecomp_dc 18. Every configuration now doubles its time-outs (`patience = 2`), so a run is stopped after 60 minutes, or twice its own `minutes`.
+7. A slower machine. A fresh-clone run of `.ci/run` on commit 219e4c8, on a machine of 8 cores at 2.0 GHz, took 61.5 minutes and failed: column_flags at every corner and ramp_load had not finished after their 30 minutes, so the column's rows gave no value, while edge_blocks, edge_unit_drawn and edge_unit signed off (edge_unit took 3,657 s). Run alone at tt on that machine (`signoff sim`, one thread), column_flags took 22.8 minutes and ramp_load 20.5, where the earlier machine had given column_flags about 14 minutes a corner in CI and ramp_load 8.7 minutes alone. In CI the column's runs also share the eight cores with the crowd benches' second decks (each corner's command runs two at a time), and the runs at nice 10 wait: one-unit flags runs took up to 14 minutes and ecomp_dc 18. Every configuration now doubles its time-outs (`patience = 2`), so a run is stopped after 60 minutes, or twice its own `minutes`. The fresh-clone run of commit 1029dce on the same machine then passed in 57.8 minutes, with 448 CPU-minutes: edge_column 2,370 s (OPEN on the listed fault line_cap_to_vdd only), in which column_flags took 30 to 33 minutes a corner and ramp_load 32, and edge_unit 3,448 s beside it; edge_blocks 1,223 s, edge_unit_drawn 569 s and the tests 403 s ran at nice 10 beside them. Its figures equal those of the run on commit 1af5566.
